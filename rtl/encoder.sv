@@ -1,0 +1,92 @@
+// ============================================================================
+// encoder.sv: folded thermometer to binary encoder
+// ============================================================================
+`timescale 1ns / 1ps
+
+module encoder (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] fine,
+  input  logic [2:0]  coarse,
+  output logic [5:0]  d
+);
+
+  logic [15:0] fine_q;
+  logic [2:0]  coarse_q;
+  logic [17:0] ring;
+  logic [15:0] voted;
+  logic [4:0]  ones;
+  logic [4:0]  position;
+  logic [1:0]  fold;
+  logic [1:0]  fold_sync;
+  logic        mismatch;
+  logic        upper;
+  logic        underflow;
+  logic        overflow;
+  logic [5:0]  code;
+
+  // --------------------------------------------------------------------------
+  // Input register
+  // --------------------------------------------------------------------------
+  // The comparators' SR latches change on the rising edge, so both registers
+  // sample on the falling edge in the middle of the stable window.
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      fine_q   <= '0;
+      coarse_q <= '0;
+    end else begin
+      fine_q   <= fine;
+      coarse_q <= coarse;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Bubble filter
+  // --------------------------------------------------------------------------
+  // The 16 phases form a ring that closes with a sign flip, so the neighbours
+  // across the fine[15]/fine[0] seam enter the vote inverted. Without the vote
+  // a late fine[0] flips the half and moves the code by three.
+  assign ring = {~fine_q[0], fine_q, ~fine_q[15]};
+
+  for (genvar p = 0; p < 16; p++) begin : g_vote
+    assign voted[p] = (ring[p] & ring[p+1]) | (ring[p+1] & ring[p+2]) | (ring[p] & ring[p+2]);
+  end
+
+  // --------------------------------------------------------------------------
+  // Position within the period
+  // --------------------------------------------------------------------------
+  always_comb begin
+    ones = '0;
+    for (int p = 0; p < 16; p++)
+      ones = ones + 5'(voted[p]);
+  end
+
+  assign position = voted[0] ? ones - 5'd1 : 5'd31 - ones;
+
+  // --------------------------------------------------------------------------
+  // Fold and bit synchronisation
+  // --------------------------------------------------------------------------
+  assign fold = 2'(coarse_q[0]) + 2'(coarse_q[1]) + 2'(coarse_q[2]);
+
+  // The fold parity comes from the position. A coarse decision of the wrong
+  // parity moves by one toward the half of the fold that the position names.
+  assign mismatch  = fold[0] ^ position[4];
+  assign upper     = position[3];
+  assign underflow = mismatch &  upper & (fold == 2'd0);
+  assign overflow  = mismatch & ~upper & (fold == 2'd3);
+  assign fold_sync = !mismatch ? fold : (upper ? fold - 2'd1 : fold + 2'd1);
+
+  // Out of range the fold leaves 0..3 and the code clamps
+  assign code = underflow ? 6'd0 : (overflow ? 6'd63 : {fold_sync, position[3:0]});
+
+  // --------------------------------------------------------------------------
+  // Output register
+  // --------------------------------------------------------------------------
+  always_ff @(negedge clk) begin
+    if (!rst_n)
+      d <= '0;
+    else
+      d <= code;
+  end
+
+endmodule
