@@ -7,6 +7,10 @@
 .include ../cells/tahfoldadc.spice
 .include ../cells/comparator.spice
 
+* KLU cuts the run time of the whole converter by about a third. It stays
+* out of the sign-off options because it breaks .noise.
+.option klu
+
 .param vrefh_level = 1.59
 .param vrefl_level = 0.95
 .param lsb         = {(vrefh_level - vrefl_level) / 64}

@@ -3,32 +3,41 @@
 * ============================================================================
 * Sample k is taken on the falling clk edge at (k + 0.5) period. The first
 * warmup samples fall below the range and are dropped by the post script, so
-* sample n = k - warmup sees VREFL + (0.125 + 0.25 n) LSB.
+* sample n = k - warmup sees VREFL + (n + 0.5) step, a 0.125 LSB offset
+* for the quarter-LSB steps of the full ramps.
 
 .include converter.inc
 .include encoder.inc
 
 .param warmup  = 3
-.param samples = 256
+.param samples = {ramp_samples}
 .param cycles  = {warmup + samples + 3}
-.param step    = {lsb / 4}
-.param first   = {vrefl_level + lsb / 8 - warmup * step}
+.param step    = {lsb * ramp_step_lsb}
+.param first   = {vrefl_level + step / 2 - warmup * step}
 .param tstop   = {cycles * period}
 
 vin vin_s 0 pwl(0 {first - step / 2} {tstop} {first + step * (tstop / period - 0.5)})
 
-.tran 50p {tstop}
-.save v(clk) v(vinp) v(vreflp) v(vrefhp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda)
+.tran 50p {tstop} 0 250p
+.save v(clk) v(vinp) v(vreflp) v(vrefhp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.save i(vdda) v(vdda) v(window)
 
 * ----------------------------------------------------------------------------
 * Analog supply power
 * ----------------------------------------------------------------------------
-.meas tran vdda_current avg i(vdda) from={warmup * period} to={tstop}
-.meas tran vdda_power_mw param='-vdda_current * vdd * 1000'
+* The window start reaches .control through a dummy source, because a .meas
+* card in the netlist makes ngspice load the d_cosim instance a second time,
+* which leaves the encoder with no ports.
+vwindow window 0 {warmup * period}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata ramp.txt v(clk) v(vinp) v(vreflp) v(vrefhp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+let window_start = v(window)[0]
+let window_end = time[length(time) - 1]
+meas tran vdda_current avg i(vdda) from=$&window_start to=$&window_end
+let vdda_power_mw = -vdda_current * v(vdda)[0] * 1000
+print vdda_power_mw
 .endc

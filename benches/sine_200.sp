@@ -19,7 +19,7 @@ tahfoldadc sine at 200 MS/s
 
 vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 10)
 
-.tran 50p {tstop}
+.tran 50p {tstop} 0 250p
 .save v(clk) v(vinp) v(vreflp) v(vrefhp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control

@@ -1,0 +1,23 @@
+* ============================================================================
+* track_hold.spice: transmission-gate sampler with dummy switches
+* ============================================================================
+
+.subckt track_hold vdda vssa vin clk_th clk_thb vout
+
+* ----------------------------------------------------------------------------
+* Main switch
+* ----------------------------------------------------------------------------
+* Low-Vt devices because a regular-Vt gate leaves a dead band near 1.0 V at
+* ss_cold. The PMOS carries the range above 1.0 V, the NMOS the bottom end.
+xmn     vin   clk_th   vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=70   l=0.15  ad=20.3  as=20.3  pd=140.58  ps=140.58
+xmp     vin   clk_thb  vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=150  l=0.35  ad=43.5  as=43.5  pd=300.58  ps=300.58
+
+* ----------------------------------------------------------------------------
+* Dummies on the hold side
+* ----------------------------------------------------------------------------
+* The PMOS dummy is 0.61 of the main device, not half, because more than
+* half of the PMOS channel charge reaches the hold side at these edges.
+xdn     vout  clk_thb  vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=35   l=0.15  ad=10.15 as=10.15 pd=70.58   ps=70.58
+xdp     vout  clk_th   vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=92   l=0.35  ad=26.68 as=26.68 pd=184.58  ps=184.58
+
+.ends track_hold
