@@ -1,0 +1,91 @@
+tahfoldadc crossings: slow vin ramp through the folding core, both speed modes
+* ============================================================================
+* crossings.sp: zero crossings of the 16 phases
+* ============================================================================
+* Hand runs only: sign-off drops these includes and supplies its own.
+.include ../cells/ladder.spice
+.include ../cells/bias.spice
+.include ../cells/folder.spice
+.include ../cells/interpolator.spice
+.include ../cells/folding_core.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vdda   vdda   0      {vdd}
+vssa   vssa   0      0
+vrefls refl_s 0      0.95
+rrefl  refl_s vrefl  10
+vrefhs refh_s 0      1.59
+rrefh  refh_s vrefh  10
+iibias vdda   ibias  10u
+vspeed speed  0      {vdd}
+
+* ----------------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------------
+vvin   vin_s  0      pwl(0 0.90 14.8u 1.64)
+rvin   vin_s  vin    50
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xladder vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh vssa ladder
+xbias   vdda vssa ibias speed nb_fold nb_fold_x nb_pre nb_pre_x speed_b bias
+xcore   vdda vssa vin vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh nb_fold nb_fold_x speed_b
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n ph9p ph9n ph10p ph10n ph11p ph11n ph12p ph12n ph13p ph13n ph14p ph14n ph15p ph15n folding_core
+
+* The phases carry no preamp load yet: no preamp netlist exists, and the DC
+* ramp is quasi-static, so a preamp would add only its gate load, which is none.
+
+.control
+* A transient ramp stands in for a DC sweep: in the compatibility mode
+* that sign-off runs, every DC sweep point fell back to gmin stepping. At
+* 50 mV/us the folder outputs lag by under 0.01 LSB.
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vrefl) v(vrefh) v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(ph4p) v(ph4n) v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n) v(ph8p) v(ph8n) v(ph9p) v(ph9n) v(ph10p) v(ph10n) v(ph11p) v(ph11n) v(ph12p) v(ph12n) v(ph13p) v(ph13n) v(ph14p) v(ph14n) v(ph15p) v(ph15n)
+
+* 200 MS/s
+tran 10n 14.8u 0 10n
+let d0 = v(ph0p) - v(ph0n)
+let d1 = v(ph1p) - v(ph1n)
+let d2 = v(ph2p) - v(ph2n)
+let d3 = v(ph3p) - v(ph3n)
+let d4 = v(ph4p) - v(ph4n)
+let d5 = v(ph5p) - v(ph5n)
+let d6 = v(ph6p) - v(ph6n)
+let d7 = v(ph7p) - v(ph7n)
+let d8 = v(ph8p) - v(ph8n)
+let d9 = v(ph9p) - v(ph9n)
+let d10 = v(ph10p) - v(ph10n)
+let d11 = v(ph11p) - v(ph11n)
+let d12 = v(ph12p) - v(ph12n)
+let d13 = v(ph13p) - v(ph13n)
+let d14 = v(ph14p) - v(ph14n)
+let d15 = v(ph15p) - v(ph15n)
+wrdata crossings_200.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+
+* 50 MS/s
+alter vspeed dc = 0
+tran 10n 14.8u 0 10n
+let d0 = v(ph0p) - v(ph0n)
+let d1 = v(ph1p) - v(ph1n)
+let d2 = v(ph2p) - v(ph2n)
+let d3 = v(ph3p) - v(ph3n)
+let d4 = v(ph4p) - v(ph4n)
+let d5 = v(ph5p) - v(ph5n)
+let d6 = v(ph6p) - v(ph6n)
+let d7 = v(ph7p) - v(ph7n)
+let d8 = v(ph8p) - v(ph8n)
+let d9 = v(ph9p) - v(ph9n)
+let d10 = v(ph10p) - v(ph10n)
+let d11 = v(ph11p) - v(ph11n)
+let d12 = v(ph12p) - v(ph12n)
+let d13 = v(ph13p) - v(ph13n)
+let d14 = v(ph14p) - v(ph14n)
+let d15 = v(ph15p) - v(ph15n)
+wrdata crossings_50.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+.endc
+.end

@@ -1,0 +1,71 @@
+* ============================================================================
+* folder.spice: folding-by-4 stage with centring pair
+* ============================================================================
+.subckt folder vdda vssa vin ref0 ref1 ref2 ref3 refc steer nb nb_x speed_b outp outn
+
+* ----------------------------------------------------------------------------
+* Input pairs
+* ----------------------------------------------------------------------------
+* IC 0.23 at 75 uA, gm/ID 23.9 /V at vsb 0.6 V, 27 C (gm/ID table)
+* W L = 65 um^2, 0.5 mV Vth sigma a device
+* Even pairs put their tap side on outp, odd pairs on outn.
+xm0r outp  ref0  s0  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm0v outn  vin   s0  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm1r outn  ref1  s1  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm1v outp  vin   s1  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm2r outp  ref2  s2  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm2v outn  vin   s2  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm3r outn  ref3  s3  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm3v outp  vin   s3  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+
+* ----------------------------------------------------------------------------
+* Centring pair
+* ----------------------------------------------------------------------------
+* Sized as the input pairs. With steer on vin (folder 0) it adds the crossing
+* at refc, and with steer on vssa the whole current stays on outp.
+xmcr outp  refc  sc  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xmcv outn  steer sc  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+
+* ----------------------------------------------------------------------------
+* Tails, 4 sub-units each
+* ----------------------------------------------------------------------------
+* 37.5 uA a sub-unit, nb always on, nb_x pulled to vssa at 50 MS/s
+xts0a s0  nb   vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts0b s0  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts0c s0  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts0d s0  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts1a s1  nb   vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts1b s1  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts1c s1  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts1d s1  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts2a s2  nb   vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts2b s2  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts2c s2  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts2d s2  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts3a s3  nb   vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts3b s3  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts3c s3  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xts3d s3  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtsca sc  nb   vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtscb sc  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtscc sc  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtscd sc  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* R_L = 1.33 kOhm, 127 um^2: I_T R_L = 0.2 V
+xrlp0 outp  midp  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrlp1 midp  upp1  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrlp2 upp1  upp2  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrlp3 upp2  vdda  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrln0 outn  midn  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrln1 midn  upn1  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrln2 upn1  upn2  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+xrln3 upn2  vdda  vssa sky130_fd_pr__res_high_po_5p73 l=22.2
+
+* Shorts 3 R_L at 200 MS/s, 20 um wide to stay well below R_L
+xsp midp speed_b vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsn midn speed_b vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+.ends folder

@@ -1,0 +1,96 @@
+# ============================================================================
+# ripple.py: crossing shift under a supply tone
+# ============================================================================
+"""Figures of the supply_ripple testbench, from the ramps it writes.
+
+Each crossing is passed slowly while the tone runs. Around it the phase is
+fitted with a cubic in time plus the tone, and the tone amplitude over the
+slope is the input-referred shift of that crossing.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tahfold.crossings import (MODES, PHASES, STEPS, TRANSITIONS, CrossingError, phase_of,
+                               zero_crossings)
+from tahfold.spiceout import SpiceOutputError, read_wrdata
+
+TONE_HZ        = 10e6
+WINDOW_PERIODS = 4
+SEARCH_LSB     = 4.0
+
+
+def tone_fit(time, diff, centre, frequency=TONE_HZ):
+    """Slope (per second) and tone amplitude of diff around time centre."""
+    shifted = time - centre
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.ones_like(shifted), shifted, shifted ** 2, shifted ** 3,
+                             np.sin(omega * time), np.cos(omega * time)])
+    coefficients, *_ = np.linalg.lstsq(basis, diff, rcond=None)
+    return coefficients[1], float(np.hypot(coefficients[4], coefficients[5]))
+
+
+def shifts(table, frequency=TONE_HZ):
+    """Input-referred shift (LSB) of T1..T63 in one ramp."""
+    time = table["scale"]
+    vin = table["v(vin)"]
+    rate = (vin[-1] - vin[0]) / (time[-1] - time[0])
+    if not rate > 0:
+        raise CrossingError("vin does not rise through the ramp")
+    vrefl = float(np.mean(table["v(vrefl)"]))
+    vrefh = float(np.mean(table["v(vrefh)"]))
+    lsb = (vrefh - vrefl) / STEPS
+    half_window = WINDOW_PERIODS / frequency
+
+    result = []
+    for transition in TRANSITIONS:
+        diff = table[f"d{phase_of(transition)}"]
+        ideal_time = time[0] + (vrefl + transition * lsb - vin[0]) / rate
+        positions, _ = zero_crossings(time, diff)
+        if len(positions) == 0:
+            raise CrossingError(f"phase {phase_of(transition)} never crosses")
+        nearest = positions[np.argmin(np.abs(positions - ideal_time))]
+        if abs(nearest - ideal_time) * rate > SEARCH_LSB * lsb:
+            raise CrossingError(f"T{transition}: no crossing within {SEARCH_LSB} LSB")
+        inside = np.abs(time - nearest) <= half_window
+        if np.count_nonzero(inside) < 40:
+            raise CrossingError(f"T{transition}: {np.count_nonzero(inside)} points in the fit window")
+        slope, amplitude = tone_fit(time[inside], diff[inside], nearest, frequency)
+        if slope == 0:
+            raise CrossingError(f"T{transition}: flat phase")
+        result.append(amplitude / abs(slope / rate) / lsb)
+    return np.array(result)
+
+
+def evaluate(folder):
+    folder = Path(folder)
+    names = ["v(vin)", "v(vrefl)", "v(vrefh)"] + [f"d{phase}" for phase in range(PHASES)]
+    figures = {}
+    for mode in MODES:
+        table = read_wrdata(folder / f"ripple_{mode}.txt", names, min_rows=1000)
+        figures[f"zc_shift_{mode}_lsb"] = float(np.max(shifts(table)))
+    figures["zc_shift_lsb"] = max(figures[f"zc_shift_{mode}_lsb"] for mode in MODES)
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ripple: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = evaluate(folder)
+    except (SpiceOutputError, CrossingError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
