@@ -285,6 +285,7 @@ module encoder_tb;
     for (int group = 0; group < GROUPS; group++)
       total += failed[group];
     $display("failures = %0d", total);
+    $display("bubble_failures = %0d", failed[BUBBLE]);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
   end
