@@ -6,25 +6,28 @@
 * ----------------------------------------------------------------------------
 * Input pairs
 * ----------------------------------------------------------------------------
-* IC 0.23 at 75 uA, gm/ID 23.9 /V at vsb 0.6 V, 27 C (gm/ID table)
-* W L = 65 um^2, 0.5 mV Vth sigma a device
+* gm/ID 20.2 /V at 75 uA, vsb 0.6 V, 27 C (gm/ID table), IC about 0.9.
+* Five of these drains load each output, so their width sets the settling
+* in the 2.5 ns hold. The end-fold error of the higher IC is taken out by
+* the pre-distorted end taps of the ladder.
+* W L = 10 um^2, 1.1 mV Vth sigma a device
 * Even pairs put their tap side on outp, odd pairs on outn.
-xm0r outp  ref0  s0  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm0v outn  vin   s0  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm1r outn  ref1  s1  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm1v outp  vin   s1  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm2r outp  ref2  s2  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm2v outn  vin   s2  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm3r outn  ref3  s3  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xm3v outp  vin   s3  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xm0r outp  ref0  s0  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm0v outn  vin   s0  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm1r outn  ref1  s1  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm1v outp  vin   s1  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm2r outp  ref2  s2  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm2v outn  vin   s2  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm3r outn  ref3  s3  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xm3v outp  vin   s3  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
 
 * ----------------------------------------------------------------------------
 * Centring pair
 * ----------------------------------------------------------------------------
 * Sized as the input pairs. With steer on vin (folder 0) it adds the crossing
 * at refc, and with steer on vssa the whole current stays on outp.
-xmcr outp  refc  sc  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
-xmcv outn  steer sc  vssa sky130_fd_pr__nfet_01v8 w=260 l=0.25 nf=8 ad=37.70 as=56.55 pd=261.16 ps=391.74
+xmcr outp  refc  sc  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
+xmcv outn  steer sc  vssa sky130_fd_pr__nfet_01v8 w=40.0 l=0.25 nf=2 ad=5.800 as=11.600 pd=40.58 ps=81.16
 
 * ----------------------------------------------------------------------------
 * Tails, 4 sub-units each

@@ -27,37 +27,37 @@ xi ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph
 * ----------------------------------------------------------------------------
 * Plain capacitors, not kit devices: they stand for routing only and are
 * dropped once the extracted layout replaces this netlist.
-cw0p   ph0p     vssa 40f
-cw0n   ph0n     vssa 40f
-cw1p   ph1p     vssa 15f
-cw1n   ph1n     vssa 15f
-cw2p   ph2p     vssa 15f
-cw2n   ph2n     vssa 15f
-cw3p   ph3p     vssa 15f
-cw3n   ph3n     vssa 15f
-cw4p   ph4p     vssa 40f
-cw4n   ph4n     vssa 40f
-cw5p   ph5p     vssa 15f
-cw5n   ph5n     vssa 15f
-cw6p   ph6p     vssa 15f
-cw6n   ph6n     vssa 15f
-cw7p   ph7p     vssa 15f
-cw7n   ph7n     vssa 15f
-cw8p   ph8p     vssa 40f
-cw8n   ph8n     vssa 40f
-cw9p   ph9p     vssa 15f
-cw9n   ph9n     vssa 15f
-cw10p   ph10p     vssa 15f
-cw10n   ph10n     vssa 15f
-cw11p   ph11p     vssa 15f
-cw11n   ph11n     vssa 15f
-cw12p   ph12p     vssa 40f
-cw12n   ph12n     vssa 40f
-cw13p   ph13p     vssa 15f
-cw13n   ph13n     vssa 15f
-cw14p   ph14p     vssa 15f
-cw14n   ph14n     vssa 15f
-cw15p   ph15p     vssa 15f
-cw15n   ph15n     vssa 15f
+cw0p   ph0p     vssa 40.0f
+cw0n   ph0n     vssa 40.0f
+cw1p   ph1p     vssa 15.0f
+cw1n   ph1n     vssa 15.0f
+cw2p   ph2p     vssa 15.0f
+cw2n   ph2n     vssa 15.0f
+cw3p   ph3p     vssa 15.0f
+cw3n   ph3n     vssa 15.0f
+cw4p   ph4p     vssa 40.0f
+cw4n   ph4n     vssa 40.0f
+cw5p   ph5p     vssa 15.0f
+cw5n   ph5n     vssa 15.0f
+cw6p   ph6p     vssa 15.0f
+cw6n   ph6n     vssa 15.0f
+cw7p   ph7p     vssa 15.0f
+cw7n   ph7n     vssa 15.0f
+cw8p   ph8p     vssa 40.0f
+cw8n   ph8n     vssa 40.0f
+cw9p   ph9p     vssa 15.0f
+cw9n   ph9n     vssa 15.0f
+cw10p   ph10p     vssa 15.0f
+cw10n   ph10n     vssa 15.0f
+cw11p   ph11p     vssa 15.0f
+cw11n   ph11n     vssa 15.0f
+cw12p   ph12p     vssa 40.0f
+cw12n   ph12n     vssa 40.0f
+cw13p   ph13p     vssa 15.0f
+cw13n   ph13n     vssa 15.0f
+cw14p   ph14p     vssa 15.0f
+cw14n   ph14n     vssa 15.0f
+cw15p   ph15p     vssa 15.0f
+cw15n   ph15n     vssa 15.0f
 
 .ends folding_core

@@ -7,9 +7,10 @@
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 20 um^2 a device for 1.1 mV pair offset, gm/ID about 17 at 75 uA
-xm1     outn  inp   tail  vssa  sky130_fd_pr__nfet_01v8  w=40  l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58
-xm2     outp  inn   tail  vssa  sky130_fd_pr__nfet_01v8  w=40  l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58
+* 10 um^2 a device, about 1.6 mV pair offset. Half the area of the first
+* cut, because the input capacitance loads the interpolated phases.
+xm1     outn  inp   tail  vssa  sky130_fd_pr__nfet_01v8  w=20.0 l=0.5 nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58
+xm2     outp  inn   tail  vssa  sky130_fd_pr__nfet_01v8  w=20.0 l=0.5 nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
 * Tail, four sub-units
