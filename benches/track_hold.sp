@@ -44,9 +44,9 @@ itest   held    0  0
 * ----------------------------------------------------------------------------
 * Switch and its load
 * ----------------------------------------------------------------------------
-* 2.5 pF stands in for 17 folder gates and 3 coarse preamp gates
+* 0.4 pF stands in for 17 folder gates and 3 coarse preamp gates
 xth     vdda  0  vin  clk_th  clk_thb  held  track_hold
-xch     held  0  sky130_fd_pr__cap_mim_m3_1  w=35.36  l=35.36
+xch     held  0  sky130_fd_pr__cap_mim_m3_1  w=14.1   l=14.1
 
 * ----------------------------------------------------------------------------
 * Run and measure

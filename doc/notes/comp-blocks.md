@@ -38,7 +38,7 @@ Every testbench makes nb with a diode-connected sub-unit fed 37.5 uA by an ideal
 |---|---|
 | comparator_offset | 3 kOhm res_high_po in each input for the interpolator output, and the clock driver with one latch |
 | latch_decision | 18 more latches and a 98 fF MIM capacitor on clk_latch, the track_hold with its 2.5 pF MIM load on clk_th and clk_thb, and 15 fF MIM on q for the encoder input and wire |
-| track_hold | 2.5 pF MIM capacitor (35.36 x 35.36 um) for 17 folder pair gates and 3 coarse preamp gates, and 0.39 pF MIM on clk_latch |
+| track_hold | 0.4 pF MIM capacitor (14.1 x 14.1 um) for 17 folder pair gates and 3 coarse preamp gates beside the 2 pF hold capacitor inside the cell, and 0.39 pF MIM on clk_latch |
 
 comparator_offset ramps the differential input from -12 to +12 mV over 97 strobes (0.25 mV a strobe) at a common mode of 1.35 V, in each mode, and takes the threshold half a step below the input at the first strobe that returns q = 1. Preamp gain is the slope of a DC sweep over ±2 mV. kickback_mv is the largest departure of one comparator input from its source during the 200 MS/s ramp.
 
