@@ -138,20 +138,25 @@ def evaluate(folder):
     return figures
 
 
-def main(argv=None):
+def run_post(program, evaluate, argv=None):
+    """Print a post script's figures for the run folder in argv or SIGNOFF_DIR."""
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("crossings: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{program}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
         figures = evaluate(folder)
     except (SpiceOutputError, CrossingError) as error:
-        print(f"crossings: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def main(argv=None):
+    return run_post("crossings", evaluate, argv)
 
 
 if __name__ == "__main__":

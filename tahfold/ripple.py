@@ -8,15 +8,14 @@ fitted with a cubic in time plus the tone, and the tone amplitude over the
 slope is the input-referred shift of that crossing.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tahfold.crossings import (MODES, PHASES, STEPS, TRANSITIONS, CrossingError, phase_of,
+from tahfold.crossings import (MODES, PHASES, STEPS, TRANSITIONS, CrossingError, phase_of, run_post,
                                zero_crossings)
-from tahfold.spiceout import SpiceOutputError, read_wrdata
+from tahfold.spiceout import read_wrdata
 
 TONE_HZ        = 10e6
 WINDOW_PERIODS = 4
@@ -77,19 +76,7 @@ def evaluate(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ripple: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = evaluate(folder)
-    except (SpiceOutputError, CrossingError) as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post("ripple", evaluate, argv)
 
 
 if __name__ == "__main__":

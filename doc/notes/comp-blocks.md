@@ -28,7 +28,7 @@ Two inverters buffer clk into an internal clock ck. Two more (6/12 um, then 24/4
 
 ## 3 Track-and-hold
 
-The switch is a transmission gate of low-Vt devices, nfet_01v8_lvt 70/0.15 um and pfet_01v8_lvt 150/0.35 um. Regular-Vt devices leave a band near 1.0 V where neither conducts at ss_cold (see comp-track-hold). Dummies with shorted source and drain sit on the hold side, driven by the opposite clock. The NMOS dummy is half size (35 um), and the PMOS dummy is 92 um, 0.61 of the main device, because the half-size dummy left 1.6 LSB of pedestal at the top of the range.
+The switch is a transmission gate of low-Vt devices, nfet_01v8_lvt 70/0.15 um and pfet_01v8_lvt 150/0.35 um. Regular-Vt devices leave a band near 1.0 V where neither conducts at ss_cold (see comp-track-hold). Dummies with shorted source and drain sit on the hold side, driven by the opposite clock. The NMOS dummy is half size (35 um), and the PMOS dummy is 92 um, 0.61 of the main device, because the half-size dummy left 1.6 LSB of pedestal at the top of the range. A 2 pF MIM hold capacitor inside the cell keeps the load near the 2.5 pF that the dummies were sized for, since the final folder pairs hold only about 0.4 pF (see top-hold-pedestal).
 
 ## 4 Testbenches
 
