@@ -29,8 +29,8 @@ The table below holds every finding of both reviews and of the first converter r
    * - R2
      - high
      - 50 MS/s mode. The unswitched interpolator loads the folders, so the phase slope and the preamp gain fall at 50 MS/s and the comparator offset referred to vin grows.
-     - Preamp loads switched by 4 with their tails, so the preamp gain holds (about 4.8 at tt). The interpolator segments are 6.3 R_L, below the 16 R_L of the plan, because the preamp input load made the 16 R_L ring too slow (R10). The phase slope still changes by only 7 to 10% between modes.
-     - Smallest phase slope (V/V) 1.27 / 1.18 at tt, 1.68 / 1.51 at ss_cold, 0.86 / 0.81 at ff_hot (200 / 50 MS/s, run build/v2/xnom0). Comparator offset: 2.07 mV / 1.99 mV sigma at tt with the first preamp (20 samples, `signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 20`). It has not been rerun with the smaller preamp pair. The 50 MS/s model spectrum is not built yet.
+     - Preamp loads switched by 4 with their tails, so the preamp gain holds. The interpolator segments are 6.3 R_L, below the 16 R_L of the plan, because the preamp input load made the 16 R_L ring too slow (R10). The phase slope still changes by only 7 to 10% between modes.
+     - Smallest phase slope (V/V) 1.27 / 1.18 at tt, 1.68 / 1.51 at ss_cold, 0.86 / 0.81 at ff_hot (200 / 50 MS/s, run build/v2/xnom0). Comparator offset at tt with the final preamp, 20 samples (`signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 20`, run build/v3/off): 2.66 mV / 2.18 mV sigma, 0.21 / 0.18 LSB referred to vin through the smallest phase slope, above the 0.15 LSB budget. Preamp gain 4.7 to 5.0 / 5.9 to 6.3. The 50 MS/s model spectrum is not built yet.
    * - R3
      - high
      - Reference drop. Ladder current through the 10 ohm reference sources moves both ends, which a fixed line would count as crossing error.
@@ -40,7 +40,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - Load mismatch of 2.85 um wide loads adds about 0.15 LSB at each crossing.
      - Loads res_high_po_5p73, 127 um^2 a resistor.
-     - Same run as R3. The loads are no longer the main term. The 10 um^2 pairs of the settling fix dominate, and crossing_sigma is missed. The attempts are recorded in the note core-settling-vs-matching.
+     - Same run as R3. The loads are no longer the main term. The 10 um^2 pairs of the settling fix dominate, and crossing_sigma is missed. The attempts are recorded in the design note "Folding core: settling against crossing accuracy".
    * - R5
      - medium
      - Retrack before decision. A retrack 0.1 to 0.2 ns after the strobe disturbs a 1 mV decision, which takes about 0.3 ns at ss_cold.
@@ -74,7 +74,7 @@ The table below holds every finding of both reviews and of the first converter r
    * - R10
      - high
      - Found in the first converter run. The phases settle with a time constant of about 3.6 ns once the 16 preamp inputs load the interpolator, so the output follows the input slope and the 128-sample sine reads 29.4 dB at tt.
-     - Pairs 40/0.25 um, interpolator 2.1 kOhm a resistor, preamp pair 20/0.5 um (notes speed-settling and core-settling-vs-matching).
+     - Pairs 40/0.25 um, interpolator 2.1 kOhm a resistor, preamp pair 20/0.5 um (design notes "Folding core too slow with its comparator load" and "Folding core: settling against crossing accuracy").
      - sine_200 at tt (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, run build/v2/sine): 36.3 dB. The cost is the crossing_sigma miss of R3 and R4.
 
 3 Runs behind the table

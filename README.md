@@ -19,7 +19,27 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 ## 2 Results
 
-RESULTS_TABLE
+The results below come from `signoff sim` runs of the committed schematics on 2026-12-20, one corner a run, with junction areas and estimated wire loads. They are transistor figures. No figure comes from an extracted layout or from the model yet, because neither is built. The run folders are named in the last column. `make test` repeats every run in `signoff run signoff/tahfoldadc.toml`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | met | ramp_200 at each corner (build/v3/ramp_200_*) |
+| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | met | same |
+| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | met | same |
+| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | met | same |
+| Analog supply power, 200 MS/s | 18 mW at tt | 12.35 | 11.15 | 13.66 | met | same |
+| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | met | ramp_50 at each corner (build/v3/ramp_50_*) |
+| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | met | same |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.33 | 3.02 | 3.68 | met | same |
+| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 36.0 | | | met | sine_200 at tt (build/v3/sine) |
+| Sigma of fine crossings, 20 mismatch samples | 0.35 LSB | 0.178 to 0.528 | | | missed, open | crossings at tt (build/v2/xs20), schematic core |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.027 | 0.027 | 0.026 | met | supply_ripple at each corner (build/v2/psr), schematic core |
+| SNDR, model, both modes | 32 dB | | | | open, model not built | |
+| Model and transistor transitions | 0.25 LSB RMS | | | | open, model not built | |
+| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | met | encoder_bench (Icarus) |
+| Encoder slack and routing | 0 | | | | open, flow not built | |
+
+Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot corner of `make corners` has not been run yet.
 
 ## 3 Getting started
 

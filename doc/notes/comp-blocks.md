@@ -10,7 +10,7 @@ The preamp is an NMOS pair (40/0.5 um, 20 um^2 a device) on a tail of four W=10 
 
 ### 1.2 Latch
 
-The latch is a StrongARM stage (tail 8/0.15 um, input pair 6/0.2 um, cross pairs 3 um NMOS and 2 um PMOS, four 1 um reset PMOS). It evaluates while clk is high. Each output node drives one inverter and nothing else, to keep the stored bit from loading it (see comp-latch-hysteresis). A NOR set-reset latch behind the inverters holds the decision while clk is low, and an output inverter drives q. An 8 um NMOS on opb pulls q low straight after a low decision, so both edges of q follow the decision within one or two gates (see comp-latch-decision).
+The latch is a StrongARM stage (tail 8/0.15 um, input pair 6/0.2 um, cross pairs 3 um NMOS and 2 um PMOS, four 1 um reset PMOS). It evaluates while clk is high. Each output node drives one inverter and nothing else, to keep the stored bit from loading it (see the note "Latch state loading the StrongARM nodes"). A NOR set-reset latch behind the inverters holds the decision while clk is low, and an output inverter drives q. An 8 um NMOS on opb pulls q low straight after a low decision, so both edges of q follow the decision within one or two gates (see the note "Slow latch decision at ss_cold").
 
 ### 1.3 Ports
 
@@ -28,7 +28,7 @@ Two inverters buffer clk into an internal clock ck. Two more (6/12 um, then 24/4
 
 ## 3 Track-and-hold
 
-The switch is a transmission gate of low-Vt devices, nfet_01v8_lvt 70/0.15 um and pfet_01v8_lvt 150/0.35 um. Regular-Vt devices leave a band near 1.0 V where neither conducts at ss_cold (see comp-track-hold). Dummies with shorted source and drain sit on the hold side, driven by the opposite clock. The NMOS dummy is half size (35 um), and the PMOS dummy is 92 um, 0.61 of the main device, because the half-size dummy left 1.6 LSB of pedestal at the top of the range. A 2 pF MIM hold capacitor inside the cell keeps the load near the 2.5 pF that the dummies were sized for, since the final folder pairs hold only about 0.4 pF (see top-hold-pedestal).
+The switch is a transmission gate of low-Vt devices, nfet_01v8_lvt 70/0.15 um and pfet_01v8_lvt 150/0.35 um. Regular-Vt devices leave a band near 1.0 V where neither conducts at ss_cold (see the note "Dead band, pedestal and on-resistance of the sampling switch"). Dummies with shorted source and drain sit on the hold side, driven by the opposite clock. The NMOS dummy is half size (35 um), and the PMOS dummy is 92 um, 0.61 of the main device, because the half-size dummy left 1.6 LSB of pedestal at the top of the range. A 2 pF MIM hold capacitor inside the cell keeps the load near the 2.5 pF that the dummies were sized for, since the final folder pairs hold only about 0.4 pF (see the note "Held input pulled down after the core was made faster").
 
 ## 4 Testbenches
 

@@ -1,4 +1,4 @@
-# comp-latch-decision: slow decision at ss_cold
+# Slow latch decision at ss_cold
 
 ## 1 Failure
 
@@ -19,7 +19,7 @@ The table below gives the decision time after each step, all from `signoff sim s
 | Latch | tt (ps) | ss_cold (ps) | ff_hot (ps) |
 |---|---|---|---|
 | NOR set-reset latch, output inverter | 320 | 428 | |
-| Pull-ups from on and op (see comp-latch-hysteresis) | 249 | 313 | failed |
+| Pull-ups from on and op (see the note "Latch state loading the StrongARM nodes") | 249 | 313 | failed |
 | Resized StrongARM, same latch | 201 | 261 | failed |
 | q straight from a NOR gate, 15 fF on q | 257 | 363 | |
 | NOR latch, output inverter with opb pull-down, 15 fF on q | 213 | 290 | 168 |

@@ -1,4 +1,4 @@
-# comp-latch-hysteresis: latch state loading the StrongARM nodes
+# Latch state loading the StrongARM nodes
 
 ## 1 Failure
 

@@ -1,4 +1,4 @@
-# comp-track-hold: dead band, pedestal and on-resistance of the switch
+# Dead band, pedestal and on-resistance of the sampling switch
 
 ## 1 Dead band with regular-Vt devices
 

@@ -2,11 +2,11 @@
 
 ## 1 Failure
 
-The first core met every ramp row but lost the sine. `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt` gave 29.4 dB against the 32 dB of conversion_typical, and the code error followed the input slope (correlation -0.96). The phases settled with a time constant of about 3.6 ns, because each folder output carried five pair drains of 260/0.25 um and each interpolated phase carried a 40/0.5 um preamp pair behind 5.6 kOhm. The causes and the settling runs are in speed-settling.
+The first core met every ramp row but lost the sine. `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt` gave 29.4 dB against the 32 dB of conversion_typical, and the code error followed the input slope (correlation -0.96). The phases settled with a time constant of about 3.6 ns, because each folder output carried five pair drains of 260/0.25 um and each interpolated phase carried a 40/0.5 um preamp pair behind 5.6 kOhm. The causes and the settling runs are in the design note "Folding core too slow with its comparator load".
 
 ## 2 Fix
 
-The core now uses pairs of 40/0.25 um in two fingers, 2.1 kOhm interpolator resistors, a 20/0.5 um preamp pair and pre-distorted end taps on the ladder. The same sine bench gives 36.3 dB at tt (run build/v2/sine).
+The core now uses pairs of 40/0.25 um in two fingers, 2.1 kOhm interpolator resistors, a 20/0.5 um preamp pair and pre-distorted end taps on the ladder. The same sine bench gave 36.3 dB at tt (run build/v2/sine), and 36.0 dB once the track_hold had its own hold capacitor (run build/v3/sine).
 
 ## 3 What it costs
 

@@ -1,4 +1,4 @@
-# speed-settling: folding core too slow with its comparator load
+# Folding core too slow with its comparator load
 
 ## 1 Failure
 
