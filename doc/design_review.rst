@@ -50,7 +50,7 @@ The table below holds every finding of both reviews and of the first converter r
      - high
      - CI time. The plan's per-run times implied about 268 core-minutes.
      - Ramps measured before the full runs. supply_ripple runs the tone through a slow vin ramp and fits it at each crossing, in place of .ac at each operating point, because every operating point under the sign-off simulator settings fell back to gmin stepping (60 s a sample).
-     - 16-cycle runs at ss_cold (`signoff sim signoff/tahfoldadc.toml short_200 --corner ss_cold`, and short_50): 106 s and 115 s. Full ramps of the first core took 22.1 / 26.9 min at tt, 28.2 / 33.6 min at ss_cold and 25.6 / 30.2 min at ff_hot (200 / 50 MS/s), more than the 12 min of the plan. The ramp benches have minutes = 60. The CI wall time of each landing is in the closing record of that landing.
+     - 16-cycle runs at ss_cold (`signoff sim signoff/tahfoldadc.toml short_200 --corner ss_cold`, and short_50): 106 s and 115 s. Full ramps of the first core took 22.1 / 26.9 min at tt, 28.2 / 33.6 min at ss_cold and 25.6 / 30.2 min at ff_hot (200 / 50 MS/s), more than the 12 min of the plan. The ramp benches have minutes = 60. A whole `.ci/run` in a fresh clone on 8 cores took 35.0 min of wall time and 222 core-minutes (2026-12-20), about 10% over the 200 core-minute budget.
    * - R7
      - medium
      - No slow-hot corner for settling and regeneration.
