@@ -8,6 +8,7 @@ tahfoldadc supply_ripple: 50 mVpp 10 MHz on vdda during a slow vin ramp, both sp
 .include ../cells/folder.spice
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice
+.include ../cells/preamp.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -36,14 +37,33 @@ xbias   vdda vssa ibias speed nb_fold nb_fold_x nb_pre nb_pre_x speed_b bias
 xcore   vdda vssa vin vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh nb_fold nb_fold_x speed_b
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n ph9p ph9n ph10p ph10n ph11p ph11n ph12p ph12n ph13p ph13n ph14p ph14n ph15p ph15n folding_core
 
-* The phases carry no preamp load yet: no preamp netlist exists, and the DC
-* ramp is quasi-static, so a preamp would add only its gate load, which is none.
+* ----------------------------------------------------------------------------
+* Fine preamps as phase loads
+* ----------------------------------------------------------------------------
+xpre0  vdda vssa ph0p  ph0n  nb_pre nb_pre_x speed_b pre0p  pre0n  preamp
+xpre1  vdda vssa ph1p  ph1n  nb_pre nb_pre_x speed_b pre1p  pre1n  preamp
+xpre2  vdda vssa ph2p  ph2n  nb_pre nb_pre_x speed_b pre2p  pre2n  preamp
+xpre3  vdda vssa ph3p  ph3n  nb_pre nb_pre_x speed_b pre3p  pre3n  preamp
+xpre4  vdda vssa ph4p  ph4n  nb_pre nb_pre_x speed_b pre4p  pre4n  preamp
+xpre5  vdda vssa ph5p  ph5n  nb_pre nb_pre_x speed_b pre5p  pre5n  preamp
+xpre6  vdda vssa ph6p  ph6n  nb_pre nb_pre_x speed_b pre6p  pre6n  preamp
+xpre7  vdda vssa ph7p  ph7n  nb_pre nb_pre_x speed_b pre7p  pre7n  preamp
+xpre8  vdda vssa ph8p  ph8n  nb_pre nb_pre_x speed_b pre8p  pre8n  preamp
+xpre9  vdda vssa ph9p  ph9n  nb_pre nb_pre_x speed_b pre9p  pre9n  preamp
+xpre10 vdda vssa ph10p ph10n nb_pre nb_pre_x speed_b pre10p pre10n preamp
+xpre11 vdda vssa ph11p ph11n nb_pre nb_pre_x speed_b pre11p pre11n preamp
+xpre12 vdda vssa ph12p ph12n nb_pre nb_pre_x speed_b pre12p pre12n preamp
+xpre13 vdda vssa ph13p ph13n nb_pre nb_pre_x speed_b pre13p pre13n preamp
+xpre14 vdda vssa ph14p ph14n nb_pre nb_pre_x speed_b pre14p pre14n preamp
+xpre15 vdda vssa ph15p ph15n nb_pre nb_pre_x speed_b pre15p pre15n preamp
 
 .control
-* The tone runs through a slow ramp of vin, so each crossing is passed
-* with 20 tone periods inside 1 LSB. A one-point .ac at each of the
-* 126 operating points took 60 s a sample in the compatibility mode that
-* sign-off runs, against 20 s, so the shift is fitted from this transient.
+* The tone runs through a slow ramp of vin: 1 LSB takes 200 ns, so each
+* crossing is passed with 2 tone periods inside 1 LSB and 8 inside the fit
+* window. A one-point .ac at each of the 126 operating points took 60 s a
+* sample in the compatibility mode that sign-off runs, so the shift is
+* fitted from this transient. The .ac check at the worst crossing is the
+* supply_ripple_ac testbench.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -70,12 +70,48 @@ def evaluate(folder):
     figures = {}
     for mode in MODES:
         table = read_wrdata(folder / f"ripple_{mode}.txt", names, min_rows=1000)
-        figures[f"zc_shift_{mode}_lsb"] = float(np.max(shifts(table)))
+        values = shifts(table)
+        worst = int(np.argmax(values))
+        figures[f"zc_shift_{mode}_lsb"] = float(values[worst])
+        figures[f"zc_shift_{mode}_worst_transition"] = float(TRANSITIONS[worst])
     figures["zc_shift_lsb"] = max(figures[f"zc_shift_{mode}_lsb"] for mode in MODES)
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Small-signal check at one crossing
+# ----------------------------------------------------------------------------
+def evaluate_ac(folder):
+    """Shift (LSB) of the phase that crosses at the .ac operating point.
+
+    That phase is the one nearest its zero referred to vin. Its supply
+    response over its input response is the input-referred tone.
+    """
+    folder = Path(folder)
+    operating = read_wrdata(folder / "ripple_ac_op.txt", ["lsb"] + [f"dc{p}" for p in range(PHASES)], min_rows=1)
+    supply = read_wrdata(folder / "ripple_ac_supply.txt", [f"hs{p}" for p in range(PHASES)], min_rows=1)
+    inputs = read_wrdata(folder / "ripple_ac_input.txt", [f"hi{p}" for p in range(PHASES)], min_rows=1)
+    lsb = float(operating["lsb"][0])
+    if not lsb > 0:
+        raise CrossingError(f"LSB of {lsb} V at the operating point")
+    slopes = np.array([inputs[f"hi{p}"][0] for p in range(PHASES)])
+    if np.any(slopes <= 0):
+        raise CrossingError("a phase does not follow vin")
+    distance = np.array([abs(operating[f"dc{p}"][0]) for p in range(PHASES)]) / slopes / lsb
+    phase = int(np.argmin(distance))
+    return {
+        "ac_phase": float(phase),
+        "ac_distance_lsb": float(distance[phase]),
+        "ac_slope": float(slopes[phase]),
+        "zc_shift_ac_lsb": float(supply[f"hs{phase}"][0] / slopes[phase] / lsb),
+    }
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if "--ac" in argv:
+        argv.remove("--ac")
+        return run_post("ripple", evaluate_ac, argv)
     return run_post("ripple", evaluate, argv)
 
 

@@ -37,4 +37,4 @@ The crossings testbench first swept vin with a DC sweep. At 50 MS/s the idle PMO
 
 Under sign-off, ngspice runs in a compatibility mode (hs a) in which every DC sweep point still fell back to gmin stepping, 7 min a sweep. The same deck without that mode took 15 s. With ideal gate lines in place of the bias block the sweep converged, but no single device of the bias block was found to cause it. The testbench now ramps vin in a transient at 50 mV/us, which gives the same figures within 0.01 LSB and takes 9 s a sample.
 
-The supply_ripple testbench first ran a one-point .ac at each of the 126 crossing operating points. Each operating point again needed gmin stepping, and a sample took 60 s against a budget of 20 s. The testbench now runs the tone through a slow vin ramp and fits the tone at each crossing (18 s a sample). It gives 0.155 LSB at tt with no mismatch, with a smooth peak in the middle of the range that points to tone coupling into the ladder taps. The .ac run of the first version read at most about 0.04 LSB, and that difference has not been explained.
+The supply_ripple testbench first ran a one-point .ac at each of the 126 crossing operating points. Each operating point again needed gmin stepping, and a sample took 60 s against a budget of 20 s. The testbench now runs the tone through a slow vin ramp and fits the tone at each crossing (18 s a sample). The gap between its figure on the first core and the figures of the present core is explained in the design note "Supply-ripple testbench".
