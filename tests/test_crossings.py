@@ -1,6 +1,9 @@
 # ============================================================================
 # test_crossings.py: crossing errors from synthetic phase sweeps
 # ============================================================================
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,16 +13,22 @@ from tahfold.spiceout import SpiceOutputError, read_wrdata
 VREFL = 0.951
 VREFH = 1.589
 LSB   = (VREFH - VREFL) / 64
+CASES = json.loads((Path(__file__).parent / "cases" / "crossings.json").read_text())["cases"]
 
 
 # ----------------------------------------------------------------------------
 # Synthetic sweeps
 # ----------------------------------------------------------------------------
 def phases(vin, errors, gain=2.0):
-    """Phases that cross at tap p + 16j plus errors[n - 1] LSB, sine shaped."""
+    """Phases that cross at tap p + 16j plus errors[n - 1] LSB, sine shaped.
+
+    gain is the slope at every crossing (V/V), one value or one a phase.
+    """
     position = (vin - VREFL) / LSB
+    gains = np.broadcast_to(np.asarray(gain, float), (16,))
     table = {}
     for phase in range(16):
+        gain = gains[phase]
         actual = [phase + 16 * j + (errors[phase + 16 * j - 1] if 1 <= phase + 16 * j <= 63 else 0)
                   for j in range(-1, 6)]
         ideal = [phase + 16.0 * j for j in range(-1, 6)]
@@ -28,8 +37,9 @@ def phases(vin, errors, gain=2.0):
     return table
 
 
-def write_sweep(path, errors, gain=2.0, step=0.0005):
-    vin = np.arange(0.90, 1.64 + step / 2, step)
+def write_sweep(path, errors, gain=2.0, step=0.0005, vin=None):
+    if vin is None:
+        vin = np.arange(0.90, 1.64 + step / 2, step)
     table = phases(vin, errors, gain)
     names = ["v(vin)", "v(vrefl)", "v(vrefh)"] + [f"d{phase}" for phase in range(16)]
     columns = [vin, np.full_like(vin, VREFL), np.full_like(vin, VREFH)] + \
@@ -104,6 +114,45 @@ def test_worst_mode_is_taken(tmp_path, worse):
     assert figures["zc_sigma_lsb"] == pytest.approx(figures[f"zc_sigma_{worse}_lsb"])
     assert figures["zc_sigma_lsb"] > 2 * figures[f"zc_sigma_{better}_lsb"]
     assert figures["zc_systematic_max_lsb"] == pytest.approx(figures[f"zc_systematic_{worse}_max_lsb"])
+
+
+# ----------------------------------------------------------------------------
+# Self-made cases: offsets, signs, end folds and slopes in both orders
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case(tmp_path, name):
+    case = CASES[name]
+    for mode in ("200", "50"):
+        write_sweep(tmp_path / f"crossings_{mode}.txt", np.array(case[f"errors_{mode}"]),
+                    gain=case[f"gains_{mode}"])
+    figures = crossings.evaluate(tmp_path)
+    for figure, expected in case["expected"].items():
+        tolerance = 0.02 * expected if figure.startswith("phase_slope") else 0.01
+        assert figures[figure] == pytest.approx(expected, abs=tolerance), figure
+
+
+def test_offset_is_not_sigma():
+    expected = CASES["offset_wave"]["expected"]
+    assert expected["zc_sigma_200_lsb"] < 0.05
+    assert np.sqrt(np.mean(np.square(CASES["offset_wave"]["errors_200"]))) > 0.25
+
+
+def test_phase_of_wrong_sign_fails(tmp_path):
+    write_sweep(tmp_path / "crossings_200.txt", np.zeros(63))
+    gains = np.full(16, 2.0)
+    gains[5] = -2.0
+    write_sweep(tmp_path / "crossings_50.txt", np.zeros(63), gain=gains)
+    with pytest.raises(crossings.CrossingError, match="wrong sign"):
+        crossings.evaluate(tmp_path)
+
+
+def test_falling_vin_fails(tmp_path):
+    vin = np.arange(0.90, 1.64, 0.0005)
+    vin[700] = vin[698]
+    write_sweep(tmp_path / "crossings_200.txt", np.zeros(63))
+    write_sweep(tmp_path / "crossings_50.txt", np.zeros(63), vin=vin)
+    with pytest.raises(crossings.CrossingError, match="falls"):
+        crossings.evaluate(tmp_path)
 
 
 # ----------------------------------------------------------------------------

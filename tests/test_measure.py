@@ -1,6 +1,9 @@
 # ============================================================================
 # test_measure.py: histogram, DNL, code error and SINAD arithmetic
 # ============================================================================
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +11,7 @@ from tahfold import measure
 
 N_SINE = 128
 BIN    = 5
+SINES  = json.loads((Path(__file__).parent / "cases" / "sine.json").read_text())["cases"]
 
 
 def quantised_sine(amplitude=31.9, phase=0.3):
@@ -99,6 +103,19 @@ def test_swapped_bits_lower_sinad():
     clean = measure.sinad_db(quantised_sine(), BIN)
     swapped = measure.sinad_db(swap_low_bits(quantised_sine()), BIN)
     assert swapped < clean - 6
+
+
+@pytest.mark.parametrize("name", sorted(SINES))
+def test_sinad_of_cases(name):
+    case = SINES[name]
+    assert measure.sinad_db(np.array(case["codes"]), case["signal_bin"]) == pytest.approx(
+        case["expected"]["sinad_db"], abs=0.01)
+
+
+def test_swapped_bits_known_sinad():
+    # 29.39 dB from a three-parameter sine fit of the swapped codes
+    assert SINES["bits_0_1_swapped"]["codes"] == swap_low_bits(quantised_sine()).tolist()
+    assert measure.sinad_db(swap_low_bits(quantised_sine()), BIN) == pytest.approx(29.39, abs=0.01)
 
 
 def test_swapped_bits_break_ramp():

@@ -1,6 +1,9 @@
 # ============================================================================
 # test_ripple.py: tone fit on synthetic ramps
 # ============================================================================
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -11,13 +14,18 @@ VREFL = 0.951
 VREFH = 1.589
 LSB   = (VREFH - VREFL) / 64
 RAMP  = 14.8e-6
+CASES = json.loads((Path(__file__).parent / "cases" / "ripple.json").read_text())["cases"]
 
 
 def write_ramp(path, shift_lsb, gain=2.0, step=5e-9):
-    """Sine-shaped phases whose crossings move by shift_lsb at 10 MHz."""
+    """Sine-shaped phases whose crossings move by shift_lsb at 10 MHz.
+
+    shift_lsb is one value, or a function of the position in LSB.
+    """
     time = np.arange(0, RAMP + step / 2, step)
     vin = 0.90 + (1.64 - 0.90) * time / RAMP
-    tone = shift_lsb * LSB * np.sin(2 * np.pi * 10e6 * time)
+    amplitude = shift_lsb((vin - VREFL) / LSB) if callable(shift_lsb) else shift_lsb
+    tone = amplitude * LSB * np.sin(2 * np.pi * 10e6 * time)
     position = (vin + tone - VREFL) / LSB
     names = ["v(vin)", "v(vrefl)", "v(vrefh)"] + [f"d{phase}" for phase in range(16)]
     columns = [vin, np.full_like(vin, VREFL), np.full_like(vin, VREFH)]
@@ -53,6 +61,22 @@ def test_worst_mode_is_taken(tmp_path, worse):
     assert figures["zc_shift_lsb"] == pytest.approx(0.25, rel=0.05)
 
 
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_one_crossing_worse(tmp_path, name):
+    case = CASES[name]
+
+    def profile(position):
+        bump = np.exp(-((position - case["bump_transition"]) / case["width_lsb"]) ** 2)
+        return case["floor_lsb"] + case["peak_lsb"] * bump
+
+    write_ramp(tmp_path / "ripple_200.txt", profile)
+    write_ramp(tmp_path / "ripple_50.txt", case["floor_lsb"])
+    figures = ripple.evaluate(tmp_path)
+    assert figures["zc_shift_200_lsb"] == pytest.approx(case["expected"]["zc_shift_lsb"], rel=0.05)
+    assert figures["zc_shift_200_worst_transition"] == case["expected"]["worst_transition"]
+    assert figures["zc_shift_lsb"] == pytest.approx(case["expected"]["zc_shift_lsb"], rel=0.05)
+
+
 def test_missing_ramp_fails(tmp_path):
     write_ramp(tmp_path / "ripple_200.txt", 0.1)
     with pytest.raises(SpiceOutputError):
@@ -66,3 +90,39 @@ def test_garbled_ramp_fails(tmp_path):
     text = (tmp_path / "ripple_50.txt").read_text().replace("e-01", "e-0x", 1)
     (tmp_path / "ripple_50.txt").write_text(text)
     assert ripple.main([str(tmp_path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# .ac check at one crossing
+# ----------------------------------------------------------------------------
+def write_ac(folder, distances_v, supply, slopes, lsb=0.01):
+    folder.mkdir(exist_ok=True)
+    columns = ["lsb"] + [f"dc{p}" for p in range(16)]
+    (folder / "ripple_ac_op.txt").write_text(
+        " ".join(columns) + "\n" + " ".join(f"{v:.6e}" for v in [lsb] + list(distances_v)) + "\n")
+    (folder / "ripple_ac_supply.txt").write_text(
+        "frequency " + " ".join(f"hs{p}" for p in range(16)) + "\n"
+        + " ".join(f"{v:.6e}" for v in [1e7] + list(supply)) + "\n")
+    (folder / "ripple_ac_input.txt").write_text(
+        "frequency " + " ".join(f"hi{p}" for p in range(16)) + "\n"
+        + " ".join(f"{v:.6e}" for v in [1e3] + list(slopes)) + "\n")
+
+
+@pytest.mark.parametrize("crossing", [3, 12])
+def test_ac_takes_the_crossing_phase(tmp_path, crossing):
+    distances = np.full(16, 0.05)
+    distances[crossing] = 0.001
+    supply = np.full(16, 0.02)
+    supply[crossing] = 0.004
+    slopes = np.full(16, 0.5)
+    slopes[crossing] = 2.0
+    write_ac(tmp_path, distances, supply, slopes)
+    figures = ripple.evaluate_ac(tmp_path)
+    assert figures["ac_phase"] == crossing
+    assert figures["zc_shift_ac_lsb"] == pytest.approx(0.004 / 2.0 / 0.01)
+
+
+def test_ac_missing_table_fails(tmp_path):
+    write_ac(tmp_path, np.full(16, 0.05), np.full(16, 0.02), np.full(16, 0.5))
+    (tmp_path / "ripple_ac_input.txt").unlink()
+    assert ripple.main(["--ac", str(tmp_path)]) == 1

@@ -39,7 +39,7 @@ def test_swapped_output_bits(tmp_path, capsys):
     path = write_table(tmp_path / "sine.txt", quantised_sine(), sine_input, swap=("v(d0)", "v(d1)"))
     status, values, _ = run(capsys, [str(path)] + ARGS)
     assert status == 0
-    assert values["sinad_db"] < 32
+    assert values["sinad_db"] == pytest.approx(29.39, abs=0.01)
 
 
 def test_wrong_bin_is_worse(tmp_path, capsys):
