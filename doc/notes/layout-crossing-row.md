@@ -1,0 +1,17 @@
+# Folding core layout: crossing row held as schematic
+
+## 1 Failure
+
+`signoff run build/layout/folding_core.toml -j 2` passed lock, DRC, LVS, pex and faults, and failed the spec check on its one row:
+
+    fail crossing_sigma: ladder, bias, preamp has no layout yet; met on the schematic
+
+The figure itself was met. With 20 mismatch samples at tt, zc_sigma_lsb ran from 0.137 to 0.263 LSB against 0.35 LSB allowed, and the netlist of each run held the Magic-extracted folding_core. build/layout/folding_core.toml is a copy of signoff/folding_core.toml whose folding_core schematic has the wire-estimate capacitors removed.
+
+## 2 Cause
+
+The crossings testbench also instantiates the ladder, the bias block and sixteen preamps, which have no layout (`layout = ""`). Sign-off counts a row as extracted only when every cell of its bench is drawn, so the row stays "on the schematic" although the core under test is extracted.
+
+## 3 Fix
+
+None in the layout. The row can pass only once the ladder, bias and preamp are drawn. Until then it is an open item with the figure above.
