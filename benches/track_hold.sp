@@ -93,8 +93,8 @@ set held_low = "$&h1"
 set held_high = "$&h5"
 meas tran sdown find v(held) at=117.3n
 meas tran sup find v(held) at=122.3n
-meas tran t10 when v(held)=1.06 rise=1 from=115n
-meas tran t90 when v(held)=1.54 rise=1 from=115n
+meas tran t10 when v(held)=1.06 rise=1 from=117.5n
+meas tran t90 when v(held)=1.54 rise=1 from=117.5n
 let err = vector(2)
 let err[0] = 100*abs(sdown - h1)
 let err[1] = 100*abs(sup - h5)

@@ -23,7 +23,8 @@ xmr9  pg    ibias vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20
 * ----------------------------------------------------------------------------
 * PMOS mirror
 * ----------------------------------------------------------------------------
-* 12.5 uA a unit: 8 units take the 100 uA leg, 3 units feed each line
+* 12.5 uA a unit: 8 units take the 100 uA leg, 3 units feed each line and
+* 9 feed nb_fold_x
 xpd0  pg    pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpd1  pg    pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpd2  pg    pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -39,6 +40,12 @@ xpf2  nb_fold pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 xpfx0 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpfx1 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpfx2 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx3 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx4 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx5 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx6 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx7 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx8 ffx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpp0  nb_pre  pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpp1  nb_pre  pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpp2  nb_pre  pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -49,9 +56,15 @@ xppx2 fpx     pg    vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 * ----------------------------------------------------------------------------
 * Line diodes
 * ----------------------------------------------------------------------------
-* One tail sub-unit each at 37.5 uA, which defines the line voltage
-xdf   nb_fold   nb_fold   vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdfx  nb_fold_x nb_fold_x vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A tail sub-unit at 37.5 uA defines each line voltage. The folder lines
+* use the 40/4 um folder sub-unit, the preamp lines the 10/1 um one.
+* nb_fold_x carries the gates of 60 folder sub-units, about 50 pF, and must
+* settle within 1 us of a change to 200 MS/s. It gets three diodes on nine
+* mirror units, which makes it three times faster at the same voltage.
+xdf   nb_fold   nb_fold   vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdfx  nb_fold_x nb_fold_x vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdfxb nb_fold_x nb_fold_x vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdfxc nb_fold_x nb_fold_x vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdp   nb_pre    nb_pre    vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdpx  nb_pre_x  nb_pre_x  vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

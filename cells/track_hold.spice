@@ -20,13 +20,13 @@ xmp     vin   clk_thb  vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=150  l=0.35  a
 xdn     vout  clk_thb  vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=35   l=0.15  ad=10.15 as=10.15 pd=70.58   ps=70.58
 xdp     vout  clk_th   vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=92   l=0.35  ad=26.68 as=26.68 pd=184.58  ps=184.58
 
-
 * ----------------------------------------------------------------------------
 * Hold capacitor
 * ----------------------------------------------------------------------------
-* 2 pF MIM. The folder pairs alone hold only about 0.4 pF, which let the
-* switch charge pull the held input down by 0.3 to 0.5 LSB. The dummies are
-* sized for about 2.5 pF in all.
-xch     vout  vssa  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+* 1.6 pF MIM with about 0.4 pF of folder and coarse preamp gates outside.
+* At 2 pF the 0.64 V fall to 1.0 V left 0.34 LSB at ss_cold, where the
+* switch is weakest. Below 1.6 pF the pedestal grows faster than the
+* settling error falls.
+xch     vout  vssa  sky130_fd_pr__cap_mim_m3_1  w=28.3  l=28.3
 
 .ends track_hold
