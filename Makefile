@@ -2,16 +2,20 @@
 # Makefile: build, simulate and sign off tahfoldadc
 # ============================================================================
 CONFIG  := signoff/tahfoldadc.toml
+CORE    := signoff/folding_core.toml
 EXTRA   := config/ss_hot.toml
+CROSSED := config/crossed.toml
+JOBS    ?= 2
 MODE    ?= 200
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-CORNERS := tt,ss_cold,ff_hot
+CORNERS         := tt,ss_cold,ff_hot
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all typical corners mc psr test pytest signoff gmid clean
+.PHONY: all typical corners crossed offset mc psr test pytest signoff gmid layout pex clean
 
-all: build/encoder.vvp
+all: build/encoder.vvp layout
 
 # ----------------------------------------------------------------------------
 # Encoder for d_cosim
@@ -28,18 +32,38 @@ typical: all
 	$(PYTHON) -m tahfold.report build/typical; exit $$status
 
 corners: all
-	status=0; $(SIGNOFF) sim $(CONFIG) ramp_$(MODE) --corner $(CORNERS) --out build/corners_$(MODE) || status=$$?; \
-	$(SIGNOFF) sim $(EXTRA) ramp_$(MODE) --corner ss_hot --out build/corners_$(MODE)_ss_hot || status=$$?; \
+	status=0; $(SIGNOFF) sim $(CONFIG) ramp_$(MODE) --corner $(CORNERS) -j $(JOBS) --out build/corners_$(MODE) || status=$$?; \
+	$(SIGNOFF) sim $(EXTRA) ramp_$(MODE) --corner ss_hot -j 1 --out build/corners_$(MODE)_ss_hot || status=$$?; \
 	$(PYTHON) -m tahfold.report build/corners_$(MODE) build/corners_$(MODE)_ss_hot; exit $$status
+
+# Shortest bench of each block, nominal devices
+crossed: all
+	$(SIGNOFF) sim $(CROSSED) track_hold latch_decision comparator_offset crossings short_200 short_50 \
+	  --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed
+
+offset:
+	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 20 -j $(JOBS) --out build/offset
 
 mc: all
 	$(SIGNOFF) sim $(CONFIG) crossings --corner tt --samples 20 --out build/mc
 
 psr: all
-	$(SIGNOFF) sim $(CONFIG) supply_ripple --corner $(CORNERS) --out build/psr
+	$(SIGNOFF) sim $(CONFIG) supply_ripple --corner $(CORNERS) --samples 20 --out build/psr
 
 gmid:
 	$(PYTHON) -m tahfold.gmid
+
+# ----------------------------------------------------------------------------
+# Layouts of the folding core and its neighbours
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/folding_core.py
+	$(PYTHON) layout/ladder.py
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/preamp.py
+
+pex: layout
+	$(SIGNOFF) sim $(CORE) crossings --corner tt --samples 20 -j 2 --out build/pex
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -49,8 +73,10 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, and either verdict can fail the target
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(CORE) || status=$$?; exit $$status
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ tahfoldadc design review
 1 Scope
 =======
 
-The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, and the first converter run added R10. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas and estimated wire loads unless a row says otherwise.
+The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, and a review of the first converter added R11 to R20. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
 
 2 Findings
 ==========
@@ -54,13 +54,13 @@ The table below holds every finding of both reviews and of the first converter r
    * - R7
      - medium
      - No slow-hot corner for settling and regeneration.
-     - make corners also runs ss_hot from config/ss_hot.toml, outside CI.
-     - Not run yet. Covered by `make corners MODE=200` and `MODE=50` at ss_hot, listed in signoff/pending (ss_hot_in_ci).
+     - make corners also runs ss_hot from config/ss_hot.toml, outside CI. It stays out of CI because a converter ramp takes 20 to 35 min on one thread and the CI run already holds six of them.
+     - `signoff sim config/ss_hot.toml ramp_200 ramp_50 sine_200 --corner ss_hot` on the second core: SS_HOT_RESULTS.
    * - R8
      - low
      - Speed change. One gate line for all 156 tail sub-units recovers slowly after a change of the speed pin.
      - A x10 reference leg and separate decoupled gate lines for folder and preamp tails in the bias block.
-     - Not run yet. The speed bench (ramp with the speed pin toggled at ss_cold) is listed in signoff/pending (speed_bench).
+     - The 40/4 um tails of R11 put about 53 pF on the switched folder gate line, and a change from 50 to 200 MS/s took 1.16 us until the phases settled (hand transient at tt, design note "Folding core: speed change slowed by the long tails"). The line now has three diodes and three times the feed, which gives 0.40 us. The speed testbench (ramp with the speed pin toggled at ss_cold) is not built yet and is listed in signoff/pending (speed_bench).
    * - R9
      - low
      - Encoder text. Above range the position is 0 to 2, not 1 to 2.
@@ -76,8 +76,64 @@ The table below holds every finding of both reviews and of the first converter r
      - Found in the first converter run. The phases settle with a time constant of about 3.6 ns once the 16 preamp inputs load the interpolator, so the output follows the input slope and the 128-sample sine reads 29.4 dB at tt.
      - Pairs 40/0.25 um, interpolator 2.1 kOhm a resistor, preamp pair 20/0.5 um (design notes "Folding core too slow with its comparator load" and "Folding core: settling against crossing accuracy").
      - sine_200 at tt (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, run build/v2/sine): 36.3 dB. The cost is the crossing_sigma miss of R3 and R4.
+   * - R11
+     - high
+     - Tail mismatch and tail output conductance. The folder tail sub-units were 10/1 um, and at 50 MS/s a tail is one sub-unit. crossing_sigma read 0.528 LSB in the worst of 20 samples, 8 samples above 0.35. At 200 MS/s the rest was pair Vth (about 0.15 LSB), load mismatch (about 0.11 LSB, because only one of the four series load resistors acts at 200 MS/s) and the wave of R12.
+     - Tail sub-units and folder line diodes 40/4 um. The first load unit, the whole load at 200 MS/s, is two 5.73/45.68 um units in parallel (523 um^2). Pairs 56/0.25 um at IC about 0.65. Eight attempts are recorded in the design note "Folding core: crossing accuracy of the second core".
+     - crossings at tt, 20 samples (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`): 0.106 to 0.268 / 0.133 to 0.221 LSB (200 / 50 MS/s) on the schematic, and zc_sigma_lsb 0.137 to 0.263 LSB with the extracted core (`make pex`). Limit 0.35 LSB, goal 0.30 LSB.
+   * - R12
+     - high
+     - A systematic wave by pair index. With no mismatch at tt and 200 MS/s, T17 to T31 read +0.12 to +0.25 LSB and T35 to T46 -0.20 to -0.29 LSB in all four folders.
+     - Two causes, found from operating points at crossings of pair 1 (T20) and pair 2 (T36). Each tail current follows its source voltage, and with the centring gate on tap 4k + 16 the centring tail sat lowest of all, so the tails on outp and outn did not balance. The pre-distorted end taps also change the neighbour residual 16 LSB away. The centring gate of folders 1 to 3 moved to tap 4k + 40, which balances the tail currents at every interior crossing. The residual part (about 0.7 uA) stays, as the price of the end-tap pre-distortion.
+     - Operating points of the design note "Folding core: crossing accuracy of the second core", section 2: the unbalance at T20 went from +2.47 to +0.17 uA and at T36 from -4.76 to -1.34 uA. crossings with no mismatch at tt: zc_sigma_lsb 0.094 / 0.104 LSB, against 0.220 / 0.172 LSB for the first core.
+   * - R13
+     - high
+     - End folds at the corners. The end-fold error was 0.97 LSB at ff_hot and 200 MS/s against 0.45 LSB, and the tt pre-distortion overshot at ss_cold (0.51 LSB at 50 MS/s).
+     - Ladder refitted by least squares at tt. Lower pair IC (66/0.15 um pairs) and a steered centring pair in folder 1 were tried and dropped (same design note, section 3). A fixed ladder can't cover the 1.1 LSB spread between ss_cold and ff_hot, and a fit over every corner leaves about 0.62 LSB at the worst one. The goal of 0.45 LSB is not met at three corners. Its cost on the ramps is in the README results table, and its cost on the model spectrum can be shown only once the model is built.
+     - crossings with no mismatch (`signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0`, and config/ss_hot.toml at ss_hot): end-fold error 0.22 / 0.44 LSB at tt, 0.28 / 0.52 LSB at ss_cold, 0.75 / 0.44 LSB at ff_hot and 0.79 / 0.46 LSB at ss_hot (200 / 50 MS/s), on the schematic.
+   * - R14
+     - medium
+     - Tail headroom at tap 0, ss_cold. The estimate gave 0.12 V on the tail of folder 0's first pair with vin 5 LSB below VREFL, against a Vdsat of about 0.16 V.
+     - No change. The operating point shows the tail saturated with 43 mV to spare and 2.6% low in current, which the crossing figures at ss_cold already contain (T1 to T3 within 0.12 LSB at 200 MS/s).
+     - Operating points at ss_cold (design note "Folding core: crossing accuracy of the second core", section 4): source 0.178 V at vin = 0.90 V, Vdsat 0.135 V, 133.6 uA against 137.2 uA in the tail of pair 1.
+   * - R15
+     - medium
+     - Comparator offset referred to vin was 0.21 LSB at tt and about 0.31 LSB at ff_hot, against 0.15 LSB. The track_hold left 0.34 LSB of settling error at ss_cold and 200 MS/s.
+     - NMOS cascode over each preamp input device, preamp pair 26/0.5 um and loads of about 6 kOhm (gain about 7), latch input pair 10/0.2 um and NMOS cross pair 6/0.15 um, with a stronger latch tail and output stage to keep the decision time. Hold capacitor 1.6 pF (design notes "Comparator offset above its budget" and "Track-and-hold settling at ss_cold"). At ff_hot the phase slope of 0.96 / 0.85 keeps the offset above budget, and its cost goes to the model.
+     - comparator_offset, 20 samples (`signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 20`): 1.72 / 1.70 mV at tt, 0.122 / 0.136 LSB through the second core's smallest slopes of 1.41 / 1.25; 1.64 / 1.56 mV at ss_cold (0.089 / 0.098 LSB); 1.97 / 1.94 mV at ff_hot (0.205 / 0.228 LSB, above budget); 1.71 / 1.67 mV at ss_hot (0.143 / 0.153 LSB). track_hold at ss_cold: settle_err_200_lsb 0.160 LSB.
+   * - R16
+     - medium
+     - A ramp of 0.25 LSB steps can't see settling, so dynamics were checked only by sine_200 at tt.
+     - sine_200 run at ss_cold and ss_hot besides tt.
+     - sine_200 with the extracted core (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot`): SINE_RESULTS.
+   * - R17
+     - medium
+     - The supply_ripple testbench left the 16 preamps off the phases with a false reason, its tone-period comment was wrong by a factor of 10, and a design note quoted 0.155 LSB against the 0.027 LSB then reported.
+     - Preamps on the phases, comments corrected, and an .ac check at the worst crossing (supply_ripple_ac, config/ripple_ac.toml). The 0.155 LSB belonged to the first core, whose 260 um pairs coupled the tone into the ladder taps, and both methods agree on both cores (design note "Supply-ripple testbench").
+     - `signoff sim signoff/tahfoldadc.toml supply_ripple --corner tt --samples 0` against `signoff sim config/ripple_ac.toml supply_ripple_ac --corner tt --samples 0 --at vin_dc=V`: 0.155 / 0.152 LSB on the first core and 0.026 / 0.025 LSB on the core of that time. supply_ripple_shift with 20 samples at each corner on the extracted core is in the README.
+   * - R18
+     - medium
+     - Measurement tests that could not fail. With the code changed on a copy, all 90 tests still passed for ten changes to the crossing and ripple figures (worst picks replaced by the best or the mean, abs dropped, sigma about zero, sign and direction checks removed). The swapped-bit SINAD case had no known value.
+     - Self-made cases under tests/cases/, written by tests/cases/generate.py (offsets, signs, end folds, slopes and one worse crossing, each in both orders), tests of the sign and direction checks, and the swapped-bit SINAD checked against 29.39 dB from a three-parameter sine fit.
+     - pytest: each of the ten changes, applied on a copy, now fails at least one test, and the clean code passes every test.
+   * - R19
+     - low
+     - The README stated a 1 us recovery after a change of the speed pin that no run showed, said psr ran 20 samples where the target passed none, and cited build/ folders that a reader can't find.
+     - The README names the command behind every figure, states the speed-change recovery as open until the speed testbench exists, and make psr passes --samples 20.
+     - README results table.
+   * - R20
+     - medium
+     - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, with the ramps at 20 to 34 min each on one thread.
+     - The run time of a converter run is set by ngspice, which lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the encoder and its bridges) is in it, and ignores .option trtol. `set xtrtol=4` cut short_200 and short_50 by 27 to 33% but changed one code of short_50 at tt, so it was not adopted (design note "Ramp run time and the XSPICE time-step tolerance"). The extracted core adds its own configuration of about 13 min on 2 cores.
+     - Whole `.ci/run` in a fresh clone: CI_RESULTS.
 
 3 Runs behind the table
 =======================
 
-Each run above was made with `signoff sim` on the schematics, one thread a run, and its folder under build/ is named in the table. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core.
+Each run above was made with `signoff sim`, one thread a run, and is named by its command. The build/ folders that R1 to R10 name held the runs of the first converter and are not kept. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it.
+
+4 Crossed corners
+=================
+
+`make crossed` runs the shortest testbench of each block once, with no mismatch, at four corners that the supply and temperature ranges allow besides the locked ones: ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, ss with resistors and capacitors low, and ff with resistors and capacitors high (config/crossed.toml). The design note "Crossed corners" gives every figure. On the first converter the latch decision at ss with low passives (307.5 ps) and the preamp gain at ff and 1.71 V (3.94) missed their budgets, and both now meet them (270.2 ps, 5.70). CROSSED_RESULTS
+

@@ -14,4 +14,4 @@ The crossings testbench also instantiates the ladder, the bias block and sixteen
 
 ## 3 Fix
 
-None in the layout. The row can pass only once the ladder, bias and preamp are drawn. Until then it is an open item with the figure above.
+The ladder, the bias block and the preamp were drawn as well (layout/ladder.py, layout/bias.py and layout/preamp.py, run by `make layout`), and signoff/folding_core.toml gives every cell of the crossings testbench its layout. `signoff run signoff/folding_core.toml -j 2` then passed the row on the extracted netlists of all four cells, with zc_sigma_lsb from 0.126 to 0.281 LSB over the 20 samples at tt. The drawn ladder first failed Magic's P+poly.1a rule on its 0.50 um segments, which the design note "Ladder layout: shortest segments fail Magic's DRC" covers.
