@@ -73,10 +73,13 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole, and either verdict can fail the target
+# Both configurations run whole, and either verdict can fail the target.
+# The core's run shares the cores that the long converter ramps leave idle,
+# and its report is printed after the converter's.
 signoff: all
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	$(SIGNOFF) run $(CORE) || status=$$?; exit $$status
+	status=0; $(SIGNOFF) run $(CORE) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; cat build/signoff_core.log; exit $$status
 
 clean:
 	rm -rf build
