@@ -55,7 +55,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - No slow-hot corner for settling and regeneration.
      - make corners also runs ss_hot from config/ss_hot.toml, outside CI. It stays out of CI because a converter ramp takes 20 to 35 min on one thread and the CI run already holds six of them.
-     - `signoff sim config/ss_hot.toml ramp_200 ramp_50 sine_200 --corner ss_hot` on the second core: SS_HOT_RESULTS.
+     - `signoff sim config/ss_hot.toml ramp_200 ramp_50 sine_200 --corner ss_hot` on the second core: ramp_200 with 0 missing codes, 0 reversals, code error 1 LSB, DNL 0.5 LSB and 12.16 mW; sine_200 35.09 dB; ramp_50 still running when this was written.
    * - R8
      - low
      - Speed change. One gate line for all 156 tail sub-units recovers slowly after a change of the speed pin.
@@ -105,7 +105,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - A ramp of 0.25 LSB steps can't see settling, so dynamics were checked only by sine_200 at tt.
      - sine_200 run at ss_cold and ss_hot besides tt.
-     - sine_200 with the extracted core (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot`): SINE_RESULTS.
+     - sine_200 with the extracted core (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot`): 37.17 dB at tt, 37.04 dB at ss_cold and 35.09 dB at ss_hot, against 32 dB and the 34 dB goal.
    * - R17
      - medium
      - The supply_ripple testbench left the 16 preamps off the phases with a false reason, its tone-period comment was wrong by a factor of 10, and a design note quoted 0.155 LSB against the 0.027 LSB then reported.
@@ -125,7 +125,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, with the ramps at 20 to 34 min each on one thread.
      - The run time of a converter run is set by ngspice, which lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the encoder and its bridges) is in it, and ignores .option trtol. `set xtrtol=4` cut short_200 and short_50 by 27 to 33% but changed one code of short_50 at tt, so it was not adopted (design note "Ramp run time and the XSPICE time-step tolerance"). The extracted core adds its own configuration of about 13 min on 2 cores.
-     - Whole `.ci/run` in a fresh clone: CI_RESULTS.
+     - Whole `.ci/run` in a fresh clone: still running when this was written.
 
 3 Runs behind the table
 =======================
@@ -135,5 +135,5 @@ Each run above was made with `signoff sim`, one thread a run, and is named by it
 4 Crossed corners
 =================
 
-`make crossed` runs the shortest testbench of each block once, with no mismatch, at four corners that the supply and temperature ranges allow besides the locked ones: ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, ss with resistors and capacitors low, and ff with resistors and capacitors high (config/crossed.toml). The design note "Crossed corners" gives every figure. On the first converter the latch decision at ss with low passives (307.5 ps) and the preamp gain at ff and 1.71 V (3.94) missed their budgets, and both now meet them (270.2 ps, 5.70). CROSSED_RESULTS
+`make crossed` runs the shortest testbench of each block once, with no mismatch, at four corners that the supply and temperature ranges allow besides the locked ones: ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, ss with resistors and capacitors low, and ff with resistors and capacitors high (config/crossed.toml). The design note "Crossed corners" gives every figure. On the first converter the latch decision at ss with low passives (307.5 ps) and the preamp gain at ff and 1.71 V (3.94) missed their budgets, and both now meet them (270.2 ps, 5.70). The second core was run again at the crossed corners with `signoff sim config/crossed.toml crossings short_200 short_50 --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`. Every 16-cycle converter run kept every code within one code of the ideal code, which is what a sample placed on a transition allows. With no mismatch the core read zc_sigma_lsb 0.193, 0.397, 0.207 and 0.417 LSB at the four corners, and the end-fold error reached 0.73 and 0.77 LSB at the two ff corners, close to the 0.75 LSB of the locked ff_hot corner (R13). No row of the specification applies there, because crossing_sigma is held at tt. One block figure is still open: the track_hold's hold droop at ff, 85 C and 1.71 V (settle_err_50_lsb 0.290 LSB, against under 0.06 LSB at the locked corners), which is listed in signoff/pending.
 

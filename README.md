@@ -19,27 +19,60 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 ## 2 Results
 
-The results below come from `signoff sim` runs of the committed schematics on 2026-12-20, one corner a run, with junction areas and estimated wire loads. They are transistor figures. No figure comes from an extracted layout or from the model yet, because neither is built. The run folders are named in the last column. `make test` repeats every run in `signoff run signoff/tahfoldadc.toml`.
+The figures below come from `signoff sim` and `signoff run` on the committed netlists at 2026-12-21, one thread a run. Each names the command that made it. "Extracted" means that the folding core was drawn by `make layout` and simulated from its Magic extraction, with the other blocks on their schematics with junction areas and estimated wire loads. The ramps and sines of Table 1 ran with the extracted core and the ladder, bias and preamp still on their schematics. Those three blocks were drawn after these runs began, and the 16-cycle runs short_200 and short_50 at ss_cold and ff_hot with all four blocks extracted kept every code within one code of the ideal code. "Schematic" means that every block ran from its schematic. No figure comes from the model yet, because it is not built.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
-|---|---|---|---|---|---|---|
-| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | met | ramp_200 at each corner (build/v3/ramp_200_*) |
-| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | met | same |
-| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | met | same |
-| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | met | same |
-| Analog supply power, 200 MS/s | 18 mW at tt | 12.35 | 11.15 | 13.66 | met | same |
-| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | met | ramp_50 at each corner (build/v3/ramp_50_*) |
-| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | met | same |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.33 | 3.02 | 3.68 | met | same |
-| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 36.0 | | | met | sine_200 at tt (build/v3/sine) |
-| Sigma of fine crossings, 20 mismatch samples | 0.35 LSB | 0.178 to 0.528 | | | missed, open | crossings at tt (build/v2/xs20), schematic core |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.027 | 0.027 | 0.026 | met | supply_ripple at each corner (build/v2/psr), schematic core |
-| SNDR, model, both modes | 32 dB | | | | open, model not built | |
-| Model and transistor transitions | 0.25 LSB RMS | | | | open, model not built | |
-| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | met | encoder_bench (Icarus) |
-| Encoder slack and routing | 0 | | | | open, flow not built | |
+Table 1 gives the converter and core rows by corner. The ramps at ss_hot run outside sign-off, and that corner is printed for information.
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot corner of `make corners` has not been run yet.
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Status | Command |
+|---|---|---|---|---|---|---|---|
+| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | `make corners MODE=200` |
+| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | same |
+| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | met | same |
+| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.25 | 0.5 | met | same |
+| Analog supply power, 200 MS/s | 18 mW at tt | 12.99 | 11.72 | 14.39 | 12.16 | met | same |
+| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | running | met | `make corners MODE=50` |
+| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | running | met | same |
+| Largest DNL, 50 MS/s ramp (information) | | 0.5 | 0.25 | 0.5 | running | | same |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.15 | 3.83 | running | met | same |
+| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 37.17 | 37.04 | | 35.09 | met | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot` |
+| Sigma of fine crossings, 20 samples, extracted | 0.35 LSB | 0.126 to 0.281 | | | | met | `signoff run signoff/folding_core.toml` |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples, extracted | 0.3 LSB | in the CI run | in the CI run | in the CI run | | met | `signoff run signoff/tahfoldadc.toml` |
+| SNDR, model, both modes | 32 dB | | | | | open, model not built | |
+| Model and transistor transitions | 0.25 LSB RMS | | | | | open, model not built | |
+| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | met | `signoff sim signoff/tahfoldadc.toml encoder_bench` |
+| Encoder slack and routing | 0 | | | | | open, flow not built | |
+
+Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot ramps come from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on its own.
+
+Table 2 compares the core's figures on the schematic and extracted. The schematic figures come from runs made before the core was drawn, with its wire estimates, or with `--schematic`, as the command says.
+
+| Figure at tt | Schematic | Extracted | Commands |
+|---|---|---|---|
+| zc_sigma_lsb, worst of 20 samples | 0.268 (200 MS/s), 0.221 (50 MS/s) | 0.281 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20` before the core was drawn, `signoff run signoff/folding_core.toml` after |
+| zc_sigma_lsb, no mismatch | 0.104 | 0.106 | `signoff sim signoff/folding_core.toml crossings --corner tt --samples 0`, with and without `--schematic` |
+| sinad_db of sine_200 | 36.82 | 37.17 | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, before and after the core was drawn |
+| Wiring capacitance of folding_core | 40 fF a folder output and 15 fF a phase, estimated | 4.30 pF in all, 161 to 191 fF a folder output | `signoff run signoff/folding_core.toml` (pex) |
+
+Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | Command |
+|---|---|---|---|---|---|
+| End-fold error, 200 / 50 MS/s (LSB, budget 0.45) | 0.22 / 0.44 | 0.28 / 0.52 | 0.75 / 0.44 | 0.79 / 0.46 | `signoff sim signoff/tahfoldadc.toml crossings --samples 0 --schematic` at each corner |
+| Smallest phase slope, 200 / 50 MS/s | 1.41 / 1.25 | 1.85 / 1.60 | 0.96 / 0.85 | 1.20 / 1.09 | same |
+| Comparator offset sigma, 20 samples, 200 / 50 MS/s (mV) | 1.72 / 1.70 | 1.64 / 1.56 | 1.97 / 1.94 | 1.71 / 1.67 | `signoff sim signoff/tahfoldadc.toml comparator_offset --samples 20` at each corner |
+| Same, referred to vin (LSB, budget 0.15) | 0.122 / 0.136 | 0.089 / 0.098 | 0.205 / 0.228 | 0.143 / 0.153 | same, through the slopes above |
+| Latch decision with 1 mV (ps, budget 300) | 198.7 | 285.7 | 147.9 | 284.4 | `signoff sim signoff/tahfoldadc.toml latch_decision` at each corner |
+| Track-and-hold settling error, 200 MS/s (LSB) | 0.007 | 0.160 | 0.001 | 0.114 | `signoff sim signoff/tahfoldadc.toml track_hold` at each corner |
+
+The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s), ff_hot and ss_hot (200 MS/s), and the comparator offset above its 0.15 LSB budget at ff_hot and at ss_hot (50 MS/s). Neither is a row of the specification. Both feed the model's spectrum, which is not built yet, and the ramps above hold every row at every corner with them.
+
+At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run keeps every code within one code of the ideal code. The track_hold's hold droop at ff, 85 C and 1.71 V (0.290 LSB at 50 MS/s) is open and listed in signoff/pending.
+
+### 2.1 Layout
+
+`make layout` draws the folding core, and for the core's own sign-off also the ladder, the bias block and the preamp, with gdstk from the kit's unit devices. `signoff run signoff/folding_core.toml` finds zero DRC errors and an LVS match on all four cells. The folding core measures 253.5 x 516.7 um.
+
+![Layout of the folding core](doc/folding_core_layout.png)
 
 ## 3 Getting started
 
@@ -49,7 +82,8 @@ The project needs the tools below, all of which the `chip` machine image holds. 
 |---|---|
 | ngspice 45 with XSPICE d_cosim | every transistor bench |
 | Icarus Verilog 13 | the encoder in d_cosim and its testbench |
-| Python 3.11 with numpy, matplotlib and pytest | measurement scripts, gm/ID tables, tests |
+| Python 3.11 with numpy, matplotlib, pytest and gdstk | measurement scripts, gm/ID tables, tests, layout |
+| Magic, Netgen and KLayout | unit devices from the kit's generators, DRC, LVS and extraction through `signoff` |
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS means signed off |
 | SKY130 PDK under $PDK_ROOT | device models |
 
@@ -58,7 +92,7 @@ Two commands cover normal use.
     make typical    # both ramps at tt on transistors, with DNL and code histogram
     make test       # builds everything, runs pytest, then signoff run, whole
 
-`make typical` prints the histogram and DNL of each ramp and copies a plot of them to build/plots/. `make test` ends with the verdict of `signoff run signoff/tahfoldadc.toml`. While open items remain in signoff/pending that verdict is SIGNOFF OPEN, which is not a sign-off.
+`make typical` prints the histogram and DNL of each ramp and copies a plot of them to build/plots/. `make test` ends with the verdicts of `signoff run` on signoff/tahfoldadc.toml and signoff/folding_core.toml. While open items remain in signoff/pending that verdict is SIGNOFF OPEN, which is not a sign-off.
 
 ## 4 Make targets
 
@@ -68,10 +102,16 @@ The targets are listed in the following table.
 |---|---|
 | typical | ramp_200 and ramp_50 at tt, histogram and DNL printed and plotted |
 | corners MODE=200 or 50 | the ramp of that mode at tt, ss_cold and ff_hot, and at ss_hot from config/ss_hot.toml |
+| crossed | the shortest testbench of each block at the four crossed corners of config/crossed.toml |
+| offset | comparator offset with 20 fixed-seed mismatch samples at tt |
 | mc | crossings with 20 fixed-seed mismatch samples at tt |
 | psr | supply_ripple at tt, ss_cold and ff_hot, 20 samples each |
+| layout | draws folding_core, ladder, bias and preamp into build/gds/ and the layout pictures under doc/ |
+| pex | crossings with 20 samples at tt on the extracted cells of signoff/folding_core.toml |
 | gmid | sweeps nfet_01v8 and pfet_01v8 into the gm/ID tables under gmid/ |
-| test | encoder build, pytest, `signoff run signoff/tahfoldadc.toml` |
+| test | encoder build, layout, pytest, `signoff run` on both configurations under signoff/ |
+
+The make variable JOBS (default 2) sets the cores of crossed and offset, and of the first part of corners.
 
 ## 5 Ports
 
@@ -88,7 +128,7 @@ The top-level subcircuit tahfoldadc (cells/tahfoldadc.spice) has the ports below
 | fine0 to fine15 | out | fine comparator outputs, at vdda levels |
 | coarse0 to coarse2 | out | coarse comparator outputs, at vdda levels |
 
-The first 1 us of codes after a change of the speed pin is not valid.
+After a change of the speed pin the codes are not valid until the tail gate lines have settled. A transient of the core at tt gave 0.40 us for the change from 50 to 200 MS/s. The speed testbench that will give the figure at ss_cold is not built yet.
 
 ## 6 Repository
 
@@ -100,12 +140,13 @@ The repository is organised as follows.
 | benches/ | ngspice testbenches |
 | rtl/, tb/ | encoder, its d_cosim wrapper and its self-checking testbench |
 | tahfold/ | measurement and design scripts (Python) |
-| tests/ | pytest tests, planted faults under tests/faults/ |
+| tests/ | pytest tests, their self-made cases under tests/cases/, planted faults under tests/faults/ |
+| layout/ | gdstk scripts of the drawn cells |
 | gmid/ | gm/ID tables, generated by `make gmid` |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| config/ | configurations kept out of sign-off (ss_hot) |
+| config/ | configurations kept out of sign-off (ss_hot, crossed corners, the .ac check of the supply tone) |
 | doc/ | design review table and design notes |
 
 ## 7 Sign-off
 
-`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The rows judge schematics with junction areas and estimated wire loads, because the core has no layout yet.
+`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
