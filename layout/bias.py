@@ -2,7 +2,7 @@
 # ============================================================================
 # bias.py: draws bias from the kit's unit devices
 # ============================================================================
-from drawing import CELLS, ROOT, build_cell, dummy, flatten, kind_of, read_subcircuits, split, unit_of
+from drawing import ROOT, build_leaf, dummy, kind_of, split, unit_of
 
 PICTURE = ROOT / "doc" / "bias_layout.png"
 TOP     = "bias"
@@ -81,10 +81,7 @@ def floorplan(devices):
 
 
 def main():
-    subcircuits = read_subcircuits([CELLS / f"{TOP}.spice"])
-    ports = subcircuits[TOP][0]
-    devices = flatten(subcircuits, TOP, "", {p: p for p in ports})
-    build_cell(TOP, ports, devices, floorplan(devices), PICTURE)
+    build_leaf(TOP, floorplan, PICTURE)
 
 
 if __name__ == "__main__":

@@ -473,3 +473,11 @@ def build_cell(name, ports, devices, rows, picture_path):
     picture(top, picture_path, name)
     print(f"layout: {path.relative_to(ROOT)}, {width:.1f} x {height:.1f} um, "
           f"{sum(len(r) for r, _ in rows)} units in {len(rows)} rows")
+
+
+def build_leaf(name, floorplan, picture_path):
+    """build_cell for a cell that stands alone in cells/NAME.spice."""
+    subcircuits = read_subcircuits([CELLS / f"{name}.spice"])
+    ports = subcircuits[name][0]
+    devices = flatten(subcircuits, name, "", {p: p for p in ports})
+    build_cell(name, ports, devices, floorplan(devices), picture_path)

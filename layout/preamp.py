@@ -2,7 +2,7 @@
 # ============================================================================
 # preamp.py: draws preamp from the kit's unit devices
 # ============================================================================
-from drawing import CELLS, ROOT, build_cell, dummy, flatten, read_subcircuits, split
+from drawing import ROOT, build_leaf, dummy, split
 
 PICTURE = ROOT / "doc" / "preamp_layout.png"
 TOP     = "preamp"
@@ -50,10 +50,7 @@ def floorplan(devices):
 
 
 def main():
-    subcircuits = read_subcircuits([CELLS / f"{TOP}.spice"])
-    ports = subcircuits[TOP][0]
-    devices = flatten(subcircuits, TOP, "", {p: p for p in ports})
-    build_cell(TOP, ports, devices, floorplan(devices), PICTURE)
+    build_leaf(TOP, floorplan, PICTURE)
 
 
 if __name__ == "__main__":
