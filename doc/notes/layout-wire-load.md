@@ -25,4 +25,4 @@ The metal4 spines of a phase's p and n sides were first placed 0.6 um apart, whi
 
 ## 4 Effect
 
-The crossings testbench is a slow ramp, so the extra load does not move its figures. At tt with no mismatch it gave zc_sigma_lsb = 0.1417 on the extracted core and 0.1418 on the schematic (`signoff sim ... crossings --corner tt --samples 0 -j 1`, with and without `--schematic`, on the drawing before the partner rule). With 20 mismatch samples at tt the final drawing gave zc_sigma_lsb from 0.137 to 0.263 LSB (`signoff run build/layout/folding_core.toml -j 2`), against 0.35 LSB allowed. The load does slow the settling of the folder outputs in the 2.5 ns hold at 200 MS/s. That has not been simulated with the extracted core, so the converter runs should be repeated on it before the wire estimates leave the converter.
+The crossings testbench is a slow ramp, so the extra load does not move its figures. At tt with no mismatch it gave zc_sigma_lsb = 0.1417 on the extracted core and 0.1418 on the schematic (`signoff sim ... crossings --corner tt --samples 0 -j 1`, with and without `--schematic`, on the drawing before the partner rule). With 20 mismatch samples at tt the final drawing gave zc_sigma_lsb from 0.137 to 0.263 LSB (`signoff run build/layout/folding_core.toml -j 2`), against 0.35 LSB allowed. The load does slow the settling of the folder outputs in the 2.5 ns hold at 200 MS/s. The 128-sample sine with the extracted core gave 37.17 dB at tt (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`), 37.04 dB at ss_cold and 35.09 dB at ss_hot (`signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot`), against 36.82 dB on the schematic with the wire estimates at tt, so the settling still holds.
