@@ -55,7 +55,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - No slow-hot corner for settling and regeneration.
      - make corners also runs ss_hot from config/ss_hot.toml, outside CI. It stays out of CI because a converter ramp takes 20 to 35 min on one thread and the CI run already holds six of them.
-     - `signoff sim config/ss_hot.toml ramp_200 ramp_50 sine_200 --corner ss_hot` on the second core: ramp_200 with 0 missing codes, 0 reversals, code error 1 LSB, DNL 0.5 LSB and 12.16 mW; sine_200 35.09 dB; ramp_50 still running when this was written.
+     - `signoff sim config/ss_hot.toml ramp_200 ramp_50 sine_200 --corner ss_hot` on the second core: ramp_200 with 0 missing codes, 0 reversals, code error 1 LSB, DNL 0.5 LSB and 12.16 mW, ramp_50 with 0 missing codes, 0 reversals, code error 1 LSB, DNL 0.5 LSB and 3.25 mW, and sine_200 at 35.09 dB.
    * - R8
      - low
      - Speed change. One gate line for all 156 tail sub-units recovers slowly after a change of the speed pin.

@@ -30,10 +30,10 @@ Table 1 gives the converter and core rows by corner. The ramps at ss_hot run out
 | Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | met | same |
 | Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.25 | 0.5 | met | same |
 | Analog supply power, 200 MS/s | 18 mW at tt | 12.99 | 11.72 | 14.39 | 12.16 | met | same |
-| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | running | met | `make corners MODE=50` |
-| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | running | met | same |
-| Largest DNL, 50 MS/s ramp (information) | | 0.5 | 0.25 | 0.5 | running | | same |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.15 | 3.83 | running | met | same |
+| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | `make corners MODE=50` |
+| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | same |
+| Largest DNL, 50 MS/s ramp (information) | | 0.5 | 0.25 | 0.5 | 0.5 | | same |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.15 | 3.83 | 3.25 | met | same |
 | SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 37.17 | 37.04 | | 35.09 | met | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot` |
 | Sigma of fine crossings, 20 samples, extracted | 0.35 LSB | 0.126 to 0.281 | | | | met | `signoff run signoff/folding_core.toml` |
 | Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples, extracted | 0.3 LSB | in the CI run | in the CI run | in the CI run | | met | `signoff run signoff/tahfoldadc.toml` |
