@@ -80,7 +80,7 @@ The table below holds every finding of both reviews and of the first converter r
      - high
      - Tail mismatch and tail output conductance. The folder tail sub-units were 10/1 um, and at 50 MS/s a tail is one sub-unit. crossing_sigma read 0.528 LSB in the worst of 20 samples, 8 samples above 0.35. At 200 MS/s the rest was pair Vth (about 0.15 LSB), load mismatch (about 0.11 LSB, because only one of the four series load resistors acts at 200 MS/s) and the wave of R12.
      - Tail sub-units and folder line diodes 40/4 um. The first load unit, the whole load at 200 MS/s, is two 5.73/45.68 um units in parallel (523 um^2). Pairs 56/0.25 um at IC about 0.65. Eight attempts are recorded in the design note "Folding core: crossing accuracy of the second core".
-     - crossings at tt, 20 samples (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`): 0.106 to 0.268 / 0.133 to 0.221 LSB (200 / 50 MS/s) on the schematic, and zc_sigma_lsb 0.137 to 0.263 LSB with the extracted core (`make pex`). Limit 0.35 LSB, goal 0.30 LSB.
+     - crossings at tt, 20 samples (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`): 0.106 to 0.268 / 0.133 to 0.221 LSB (200 / 50 MS/s) on the schematic, 0.137 to 0.263 LSB with the extracted core and the other blocks on their schematics (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`), and 0.127 to 0.311 LSB with the ladder, bias and preamp extracted too (`signoff run signoff/folding_core.toml` in the fresh-clone CI run). Limit 0.35 LSB, met. The 0.30 LSB goal is missed by sample 3 of the last run.
    * - R12
      - high
      - A systematic wave by pair index. With no mismatch at tt and 200 MS/s, T17 to T31 read +0.12 to +0.25 LSB and T35 to T46 -0.20 to -0.29 LSB in all four folders.
@@ -125,7 +125,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, with the ramps at 20 to 34 min each on one thread.
      - The run time of a converter run is set by ngspice, which lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the encoder and its bridges) is in it, and ignores .option trtol. `set xtrtol=4` cut short_200 and short_50 by 27 to 33% but changed one code of short_50 at tt, so it was not adopted (design note "Ramp run time and the XSPICE time-step tolerance"). The extracted core adds its own configuration of about 13 min on 2 cores.
-     - Whole `.ci/run` in a fresh clone: still running when this was written.
+     - Whole `.ci/run` in a fresh clone with an empty HOME on 8 cores (2026-12-21): 72.7 min of wall time and about 517 core-minutes (user and system time), pytest 113 passed, tahfoldadc SIGNOFF OPEN with both faults caught, folding_core SIGNOFF PASS. The first 10 min shared the machine with one other ramp. This is above the 45 min goal and needs the xtrtol lever or fewer concurrent runs, and it is recorded here as open.
 
 3 Runs behind the table
 =======================

@@ -35,20 +35,20 @@ Table 1 gives the converter and core rows by corner. The ramps at ss_hot run out
 | Largest DNL, 50 MS/s ramp (information) | | 0.5 | 0.25 | 0.5 | 0.5 | | same |
 | Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.15 | 3.83 | 3.25 | met | same |
 | SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 37.17 | 37.04 | | 35.09 | met | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot` |
-| Sigma of fine crossings, 20 samples, extracted | 0.35 LSB | 0.126 to 0.281 | | | | met | `signoff run signoff/folding_core.toml` |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples, extracted | 0.3 LSB | in the CI run | in the CI run | in the CI run | | met | `signoff run signoff/tahfoldadc.toml` |
+| Sigma of fine crossings, 20 samples, extracted | 0.35 LSB | 0.127 to 0.311 | | | | met | `signoff run signoff/folding_core.toml` |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples, extracted | 0.3 LSB | 0.040 to 0.041 | 0.041 to 0.043 | 0.038 to 0.042 | | met | `signoff run signoff/tahfoldadc.toml` |
 | SNDR, model, both modes | 32 dB | | | | | open, model not built | |
 | Model and transistor transitions | 0.25 LSB RMS | | | | | open, model not built | |
 | Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | met | `signoff sim signoff/tahfoldadc.toml encoder_bench` |
 | Encoder slack and routing | 0 | | | | | open, flow not built | |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot ramps come from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on its own.
+Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot ramps come from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on its own. The sign-off run of `make test` in a fresh clone, with all four drawn blocks extracted, gave the same ramp rows at tt, ss_cold and ff_hot, with power within 0.01 mW of the table, DNL of 0.5 LSB at ff_hot (200 MS/s) and 0.25 LSB at tt (50 MS/s), and 36.72 dB for the sine at tt.
 
 Table 2 compares the core's figures on the schematic and extracted. The schematic figures come from runs made before the core was drawn, with its wire estimates, or with `--schematic`, as the command says.
 
 | Figure at tt | Schematic | Extracted | Commands |
 |---|---|---|---|
-| zc_sigma_lsb, worst of 20 samples | 0.268 (200 MS/s), 0.221 (50 MS/s) | 0.281 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20` before the core was drawn, `signoff run signoff/folding_core.toml` after |
+| zc_sigma_lsb, worst of 20 samples | 0.268 (200 MS/s), 0.221 (50 MS/s) | 0.311 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20` before the core was drawn, `signoff run signoff/folding_core.toml` after |
 | zc_sigma_lsb, no mismatch | 0.104 | 0.106 | `signoff sim signoff/folding_core.toml crossings --corner tt --samples 0`, with and without `--schematic` |
 | sinad_db of sine_200 | 36.82 | 37.17 | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, before and after the core was drawn |
 | Wiring capacitance of folding_core | 40 fF a folder output and 15 fF a phase, estimated | 4.30 pF in all, 161 to 191 fF a folder output | `signoff run signoff/folding_core.toml` (pex) |

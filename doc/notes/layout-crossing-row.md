@@ -14,4 +14,4 @@ The crossings testbench also instantiates the ladder, the bias block and sixteen
 
 ## 3 Fix
 
-The ladder, the bias block and the preamp were drawn as well (layout/ladder.py, layout/bias.py and layout/preamp.py, run by `make layout`), and signoff/folding_core.toml gives every cell of the crossings testbench its layout. `signoff run signoff/folding_core.toml -j 2` then passed the row on the extracted netlists of all four cells, with zc_sigma_lsb from 0.126 to 0.281 LSB over the 20 samples at tt. The drawn ladder first failed Magic's P+poly.1a rule on its 0.50 um segments, which the design note "Ladder layout: shortest segments fail Magic's DRC" covers.
+The ladder, the bias block and the preamp were drawn as well (layout/ladder.py, layout/bias.py and layout/preamp.py, run by `make layout`), and signoff/folding_core.toml gives every cell of the crossings testbench its layout. `signoff run signoff/folding_core.toml -j 2` then passed the row on the extracted netlists of all four cells, with zc_sigma_lsb from 0.126 to 0.281 LSB over the 20 samples at tt. After the ladder segments were lengthened for the generator, the sign-off run of `make test` in a fresh clone gave 0.127 to 0.311 LSB. The longer segments change the resistor sizes, so every sample draws differently. The drawn ladder first failed Magic's P+poly.1a rule on its 0.50 um segments, which the design note "Ladder layout: shortest segments fail Magic's DRC" covers.
