@@ -465,6 +465,11 @@ def build_cell(name, ports, devices, rows, picture_path):
     folder = generate(drawn, BUILD / f"units_{name}")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     units = {unit: read_unit(library, folder, unit) for unit in drawn}
+    write_cell(name, ports, rows, library, units, picture_path)
+
+
+def write_cell(name, ports, rows, library, units, picture_path):
+    """Wires the placed rows and writes the GDS and picture."""
     top, width, height = draw(name, ports, rows, library, units)
 
     path = GDS / f"{name}.gds"

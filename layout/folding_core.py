@@ -6,8 +6,8 @@ import math
 
 import gdstk
 
-from drawing import (BUILD, CELLS, GDS, GROUND, KIT, ROOT, UNIT_GAP, draw, flatten, generate,
-                     kind_of, picture, read_subcircuits, read_unit, unit_of)
+from drawing import (BUILD, CELLS, GROUND, KIT, ROOT, UNIT_GAP, flatten, generate, kind_of,
+                     read_subcircuits, read_unit, unit_of, write_cell)
 
 PICTURE = ROOT / "doc" / "folding_core_layout.png"
 TOP     = "folding_core"
@@ -145,14 +145,7 @@ def main():
     units = {unit: read_unit(library, folder, unit) for unit in needed}
 
     rows = floorplan(devices, {u: units[u][1][2] - units[u][1][0] for u in units})
-    top, width, height = draw(TOP, core_ports, rows, library, units)
-
-    path = GDS / f"{TOP}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    picture(top, PICTURE, TOP)
-    print(f"layout: {path.relative_to(ROOT)}, {width:.1f} x {height:.1f} um, "
-          f"{sum(len(r) for r, _ in rows)} units in {len(rows)} rows")
+    write_cell(TOP, core_ports, rows, library, units, PICTURE)
 
 
 if __name__ == "__main__":
