@@ -83,3 +83,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Model, encoder flow, block benches and datasheet
+# ----------------------------------------------------------------------------
+include $(sort $(wildcard mk/*.mk))

@@ -15,7 +15,7 @@ module encoder (
   logic [2:0]  coarse_q;
   logic [17:0] ring;
   logic [15:0] voted;
-  logic [4:0]  ones;
+  logic [15:0] level;
   logic [4:0]  position;
   logic [1:0]  fold;
   logic [1:0]  fold_sync;
@@ -55,13 +55,17 @@ module encoder (
   // --------------------------------------------------------------------------
   // Position within the period
   // --------------------------------------------------------------------------
-  always_comb begin
-    ones = '0;
-    for (int p = 0; p < 16; p++)
-      ones = ones + 5'(voted[p]);
-  end
+  // The voted ring fills from voted[0] upward in the lower half and empties
+  // from voted[0] upward in the upper half, so level is a thermometer that
+  // starts at level[0] in both. Its top is found by a binary search over
+  // the levels, because a 16-input adder missed 200 MHz at the slow corner.
+  assign level = voted[0] ? voted : ~voted;
 
-  assign position = voted[0] ? ones - 5'd1 : 5'd31 - ones;
+  assign position[4] = ~voted[0];
+  assign position[3] = level[8];
+  assign position[2] = level[{position[3], 3'b100}];
+  assign position[1] = level[{position[3:2], 2'b10}];
+  assign position[0] = level[{position[3:1], 1'b1}];
 
   // --------------------------------------------------------------------------
   // Fold and bit synchronisation
