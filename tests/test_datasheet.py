@@ -1,0 +1,173 @@
+# ============================================================================
+# test_datasheet.py: datasheet record, INL and missing parts
+# ============================================================================
+import numpy as np
+import pytest
+
+from tahfold import datasheet
+
+VREFL = 0.95
+VREFH = 1.59
+LSB   = (VREFH - VREFL) / 64
+RUN   = "sign-off run tests (synthetic)"
+
+
+# ----------------------------------------------------------------------------
+# Synthetic record
+# ----------------------------------------------------------------------------
+def ramp_rows(shift=None):
+    """256 quarter-LSB samples from 0.125 LSB; shift moves one transition (code, LSB)."""
+    rows = []
+    for sample in range(datasheet.RAMP_CODES):
+        position = 0.125 + 0.25 * sample
+        code = int(np.floor(position))
+        if shift and code == shift[0] and position - code < shift[1]:
+            code -= 1
+        rows.append({"sample": sample, "vin_v": f"{VREFL + position * LSB:.6f}", "vrefl_v": VREFL,
+                     "vrefh_v": VREFH, "code": code})
+    return rows
+
+
+def histogram_text(rows):
+    hits = np.bincount([row["code"] for row in rows], minlength=64)
+    dnl = hits / 4.0 - 1.0
+    lines = ["code,hits,dnl_lsb"] + [f"{code},{hits[code]},{'' if code in (0, 63) else f'{dnl[code]:.3f}'}"
+                                     for code in range(64)]
+    return "\n".join(lines) + "\n"
+
+
+def write_record(record, spectra=False, noise=True):
+    rows = ramp_rows()
+    put = datasheet.write_record_file
+    put(record / "values.csv", RUN, "row,where,value,unit,netlist\n"
+        "missing_codes_200,tt,0.0,,schematic\ncrossing_sigma,tt sample 1,0.2,LSB,configured\n"
+        "crossing_sigma,tt sample 2,0.3,LSB,configured\n")
+    put(record / "table.md", RUN, "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+        "|---|---|---|---|---|---|---|---|\n"
+        "| Missing codes, 200 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |\n", "html")
+    put(record / "run.csv", RUN, "key,value\nschematic_cells,clock_driver track_hold latch\n")
+    for mode in datasheet.MODES:
+        put(record / f"ramp_{mode}_codes.csv", RUN, datasheet.csv_text(list(rows[0]), rows))
+        put(record / f"ramp_{mode}_histogram.csv", RUN, histogram_text(rows))
+    crossings = [{"sample": sample, "mode": mode, "transition": transition, "error_lsb": 0.01 * sample}
+                 for sample in (1, 2) for mode in datasheet.MODES for transition in range(1, 64)]
+    put(record / "crossings.csv", RUN, datasheet.csv_text(["sample", "mode", "transition", "error_lsb"], crossings))
+    if spectra:
+        for mode in datasheet.MODES:
+            put(record / f"spectrum_tt_{mode}.csv", RUN, "bin,dBFS\n" + "".join(f"{b},{-80 + (b == 127) * 80}\n"
+                                                                             for b in range(2048)))
+    if noise:
+        put(record / "noise.csv", "signoff sim run noise (synthetic)",
+            "corner,th_noise_uv,folder_noise_200_uv,folder_noise_50_uv\ntt,35.00,280.00,240.00\n")
+
+
+# ----------------------------------------------------------------------------
+# INL from the recorded codes
+# ----------------------------------------------------------------------------
+def test_ideal_ramp_has_no_transition_error():
+    assert np.nanmax(np.abs(datasheet.transition_errors(ramp_rows()))) == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("late", [0.25, 0.5])
+def test_late_transition_reads_its_shift(late):
+    errors = datasheet.transition_errors(ramp_rows(shift=(20, late)))
+    assert errors[19] == pytest.approx(late, abs=1e-4)
+    assert np.count_nonzero(np.abs(errors) > 1e-4) == 1
+
+
+def test_inl_sign_follows_the_reference_line():
+    rows = ramp_rows()
+    for row in rows:
+        row["vrefl_v"] = VREFL + 0.5 * LSB
+        row["vrefh_v"] = VREFH + 0.5 * LSB
+    errors = datasheet.transition_errors(rows)
+    assert np.nanmax(np.abs(errors + 0.5)) == pytest.approx(0, abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Record and datasheet
+# ----------------------------------------------------------------------------
+def test_datasheet_from_record_without_spectra(tmp_path):
+    write_record(tmp_path / "record")
+    data = datasheet.load_record(tmp_path / "record")
+    datasheet.write_datasheet(data, tmp_path)
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "model spectra and SNDR figures are not yet available" in text
+    assert not list(tmp_path.glob("datasheet_spectrum_*.png"))
+    assert "0.2 to 0.3" in text
+    assert "35.0 (0.0035)" in text
+    assert "speed-change testbench has not been run yet" in text
+    for name in ("datasheet_linearity.png", "datasheet_histogram.png", "datasheet_crossings.png"):
+        assert (tmp_path / name).stat().st_size < 100_000
+
+
+def test_spectra_are_drawn_when_recorded(tmp_path):
+    write_record(tmp_path / "record", spectra=True)
+    (tmp_path / "datasheet_spectrum_ff_hot_50.png").write_bytes(b"stale")
+    datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
+    assert sorted(path.name for path in tmp_path.glob("datasheet_spectrum_*.png")) == [
+        "datasheet_spectrum_tt_200.png", "datasheet_spectrum_tt_50.png"]
+    assert "holds no model spectrum" not in (tmp_path / "datasheet.md").read_text()
+
+
+def test_every_pending_item_is_listed(tmp_path):
+    write_record(tmp_path / "record")
+    datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
+    text = (tmp_path / "datasheet.md").read_text()
+    for key, _ in datasheet.load_pending():
+        assert f"| {key} |" in text
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    status = datasheet.main(["build", "--run", str(tmp_path / "none"), "--record", str(tmp_path / "record"),
+                             "--doc", str(tmp_path), "--noise", str(tmp_path / "none"),
+                             "--speed", str(tmp_path / "none")])
+    assert status == 1
+    assert "no record" in capsys.readouterr().err
+
+
+def test_record_file_without_its_header_fails(tmp_path):
+    write_record(tmp_path / "record")
+    path = tmp_path / "record" / "crossings.csv"
+    path.write_text(path.read_text().split("\n", 1)[1])
+    with pytest.raises(datasheet.DatasheetError, match="generator"):
+        datasheet.load_record(tmp_path / "record")
+
+
+def test_short_ramp_record_fails(tmp_path):
+    write_record(tmp_path / "record")
+    path = tmp_path / "record" / "ramp_50_codes.csv"
+    path.write_text("\n".join(path.read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="253 codes"):
+        datasheet.load_record(tmp_path / "record")
+
+
+def test_incomplete_run_fails(tmp_path, capsys):
+    run = tmp_path / "run" / "spec"
+    (run / "ramp_200" / "tt").mkdir(parents=True)
+    (run / "table.md").write_text("| Row |\n")
+    status = datasheet.main(["record", "--run", str(run), "--record", str(tmp_path / "record"),
+                             "--noise", str(tmp_path / "none"), "--speed", str(tmp_path / "none")])
+    assert status == 1
+    assert "not a complete run" in capsys.readouterr().err
+
+
+def test_noise_log_without_a_figure_fails(tmp_path):
+    folder = tmp_path / "noise"
+    (folder / "tt").mkdir(parents=True)
+    (folder / "tt" / "run.log").write_text("th_noise_uv = 3.5e+01\nfolder_noise_200_uv = 2.8e+02\n")
+    with pytest.raises(datasheet.DatasheetError, match="folder_noise_50_uv"):
+        datasheet.record_noise([folder], tmp_path / "record")
+
+
+def test_speed_figures_come_from_the_post_log(tmp_path):
+    folder = tmp_path / "ss_cold"
+    folder.mkdir()
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    (folder / "post.log").write_text("recovery_to_50_cycles = 3\nrecovery_to_200_cycles = 17\n"
+                                     "invalid_before_change = 0\nsamples = 117\n")
+    assert datasheet.record_speed([folder], tmp_path / "record")
+    run, body = datasheet.read_record_file(tmp_path / "record" / "speed.csv")
+    assert "ss_cold" in run
+    assert datasheet.csv_rows(body) == [{"corner": "ss_cold", "recovery_to_50_cycles": "3",
+                                         "recovery_to_200_cycles": "17", "invalid_before_change": "0"}]
