@@ -18,7 +18,7 @@
 
 vin vin_s 0 pwl(0 {first - step / 2} {tstop} {first + step * (tstop / period - 0.5)})
 
-.tran 50p {tstop} 0 250p
+.tran 50p {tstop} 0 {period / 20}
 .save v(clk) v(vinp) v(vreflp) v(vrefhp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .save i(vdda) v(vdda) v(window)
 
@@ -31,6 +31,9 @@ vin vin_s 0 pwl(0 {first - step / 2} {tstop} {first + step * (tstop / period - 0
 vwindow window 0 {warmup * period}
 
 .control
+* ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE
+* devices are in it. xtrtol = 4 sets it back toward the block benches' 7.
+set xtrtol=4
 set wr_singlescale
 set wr_vecnames
 run

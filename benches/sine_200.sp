@@ -23,6 +23,8 @@ vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 10)
 .save v(clk) v(vinp) v(vreflp) v(vrefhp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control
+* As in the ramps, xtrtol stands in for the trtol that XSPICE forces to 1
+set xtrtol=4
 set wr_singlescale
 set wr_vecnames
 run
