@@ -15,7 +15,7 @@ CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 
 .PHONY: all typical corners crossed offset mc psr test pytest signoff gmid layout pex clean
 
-all: build/encoder.vvp layout
+all: build/encoder.vvp layout model
 
 # ----------------------------------------------------------------------------
 # Encoder for d_cosim

@@ -146,13 +146,13 @@ set poly_ratio = "$&poly_ratio"
 
 * 200 MS/s, hold node and phase 4
 * After noise the totals are the current plot and the spectra the previous.
-noise v(hold) vinth dec 20 10k 100g
+noise v(hold) vinth dec 10 10k 100g
 set total = "$&onoise_total"
 setplot previous
 let th_200 = 1e6 * $total / (onoise_spectrum[0] / inoise_spectrum[0])
 set th_200 = "$&th_200"
 
-noise v(ph4p, ph4n) vinf dec 20 10k 100g
+noise v(ph4p, ph4n) vinf dec 10 10k 100g
 set total = "$&onoise_total"
 setplot previous
 let folder_200 = 1e6 * $total / (onoise_spectrum[0] / inoise_spectrum[0])
@@ -160,13 +160,13 @@ set folder_200 = "$&folder_200"
 
 * 50 MS/s
 alter vspeed dc = 0
-noise v(hold) vinth dec 20 10k 100g
+noise v(hold) vinth dec 10 10k 100g
 set total = "$&onoise_total"
 setplot previous
 let th_50 = 1e6 * $total / (onoise_spectrum[0] / inoise_spectrum[0])
 set th_50 = "$&th_50"
 
-noise v(ph4p, ph4n) vinf dec 20 10k 100g
+noise v(ph4p, ph4n) vinf dec 10 10k 100g
 set total = "$&onoise_total"
 setplot previous
 let folder_50 = 1e6 * $total / (onoise_spectrum[0] / inoise_spectrum[0])
