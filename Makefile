@@ -77,7 +77,7 @@ pytest:
 # The core's run shares the cores that the long converter ramps leave idle,
 # and its report is printed after the converter's.
 signoff: all
-	status=0; $(SIGNOFF) run $(CORE) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	status=0; $(SIGNOFF) run $(CORE) -j 1 > build/signoff_core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	wait $$core || status=$$?; cat build/signoff_core.log; exit $$status
 
