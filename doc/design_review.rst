@@ -127,6 +127,22 @@ The table below holds every finding of both reviews and of the first converter r
      - The run time of a converter run is set by ngspice, which lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the encoder and its bridges) is in it, and ignores .option trtol. `set xtrtol=4` cut short_200 and short_50 by 27 to 33% but changed one code of short_50 at tt, so it was not adopted (design note "Ramp run time and the XSPICE time-step tolerance"). The extracted core adds its own configuration of about 13 min on 2 cores.
      - Whole `.ci/run` in a fresh clone with an empty HOME on 8 cores (2026-12-21): 72.7 min of wall time and about 517 core-minutes (user and system time), pytest 113 passed, tahfoldadc SIGNOFF OPEN with both faults caught, folding_core SIGNOFF PASS. The first 10 min shared the machine with one other ramp. This is above the 45 min goal and needs the xtrtol lever or fewer concurrent runs, and it is recorded here as open.
 
+   * - R21
+     - high
+     - Encoder timing. The stock flow routed the encoder with no violation, but the 16-input count of ones put 13 cells between the registers, and setup missed by 1.74 ns at the slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V, with the 5% derate). No flow setting recovered more than 0.1 ns of it (design note "Encoder setup miss at the slow corner").
+     - The count of ones is replaced by a binary search over the voted ring, which after the vote is a thermometer from fine[0] upward in either half of the period. The latency stays at two cycles, and the encoder testbench and the seam fault behave as before.
+     - `SIGNOFF_DIR=build/enc_flow2 flow/run_encoder.sh`: worst_slack_ns 0.087 (the reset path rst_n to d[0] at the slow corner), route_violations 0, 25 registers and 1819 um^2 of cells.
+   * - R22
+     - medium
+     - Model bench run time. A model run took 3.2 to 3.7 min on one thread against the plan's 2 min, and 30 runs (15 for the rows and 15 for the model fault) enter CI. Half of a run is the .noise estimate, whose six operating points of the whole loaded core each fall back to gmin stepping.
+     - The noise sweeps take 10 points a decade instead of 20, which moved the estimates by under 0.2%, and the phase crossings come from a 1 us ramp with a lag correction. Skipping the first Newton attempt (`.option noopiter`) saved 4 s of 83 and was not kept. The remaining time is accepted and counted in the CI time of R20.
+     - `signoff sim signoff/tahfoldadc.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/noise`: 34.83, 30.72 and 39.66 uV for the track_hold and 283.99, 210.77 and 426.77 uV for a folder at 200 MS/s, against 34.87, 30.75, 39.70 and 284.25, 210.97, 427.17 uV with 20 points a decade.
+   * - R23
+     - medium
+     - The model leaves out the preamplifier's settling, the kickback between comparators and the track-and-hold pedestal, and its phases settle with one time constant a mode.
+     - Agreement with the transistors is the measure: a pedestal taken from the track-and-hold bench made the agreement worse (0.263 against 0.154 LSB RMS) and was left out (design note "Track-and-hold pedestal left out of the model"). The one-pole fit leaves 20% of a phase step at 2.5 ns against 21% in the step response.
+     - model_agreement at tt (`signoff sim` of the bench in a scratch configuration, run build/model_dev/a1): transition_rms_lsb 0.143, largest difference 0.26 LSB.
+
 3 Runs behind the table
 =======================
 
