@@ -76,11 +76,7 @@ pytest:
 # Both configurations run whole, and either verdict can fail the target.
 # The core's run shares the cores that the long converter ramps leave idle,
 # and its report is printed after the converter's.
-# signoff starts the runs in the order of the specification's rows, so with
-# one job a core the seven converter ramps and the sine fill the machine and
-# the model agreement's own ramp waits behind every short run. Twice as many
-# jobs as cores start it within the first quarter hour.
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: all
 	status=0; $(SIGNOFF) run $(CORE) -j 1 > build/signoff_core.log 2>&1 & core=$$!; \

@@ -26,7 +26,7 @@ vspeed speed  0      {vdd}
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
-vvin   vin_s  0      pwl(0 0.90 14.8u 1.64)
+vvin   vin_s  0      pwl(0 0.90 7.4u 1.64)
 rvin   vin_s  vin    50
 
 * ----------------------------------------------------------------------------
@@ -58,9 +58,9 @@ xpre14 vdda vssa ph14p ph14n nb_pre nb_pre_x speed_b pre14p pre14n preamp
 xpre15 vdda vssa ph15p ph15n nb_pre nb_pre_x speed_b pre15p pre15n preamp
 
 .control
-* The tone runs through a slow ramp of vin: 1 LSB takes 200 ns, so each
-* crossing is passed with 2 tone periods inside 1 LSB and 8 inside the fit
-* window. A one-point .ac at each of the 126 operating points took 60 s a
+* The tone runs through a slow ramp of vin: 1 LSB takes 100 ns, so each
+* crossing is passed with 1 tone period inside 1 LSB and 4 inside the fit
+* window of +-2 LSB. A one-point .ac at each of the 126 operating points took 60 s a
 * sample in the compatibility mode that sign-off runs, so the shift is
 * fitted from this transient. The .ac check at the worst crossing is the
 * supply_ripple_ac testbench.
@@ -70,7 +70,7 @@ set wr_vecnames
 save v(vin) v(vrefl) v(vrefh) v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(ph4p) v(ph4n) v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n) v(ph8p) v(ph8n) v(ph9p) v(ph9n) v(ph10p) v(ph10n) v(ph11p) v(ph11n) v(ph12p) v(ph12n) v(ph13p) v(ph13n) v(ph14p) v(ph14n) v(ph15p) v(ph15n)
 
 * 200 MS/s
-tran 5n 14.8u 0 5n
+tran 5n 7.4u 0 5n
 let d0 = v(ph0p) - v(ph0n)
 let d1 = v(ph1p) - v(ph1n)
 let d2 = v(ph2p) - v(ph2n)
@@ -91,7 +91,7 @@ wrdata ripple_200.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 
 * 50 MS/s
 alter vspeed dc = 0
-tran 5n 14.8u 0 5n
+tran 5n 7.4u 0 5n
 let d0 = v(ph0p) - v(ph0n)
 let d1 = v(ph1p) - v(ph1n)
 let d2 = v(ph2p) - v(ph2n)

@@ -17,9 +17,9 @@ from tahfold.crossings import (MODES, PHASES, STEPS, TRANSITIONS, CrossingError,
                                zero_crossings)
 from tahfold.spiceout import read_wrdata
 
-TONE_HZ        = 10e6
-WINDOW_PERIODS = 4
-SEARCH_LSB     = 4.0
+TONE_HZ    = 10e6
+WINDOW_LSB = 2.0
+SEARCH_LSB = 4.0
 
 
 def tone_fit(time, diff, centre, frequency=TONE_HZ):
@@ -42,7 +42,9 @@ def shifts(table, frequency=TONE_HZ):
     vrefl = float(np.mean(table["v(vrefl)"]))
     vrefh = float(np.mean(table["v(vrefh)"]))
     lsb = (vrefh - vrefl) / STEPS
-    half_window = WINDOW_PERIODS / frequency
+    # The window is set in vin, because over a wider span the cubic no longer
+    # follows the phase and part of its residue is read as tone
+    half_window = WINDOW_LSB * lsb / rate
 
     result = []
     for transition in TRANSITIONS:

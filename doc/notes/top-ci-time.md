@@ -1,0 +1,25 @@
+# CI time with the model and its agreement ramp
+
+## 1 Failure
+
+The first whole `.ci/run` with the model, the encoder flow and the model agreement in the sign-off was stopped after 7 min, because its job list showed that it would run far past the 50 min goal. The six converter ramps and the sine held seven of the eight jobs, and the eighth ran the crossings samples one after another. The model agreement's own ramp, about 30 min of work, had not started.
+
+## 2 Cause
+
+`signoff run` starts the runs in the order of the specification's rows, whatever a bench's `minutes` and its place in the configuration. A probe configuration with two command benches (build folder /tmp/order, `signoff run --only spec` with -j 1 and -j 2) ran the bench of the first row first at every corner, although the other bench came first in the file and had `minutes = 60`. A row of the project's own file, after the included limits, ran last as well. The model agreement is the fifteenth row, after the crossing row (20 samples), the supply-ripple row (60 samples) and the three model rows (15 runs). With one job a core these reach a free core only once the sine ends, and the model runs reach it only once the ramps end, so the agreement ramp would start after about 30 min and end after about 60. A job-by-job estimate with the measured run times (ramp 27 min, model run 3 min, crossings sample 0.55 min, ripple sample 0.5 min, flow 7 min) gave 69 min for the whole run with 8 jobs, 63 min with 12 and 57 min with 16.
+
+## 3 First fix, and its failure
+
+`make signoff` first gave the converter's sign-off twice as many jobs as cores, so that the short runs would pass through the extra jobs early. In the second fresh-clone run (commit c3f0fef) that failed in two ways. The supply-ripple samples took 2.4 min each on an idle core (129 to 146 s wall with two runs at once), not the 0.5 min of the estimate, so the 60 of them still came before the model runs, and the agreement ramp started only after 53 min. With 16 jobs on 8 cores every run also took about twice its own time, and four model runs at ss_cold passed their limit of 8 min and were stopped by sign-off. That run was stopped after 70 min.
+
+## 4 Fix
+
+The sign-off runs with one job a core again, and the model bench may take 20 min and the agreement bench 75 min. The work before the agreement row was cut:
+
+| Testbench | Change | Time a sample | Figure before and after | Run |
+|---|---|---|---|---|
+| crossings | 100 mV/us ramp with 20 ns steps, in place of 50 mV/us with 10 ns | 35 s against 83 s | zc_sigma_lsb 0.1265 and 0.2280 against 0.1264 and 0.2289 LSB | build/xcr/run |
+| supply_ripple | 100 mV/us ramp, fit window set as +-2 LSB of vin instead of +-4 tone periods | 75 s against 129 to 146 s | zc_shift_lsb 0.0399 and 0.0403 against 0.0401 and 0.0407 LSB | build/xcr/ripple2 |
+| noise (model bench) | 10 points a decade instead of 20 | 80 s against 93 s | within 0.2% | build/noise |
+
+Each pair ran as `signoff sim` of the committed testbench and of a copy with the change, in a scratch configuration, at tt with mismatch samples 1 and 2. The ripple window in vin keeps the old fit exactly at the old ramp rate, and the pytest cases of tahfold.ripple pass unchanged. A first try kept the window at 4 tone periods with the faster ramp, so that it spanned +-4 LSB, and read 0.0475 LSB, because the cubic then no longer follows the phase.
