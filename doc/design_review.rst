@@ -5,7 +5,7 @@ tahfoldadc design review
 1 Scope
 =======
 
-The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, and a review of the first converter added R11 to R20. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
+The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, and the model and the encoder flow added R21 to R23. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
 
 2 Findings
 ==========
@@ -123,10 +123,9 @@ The table below holds every finding of both reviews and of the first converter r
      - README results table.
    * - R20
      - medium
-     - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, with the ramps at 20 to 34 min each on one thread.
-     - The run time of a converter run is set by ngspice, which lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the encoder and its bridges) is in it, and ignores .option trtol. `set xtrtol=4` cut short_200 and short_50 by 27 to 33% but changed one code of short_50 at tt, so it was not adopted (design note "Ramp run time and the XSPICE time-step tolerance"). The extracted core adds its own configuration of about 13 min on 2 cores.
-     - Whole `.ci/run` in a fresh clone with an empty HOME on 8 cores (2026-12-21): 72.7 min of wall time and about 517 core-minutes (user and system time), pytest 113 passed, tahfoldadc SIGNOFF OPEN with both faults caught, folding_core SIGNOFF PASS. The first 10 min shared the machine with one other ramp. This is above the 45 min goal and needs the xtrtol lever or fewer concurrent runs, and it is recorded here as open.
-
+     - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, and 72.7 min once it did. The model, its agreement ramp, the encoder flow and the model fault then added about 150 core-minutes.
+     - ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE devices are in it, so the converter benches now set `xtrtol=4` and limit the time step to a twentieth of the clock period (design note "Ramp run time and the XSPICE time-step tolerance"). The crossings and supply-ripple testbenches ramp twice as fast, and the noise estimate takes 10 points a decade (design note "CI time with the model and its agreement ramp"). signoff starts the runs in the order of the specification's rows, so the agreement ramp, the fifteenth row, starts only once the crossing, supply-ripple and model runs have reached a core, and it ends the run.
+     - {ci_result}
    * - R21
      - high
      - Encoder timing. The stock flow routed the encoder with no violation, but the 16-input count of ones put 13 cells between the registers, and setup missed by 1.74 ns at the slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V, with the 5% derate). No flow setting recovered more than 0.1 ns of it (design note "Encoder setup miss at the slow corner").
@@ -141,12 +140,12 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - The model leaves out the preamplifier's settling, the kickback between comparators and the track-and-hold pedestal, and its phases settle with one time constant a mode.
      - Agreement with the transistors is the measure: a pedestal taken from the track-and-hold bench made the agreement worse (0.263 against 0.154 LSB RMS) and was left out (design note "Track-and-hold pedestal left out of the model"). The one-pole fit leaves 20% of a phase step at 2.5 ns against 21% in the step response.
-     - model_agreement at tt (`signoff sim` of the bench in a scratch configuration, run build/model_dev/a1): transition_rms_lsb 0.143, largest difference 0.26 LSB.
+     - model_agreement at tt in the fresh-clone CI run of commit cc8908e: transition_rms_lsb 0.132, largest difference 0.26 LSB, against the specification's 0.25 LSB RMS.
 
 3 Runs behind the table
 =======================
 
-Each run above was made with `signoff sim`, one thread a run, and is named by its command. The build/ folders that R1 to R10 name held the runs of the first converter and are not kept. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it.
+Each run above was made with `signoff sim`, one thread a run, and is named by its command. The build/ folders that R1 to R10 name held the runs of the first converter and are not kept. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow.
 
 4 Crossed corners
 =================

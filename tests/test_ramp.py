@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from bench_tables import STEPS, clock_and_codes, table_lines
 from tahfold import measure, ramp
 
 PERIOD = 5e-9
@@ -11,9 +12,6 @@ VREFL  = 0.95
 VREFH  = 1.59
 LSB    = (VREFH - VREFL) / 64
 VDDD   = 1.8
-STEPS  = 40
-EDGE   = 100e-12
-DELAY  = 200e-12
 
 
 # ----------------------------------------------------------------------------
@@ -27,18 +25,7 @@ def write_table(path, codes, vin, latency=2, extra_edges=2, swap=None, rows=None
     d0..d5 DELAY after falling edge n + WARMUP + latency. vin is a function
     of time. swap exchanges two output columns, rows cuts the table short.
     """
-    codes = np.asarray(codes, dtype=int)
-    edges = measure.WARMUP + codes.size + latency + extra_edges
-    time = np.arange(edges * STEPS + 1) * (PERIOD / STEPS)
-    phase = (time / PERIOD) % 1.0
-    clk = np.interp(phase, [0, 0.5 - EDGE / PERIOD / 2, 0.5 + EDGE / PERIOD / 2, 1 - EDGE / PERIOD, 1],
-                    [VDDD, VDDD, 0, 0, VDDD])
-    clk[0] = 0.0
-
-    falls = (np.arange(edges) + 0.5) * PERIOD
-    passed = np.searchsorted(falls + DELAY, time, side="right")
-    index = passed - 1 - latency - measure.WARMUP
-    shown = np.where((index >= 0) & (index < codes.size), codes[np.clip(index, 0, codes.size - 1)], 0)
+    time, clk, shown = clock_and_codes(codes, PERIOD, VDDD, latency, extra_edges)
 
     columns = {
         "time": time,
@@ -53,14 +40,7 @@ def write_table(path, codes, vin, latency=2, extra_edges=2, swap=None, rows=None
         first, second = swap
         columns[first], columns[second] = columns[second], columns[first]
 
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    if rows is not None:
-        table = table[:rows]
-    with open(path, "w") as output:
-        output.write(" ".join(f"{name:<15}" for name in names) + "\n")
-        for row in table:
-            output.write(" ".join(f"{value: .8e}" for value in row) + "\n")
+    path.write_text("\n".join(table_lines(columns, rows)) + "\n")
     return path
 
 

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from bench_tables import STEPS, clock_and_codes, table_lines
 from tahfold import measure, speed
 
 PERIOD  = 20e-9
@@ -11,9 +12,6 @@ VREFL   = 0.95
 VREFH   = 1.59
 LSB     = (VREFH - VREFL) / 64
 VDD     = 1.8
-STEPS   = 40
-EDGE    = 100e-12
-DELAY   = 200e-12
 SAMPLES = 100
 TO_LOW  = 20
 TO_HIGH = 55
@@ -39,19 +37,7 @@ def change_time(sample):
 
 def write_table(path, codes, changes=((TO_LOW, 0.0), (TO_HIGH, VDD)), latency=2, rows=None, garble=None):
     """A wrdata table of the speed bench. codes[n] belongs to sample n after warm-up."""
-    codes = np.asarray(codes, dtype=int)
-    edges = measure.WARMUP + codes.size + latency
-    time = np.arange(edges * STEPS + 1) * (PERIOD / STEPS)
-    phase = (time / PERIOD) % 1.0
-    clk = np.interp(phase, [0, 0.5 - EDGE / PERIOD / 2, 0.5 + EDGE / PERIOD / 2, 1 - EDGE / PERIOD, 1],
-                    [VDD, VDD, 0, 0, VDD])
-    clk[0] = 0.0
-
-    falls = (np.arange(edges) + 0.5) * PERIOD
-    passed = np.searchsorted(falls + DELAY, time, side="right")
-    index = passed - 1 - latency - measure.WARMUP
-    shown = np.where((index >= 0) & (index < codes.size), codes[np.clip(index, 0, codes.size - 1)], 0)
-
+    time, clk, shown = clock_and_codes(codes, PERIOD, VDD, latency)
     pin = np.full_like(time, VDD)
     for sample, level in changes:
         pin[time >= change_time(sample)] = level
@@ -67,12 +53,7 @@ def write_table(path, codes, changes=((TO_LOW, 0.0), (TO_HIGH, VDD)), latency=2,
     for bit in range(6):
         columns[f"v(d{bit})"] = VDD * ((shown >> bit) & 1)
 
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    if rows is not None:
-        table = table[:rows]
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in table]
+    lines = table_lines(columns, rows)
     if garble is not None:
         lines[garble] = lines[garble].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")

@@ -19,30 +19,33 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 ## 2 Results
 
-The figures below come from `signoff sim` and `signoff run` on the committed netlists at 2026-12-21, one thread a run. Each names the command that made it. "Extracted" means that the folding core was drawn by `make layout` and simulated from its Magic extraction, with the other blocks on their schematics with junction areas and estimated wire loads. The ramps and sines of Table 1 ran with the extracted core and the ladder, bias and preamp still on their schematics. Those three blocks were drawn after these runs began, and the 16-cycle runs short_200 and short_50 at ss_cold and ff_hot with all four blocks extracted kept every code within one code of the ideal code. "Schematic" means that every block ran from its schematic. No figure comes from the model yet, because it is not built.
+The figures below come from the fresh-clone CI run of commit cc8908e (`make test`, which ends with `signoff run` on both configurations), one thread a run, unless a row names another command. The source of each figure is given as in the specification. "Transistors" means the whole converter in ngspice, with the drawn folding core, ladder, bias and preamp simulated from their Magic extractions and the track_hold, latch and clock_driver from their schematics with junction areas and estimated wire loads. "Extracted" means that every block of the testbench ran from its extraction. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample.
 
-Table 1 gives the converter and core rows by corner. The ramps at ss_hot run outside sign-off, and that corner is printed for information.
+The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner. A range covers the fixed-seed mismatch samples of a row. The ramps at ss_hot run outside sign-off, and that corner is printed for information.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Status | Command |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | `make corners MODE=200` |
-| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | same |
-| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | met | same |
-| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.25 | 0.5 | met | same |
-| Analog supply power, 200 MS/s | 18 mW at tt | 12.99 | 11.72 | 14.39 | 12.16 | met | same |
-| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | `make corners MODE=50` |
-| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | met | same |
-| Largest DNL, 50 MS/s ramp (information) | | 0.5 | 0.25 | 0.5 | 0.5 | | same |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.15 | 3.83 | 3.25 | met | same |
-| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 37.17 | 37.04 | | 35.09 | met | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, and `signoff sim config/ss_hot.toml sine_200 --corner ss_cold,ss_hot` |
-| Sigma of fine crossings, 20 samples, extracted | 0.35 LSB | 0.127 to 0.311 | | | | met | `signoff run signoff/folding_core.toml` |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples, extracted | 0.3 LSB | 0.040 to 0.041 | 0.041 to 0.043 | 0.038 to 0.042 | | met | `signoff run signoff/tahfoldadc.toml` |
-| SNDR, model, both modes | 32 dB | | | | | open, model not built | |
-| Model and transistor transitions | 0.25 LSB RMS | | | | | open, model not built | |
-| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | met | `signoff sim signoff/tahfoldadc.toml encoder_bench` |
-| Encoder slack and routing | 0 | | | | | open, flow not built | |
+| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
+| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
+| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | transistors | met |
+| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.25 | 0.5 | transistors | met |
+| Analog supply power, 200 MS/s | 18 mW at tt | 12.99 | 11.72 | 14.39 | 12.16 | transistors | met |
+| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
+| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
+| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.5 | 0.5 | transistors | |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.14 | 3.83 | 3.25 | transistors | met |
+| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 36.84 | | | | transistors | met |
+| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.126 to 0.310 | | | | extracted | met |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.039 to 0.043 | 0.040 to 0.045 | 0.038 to 0.043 | | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.42 to 35.63 | | model | met |
+| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 35.21 to 36.50 | 35.58 to 36.80 | 33.84 to 34.91 | | model | met |
+| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.31 | | model | met (stretch) |
+| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.132 | | | | model and transistors | met |
+| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | RTL | met |
+| Worst setup or hold slack, slow and fast corners, 5% derate | 0 ns | 0.087 | | | | routed encoder | met |
+| Routing violations after the stock flow | 0 | 0 | | | | routed encoder | met |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot ramps come from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on its own. The sign-off run of `make test` in a fresh clone, with all four drawn blocks extracted, gave the same ramp rows at tt, ss_cold and ff_hot, with power within 0.01 mW of the table, DNL of 0.5 LSB at ff_hot (200 MS/s) and 0.25 LSB at tt (50 MS/s), and 36.72 dB for the sine at tt.
+Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run before the converter benches took xtrtol 4 and before the encoder's count of ones became a binary search. The ramps at the three sign-off corners with xtrtol 4 gave the same rows as before it, with a few codes one code lower (design note "Ramp run time and the XSPICE time-step tolerance"). The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
 
 Table 2 compares the core's figures on the schematic and extracted. The schematic figures come from runs made before the core was drawn, with its wire estimates, or with `--schematic`, as the command says.
 
@@ -53,7 +56,7 @@ Table 2 compares the core's figures on the schematic and extracted. The schemati
 | sinad_db of sine_200 | 36.82 | 37.17 | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, before and after the core was drawn |
 | Wiring capacitance of folding_core | 40 fF a folder output and 15 fF a phase, estimated | 4.30 pF in all, 161 to 191 fF a folder output | `signoff run signoff/folding_core.toml` (pex) |
 
-Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner.
+Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The end-fold errors and slopes were taken with the crossings testbench before its ramp was made twice as fast, which moved zc_sigma_lsb by under 0.001 LSB on two samples at tt (design note "CI time with the model and its agreement ramp").
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | Command |
 |---|---|---|---|---|---|
@@ -64,11 +67,51 @@ Table 3 gives the block figures that no row holds, with no mismatch unless state
 | Latch decision with 1 mV (ps, budget 300) | 198.7 | 285.7 | 147.9 | 284.4 | `signoff sim signoff/tahfoldadc.toml latch_decision` at each corner |
 | Track-and-hold settling error, 200 MS/s (LSB) | 0.007 | 0.160 | 0.001 | 0.114 | `signoff sim signoff/tahfoldadc.toml track_hold` at each corner |
 
-The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s), ff_hot and ss_hot (200 MS/s), and the comparator offset above its 0.15 LSB budget at ff_hot and at ss_hot (50 MS/s). Neither is a row of the specification. Both feed the model's spectrum, which is not built yet, and the ramps above hold every row at every corner with them.
+The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s), ff_hot and ss_hot (200 MS/s), and the comparator offset above its 0.15 LSB budget at ff_hot and at ss_hot (50 MS/s). Neither is a row of the specification. Both enter the model through the measured crossings and thresholds, and its SNDR in Table 1 holds its rows at every corner with them.
 
 At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run keeps every code within one code of the ideal code. The track_hold's hold droop at ff, 85 C and 1.71 V (0.290 LSB at 50 MS/s) is open and listed in signoff/pending.
 
-### 2.1 Layout
+### 2.1 Real-number model
+
+The model (model/tahfold_model.sv, run in Verilator) holds the track-and-hold with its measured tracking time constant and a seeded noise of the .noise estimate, the 16 phases as Hermite curves through their measured zero crossings, slopes and swings, a first-order settling of each phase with the measured time constant between hold and strobe, the 19 measured comparator thresholds, and the project's own rtl/encoder.sv behind them. The model bench (`python3 -m tahfold.model`) runs the block testbenches benches/model_phases.sp, benches/model_offsets.sp, benches/model_track.sp and benches/noise.sp through the sign-off header and netlist of its corner and sample, writes the parameter file and runs three records of 4096 samples. The design note "Real-number model of tahfoldadc" gives its equations and the testbench behind each parameter. `make sndr MODE=200` or `MODE=50` runs it at tt with no mismatch and plots the spectrum under build/sndr/.
+
+Table 4 gives the model's time constants and figures at tt with no mismatch, from `make sndr MODE=50` in a fresh clone of commit cc8908e.
+
+| Parameter | 200 MS/s | 50 MS/s |
+|---|---|---|
+| Phase time constant | 1.568 ns | 3.712 ns |
+| Track time constant | 239.2 ps | same |
+| SNDR at 127/4096 fs | 36.84 dB | 37.03 dB |
+| SNDR at 1999/4096 fs | 34.81 dB | |
+
+The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. The phase time constant at 200 MS/s leaves about 20% of a phase step unsettled at the strobe, which is what holds the SNDR at 1999/4096 fs below that at 127/4096 fs. The preamplifier's own settling, kickback and the track-and-hold pedestal are not modelled (design review R23).
+
+### 2.2 Noise and speed change
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`). The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. Table 5 gives the estimates, referred to vin in uV rms.
+
+| Estimate | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Track_hold, sampled | 34.8 | 30.7 | 39.7 |
+| One folder, 200 MS/s | 284.0 | 210.8 | 426.8 |
+| One folder, 50 MS/s | 241.2 | 178.6 | 362.5 |
+
+The largest, 0.043 LSB at ff_hot, is small against the 0.29 LSB rms of quantisation. The model draws both as seeded noise.
+
+The speed-change testbench (`make speed`) is described in section 5. It gave 0 cycles to the first correct code in both directions at ss_cold.
+
+### 2.3 Encoder
+
+The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_encoder.sh) for sky130_fd_sc_hd at 200 MHz, and is then timed with the routed parasitics at the slow and fast corners, one corner a session, with a 5% derate. The count of ones in the fine code was first a 16-input adder, which missed setup by 1.74 ns at the slow corner, and is now a binary search over the voted ring (design review R21). Table 6 gives the flow's figures from the CI run. The worst path is the reset, from rst_n to d[0] at the slow corner, and the worst hold slack is 0.253 ns at the fast corner.
+
+| Figure | Value |
+|---|---|
+| Worst setup or hold slack | 0.087 ns |
+| Routing violations | 0 |
+| Registers | 25 |
+| Cell area | 1819 um^2 at 64% utilisation |
+
+### 2.4 Layout
 
 `make layout` draws the folding core, and for the core's own sign-off also the ladder, the bias block and the preamp, with gdstk from the kit's unit devices. `signoff run signoff/folding_core.toml` finds zero DRC errors and an LVS match on all four cells. The folding core measures 253.5 x 516.7 um.
 

@@ -20,4 +20,8 @@ Two block testbenches take most of the time. Every strobe of the 19 comparators 
 
 ## 3 Status
 
-The phase ramp was already shortened from the 14.8 us of the crossings testbench to 1 us, with the lag taken out as the design note "Phase time constant: the first staircase was too short" describes, and the comparator ramps were replaced by a search. Without mismatch the command took 3 min 11 s at tt (`make sndr MODE=200` with the scratch configuration, run build/sndr/run) and 3 min 23 s at ss_cold (`signoff sim build/model_dev/x.toml model --corner ss_cold --samples 0 -j 1`, run build/model_dev/m4), with the noise testbench taking 70 to 110 s of it. In the tt run the four testbenches took 36, 54, 1 and 93 s, and the three records 8 s. The bench therefore gets `minutes = 8` in its entry. Fewer points a decade in benches/noise.sp would save most of the rest, and that testbench belongs to the noise and speed work.
+The phase ramp was already shortened from the 14.8 us of the crossings testbench to 1 us, with the lag taken out as the design note "Phase time constant: the first staircase was too short" describes, and the comparator ramps were replaced by a search. Without mismatch the command took 3 min 11 s at tt (`make sndr MODE=200` with the scratch configuration, run build/sndr/run) and 3 min 23 s at ss_cold (`signoff sim build/model_dev/x.toml model --corner ss_cold --samples 0 -j 1`, run build/model_dev/m4), with the noise testbench taking 70 to 110 s of it. In the tt run the four testbenches took 36, 54, 1 and 93 s, and the three records 8 s. The bench first got `minutes = 8` in its entry.
+
+## 4 Later changes
+
+benches/noise.sp now sweeps 10 points a decade, which took its run from 124 to about 80 s at tt, because most of its time goes to six operating points that each fall back to gmin stepping, not to the sweep points. In a fresh-clone CI run with 16 jobs on 8 cores four model runs at ss_cold passed 8 min of wall time and were stopped by sign-off, so the entry now allows 20 min (design note "CI time with the model and its agreement ramp").
