@@ -125,7 +125,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, and 72.7 min once it did. The model, its agreement ramp, the encoder flow and the model fault then added about 150 core-minutes.
      - ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE devices are in it, so the converter benches now set `xtrtol=4` and limit the time step to a twentieth of the clock period (design note "Ramp run time and the XSPICE time-step tolerance"). The crossings and supply-ripple testbenches ramp twice as fast, and the noise estimate takes 10 points a decade (design note "CI time with the model and its agreement ramp"). signoff starts the runs in the order of the specification's rows, so the agreement ramp, the fifteenth row, starts only once the crossing, supply-ripple and model runs have reached a core, and it ends the run.
-     - {ci_result}
+     - Whole `.ci/run` in a fresh clone of commit cc8908e with an empty HOME on 8 cores: 95.2 min of wall time and 432 core-minutes (user and system time), pytest 158 passed, SIGNOFF PASS on both configurations with all faults caught. The spec check took 68.5 min, of which the agreement ramp, started after 45 min, was the last 24. The three faults took 25 min, because sign-off reran the 15 model runs of the model fault two at a time. This misses the specification's aim of 30 min and the goal of 50 min, and it is listed in signoff/pending as ci_time.
    * - R21
      - high
      - Encoder timing. The stock flow routed the encoder with no violation, but the 16-input count of ones put 13 cells between the registers, and setup missed by 1.74 ns at the slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V, with the 5% derate). No flow setting recovered more than 0.1 ns of it (design note "Encoder setup miss at the slow corner").

@@ -204,7 +204,7 @@ The repository is organised as follows.
 
 ## 7 Sign-off
 
-`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
+`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. In the fresh-clone CI run of commit cc8908e both configurations ended SIGNOFF PASS, and the whole run took 95.2 min on 8 cores, against the specification's aim of 30 min (listed in signoff/pending). `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
 
 The planted faults are listed in the following table. Each is a patch under tests/faults/ that sign-off applies to a copy of the project, and each must make its row fail.
 

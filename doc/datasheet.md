@@ -65,19 +65,19 @@ Table 3 gives each row of the specification.
 | Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
 | Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | transistors | met |
 | Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 12.99 |  |  | transistors | met |
-| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.459 |  |  | transistors | met |
-| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.72 |  |  | transistors | met |
+| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.46 |  |  | transistors | met |
+| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.84 |  |  | transistors | met |
 | Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 1 | transistors | met |
-| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1265 to 0.3109 |  |  | extracted | met |
-| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0398 to 0.0411 | 0.0414 to 0.0434 | 0.0384 to 0.0416 | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB |  |  |  | model, not yet available | not measured |
-| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB |  |  |  | model, not yet available | not measured |
-| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB |  |  |  | model, not yet available | stretch, not measured (stretch) |
-| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB |  |  |  | model, not yet available | not measured |
+| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1264 to 0.3104 |  |  | extracted | met |
+| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0391 to 0.0428 | 0.0404 to 0.045 | 0.0381 to 0.0432 | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.42 to 35.63 | model | met |
+| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 35.21 to 36.5 | 35.58 to 36.8 | 33.84 to 34.91 | model | met |
+| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.31 | model | stretch, met on the schematic (stretch) |
+| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.132 |  |  | model | met |
 | Encoder bench mismatches against the reference |  | at most 0 | 0 |  |  | RTL | met |
 | Unknown encoder outputs after reset |  | at most 0 | 0 |  |  | RTL | met |
-| Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns |  |  |  | routed netlist | not measured |
-| Routing violations after the stock flow |  | at most 0 |  |  |  | routed netlist | not measured |
+| Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns | 0.0873 |  |  | routed netlist | met |
+| Routing violations after the stock flow |  | at most 0 | 0 |  |  | routed netlist | met |
 | Single fine bubbles that move the code by more than one |  | at most 0 | 0 |  |  | RTL | met |
 
 DNL and power are binding at tt only. SNDR is taken from the real-number model, which reads its parameters from block simulations at the same corner.
@@ -104,7 +104,19 @@ The fine zero crossings of the 16 phases were measured on the extracted folding 
 
 ### 3.3 Model spectra
 
-The recorded run holds no model spectrum, so the model spectra and SNDR figures are not yet available. The SNDR rows in section 3 and the agreement of model and transistors are open.
+The spectra below come from the real-number model at fin = 127/4096 fs over 4096 samples, in run R1, from each corner's nominal run or else its first mismatch sample.
+
+![Model spectrum at 200 MS/s, ff_hot](datasheet_spectrum_ff_hot_200.png)
+
+![Model spectrum at 50 MS/s, ff_hot](datasheet_spectrum_ff_hot_50.png)
+
+![Model spectrum at 200 MS/s, ss_cold](datasheet_spectrum_ss_cold_200.png)
+
+![Model spectrum at 50 MS/s, ss_cold](datasheet_spectrum_ss_cold_50.png)
+
+![Model spectrum at 200 MS/s, tt](datasheet_spectrum_tt_200.png)
+
+![Model spectrum at 50 MS/s, tt](datasheet_spectrum_tt_50.png)
 
 ## 4 Noise
 
@@ -140,11 +152,7 @@ tahfoldadc is not released while any item below stands. Table 7 lists every row 
 | Item | Reason |
 |---|---|
 | crossed_hold_droop | track_hold hold droop at ff, 85 C, 1.71 V: settle_err_50_lsb 0.290 LSB against under 0.06 LSB at the locked corners; the off low-Vt PMOS switch leaks at 0.11 V from its source; a longer or regular-Vt PMOS is not tried yet; the 16-cycle converter runs there keep every code within one of ideal |
-| tahfoldadc:spec:sndr_200 | not measured |
-| tahfoldadc:spec:sndr_50 | not measured |
-| tahfoldadc:spec:model_agreement | not measured |
-| tahfoldadc:spec:encoder_slack | not measured |
-| tahfoldadc:spec:encoder_routing | not measured |
+| ci_time | the fresh-clone .ci/run of commit cc8908e took 95.2 min of wall time on 8 cores (432 core-minutes): signoff starts runs in the order of the specification's rows, so the model agreement's 30 min ramp starts after 45 min, behind the ramps, the 60 supply-ripple samples and the 15 model runs, and the model fault's 15 reruns ran two at a time for 25 min; cuts tried are in the design note on CI time |
 
 ## 8 Runs
 
@@ -152,6 +160,6 @@ Table 8 names the runs behind the figures. The datasheet is written by `make dat
 
 | Run | Source |
 |---|---|
-| R1 | sign-off run build/last_ci/spec (signoff 1.6c, verdict OPEN, logs of 2026-12-21 04:03 UTC, inputs 7d5e753f146d) |
+| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-21 09:47 UTC, inputs a2a9d06b3dc0) |
 | R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-21 06:52 UTC) |
 | R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-21 06:54 UTC) |

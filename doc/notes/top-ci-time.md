@@ -23,3 +23,7 @@ The sign-off runs with one job a core again, and the model bench may take 20 min
 | noise (model bench) | 10 points a decade instead of 20 | 80 s against 93 s | within 0.2% | build/noise |
 
 Each pair ran as `signoff sim` of the committed testbench and of a copy with the change, in a scratch configuration, at tt with mismatch samples 1 and 2. The ripple window in vin keeps the old fit exactly at the old ramp rate, and the pytest cases of tahfold.ripple pass unchanged. A first try kept the window at 4 tone periods with the faster ramp, so that it spanned +-4 LSB, and read 0.0475 LSB, because the cubic then no longer follows the phase.
+
+## 5 Result
+
+The fresh-clone `.ci/run` of commit cc8908e passed, with SIGNOFF PASS on both configurations, in 95.2 min of wall time and 432 core-minutes. The spec check took 68.5 min. The six ramps and the sine ended after about 35 min, the supply-ripple and model runs then filled the machine, and the agreement ramp started after about 45 min and ended the check. The three faults took 25 min more, because the model fault's 15 runs ran two at a time. The time is listed as open in signoff/pending. What is left to cut is mostly the agreement ramp's late start, which the order of the rows sets, and the work of the ramps themselves (about 27 min each on one thread).
