@@ -139,11 +139,17 @@ def test_step_constants_of_first_order_response():
     assert found_lag == pytest.approx([tau - model.EDGE_MIDDLE] * len(model.STEP_PHASES), rel=0.05)
 
 
-def test_ngspice_log_errors_fail(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
+def plain_header(folder):
+    """A header and an empty sign-off netlist for a deck of plain elements."""
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
     header.write_text("* header\n.param vdd=1.8\n")
     netlist.write_text("* cells\n")
+    return header, netlist
+
+
+def test_ngspice_log_errors_fail(tmp_path):
+    header, netlist = plain_header(tmp_path)
     broken = tmp_path / "broken.sp"
     broken.write_text("broken deck\nr1 a 0 1k\nv1 a 0 {vdd}\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(deck.DeckError):
@@ -151,10 +157,7 @@ def test_ngspice_log_errors_fail(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n.param vdd=1.8\n")
-    netlist.write_text("* cells\n")
+    header, netlist = plain_header(tmp_path)
     quiet = tmp_path / "quiet.sp"
     quiet.write_text("quiet deck\nr1 a 0 1k\nv1 a 0 {vdd}\n.control\nop\necho \"other = 1\"\n.endc\n.end\n")
     assert deck.run(quiet, tmp_path / "run", header, netlist)["other"] == 1
