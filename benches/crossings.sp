@@ -10,6 +10,8 @@ tahfoldadc crossings: slow vin ramp through the folding core, both speed modes
 .include ../cells/folding_core.spice
 .include ../cells/preamp.spice
 
+.option klu
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -20,12 +22,12 @@ rrefl  refl_s vrefl  10
 vrefhs refh_s 0      1.59
 rrefh  refh_s vrefh  10
 iibias vdda   ibias  10u
-vspeed speed  0      {vdd}
+vspeed speed  0      pwl(0 {vdd} 7.0u {vdd} 7.01u 0)
 
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
-vvin   vin_s  0      pwl(0 0.90 7.4u 1.64)
+vvin   vin_s  0      pwl(0 0.92 7.0u 1.62 7.2u 0.92 7.6u 0.92 14.6u 1.62)
 rvin   vin_s  vin    50
 
 * ----------------------------------------------------------------------------
@@ -61,50 +63,46 @@ xpre15 vdda vssa ph15p ph15n nb_pre nb_pre_x speed_b pre15p pre15n preamp
 * that sign-off runs, every DC sweep point fell back to gmin stepping. At
 * 100 mV/us the phases lag by 0.016 LSB (200 MS/s) and 0.037 LSB (50 MS/s),
 * nearly alike for every crossing, so the sigma is unchanged.
+* Both modes share one transient, because every operating point costs
+* about 4 s of gmin stepping. The speed pin falls at the top of the first
+* ramp, and the mode change then has 1 us to settle before the first
+* 50 MS/s crossing.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vrefl) v(vrefh) v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(ph4p) v(ph4n) v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n) v(ph8p) v(ph8n) v(ph9p) v(ph9n) v(ph10p) v(ph10n) v(ph11p) v(ph11n) v(ph12p) v(ph12n) v(ph13p) v(ph13n) v(ph14p) v(ph14n) v(ph15p) v(ph15n)
 
-* 200 MS/s
-tran 20n 7.4u 0 20n
-let d0 = v(ph0p) - v(ph0n)
-let d1 = v(ph1p) - v(ph1n)
-let d2 = v(ph2p) - v(ph2n)
-let d3 = v(ph3p) - v(ph3n)
-let d4 = v(ph4p) - v(ph4n)
-let d5 = v(ph5p) - v(ph5n)
-let d6 = v(ph6p) - v(ph6n)
-let d7 = v(ph7p) - v(ph7n)
-let d8 = v(ph8p) - v(ph8n)
-let d9 = v(ph9p) - v(ph9n)
-let d10 = v(ph10p) - v(ph10n)
-let d11 = v(ph11p) - v(ph11n)
-let d12 = v(ph12p) - v(ph12n)
-let d13 = v(ph13p) - v(ph13n)
-let d14 = v(ph14p) - v(ph14n)
-let d15 = v(ph15p) - v(ph15n)
-wrdata crossings_200.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* 0.3 LSB of vin a step
+tran 30n 14.6u 0 30n
+foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let d{$phase} = v(ph{$phase}p) - v(ph{$phase}n)
+end
 
-* 50 MS/s
-alter vspeed dc = 0
-tran 20n 7.4u 0 20n
-let d0 = v(ph0p) - v(ph0n)
-let d1 = v(ph1p) - v(ph1n)
-let d2 = v(ph2p) - v(ph2n)
-let d3 = v(ph3p) - v(ph3n)
-let d4 = v(ph4p) - v(ph4n)
-let d5 = v(ph5p) - v(ph5n)
-let d6 = v(ph6p) - v(ph6n)
-let d7 = v(ph7p) - v(ph7n)
-let d8 = v(ph8p) - v(ph8n)
-let d9 = v(ph9p) - v(ph9n)
-let d10 = v(ph10p) - v(ph10n)
-let d11 = v(ph11p) - v(ph11n)
-let d12 = v(ph12p) - v(ph12n)
-let d13 = v(ph13p) - v(ph13n)
-let d14 = v(ph14p) - v(ph14n)
-let d15 = v(ph15p) - v(ph15n)
-wrdata crossings_50.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* Ramp rows: up to 6.99 us at 200 MS/s, from 7.61 us at 50 MS/s
+set ramps = $curplot
+let first200 = 0
+let last200 = 0
+while time[last200 + 1] < 6.99u
+  let last200 = last200 + 1
+end
+let first50 = last200
+while time[first50] < 7.61u
+  let first50 = first50 + 1
+end
+let last50 = length(time) - 1
+
+* One table a mode
+foreach mode 200 50
+  setplot new
+  let time = {$ramps}.time[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  let vin = {$ramps}.v(vin)[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  let vrefl = {$ramps}.v(vrefl)[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  let vrefh = {$ramps}.v(vrefh)[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let d{$phase} = {$ramps}.d{$phase}[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  end
+  setscale time
+  wrdata crossings_{$mode}.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+end
 .endc
 .end

@@ -10,6 +10,8 @@ tahfoldadc supply_ripple: 50 mVpp 10 MHz on vdda during a slow vin ramp, both sp
 .include ../cells/folding_core.spice
 .include ../cells/preamp.spice
 
+.option klu
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -21,12 +23,12 @@ rrefl  refl_s vrefl  10
 vrefhs refh_s 0      1.59
 rrefh  refh_s vrefh  10
 iibias vdda   ibias  10u
-vspeed speed  0      {vdd}
+vspeed speed  0      pwl(0 {vdd} 3.5u {vdd} 3.51u 0)
 
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
-vvin   vin_s  0      pwl(0 0.90 7.4u 1.64)
+vvin   vin_s  0      pwl(0 0.92 3.5u 1.62 3.7u 0.92 4.3u 0.92 7.8u 1.62)
 rvin   vin_s  vin    50
 
 * ----------------------------------------------------------------------------
@@ -58,56 +60,52 @@ xpre14 vdda vssa ph14p ph14n nb_pre nb_pre_x speed_b pre14p pre14n preamp
 xpre15 vdda vssa ph15p ph15n nb_pre nb_pre_x speed_b pre15p pre15n preamp
 
 .control
-* The tone runs through a slow ramp of vin: 1 LSB takes 100 ns, so each
-* crossing is passed with 1 tone period inside 1 LSB and 4 inside the fit
-* window of +-2 LSB. A one-point .ac at each of the 126 operating points took 60 s a
-* sample in the compatibility mode that sign-off runs, so the shift is
-* fitted from this transient. The .ac check at the worst crossing is the
+* The tone runs through a ramp of vin at 200 mV/us: 1 LSB takes 50 ns, so
+* the fit window of +-2 LSB around each crossing holds 2 tone periods. A
+* one-point .ac at each of the 126 operating points took 60 s a sample in
+* the compatibility mode that sign-off runs, so the shift is fitted from
+* this transient. The .ac check at the worst crossing is the
 * supply_ripple_ac testbench.
+* Both modes share one transient, because every operating point costs
+* about 4 s of gmin stepping. The speed pin falls at the top of the first
+* ramp, and the mode change then has 0.9 us to settle before the first
+* 50 MS/s fit window.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vrefl) v(vrefh) v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(ph4p) v(ph4n) v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n) v(ph8p) v(ph8n) v(ph9p) v(ph9n) v(ph10p) v(ph10n) v(ph11p) v(ph11n) v(ph12p) v(ph12n) v(ph13p) v(ph13n) v(ph14p) v(ph14n) v(ph15p) v(ph15n)
 
-* 200 MS/s
-tran 5n 7.4u 0 5n
-let d0 = v(ph0p) - v(ph0n)
-let d1 = v(ph1p) - v(ph1n)
-let d2 = v(ph2p) - v(ph2n)
-let d3 = v(ph3p) - v(ph3n)
-let d4 = v(ph4p) - v(ph4n)
-let d5 = v(ph5p) - v(ph5n)
-let d6 = v(ph6p) - v(ph6n)
-let d7 = v(ph7p) - v(ph7n)
-let d8 = v(ph8p) - v(ph8n)
-let d9 = v(ph9p) - v(ph9n)
-let d10 = v(ph10p) - v(ph10n)
-let d11 = v(ph11p) - v(ph11n)
-let d12 = v(ph12p) - v(ph12n)
-let d13 = v(ph13p) - v(ph13n)
-let d14 = v(ph14p) - v(ph14n)
-let d15 = v(ph15p) - v(ph15n)
-wrdata ripple_200.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* 12.5 steps a tone period
+tran 8n 7.8u 0 8n
+foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let d{$phase} = v(ph{$phase}p) - v(ph{$phase}n)
+end
 
-* 50 MS/s
-alter vspeed dc = 0
-tran 5n 7.4u 0 5n
-let d0 = v(ph0p) - v(ph0n)
-let d1 = v(ph1p) - v(ph1n)
-let d2 = v(ph2p) - v(ph2n)
-let d3 = v(ph3p) - v(ph3n)
-let d4 = v(ph4p) - v(ph4n)
-let d5 = v(ph5p) - v(ph5n)
-let d6 = v(ph6p) - v(ph6n)
-let d7 = v(ph7p) - v(ph7n)
-let d8 = v(ph8p) - v(ph8n)
-let d9 = v(ph9p) - v(ph9n)
-let d10 = v(ph10p) - v(ph10n)
-let d11 = v(ph11p) - v(ph11n)
-let d12 = v(ph12p) - v(ph12n)
-let d13 = v(ph13p) - v(ph13n)
-let d14 = v(ph14p) - v(ph14n)
-let d15 = v(ph15p) - v(ph15n)
-wrdata ripple_50.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* Ramp rows: up to 3.49 us at 200 MS/s, from 4.31 us at 50 MS/s
+set ramps = $curplot
+let first200 = 0
+let last200 = 0
+while time[last200 + 1] < 3.49u
+  let last200 = last200 + 1
+end
+let first50 = last200
+while time[first50] < 4.31u
+  let first50 = first50 + 1
+end
+let last50 = length(time) - 1
+
+* One table a mode
+foreach mode 200 50
+  setplot new
+  let time = {$ramps}.time[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  let vin = {$ramps}.v(vin)[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  let vrefl = {$ramps}.v(vrefl)[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  let vrefh = {$ramps}.v(vrefh)[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let d{$phase} = {$ramps}.d{$phase}[{$ramps}.first{$mode},{$ramps}.last{$mode}]
+  end
+  setscale time
+  wrdata ripple_{$mode}.txt v(vin) v(vrefl) v(vrefh) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+end
 .endc
 .end

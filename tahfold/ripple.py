@@ -3,9 +3,10 @@
 # ============================================================================
 """Figures of the supply_ripple testbench, from the ramps it writes.
 
-Each crossing is passed slowly while the tone runs. Around it the phase is
-fitted with a cubic in time plus the tone, and the tone amplitude over the
-slope is the input-referred shift of that crossing.
+Each crossing is passed while the tone runs. Around it the phase is fitted
+with a cubic in time plus the tone, whose amplitude may change linearly
+across the window. The tone amplitude at the crossing over the slope is the
+input-referred shift of that crossing.
 """
 
 import sys
@@ -17,19 +18,27 @@ from tahfold.crossings import (MODES, PHASES, STEPS, TRANSITIONS, CrossingError,
                                zero_crossings)
 from tahfold.spiceout import read_wrdata
 
-TONE_HZ    = 10e6
-WINDOW_LSB = 2.0
-SEARCH_LSB = 4.0
+TONE_HZ     = 10e6
+WINDOW_LSB  = 2.0
+SEARCH_LSB  = 4.0
+MIN_PERIODS = 1.5
+MIN_POINTS  = 20
 
 
-def tone_fit(time, diff, centre, frequency=TONE_HZ):
-    """Slope (per second) and tone amplitude of diff around time centre."""
-    shifted = time - centre
+def tone_fit(time, diff, centre, half_window, frequency=TONE_HZ):
+    """Slope (per second) and tone amplitude of diff at time centre."""
+    # Time is scaled to the window. Unscaled, the square and cube columns
+    # fell below the cut-off of lstsq, and the fit was a straight line.
+    scaled = (time - centre) / half_window
     omega = 2 * np.pi * frequency
-    basis = np.column_stack([np.ones_like(shifted), shifted, shifted ** 2, shifted ** 3,
-                             np.sin(omega * time), np.cos(omega * time)])
-    coefficients, *_ = np.linalg.lstsq(basis, diff, rcond=None)
-    return coefficients[1], float(np.hypot(coefficients[4], coefficients[5]))
+    sine = np.sin(omega * time)
+    cosine = np.cos(omega * time)
+    basis = np.column_stack([np.ones_like(scaled), scaled, scaled ** 2, scaled ** 3,
+                             sine, cosine, scaled * sine, scaled * cosine])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, diff, rcond=None)
+    if rank < basis.shape[1]:
+        raise CrossingError(f"tone fit of rank {rank} around {centre:.4g} s")
+    return coefficients[1] / half_window, float(np.hypot(coefficients[4], coefficients[5]))
 
 
 def shifts(table, frequency=TONE_HZ):
@@ -45,6 +54,8 @@ def shifts(table, frequency=TONE_HZ):
     # The window is set in vin, because over a wider span the cubic no longer
     # follows the phase and part of its residue is read as tone
     half_window = WINDOW_LSB * lsb / rate
+    if 2 * half_window * frequency < MIN_PERIODS:
+        raise CrossingError(f"the fit window holds {2 * half_window * frequency:.2f} tone periods")
 
     result = []
     for transition in TRANSITIONS:
@@ -57,9 +68,9 @@ def shifts(table, frequency=TONE_HZ):
         if abs(nearest - ideal_time) * rate > SEARCH_LSB * lsb:
             raise CrossingError(f"T{transition}: no crossing within {SEARCH_LSB} LSB")
         inside = np.abs(time - nearest) <= half_window
-        if np.count_nonzero(inside) < 40:
+        if np.count_nonzero(inside) < MIN_POINTS:
             raise CrossingError(f"T{transition}: {np.count_nonzero(inside)} points in the fit window")
-        slope, amplitude = tone_fit(time[inside], diff[inside], nearest, frequency)
+        slope, amplitude = tone_fit(time[inside], diff[inside], nearest, half_window, frequency)
         if slope == 0:
             raise CrossingError(f"T{transition}: flat phase")
         result.append(amplitude / abs(slope / rate) / lsb)
@@ -71,7 +82,7 @@ def evaluate(folder):
     names = ["v(vin)", "v(vrefl)", "v(vrefh)"] + [f"d{phase}" for phase in range(PHASES)]
     figures = {}
     for mode in MODES:
-        table = read_wrdata(folder / f"ripple_{mode}.txt", names, min_rows=1000)
+        table = read_wrdata(folder / f"ripple_{mode}.txt", names, min_rows=200)
         values = shifts(table)
         worst = int(np.argmax(values))
         figures[f"zc_shift_{mode}_lsb"] = float(values[worst])

@@ -13,17 +13,19 @@ from tahfold.spiceout import SpiceOutputError
 VREFL = 0.951
 VREFH = 1.589
 LSB   = (VREFH - VREFL) / 64
-RAMP  = 14.8e-6
+RATE  = 0.2e6
+STEP  = 8e-9
 CASES = json.loads((Path(__file__).parent / "cases" / "ripple.json").read_text())["cases"]
 
 
-def write_ramp(path, shift_lsb, gain=2.0, step=5e-9):
+def write_ramp(path, shift_lsb, gain=2.0, step=STEP, rate=RATE):
     """Sine-shaped phases whose crossings move by shift_lsb at 10 MHz.
 
-    shift_lsb is one value, or a function of the position in LSB.
+    shift_lsb is one value, or a function of the position in LSB. The
+    ramp runs from 0.92 to 1.62 V, as in the testbench.
     """
-    time = np.arange(0, RAMP + step / 2, step)
-    vin = 0.90 + (1.64 - 0.90) * time / RAMP
+    time = np.arange(0, (1.62 - 0.92) / rate + step / 2, step)
+    vin = 0.92 + rate * time
     amplitude = shift_lsb((vin - VREFL) / LSB) if callable(shift_lsb) else shift_lsb
     tone = amplitude * LSB * np.sin(2 * np.pi * 10e6 * time)
     position = (vin + tone - VREFL) / LSB
@@ -77,6 +79,50 @@ def test_one_crossing_worse(tmp_path, name):
     assert figures["zc_shift_lsb"] == pytest.approx(case["expected"]["zc_shift_lsb"], rel=0.05)
 
 
+# ----------------------------------------------------------------------------
+# Tone fit in one window
+# ----------------------------------------------------------------------------
+def window(step=STEP, half_window=100e-9, centre=1.234e-6):
+    time = centre + np.arange(-half_window, half_window + step / 2, step)
+    return time, (time - centre) / half_window
+
+
+@pytest.mark.parametrize("bow", [0.0, 0.02, -0.05])
+def test_curved_phase_is_not_tone(bow):
+    time, scaled = window()
+    tone = 0.8e-3 * np.sin(2 * np.pi * 10e6 * time + 0.3)
+    diff = 0.04 * scaled + bow * (scaled ** 2 - scaled ** 3) + tone
+    slope, amplitude = ripple.tone_fit(time, diff, 1.234e-6, 100e-9)
+    assert slope == pytest.approx(0.04 / 100e-9, rel=1e-3)
+    assert amplitude == pytest.approx(0.8e-3, rel=0.01)
+
+
+def test_tone_is_taken_at_the_crossing():
+    time, scaled = window()
+    tone = 0.8e-3 * (1 + 0.5 * scaled) * np.cos(2 * np.pi * 10e6 * time)
+    slope, amplitude = ripple.tone_fit(time, -0.04 * scaled + tone, 1.234e-6, 100e-9)
+    assert slope == pytest.approx(-0.04 / 100e-9, rel=1e-3)
+    assert amplitude == pytest.approx(0.8e-3, rel=0.01)
+
+
+def test_ramp_too_fast_for_the_tone_fails(tmp_path):
+    write_ramp(tmp_path / "ripple_200.txt", 0.1, rate=0.8e6, step=2e-9)
+    write_ramp(tmp_path / "ripple_50.txt", 0.1)
+    with pytest.raises(ripple.CrossingError, match="tone periods"):
+        ripple.evaluate(tmp_path)
+
+
+def test_sparse_window_fails(tmp_path):
+    write_ramp(tmp_path / "ripple_200.txt", 0.1)
+    write_ramp(tmp_path / "ripple_50.txt", 0.1, step=12e-9)
+    with pytest.raises(ripple.CrossingError, match="points in the fit window"):
+        ripple.evaluate(tmp_path)
+    assert ripple.main([str(tmp_path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
 def test_missing_ramp_fails(tmp_path):
     write_ramp(tmp_path / "ripple_200.txt", 0.1)
     with pytest.raises(SpiceOutputError):

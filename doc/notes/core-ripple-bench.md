@@ -6,7 +6,7 @@ The supply_ripple testbench left the 16 fine preamps off the phases, with a comm
 
 ## 2 Fix
 
-The testbench now loads the phases with the 16 preamps, as the crossings testbench does, and its comments give the true tone count. A second testbench, supply_ripple_ac, runs one operating point at a chosen vin, then a 25 mV .ac of vdda at 10 MHz and a 1 V .ac of vin at 1 kHz. The supply response over the input response of the phase that crosses there is the input-referred shift. It runs from config/ripple_ac.toml, outside sign-off. The transient post script now also prints the transition with the largest shift.
+The testbench now loads the phases with the 16 preamps, as the crossings testbench does, and its comments give the true tone count. A second testbench, supply_ripple_ac, runs one operating point at a chosen vin, then a 25 mV .ac of vdda at 10 MHz and a 1 V .ac of vin at 1 kHz. The supply response over the input response of the phase that crosses there is the input-referred shift. It runs from config/ripple_ac.toml, outside sign-off. The transient post script now also prints the transition with the largest shift. The ramp, the time step and the fit have since changed, as the design note "Run time of the core testbenches" describes.
 
 ## 3 Runs
 
