@@ -32,8 +32,8 @@ vwindow window 0 {warmup * period}
 
 .control
 * ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE
-* devices are in it. xtrtol = 4 sets it back toward the block benches' 7.
-set xtrtol=4
+* devices are in it. xtrtol = 7 sets it back to the block benches' value.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -24,7 +24,7 @@ vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 10)
 
 .control
 * As in the ramps, xtrtol stands in for the trtol that XSPICE forces to 1
-set xtrtol=4
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -35,3 +35,5 @@ The whole-converter benches now set `set xtrtol=4`, and the ramps limit the time
 | ramp_50 | ff_hot | about 50 | 28.5 | equal | 7 of 256 |
 
 Every differing code is one code lower than in the CI run, so the looser tolerance moves a few transitions up by less than the 0.25 LSB step of the ramp. Power agrees to 0.01 mW, and missing codes, reversals and the largest code error are unchanged at every corner. The CI times are wall times read from the run folders, taken from the start of the spec check with ten processes on eight cores, so the saving is about 35 to 40% and not exactly comparable. The sine bench gets the same setting.
+
+The converter testbenches later moved to xtrtol 7 (design note "Converter run time and the simulator tolerances").
