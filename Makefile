@@ -76,7 +76,11 @@ pytest:
 # Both configurations run whole, and either verdict can fail the target.
 # The core's run shares the cores that the long converter ramps leave idle,
 # and its report is printed after the converter's.
-SIGNOFF_JOBS ?= $(shell nproc)
+# The converter gets two jobs a core. Sign-off starts runs in the order of
+# the specification's rows and gives each planted fault a third of the jobs,
+# so with one job a core the agreement ramp waited behind the short runs and
+# the model fault reran two at a time.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 signoff: all
 	status=0; $(SIGNOFF) run $(CORE) -j 1 > build/signoff_core.log 2>&1 & core=$$!; \
