@@ -26,6 +26,9 @@ model_offsets: thresholds of the 16 fine and 3 coarse comparators, both speed mo
 * first * ratio^k against that strobe's decision. The ratio is above one
 * half, so a late decision at one step is made up by the later ones. Six
 * windows reach thresholds within +-10.5 mV to 0.25 mV.
+* The 50 MS/s search starts from the 200 MS/s threshold of the same
+* comparator. Its four windows start at 0.3 * first and reach +-3.0 mV to
+* the same 0.25 mV, and a threshold 2.9 mV from its start fails the bench.
 .param first       = 5m
 .param width       = 0.45n
 
@@ -59,102 +62,122 @@ vfine   cmf     0       {vcm}
 vtap16  cm16    0       1.11
 vtap32  cm32    0       1.27
 vtap48  cm48    0       1.43
-* Each search node integrates its step on 1 pF, down after q = 1, up after q = 0
+* Each search node integrates its step on 1 pF, down after q = 1, up after q = 0.
+* The seed source adds the starting point of the search.
 ctrack0  track0  0 1p
 rtrack0  track0  0 1e12
 btrack0  0 track0  i = {1p * first / width} * v(scale) * (v(q0) > {vdd / 2} ? -1 : 1)
-esrcp0  srcp0  cmf track0 0 0.5
-esrcn0  srcn0  cmf track0 0 -0.5
+vseed0  sum0   track0 dc 0
+esrcp0  srcp0  cmf sum0 0 0.5
+esrcn0  srcn0  cmf sum0 0 -0.5
 ctrack1  track1  0 1p
 rtrack1  track1  0 1e12
 btrack1  0 track1  i = {1p * first / width} * v(scale) * (v(q1) > {vdd / 2} ? -1 : 1)
-esrcp1  srcp1  cmf track1 0 0.5
-esrcn1  srcn1  cmf track1 0 -0.5
+vseed1  sum1   track1 dc 0
+esrcp1  srcp1  cmf sum1 0 0.5
+esrcn1  srcn1  cmf sum1 0 -0.5
 ctrack2  track2  0 1p
 rtrack2  track2  0 1e12
 btrack2  0 track2  i = {1p * first / width} * v(scale) * (v(q2) > {vdd / 2} ? -1 : 1)
-esrcp2  srcp2  cmf track2 0 0.5
-esrcn2  srcn2  cmf track2 0 -0.5
+vseed2  sum2   track2 dc 0
+esrcp2  srcp2  cmf sum2 0 0.5
+esrcn2  srcn2  cmf sum2 0 -0.5
 ctrack3  track3  0 1p
 rtrack3  track3  0 1e12
 btrack3  0 track3  i = {1p * first / width} * v(scale) * (v(q3) > {vdd / 2} ? -1 : 1)
-esrcp3  srcp3  cmf track3 0 0.5
-esrcn3  srcn3  cmf track3 0 -0.5
+vseed3  sum3   track3 dc 0
+esrcp3  srcp3  cmf sum3 0 0.5
+esrcn3  srcn3  cmf sum3 0 -0.5
 ctrack4  track4  0 1p
 rtrack4  track4  0 1e12
 btrack4  0 track4  i = {1p * first / width} * v(scale) * (v(q4) > {vdd / 2} ? -1 : 1)
-esrcp4  srcp4  cmf track4 0 0.5
-esrcn4  srcn4  cmf track4 0 -0.5
+vseed4  sum4   track4 dc 0
+esrcp4  srcp4  cmf sum4 0 0.5
+esrcn4  srcn4  cmf sum4 0 -0.5
 ctrack5  track5  0 1p
 rtrack5  track5  0 1e12
 btrack5  0 track5  i = {1p * first / width} * v(scale) * (v(q5) > {vdd / 2} ? -1 : 1)
-esrcp5  srcp5  cmf track5 0 0.5
-esrcn5  srcn5  cmf track5 0 -0.5
+vseed5  sum5   track5 dc 0
+esrcp5  srcp5  cmf sum5 0 0.5
+esrcn5  srcn5  cmf sum5 0 -0.5
 ctrack6  track6  0 1p
 rtrack6  track6  0 1e12
 btrack6  0 track6  i = {1p * first / width} * v(scale) * (v(q6) > {vdd / 2} ? -1 : 1)
-esrcp6  srcp6  cmf track6 0 0.5
-esrcn6  srcn6  cmf track6 0 -0.5
+vseed6  sum6   track6 dc 0
+esrcp6  srcp6  cmf sum6 0 0.5
+esrcn6  srcn6  cmf sum6 0 -0.5
 ctrack7  track7  0 1p
 rtrack7  track7  0 1e12
 btrack7  0 track7  i = {1p * first / width} * v(scale) * (v(q7) > {vdd / 2} ? -1 : 1)
-esrcp7  srcp7  cmf track7 0 0.5
-esrcn7  srcn7  cmf track7 0 -0.5
+vseed7  sum7   track7 dc 0
+esrcp7  srcp7  cmf sum7 0 0.5
+esrcn7  srcn7  cmf sum7 0 -0.5
 ctrack8  track8  0 1p
 rtrack8  track8  0 1e12
 btrack8  0 track8  i = {1p * first / width} * v(scale) * (v(q8) > {vdd / 2} ? -1 : 1)
-esrcp8  srcp8  cmf track8 0 0.5
-esrcn8  srcn8  cmf track8 0 -0.5
+vseed8  sum8   track8 dc 0
+esrcp8  srcp8  cmf sum8 0 0.5
+esrcn8  srcn8  cmf sum8 0 -0.5
 ctrack9  track9  0 1p
 rtrack9  track9  0 1e12
 btrack9  0 track9  i = {1p * first / width} * v(scale) * (v(q9) > {vdd / 2} ? -1 : 1)
-esrcp9  srcp9  cmf track9 0 0.5
-esrcn9  srcn9  cmf track9 0 -0.5
+vseed9  sum9   track9 dc 0
+esrcp9  srcp9  cmf sum9 0 0.5
+esrcn9  srcn9  cmf sum9 0 -0.5
 ctrack10 track10 0 1p
 rtrack10 track10 0 1e12
 btrack10 0 track10 i = {1p * first / width} * v(scale) * (v(q10) > {vdd / 2} ? -1 : 1)
-esrcp10 srcp10 cmf track10 0 0.5
-esrcn10 srcn10 cmf track10 0 -0.5
+vseed10 sum10  track10 dc 0
+esrcp10 srcp10 cmf sum10 0 0.5
+esrcn10 srcn10 cmf sum10 0 -0.5
 ctrack11 track11 0 1p
 rtrack11 track11 0 1e12
 btrack11 0 track11 i = {1p * first / width} * v(scale) * (v(q11) > {vdd / 2} ? -1 : 1)
-esrcp11 srcp11 cmf track11 0 0.5
-esrcn11 srcn11 cmf track11 0 -0.5
+vseed11 sum11  track11 dc 0
+esrcp11 srcp11 cmf sum11 0 0.5
+esrcn11 srcn11 cmf sum11 0 -0.5
 ctrack12 track12 0 1p
 rtrack12 track12 0 1e12
 btrack12 0 track12 i = {1p * first / width} * v(scale) * (v(q12) > {vdd / 2} ? -1 : 1)
-esrcp12 srcp12 cmf track12 0 0.5
-esrcn12 srcn12 cmf track12 0 -0.5
+vseed12 sum12  track12 dc 0
+esrcp12 srcp12 cmf sum12 0 0.5
+esrcn12 srcn12 cmf sum12 0 -0.5
 ctrack13 track13 0 1p
 rtrack13 track13 0 1e12
 btrack13 0 track13 i = {1p * first / width} * v(scale) * (v(q13) > {vdd / 2} ? -1 : 1)
-esrcp13 srcp13 cmf track13 0 0.5
-esrcn13 srcn13 cmf track13 0 -0.5
+vseed13 sum13  track13 dc 0
+esrcp13 srcp13 cmf sum13 0 0.5
+esrcn13 srcn13 cmf sum13 0 -0.5
 ctrack14 track14 0 1p
 rtrack14 track14 0 1e12
 btrack14 0 track14 i = {1p * first / width} * v(scale) * (v(q14) > {vdd / 2} ? -1 : 1)
-esrcp14 srcp14 cmf track14 0 0.5
-esrcn14 srcn14 cmf track14 0 -0.5
+vseed14 sum14  track14 dc 0
+esrcp14 srcp14 cmf sum14 0 0.5
+esrcn14 srcn14 cmf sum14 0 -0.5
 ctrack15 track15 0 1p
 rtrack15 track15 0 1e12
 btrack15 0 track15 i = {1p * first / width} * v(scale) * (v(q15) > {vdd / 2} ? -1 : 1)
-esrcp15 srcp15 cmf track15 0 0.5
-esrcn15 srcn15 cmf track15 0 -0.5
+vseed15 sum15  track15 dc 0
+esrcp15 srcp15 cmf sum15 0 0.5
+esrcn15 srcn15 cmf sum15 0 -0.5
 ctrack16 track16 0 1p
 rtrack16 track16 0 1e12
 btrack16 0 track16 i = {1p * first / width} * v(scale) * (v(q16) > {vdd / 2} ? -1 : 1)
-esrcp16 srcp16 cm16 track16 0 0.5
-esrcn16 srcn16 cm16 track16 0 -0.5
+vseed16 sum16  track16 dc 0
+esrcp16 srcp16 cm16 sum16 0 0.5
+esrcn16 srcn16 cm16 sum16 0 -0.5
 ctrack17 track17 0 1p
 rtrack17 track17 0 1e12
 btrack17 0 track17 i = {1p * first / width} * v(scale) * (v(q17) > {vdd / 2} ? -1 : 1)
-esrcp17 srcp17 cm32 track17 0 0.5
-esrcn17 srcn17 cm32 track17 0 -0.5
+vseed17 sum17  track17 dc 0
+esrcp17 srcp17 cm32 sum17 0 0.5
+esrcn17 srcn17 cm32 sum17 0 -0.5
 ctrack18 track18 0 1p
 rtrack18 track18 0 1e12
 btrack18 0 track18 i = {1p * first / width} * v(scale) * (v(q18) > {vdd / 2} ? -1 : 1)
-esrcp18 srcp18 cm48 track18 0 0.5
-esrcn18 srcn18 cm48 track18 0 -0.5
+vseed18 sum18  track18 dc 0
+esrcp18 srcp18 cm48 sum18 0 0.5
+esrcn18 srcn18 cm48 sum18 0 -0.5
 
 * ----------------------------------------------------------------------------
 * Comparators, each behind its own 3 kOhm pair
@@ -219,6 +242,14 @@ xcmp16 vdda vssa inp16 inn16 clk_latch nb_pre nb_pre_x speed_b q16 comparator
 xcmp17 vdda vssa inp17 inn17 clk_latch nb_pre nb_pre_x speed_b q17 comparator
 xcmp18 vdda vssa inp18 inn18 clk_latch nb_pre nb_pre_x speed_b q18 comparator
 
+* Preamp outputs near their balance, so that the operating point converges
+* directly and not by gmin stepping
+.nodeset v(xcmp0.outp)=1.33 v(xcmp0.outn)=1.33 v(xcmp1.outp)=1.33 v(xcmp1.outn)=1.33 v(xcmp2.outp)=1.33 v(xcmp2.outn)=1.33 v(xcmp3.outp)=1.33 v(xcmp3.outn)=1.33
+.nodeset v(xcmp4.outp)=1.33 v(xcmp4.outn)=1.33 v(xcmp5.outp)=1.33 v(xcmp5.outn)=1.33 v(xcmp6.outp)=1.33 v(xcmp6.outn)=1.33 v(xcmp7.outp)=1.33 v(xcmp7.outn)=1.33
+.nodeset v(xcmp8.outp)=1.33 v(xcmp8.outn)=1.33 v(xcmp9.outp)=1.33 v(xcmp9.outn)=1.33 v(xcmp10.outp)=1.33 v(xcmp10.outn)=1.33 v(xcmp11.outp)=1.33 v(xcmp11.outn)=1.33
+.nodeset v(xcmp12.outp)=1.33 v(xcmp12.outn)=1.33 v(xcmp13.outp)=1.33 v(xcmp13.outn)=1.33 v(xcmp14.outp)=1.33 v(xcmp14.outn)=1.33 v(xcmp15.outp)=1.33 v(xcmp15.outn)=1.33
+.nodeset v(xcmp16.outp)=1.33 v(xcmp16.outn)=1.33 v(xcmp17.outp)=1.33 v(xcmp17.outn)=1.33 v(xcmp18.outp)=1.33 v(xcmp18.outn)=1.33
+
 * Every latch starts with q low, so its first rise is its threshold
 .ic v(xcmp0.xlat.x)={vdd}  v(xcmp1.xlat.x)={vdd}  v(xcmp2.xlat.x)={vdd}  v(xcmp3.xlat.x)={vdd}
 +   v(xcmp4.xlat.x)={vdd}  v(xcmp5.xlat.x)={vdd}  v(xcmp6.xlat.x)={vdd}  v(xcmp7.xlat.x)={vdd}
@@ -234,27 +265,28 @@ xcmp18 vdda vssa inp18 inn18 clk_latch nb_pre nb_pre_x speed_b q18 comparator
 * ----------------------------------------------------------------------------
 * Run and measure
 * ----------------------------------------------------------------------------
-* Each run stops as the sixth window closes, and the search node then holds
-* the threshold. The 50 MS/s clock and windows are written out, because
-* parameters do not reach the control block.
+* Each run stops as the last window closes, and the sum of seed and search
+* node then holds the threshold. The 50 MS/s clock and windows are written
+* out, because parameters do not reach the control block.
 .control
 set num_threads=1
-save track0 track1 track2 track3 track4 track5 track6 track7 track8 track9
-+ track10 track11 track12 track13 track14 track15 track16 track17 track18
+save sum0 sum1 sum2 sum3 sum4 sum5 sum6 sum7 sum8 sum9
++ sum10 sum11 sum12 sum13 sum14 sum15 sum16 sum17 sum18
 
 foreach mode 200 50
   if $mode = 50
     alter vspeed dc = 0
     alter @vclk[pulse] = [ 0 $&vdd 10n 50p 50p 9.95n 20n ]
-    alter @vscale[pwl] = [ 0 0 10.8n 0 10.85n 1 11.25n 1 11.3n 0 30.8n 0 30.85n 0.55 31.25n 0.55 31.3n 0 50.8n 0 50.85n 0.3025 51.25n 0.3025 51.3n 0 70.8n 0 70.85n 0.166375 71.25n 0.166375 71.3n 0 90.8n 0 90.85n 0.09150625 91.25n 0.09150625 91.3n 0 110.8n 0 110.85n 0.05032844 111.25n 0.05032844 111.3n 0 ]
-    tran 50p 111.4n 0 20n
+    alter @vscale[pwl] = [ 0 0 10.8n 0 10.85n 0.3 11.25n 0.3 11.3n 0 30.8n 0 30.85n 0.165 31.25n 0.165 31.3n 0 50.8n 0 50.85n 0.09075 51.25n 0.09075 51.3n 0 70.8n 0 70.85n 0.04991250 71.25n 0.04991250 71.3n 0 ]
+    tran 50p 71.4n 0 20n
   else
     tran 50p 28.9n 0 5n
   end
   let last = length(time) - 1
   foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-    let threshold = v(track$index)[last]
+    let threshold = v(sum$index)[last]
     echo "threshold_{$mode}_{$index} = $&threshold"
+    alter vseed$index dc = $&threshold
   end
 end
 .endc

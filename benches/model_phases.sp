@@ -14,6 +14,10 @@ model_phases: phase transfer and step response of the loaded folding core, both 
 .option temp   = 27
 .option klu
 
+* Newton never converges directly here, and source stepping takes fewer
+* iterations than gmin stepping, so every operating point starts with it
+.option noopiter gminsteps = 0
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------

@@ -47,6 +47,11 @@ EDGE_MIDDLE  = 25e-12
 TAIL_FROM    = 0.5
 TAIL_TO      = 0.05
 
+# Comparator thresholds: the 200 MS/s search reaches +-10.5 mV, and the
+# 50 MS/s search starts from its result and reaches +-3.0 mV
+THRESHOLD_EDGE        = 10e-3
+THRESHOLD_SEEDED_EDGE = 2.9e-3
+
 # Records: spectra of 4096 samples, ramp of 256 quarter-LSB steps
 RECORDS = {
     "200":         {"mode": "200", "bin": 127},
@@ -240,10 +245,20 @@ def measure_blocks(folder, header=None, netlist=None):
                 parameters[f"{prefix}_phase_{phase}_s_{index}"] = slope
         for phase, transition, error in transition_errors(vin, ramp, lag_v, vrefl, vrefh):
             crossings.append((mode, phase, transition, error))
-    for name, number in list(parameters.items()):
-        if "threshold" in name and abs(number) > 10e-3:
-            raise ModelError(f"{name} = {1e3 * number:.2f} mV is at the edge of the offset search")
+    check_thresholds(parameters)
     return parameters, crossings, noise_source
+
+
+def check_thresholds(parameters):
+    """Fail on a threshold that the offset search may have cut short."""
+    for name, number in parameters.items():
+        if "threshold" in name and abs(number) > THRESHOLD_EDGE:
+            raise ModelError(f"{name} = {1e3 * number:.2f} mV is at the edge of the offset search")
+    for index in range(COMPARATORS):
+        shift = parameters[f"m50_threshold_{index}"] - parameters[f"m200_threshold_{index}"]
+        if abs(shift) > THRESHOLD_SEEDED_EDGE:
+            raise ModelError(f"m50_threshold_{index} is {1e3 * shift:.2f} mV from m200_threshold_{index}, "
+                             f"at the edge of the 50 MS/s search")
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_model.py: model bench scripts and deck composer
 # ============================================================================
 import math
+import re
 
 import numpy as np
 import pytest
@@ -137,6 +138,30 @@ def test_step_constants_of_first_order_response():
     found_tau, found_lag = model.step_constants(table, "200")
     assert found_tau == pytest.approx(tau, rel=0.02)
     assert found_lag == pytest.approx([tau - model.EDGE_MIDDLE] * len(model.STEP_PHASES), rel=0.05)
+
+
+def test_threshold_at_search_edge_fails():
+    parameters = {f"m{mode}_threshold_{index}": 0.6e-3 for mode in model.MODES for index in range(model.COMPARATORS)}
+    model.check_thresholds(parameters)
+
+    wide = dict(parameters, m200_threshold_4=10.4e-3, m50_threshold_4=10.4e-3)
+    with pytest.raises(model.ModelError):
+        model.check_thresholds(wide)
+
+    # The 50 MS/s search starts from the 200 MS/s threshold and reaches 3.0 mV
+    drifted = dict(parameters, m50_threshold_7=0.6e-3 + 3.03e-3)
+    with pytest.raises(model.ModelError):
+        model.check_thresholds(drifted)
+
+
+def test_seeded_search_reaches_its_edge():
+    text = model.OFFSET_DECK.read_text()
+    first = float(re.search(r"^\.param first\s*=\s*([0-9.]+)m", text, re.M).group(1)) * 1e-3
+    windows = re.search(r"alter @vscale\[pwl\] = \[ (.*) \]", text).group(1).split()
+    levels = [float(level) for level in windows[1::2] if float(level) > 0][::2]
+    assert len(levels) == 4
+    assert first * sum(levels) > model.THRESHOLD_SEEDED_EDGE + first * levels[-1] / 2
+    assert first * levels[-1] == pytest.approx(0.25e-3, abs=0.01e-3)
 
 
 def plain_header(folder):

@@ -24,4 +24,4 @@ The phase ramp was already shortened from the 14.8 us of the crossings testbench
 
 ## 4 Later changes
 
-benches/noise.sp now sweeps 10 points a decade, which took its run from 124 to about 80 s at tt, because most of its time goes to six operating points that each fall back to gmin stepping, not to the sweep points. In a fresh-clone CI run with 16 jobs on 8 cores four model runs at ss_cold passed 8 min of wall time and were stopped by sign-off, so the entry now allows 20 min (design note "CI time with the model and its agreement ramp").
+benches/noise.sp now sweeps 10 points a decade, which took its run from 124 to about 80 s at tt, because most of its time goes to six operating points that each fall back to gmin stepping, not to the sweep points. In a fresh-clone CI run with 16 jobs on 8 cores four model runs at ss_cold passed 8 min of wall time and were stopped by sign-off, so the entry now allows 20 min (design note "CI time with the model and its agreement ramp"). The operating points and the 50 MS/s offset search were cut next, as the design note "Model bench run time: operating points and the 50 MS/s offset search" describes.
