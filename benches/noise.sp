@@ -58,7 +58,10 @@ xclock  vdda vssa clk clk_th clk_thb clk_latch clock_driver
 vinth   vin_th   0        dc {vin_level} ac 1
 xsample vdda vssa vin_th clk_th clk_thb hold track_hold
 
-* Next stage: folding core and the three coarse preamps on the hold node
+* Next stage: folding core and the three coarse preamps on the hold node.
+* The fine preamps load the phases and not the hold node, so they are left
+* out here. With them th_noise_uv read 0.11% higher at tt, nominal devices,
+* and the deck took 60% longer.
 rrefhth vrefh_s  refh_th  10
 rreflth vrefl_s  refl_th  10
 ibiasth 0        ibias_th 10u
@@ -70,22 +73,6 @@ xcoreth vdda vssa hold refl_th t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52
 xcth0   vdda vssa hold t16 nbp_th nbpx_th speedb_th cth0p cth0n preamp
 xcth1   vdda vssa hold t32 nbp_th nbpx_th speedb_th cth1p cth1n preamp
 xcth2   vdda vssa hold t48 nbp_th nbpx_th speedb_th cth2p cth2n preamp
-xfth0   vdda vssa p0p  p0n  nbp_th nbpx_th speedb_th fth0p  fth0n  preamp
-xfth1   vdda vssa p1p  p1n  nbp_th nbpx_th speedb_th fth1p  fth1n  preamp
-xfth2   vdda vssa p2p  p2n  nbp_th nbpx_th speedb_th fth2p  fth2n  preamp
-xfth3   vdda vssa p3p  p3n  nbp_th nbpx_th speedb_th fth3p  fth3n  preamp
-xfth4   vdda vssa p4p  p4n  nbp_th nbpx_th speedb_th fth4p  fth4n  preamp
-xfth5   vdda vssa p5p  p5n  nbp_th nbpx_th speedb_th fth5p  fth5n  preamp
-xfth6   vdda vssa p6p  p6n  nbp_th nbpx_th speedb_th fth6p  fth6n  preamp
-xfth7   vdda vssa p7p  p7n  nbp_th nbpx_th speedb_th fth7p  fth7n  preamp
-xfth8   vdda vssa p8p  p8n  nbp_th nbpx_th speedb_th fth8p  fth8n  preamp
-xfth9   vdda vssa p9p  p9n  nbp_th nbpx_th speedb_th fth9p  fth9n  preamp
-xfth10  vdda vssa p10p p10n nbp_th nbpx_th speedb_th fth10p fth10n preamp
-xfth11  vdda vssa p11p p11n nbp_th nbpx_th speedb_th fth11p fth11n preamp
-xfth12  vdda vssa p12p p12n nbp_th nbpx_th speedb_th fth12p fth12n preamp
-xfth13  vdda vssa p13p p13n nbp_th nbpx_th speedb_th fth13p fth13n preamp
-xfth14  vdda vssa p14p p14n nbp_th nbpx_th speedb_th fth14p fth14n preamp
-xfth15  vdda vssa p15p p15n nbp_th nbpx_th speedb_th fth15p fth15n preamp
 
 * ============================================================================
 * Folder path

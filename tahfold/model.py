@@ -357,21 +357,28 @@ def agreement_bench(folder):
     folder = Path(folder)
     ramp_folder = folder / "transistors"
     ramp_folder.mkdir(parents=True, exist_ok=True)
-
-    # Block decks first, then the ramp, so the run holds one ngspice at a time
-    parameters, _, _ = measure_blocks(folder / "blocks")
-    parameters_path = folder / "params.txt"
-    write_parameters(parameters_path, parameters)
-    model = run_model(parameters_path, folder / "record_ramp.txt", "200", "ramp", RAMP_SAMPLES, seed=1)
-
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+    # The transistor ramp starts first and runs beside the block decks,
+    # because sign-off starts this bench late and the ramp then ends the run
     composed = ramp_folder / "ramp_200.sp"
     composed.write_text(deck.compose(RAMP_DECK, header, netlist, ramp_folder))
     with open(ramp_folder / "ramp_200.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", composed.name], cwd=ramp_folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
+        ramp = subprocess.Popen(["ngspice", "-b", composed.name], cwd=ramp_folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+        try:
+            parameters, _, _ = measure_blocks(folder / "blocks")
+            parameters_path = folder / "params.txt"
+            write_parameters(parameters_path, parameters)
+            model = run_model(parameters_path, folder / "record_ramp.txt", "200", "ramp", RAMP_SAMPLES, seed=1)
+        except BaseException:
+            ramp.kill()
+            ramp.wait()
+            raise
+        status = ramp.wait()
+
     text = (ramp_folder / "ramp_200.log").read_text(errors="replace")
     if status != 0:
         raise ModelError(f"transistor ramp: ngspice exited with {status}")

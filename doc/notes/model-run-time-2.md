@@ -96,3 +96,17 @@ The trials in the table below were left out.
 | itl1 = 1000, fixed gmin stepping (gminsteps = 10), rshunt | More iterations, or no direct convergence |
 
 A shorter 50 MS/s search of 3 strobes would reach only +-1.5 mV against the 0.92 mV seen so far, and was not tried.
+
+## 6 Netlist expansion
+
+A later profile placed most of the remaining time before the first operating point. The composed decks of tt sample 1 (copied from build/modeltime/v2_tt to build/prof/mt) ran by hand with `rusage all` before `.endc`, three at a time. The table below gives the times that rusage printed, in seconds.
+
+| Deck | Total | Subcircuit and parameter expansion | Netlist parsing |
+|---|---|---|---|
+| noise.sp | 91.4 | 53.4 | 19.3 |
+| model_offsets.sp | 72.7 | 39.1 | 12.2 |
+| model_phases.sp | 42.1 | 15.6 | 5.3 |
+
+ngspice expands every kit transistor from its subcircuit and evaluates its parameters at load, and this takes 30 to 45 ms a transistor here, so the noise deck, with two folding cores and 35 preamps, spends four fifths of its time before it simulates. The same decks with `set ngbehavior=hsa` in a .spiceinit (the setting of the kit's own spinit) took 7.2, 5.8 and 2.3 s to expand, but the noise deck then read folder_noise_200_uv = 291.8 uV against 279.8 uV and th_noise_uv = 34.84 against 34.82 uV, and the offset deck's simulation took 40% longer. The compatibility mode therefore changes how the devices are evaluated, and it is not used.
+
+The noise deck is shortened instead by a smaller circuit. Its track-and-hold path carried the 16 fine preamps on the outputs of its folding core, although they load the phases and not the hold node. Without them the deck of tt sample 1 ran in 52 s against 84 s, 57 s against 90 s at ss_cold and 58 s against 90 s at ff_hot (hand runs of the composed decks in build/noisecut, six at a time). With nominal devices (mismatch switched off in the tt header) th_noise_uv read 34.795 against 34.834 uV, and both folder estimates were equal to the last digit. With mismatch the folder estimates moved by about 2%, because the folder path's transistors then draw other mismatch values, not because the circuit changed.
