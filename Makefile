@@ -68,7 +68,11 @@ pex: layout
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: all pytest signoff
+# pytest runs beside the sign-off, and its report follows the verdicts
+test: all
+	status=0; $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
+	wait $$tests || status=$$?; cat build/pytest.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -135,7 +135,7 @@ The project needs the tools below, all of which the `chip` machine image holds. 
 Two commands cover normal use.
 
     make typical    # both ramps at tt on transistors, with DNL and code histogram
-    make test       # builds everything, runs pytest, then signoff run, whole
+    make test       # builds everything, then runs pytest beside signoff run, whole
 
 `make typical` prints the histogram and DNL of each ramp and copies a plot of them to build/plots/. `make test` ends with the verdicts of `signoff run` on signoff/tahfoldadc.toml and signoff/folding_core.toml. While open items remain in signoff/pending that verdict is SIGNOFF OPEN, which is not a sign-off.
 

@@ -22,7 +22,7 @@ The sign-off runs with one job a core again, and the model bench may take 20 min
 | supply_ripple | 100 mV/us ramp, fit window set as +-2 LSB of vin instead of +-4 tone periods | 75 s against 129 to 146 s | zc_shift_lsb 0.0399 and 0.0403 against 0.0401 and 0.0407 LSB | build/xcr/ripple2 |
 | noise (model bench) | 10 points a decade instead of 20 | 80 s against 93 s | within 0.2% | build/noise |
 
-Each pair ran as `signoff sim` of the committed testbench and of a copy with the change, in a scratch configuration, at tt with mismatch samples 1 and 2. The ripple window in vin keeps the old fit exactly at the old ramp rate, and the pytest cases of tahfold.ripple pass unchanged. A first try kept the window at 4 tone periods with the faster ramp, so that it spanned +-4 LSB, and read 0.0475 LSB, because the cubic then no longer follows the phase.
+Each pair ran as `signoff sim` of the committed testbench and of a copy with the change, in a scratch configuration, at tt with mismatch samples 1 and 2. The ripple window in vin keeps the old fit exactly at the old ramp rate, and the pytest cases of tahfold.ripple pass unchanged. A first try kept the window at 4 tone periods with the faster ramp, so that it spanned +-4 LSB, and read 0.0475 LSB, because the cubic then no longer follows the phase. A later check placed the cause in the fit itself: its columns were powers of the time in seconds, so the square and cube fell below the cut-off of lstsq and the fit was a straight line plus the tone (design note "Run time of the core testbenches").
 
 ## 5 Result
 
