@@ -124,8 +124,8 @@ The table below holds every finding of both reviews and of the first converter r
    * - R20
      - medium
      - CI time. A clean-clone .ci/run took 26.6 to 35 min on 8 cores before the extracted core existed, and 72.7 min once it did. The model, its agreement ramp, the encoder flow and the model fault then added about 150 core-minutes.
-     - ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE devices are in it, so the converter benches now set `xtrtol=4` and limit the time step to a twentieth of the clock period (design note "Ramp run time and the XSPICE time-step tolerance"). The crossings and supply-ripple testbenches ramp twice as fast, and the noise estimate takes 10 points a decade (design note "CI time with the model and its agreement ramp"). signoff starts the runs in the order of the specification's rows, so the agreement ramp, the fifteenth row, starts only once the crossing, supply-ripple and model runs have reached a core, and it ends the run.
-     - Whole `.ci/run` in a fresh clone of commit cc8908e with an empty HOME on 8 cores: 95.2 min of wall time and 432 core-minutes (user and system time), pytest 158 passed, SIGNOFF PASS on both configurations with all faults caught. The spec check took 68.5 min, of which the agreement ramp, started after 45 min, was the last 24. The three faults took 25 min, because sign-off reran the 15 model runs of the model fault two at a time. This misses the specification's aim of 30 min and the goal of 50 min, and it is listed in signoff/pending as ci_time.
+     - ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE devices are in it, so the converter benches now set `xtrtol=4` and limit the time step to a twentieth of the clock period (design note "Ramp run time and the XSPICE time-step tolerance"). The crossings and supply-ripple testbenches ramp twice as fast, and the noise estimate takes 10 points a decade (design note "CI time with the model and its agreement ramp"). signoff starts the runs in the order of the specification's rows, so the agreement ramp, the fifteenth row, starts only once the crossing, supply-ripple and model runs have reached a core, and it ends the run. The converter testbenches then moved to xtrtol 7 (design note "Converter run time and the simulator tolerances"), the core testbenches to one transient for both modes (design note "Run time of the core testbenches"), the model operating points to source stepping, the converter's sign-off to two jobs a core, and the agreement's ramp to run beside its block decks (design note "CI time with the model and its agreement ramp", sections 6 and 7).
+     - Whole `.ci/run` in a fresh clone of commit cc8908e with an empty HOME on 8 cores: 95.2 min of wall time and 432 core-minutes (user and system time), pytest 158 passed, SIGNOFF PASS on both configurations with all faults caught. The spec check took 68.5 min, of which the agreement ramp, started after 45 min, was the last 24. The three faults took 25 min, because sign-off reran the 15 model runs of the model fault two at a time. This missed the goal of 50 min. After the later changes the fresh-clone `.ci/run` of commit c3b8f60 took 47.9 min of wall time and 305 core-minutes, with pytest 166 passed and SIGNOFF PASS on both configurations, which meets the goal of 50 min and misses the specification's aim of 30 min, listed in signoff/pending as ci_time.
    * - R21
      - high
      - Encoder timing. The stock flow routed the encoder with no violation, but the 16-input count of ones put 13 cells between the registers, and setup missed by 1.74 ns at the slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V, with the 5% derate). No flow setting recovered more than 0.1 ns of it (design note "Encoder setup miss at the slow corner").
@@ -134,7 +134,7 @@ The table below holds every finding of both reviews and of the first converter r
    * - R22
      - medium
      - Model bench run time. A model run took 3.2 to 3.7 min on one thread against the plan's 2 min, and 30 runs (15 for the rows and 15 for the model fault) enter CI. Half of a run is the .noise estimate, whose six operating points of the whole loaded core each fall back to gmin stepping.
-     - The noise sweeps take 10 points a decade instead of 20, which moved the estimates by under 0.2%, and the phase crossings come from a 1 us ramp with a lag correction. Skipping the first Newton attempt (`.option noopiter`) saved 4 s of 83 and was not kept. The remaining time is accepted and counted in the CI time of R20.
+     - The noise sweeps take 10 points a decade instead of 20, which moved the estimates by under 0.2%, and the phase crossings come from a 1 us ramp with a lag correction. Skipping the first Newton attempt (`.option noopiter`) saved 4 s of 83 and was not kept at first. Later every operating point of the noise and phase testbenches starts by source stepping, the 50 MS/s offset search starts from the 200 MS/s threshold, and the noise testbench's hold-node path leaves out the fine preamps, so a run that took 121 s on a quiet machine before the last of these changes loses about 32 s more (design note "Model bench run time: operating points and the 50 MS/s offset search"). Most of the rest is ngspice's expansion of the kit's transistor subcircuits.
      - `signoff sim signoff/tahfoldadc.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/noise`: 34.83, 30.72 and 39.66 uV for the track_hold and 283.99, 210.77 and 426.77 uV for a folder at 200 MS/s, against 34.87, 30.75, 39.70 and 284.25, 210.97, 427.17 uV with 20 points a decade.
    * - R23
      - medium

@@ -19,7 +19,7 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 ## 2 Results
 
-The figures below come from the fresh-clone CI run of commit cc8908e (`make test`, which ends with `signoff run` on both configurations), one thread a run, unless a row names another command. The source of each figure is given as in the specification. "Transistors" means the whole converter in ngspice, with the drawn folding core, ladder, bias and preamp simulated from their Magic extractions and the track_hold, latch and clock_driver from their schematics with junction areas and estimated wire loads. "Extracted" means that every block of the testbench ran from its extraction. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample.
+The figures below come from the fresh-clone CI run of commit c3b8f60 (`make test`, which ends with `signoff run` on both configurations), one thread a run, unless a row names another command. The source of each figure is given as in the specification. "Transistors" means the whole converter in ngspice, with the drawn folding core, ladder, bias and preamp simulated from their Magic extractions and the track_hold, latch and clock_driver from their schematics with junction areas and estimated wire loads. "Extracted" means that every block of the testbench ran from its extraction. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample.
 
 The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner. A range covers the fixed-seed mismatch samples of a row. The ramps at ss_hot run outside sign-off, and that corner is printed for information.
 
@@ -29,23 +29,23 @@ The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same fig
 | Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | transistors | met |
 | Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.25 | 0.5 | transistors | met |
-| Analog supply power, 200 MS/s | 18 mW at tt | 12.99 | 11.72 | 14.39 | 12.16 | transistors | met |
+| Analog supply power, 200 MS/s | 18 mW at tt | 13.00 | 11.72 | 14.40 | 12.16 | transistors | met |
 | Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
-| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.5 | 0.5 | transistors | |
+| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.25 | 0.5 | transistors | |
 | Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.14 | 3.83 | 3.25 | transistors | met |
-| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 36.84 | | | | transistors | met |
+| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 36.72 | | | | transistors | met |
 | Sigma of fine crossings, 20 samples | 0.35 LSB | 0.126 to 0.310 | | | | extracted | met |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.039 to 0.043 | 0.040 to 0.045 | 0.038 to 0.043 | | extracted | met |
-| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.42 to 35.63 | | model | met |
-| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 35.21 to 36.50 | 35.58 to 36.80 | 33.84 to 34.91 | | model | met |
-| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.31 | | model | met (stretch) |
-| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.132 | | | | model and transistors | met |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.039 to 0.040 | 0.041 to 0.042 | 0.039 to 0.040 | | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.41 to 35.61 | | model | met |
+| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 35.25 to 36.48 | 35.55 to 36.76 | 33.82 to 34.84 | | model | met |
+| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.30 | | model | met (stretch) |
+| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.141 | | | | model and transistors | met |
 | Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | RTL | met |
 | Worst setup or hold slack, slow and fast corners, 5% derate | 0 ns | 0.087 | | | | routed encoder | met |
 | Routing violations after the stock flow | 0 | 0 | | | | routed encoder | met |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run before the converter benches took xtrtol 4 and before the encoder's count of ones became a binary search. The ramps at the three sign-off corners with xtrtol 4 gave the same rows as before it, with a few codes one code lower (design note "Ramp run time and the XSPICE time-step tolerance"). The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
+Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run before the converter benches took xtrtol 4 and before the encoder's count of ones became a binary search. The ramps at the three sign-off corners with xtrtol 4, and later 7, gave the same rows as before, with a few codes one code lower at each step (design notes "Ramp run time and the XSPICE time-step tolerance" and "Converter run time and the simulator tolerances"). The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
 
 Table 2 compares the core's figures on the schematic and extracted. The schematic figures come from runs made before the core was drawn, with its wire estimates, or with `--schematic`, as the command says.
 
@@ -75,13 +75,13 @@ At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and
 
 The model (model/tahfold_model.sv, run in Verilator) holds the track-and-hold with its measured tracking time constant and a seeded noise of the .noise estimate, the 16 phases as Hermite curves through their measured zero crossings, slopes and swings, a first-order settling of each phase with the measured time constant between hold and strobe, the 19 measured comparator thresholds, and the project's own rtl/encoder.sv behind them. The model bench (`python3 -m tahfold.model`) runs the block testbenches benches/model_phases.sp, benches/model_offsets.sp, benches/model_track.sp and benches/noise.sp through the sign-off header and netlist of its corner and sample, writes the parameter file and runs three records of 4096 samples. The design note "Real-number model of tahfoldadc" gives its equations and the testbench behind each parameter. `make sndr MODE=200` or `MODE=50` runs it at tt with no mismatch and plots the spectrum under build/sndr/.
 
-Table 4 gives the model's time constants and figures at tt with no mismatch, from `make sndr MODE=50` in a fresh clone of commit cc8908e.
+Table 4 gives the model's time constants and figures at tt with no mismatch, from `make sndr MODE=50` in a fresh clone of commit c3b8f60.
 
 | Parameter | 200 MS/s | 50 MS/s |
 |---|---|---|
 | Phase time constant | 1.568 ns | 3.712 ns |
 | Track time constant | 239.2 ps | same |
-| SNDR at 127/4096 fs | 36.84 dB | 37.03 dB |
+| SNDR at 127/4096 fs | 36.84 dB | 37.04 dB |
 | SNDR at 1999/4096 fs | 34.81 dB | |
 
 The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. The phase time constant at 200 MS/s leaves about 20% of a phase step unsettled at the strobe, which is what holds the SNDR at 1999/4096 fs below that at 127/4096 fs. The preamplifier's own settling, kickback and the track-and-hold pedestal are not modelled (design review R23).
@@ -92,8 +92,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track_hold, sampled | 34.8 | 30.7 | 39.7 |
-| One folder, 200 MS/s | 284.0 | 210.8 | 426.8 |
+| Track_hold, sampled | 34.8 | 30.7 | 39.6 |
+| One folder, 200 MS/s | 284.0 | 210.8 | 426.7 |
 | One folder, 50 MS/s | 241.2 | 178.6 | 362.5 |
 
 The largest, 0.043 LSB at ff_hot, is small against the 0.29 LSB rms of quantisation. The model draws both as seeded noise.
@@ -204,7 +204,7 @@ The repository is organised as follows.
 
 ## 7 Sign-off
 
-`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. In the fresh-clone CI run of commit cc8908e both configurations ended SIGNOFF PASS, and the whole run took 95.2 min on 8 cores, against the specification's aim of 30 min (listed in signoff/pending). `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
+`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. In the fresh-clone CI run of commit c3b8f60 both configurations ended SIGNOFF PASS, and the whole run took 47.9 min of wall time on 8 cores (305 core-minutes), against the specification's aim of 30 min (listed in signoff/pending). The converter's sign-off runs two jobs a core (design note "CI time with the model and its agreement ramp"). `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
 
 The planted faults are listed in the following table. Each is a patch under tests/faults/ that sign-off applies to a copy of the project, and each must make its row fail.
 

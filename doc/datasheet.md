@@ -64,16 +64,16 @@ Table 3 gives each row of the specification.
 | Code reversals, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
 | Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
 | Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | transistors | met |
-| Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 12.99 |  |  | transistors | met |
-| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.46 |  |  | transistors | met |
-| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.84 |  |  | transistors | met |
+| Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 13 |  |  | transistors | met |
+| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.461 |  |  | transistors | met |
+| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.72 |  |  | transistors | met |
 | Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 1 | transistors | met |
-| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1264 to 0.3104 |  |  | extracted | met |
-| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0391 to 0.0428 | 0.0404 to 0.045 | 0.0381 to 0.0432 | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.42 to 35.63 | model | met |
-| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 35.21 to 36.5 | 35.58 to 36.8 | 33.84 to 34.91 | model | met |
-| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.31 | model | stretch, met on the schematic (stretch) |
-| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.132 |  |  | model | met |
+| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1263 to 0.3104 |  |  | extracted | met |
+| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0388 to 0.0398 | 0.0413 to 0.0421 | 0.0388 to 0.04 | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.41 to 35.61 | model | met |
+| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 35.25 to 36.48 | 35.55 to 36.76 | 33.82 to 34.84 | model | met |
+| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.3 | model | stretch, met on the schematic (stretch) |
+| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.141 |  |  | model | met |
 | Encoder bench mismatches against the reference |  | at most 0 | 0 |  |  | RTL | met |
 | Unknown encoder outputs after reset |  | at most 0 | 0 |  |  | RTL | met |
 | Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns | 0.0873 |  |  | routed netlist | met |
@@ -124,8 +124,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track_hold, sampled noise | 34.8 (0.0035) | 30.7 (0.0031) | 39.7 (0.0040) |
-| One folder, 200 MS/s | 284.0 (0.0284) | 210.8 (0.0211) | 426.8 (0.0427) |
+| Track_hold, sampled noise | 34.8 (0.0035) | 30.7 (0.0031) | 39.6 (0.0040) |
+| One folder, 200 MS/s | 284.0 (0.0284) | 210.8 (0.0211) | 426.7 (0.0427) |
 | One folder, 50 MS/s | 241.2 (0.0241) | 178.6 (0.0179) | 362.5 (0.0362) |
 
 ## 5 Speed change
@@ -152,7 +152,7 @@ tahfoldadc is not released while any item below stands. Table 7 lists every row 
 | Item | Reason |
 |---|---|
 | crossed_hold_droop | track_hold hold droop at ff, 85 C, 1.71 V: settle_err_50_lsb 0.290 LSB against under 0.06 LSB at the locked corners; the off low-Vt PMOS switch leaks at 0.11 V from its source; a longer or regular-Vt PMOS is not tried yet; the 16-cycle converter runs there keep every code within one of ideal |
-| ci_time | the fresh-clone .ci/run of commit cc8908e took 95.2 min of wall time on 8 cores (432 core-minutes): signoff starts runs in the order of the specification's rows, so the model agreement's 30 min ramp starts after 45 min, behind the ramps, the 60 supply-ripple samples and the 15 model runs, and the model fault's 15 reruns ran two at a time for 25 min; cuts tried are in the design note on CI time |
+| ci_time | the fresh-clone .ci/run of commit c3b8f60 took 47.9 min of wall time on 8 cores (305 core-minutes), against the specification's aim of 30 min: the six converter ramps and the agreement ramp hold about 150 of the 305 core-minutes, each 21 to 24 min on one thread, so with these ramps the run needs about 40 min even with every core busy; the cuts tried are in the design notes on CI time and on the simulator tolerances |
 
 ## 8 Runs
 
@@ -160,6 +160,6 @@ Table 8 names the runs behind the figures. The datasheet is written by `make dat
 
 | Run | Source |
 |---|---|
-| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-21 09:47 UTC, inputs a2a9d06b3dc0) |
-| R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-21 06:52 UTC) |
+| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-21 14:39 UTC, inputs d9c7223b59a2) |
+| R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-21 13:59 UTC) |
 | R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-21 06:54 UTC) |
