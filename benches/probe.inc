@@ -1,9 +1,9 @@
 * ============================================================================
 * probe.inc: held node, phases and preamp outputs near Nyquist
 * ============================================================================
-* No encoder, so the run keeps the block benches' tolerances. After the
-* transient the clock is held high, so the sampler tracks, and a DC sweep of
-* vin gives each phase and preamp output its settled transfer.
+* No encoder, so the run keeps the block benches' tolerances. A second
+* transient with the clock held high gives each phase and preamp output its
+* settled transfer against the held node.
 
 .include converter.inc
 
@@ -14,7 +14,7 @@
 .param fin       = {63 / (samples * period)}
 .param amplitude = {31 * lsb}
 
-vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 0)
+vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 10)
 
 .tran 50p {tstop} 0 {period / 20}
 .save v(vdda) v(clk) v(vinp) v(vreflp) v(vrefhp) v(xadc.vhold) v(xadc.clk_th) v(xadc.clk_latch)
@@ -33,6 +33,7 @@ vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 0)
 + v(xadc.xfine14.outp) v(xadc.xfine14.outn) v(xadc.xfine15.outp) v(xadc.xfine15.outn)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
@@ -50,11 +51,15 @@ wrdata probe_tran.txt v(clk) v(vinp) v(vreflp) v(vrefhp) v(xadc.vhold) v(xadc.cl
 + v(xadc.xfine12.outp,xadc.xfine12.outn) v(xadc.xfine13.outp,xadc.xfine13.outn)
 + v(xadc.xfine14.outp,xadc.xfine14.outn) v(xadc.xfine15.outp,xadc.xfine15.outn)
 
-* Settled transfer, sampler tracking
+* Settled transfer: the clock is held high, so the sampler tracks, and vin
+* runs once up and down the range in 4 us. Averaging the two halves takes
+* out the lag of the phases. A DC sweep with the clock high took about 2 s a
+* point, because the latches regenerate at every comparator's crossing.
 let clock_high = v(vdda)[0]
-alter vclk dc = $&clock_high
-dc vin 0.90 1.64 1m
-wrdata probe_static.txt v(vinp) v(vreflp) v(vrefhp) v(xadc.vhold) v(xadc.ph0p,xadc.ph0n)
+alter @vclk[pulse] = [ $&clock_high $&clock_high 0 50p 50p 1 2 ]
+alter @vin[sin] = [ 1.27 0.37 250k 0 0 -90 ]
+tran 100p 4u 0 1n
+wrdata probe_static.txt v(vinp) v(xadc.vhold) v(xadc.ph0p,xadc.ph0n)
 + v(xadc.ph1p,xadc.ph1n) v(xadc.ph2p,xadc.ph2n) v(xadc.ph3p,xadc.ph3n) v(xadc.ph4p,xadc.ph4n)
 + v(xadc.ph5p,xadc.ph5n) v(xadc.ph6p,xadc.ph6n) v(xadc.ph7p,xadc.ph7n) v(xadc.ph8p,xadc.ph8n)
 + v(xadc.ph9p,xadc.ph9n) v(xadc.ph10p,xadc.ph10n) v(xadc.ph11p,xadc.ph11n) v(xadc.ph12p,xadc.ph12n)

@@ -34,6 +34,7 @@ vwindow window 0 {warmup * period}
 * ngspice lowers trtol to 1 for the whole circuit once the encoder's XSPICE
 * devices are in it. xtrtol = 7 sets it back to the block benches' value.
 set xtrtol=7
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
