@@ -13,7 +13,7 @@ SIGNOFF ?= signoff
 CORNERS         := tt,ss_cold,ff_hot
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all typical corners crossed offset mc psr test pytest signoff gmid layout pex clean
+.PHONY: all typical corners nyquist probe crossed offset mc psr test pytest signoff gmid layout pex clean
 
 all: build/encoder.vvp layout model
 
@@ -35,6 +35,18 @@ corners: all
 	status=0; $(SIGNOFF) sim $(CONFIG) ramp_$(MODE) --corner $(CORNERS) -j $(JOBS) --out build/corners_$(MODE) || status=$$?; \
 	$(SIGNOFF) sim $(EXTRA) ramp_$(MODE) --corner ss_hot -j 1 --out build/corners_$(MODE)_ss_hot || status=$$?; \
 	$(PYTHON) -m tahfold.report build/corners_$(MODE) build/corners_$(MODE)_ss_hot; exit $$status
+
+# Sine at 63/128 fs in both modes, every corner and ss_hot
+nyquist: all
+	status=0; $(SIGNOFF) sim $(CONFIG) sine_nyquist sine_nyquist_50 --corner $(CORNERS) -j $(JOBS) --out build/nyquist || status=$$?; \
+	$(SIGNOFF) sim $(EXTRA) sine_nyquist sine_nyquist_50 --corner ss_hot -j $(JOBS) --out build/nyquist_ss_hot || status=$$?; \
+	exit $$status
+
+# Sampler error and phase residue near Nyquist, one mode, every corner and ss_hot
+probe: all
+	status=0; $(SIGNOFF) sim $(CONFIG) probe_$(MODE) --corner $(CORNERS) -j $(JOBS) --out build/probe_$(MODE) || status=$$?; \
+	$(SIGNOFF) sim $(EXTRA) probe_$(MODE) --corner ss_hot -j 1 --out build/probe_$(MODE)_ss_hot || status=$$?; \
+	exit $$status
 
 # Shortest bench of each block, nominal devices
 crossed: all
