@@ -34,10 +34,10 @@ rclk    clksrc  clk  50
 xclk    vdda  0  clk  clk_th  clk_thb  clk_latch  clock_driver
 
 * ----------------------------------------------------------------------------
-* Differential ramp at the fine-phase common mode
+* Differential ramp at the fine-phase common mode, up and then down
 * ----------------------------------------------------------------------------
 * About 3 kOhm of interpolator output impedance on each input
-vdiff   vd    0  pwl(0 {-span} {(strobes+1)*period} {span})
+vdiff   vd    0  pwl(0 {-span} {(strobes+1)*period} {span} {2*(strobes+1)*period} {-span})
 vcm     cm    0  {vcm}
 einp    srcp  cm  vd  0  0.5
 einn    srcn  cm  vd  0  -0.5
@@ -49,40 +49,59 @@ xdut    vdda  0  inp  inn  clk_latch  nb  nb_x  speed_b  q  comparator
 * ----------------------------------------------------------------------------
 * Run and measure
 * ----------------------------------------------------------------------------
-* The first strobe that returns q = 1 sets the threshold, taken half a ramp
-* step below the input at that strobe. The numbers below repeat span,
-* strobes and period, because parameters do not reach the control block.
+* The first strobe that returns q = 1 on the way up, and the first that
+* returns q = 0 on the way down, set the two thresholds, each taken half a
+* ramp step before the input at that strobe. The offset is their mean and
+* the hysteresis their difference, so a latch that remembers its last
+* decision shows up. The numbers below repeat span, strobes and period,
+* because parameters do not reach the control block.
 .control
 set num_threads=1
 save q xdut.outp xdut.outn inp srcp
 
+* 200 MS/s
 dc vdiff -2m 2m 4m
 let gain = (v(xdut.outp)[1] - v(xdut.outn)[1] - v(xdut.outp)[0] + v(xdut.outn)[0])/4m
 set gain_200 = "$&gain"
-tran 20p 485n
+tran 20p 970n
+let slope = 24m/(97*5n)
 meas tran tq when v(q)=0.9 rise=1
 let k = floor((tq - 2.5n)/5n)
-let slope = 24m/(97*5n)
-let offset = 1e3*(-12m + slope*k*5n)
+let rising = 1e3*(-12m + slope*k*5n)
+meas tran tqd when v(q)=0.9 fall=1 from=485n
+let k = floor((tqd - 2.5n)/5n)
+let falling = 1e3*(12m - slope*(k*5n - 485n))
+let offset = (rising + falling)/2
+let hysteresis = rising - falling
 set offset_200 = "$&offset"
+set hysteresis_200 = "$&hysteresis"
 let kick = 1e3*vecmax(abs(v(inp) - v(srcp)))
 set kick_200 = "$&kick"
 
+* 50 MS/s
 alterparam fast = 0
 alterparam period = 20n
 reset
 dc vdiff -2m 2m 4m
 let gain = (v(xdut.outp)[1] - v(xdut.outn)[1] - v(xdut.outp)[0] + v(xdut.outn)[0])/4m
 set gain_50 = "$&gain"
-tran 50p 1940n
+tran 50p 3880n
+let slope = 24m/(97*20n)
 meas tran tq when v(q)=0.9 rise=1
 let k = floor((tq - 10n)/20n)
-let slope = 24m/(97*20n)
-let offset = 1e3*(-12m + slope*k*20n)
+let rising = 1e3*(-12m + slope*k*20n)
+meas tran tqd when v(q)=0.9 fall=1 from=1940n
+let k = floor((tqd - 10n)/20n)
+let falling = 1e3*(12m - slope*(k*20n - 1940n))
+let offset = (rising + falling)/2
+let hysteresis = rising - falling
 set offset_50 = "$&offset"
+set hysteresis_50 = "$&hysteresis"
 
 echo "offset_200_mv = $offset_200"
 echo "offset_50_mv = $offset_50"
+echo "hysteresis_200_mv = $hysteresis_200"
+echo "hysteresis_50_mv = $hysteresis_50"
 echo "preamp_gain_200 = $gain_200"
 echo "preamp_gain_50 = $gain_50"
 echo "kickback_mv = $kick_200"

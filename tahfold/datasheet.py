@@ -42,8 +42,9 @@ MODES       = {"200": 5e-9, "50": 20e-9}
 RAMP_CODES  = 256
 LSB_UV      = 10000.0
 NOISE_NAMES = ["th_noise_uv", "folder_noise_200_uv", "folder_noise_50_uv"]
-SPEED_NAMES = ["recovery_to_50_cycles", "recovery_to_200_cycles", "invalid_before_change"]
-SPEED_CLOCK = 20e-9
+SPEED_NAMES = ["recovery_to_50_cycles", "recovery_to_200_cycles", "invalid_before_change",
+               "gate_settling_ns", "amplitude_settling_ns"]
+SPEED_CLOCK = {"recovery_to_50_cycles": 20e-9, "recovery_to_200_cycles": 5e-9}
 BOTH_MODES  = ("crossings", "supply_ripple")
 
 PLOT_SIZE   = (8, 5)
@@ -250,7 +251,7 @@ def record_speed(folders, record):
         if not logs:
             continue
         figures = printed_figures(logs, SPEED_NAMES)
-        row = {"corner": folder.name, **{name: int(value) for name, value in figures.items()}}
+        row = {"corner": folder.name, **{name: f"{value:g}" for name, value in figures.items()}}
         run = describe_sim(folder, logs)
         write_record_file(record / "speed.csv", run, csv_text(["corner"] + SPEED_NAMES, [row]))
         return run
@@ -691,22 +692,26 @@ def speed_section(data, tables):
     body = []
     for name, label in (("recovery_to_50_cycles", "200 to 50 MS/s mode"),
                         ("recovery_to_200_cycles", "50 to 200 MS/s mode")):
-        cycles = int(row[name])
-        body.append([label, cycles, f"{cycles * SPEED_CLOCK * 1e6:.2f}"])
+        cycles = int(float(row[name]))
+        body.append([label, cycles, f"{cycles * SPEED_CLOCK[name] * 1e6:.2f}"])
+    gate, amplitude = float(row["gate_settling_ns"]), float(row["amplitude_settling_ns"])
     text += [
         "A change of the speed pin switches the tail currents and the load resistors, and the tail gate lines "
         "then settle. The design allows 1 us after a change before codes are valid. The testbench runs the "
-        f"whole converter with the encoder on a slow ramp with a 50 MS/s clock at {row['corner']}, changes the "
-        "pin from high to low and back, and counts the cycles from each change to the first code after which "
-        "every code stays within one code of the ideal code until the next change. "
-        f"Table {tables.next()} gives the recovery of run R3.",
+        f"whole converter with the encoder on a slow ramp at {row['corner']}, with a 5 ns clock at 200 MS/s and "
+        "a 20 ns clock at 50 MS/s, changes the pin from high to low and back, and counts the cycles from each "
+        "change to the first code after which every code stays within one code of the ideal code until the "
+        f"next change. Table {tables.next()} gives the recovery of run R3.",
         "",
         table(["Change", "Cycles", "Time (us)"], body),
+        "",
+        "A slow tail only scales the phases, so the codes alone can hide it. After the change to 200 MS/s the "
+        "tail gate line nb_fold_x and the phase amplitude (the rms of the 16 phases at each strobe, times the "
+        "square root of 2) are therefore held to within 1% of their values before the first change, which the "
+        f"converter reached from its 200 MS/s operating point, by 1 us. In run R3 nb_fold_x settled in "
+        f"{gate:.0f} ns and the phase amplitude in {amplitude:.0f} ns.",
     ]
-    if not any(int(row[name]) for name in ("recovery_to_50_cycles", "recovery_to_200_cycles")):
-        text += ["", "Every code stayed within one code of the ideal code through both changes, while the tail "
-                     "gate lines settled. A change with a 200 MS/s clock has not been simulated."]
-    if int(row["invalid_before_change"]):
+    if int(float(row["invalid_before_change"])):
         text += ["", f"{row['invalid_before_change']} codes before the first change were off by more than one "
                      "code, so the figures above are not a clean recovery."]
     return text

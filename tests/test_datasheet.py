@@ -165,9 +165,11 @@ def test_speed_figures_come_from_the_post_log(tmp_path):
     folder.mkdir()
     (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
     (folder / "post.log").write_text("recovery_to_50_cycles = 3\nrecovery_to_200_cycles = 17\n"
-                                     "invalid_before_change = 0\nsamples = 117\n")
+                                     "invalid_before_change = 0\nsamples = 117\n"
+                                     "gate_settling_ns = 460.00\namplitude_settling_ns = 215.50\n")
     assert datasheet.record_speed([folder], tmp_path / "record")
     run, body = datasheet.read_record_file(tmp_path / "record" / "speed.csv")
     assert "ss_cold" in run
     assert datasheet.csv_rows(body) == [{"corner": "ss_cold", "recovery_to_50_cycles": "3",
-                                         "recovery_to_200_cycles": "17", "invalid_before_change": "0"}]
+                                         "recovery_to_200_cycles": "17", "invalid_before_change": "0",
+                                         "gate_settling_ns": "460", "amplitude_settling_ns": "215.5"}]
