@@ -1,10 +1,11 @@
 * ============================================================================
 * sine.inc: 128-sample coherent sine through the converter
 * ============================================================================
-* The including deck sets period, speed_level and tone_bin. The amplitude
-* stays 1 LSB inside full scale so that the reference drop never clips the
-* tone. At tone_bin 63 consecutive samples step by up to 62 LSB, so every
-* block must settle a near full-scale step within one clock.
+* The including deck sets period, speed_level, tone_bin and amplitude_lsb.
+* An amplitude of 31 LSB stays 1 LSB inside full scale, so that the
+* reference drop never clips the tone. At tone_bin 63 consecutive samples
+* step by up to 62 LSB, so every block must settle a near full-scale step
+* within one clock.
 
 .include converter.inc
 .include encoder.inc
@@ -14,7 +15,7 @@
 .param cycles    = {warmup + samples + 3}
 .param tstop     = {cycles * period}
 .param fin       = {tone_bin / (samples * period)}
-.param amplitude = {31 * lsb}
+.param amplitude = {amplitude_lsb * lsb}
 
 vin vin_s 0 sin({(vrefh_level + vrefl_level) / 2} {amplitude} {fin} 0 0 10)
 
