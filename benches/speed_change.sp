@@ -7,7 +7,6 @@ tahfoldadc speed change: 200 MS/s, 50 MS/s and back, with the clock of each mode
 .param cycles_first  = 24
 .param cycles_low    = 40
 .param cycles_back   = 240
-.param ramp_lsb_ns   = 0.025
 
 .include converter.inc
 .include encoder.inc
@@ -26,11 +25,12 @@ tahfoldadc speed change: 200 MS/s, 50 MS/s and back, with the clock of each mode
 .csparam to_high_at = {to_high_at}
 
 * ----------------------------------------------------------------------------
-* Input ramp
+* Input
 * ----------------------------------------------------------------------------
-* From 2 LSB above VREFL at half an LSB a 20 ns cycle, so every window sees
-* fresh codes
-vin vin_s 0 pwl(0 {vrefl_level + 2 * lsb} {tstop} {vrefl_level + (2 + ramp_lsb_ns * 1e9 * tstop) * lsb})
+* Held at the centre of code 30, because the phase amplitude depends on the
+* input level. A ramp made the amplitude after the change incomparable with
+* the one before it.
+vin vin_s 0 {vrefl_level + 30.5 * lsb}
 
 .tran 50p {tstop} 0 250p
 .save v(clk) v(vinp) v(vreflp) v(vrefhp) v(speed) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xadc.nb_fold_x)

@@ -698,7 +698,8 @@ def speed_section(data, tables):
     text += [
         "A change of the speed pin switches the tail currents and the load resistors, and the tail gate lines "
         "then settle. The design allows 1 us after a change before codes are valid. The testbench runs the "
-        f"whole converter with the encoder on a slow ramp at {row['corner']}, with a 5 ns clock at 200 MS/s and "
+        f"whole converter with the encoder at {row['corner']}, with the input held at the centre of code 30, a "
+        "5 ns clock at 200 MS/s and "
         "a 20 ns clock at 50 MS/s, changes the pin from high to low and back, and counts the cycles from each "
         "change to the first code after which every code stays within one code of the ideal code until the "
         f"next change. Table {tables.next()} gives the recovery of run R3.",
