@@ -10,6 +10,7 @@ model_phases: phase transfer and step response of the loaded folding core, both 
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice
 .include ../cells/preamp.spice
+.include ../cells/latch.spice
 .param vdd     = 1.8
 .option temp   = 27
 .option klu
@@ -99,6 +100,13 @@ cwph15p ph15p vssa 25f
 cwph15n ph15n vssa 25f
 cwhold  vin     vssa    120f
 
+* Latches in reset on the preamps of the staircase phases, the load that
+* the preamp output settles into before the strobe
+xlat0  vdda vssa vssa pre0p pre0n q0 latch
+xlat1  vdda vssa vssa pre1p pre1n q1 latch
+xlat2  vdda vssa vssa pre2p pre2n q2 latch
+xlat3  vdda vssa vssa pre3p pre3n q3 latch
+
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
@@ -107,7 +115,8 @@ cwhold  vin     vssa    120f
 * script takes out the lag that the staircase measures.
 * The staircase steps 1 LSB across crossings 32 to 35 (phases 0 to 3, one of
 * each interpolation position), 8 ns apart at 200 MS/s and 24 ns apart at
-* 50 MS/s, about 5 and 6 time constants at tt.
+* 50 MS/s, about 5 and 6 time constants at tt. The preamp outputs of the
+* same four phases carry the preamp's own pole on top.
 .control
 set num_threads=1
 set wr_singlescale
@@ -117,6 +126,7 @@ save v(vin) v(vrefl) v(vrefh) v(t16) v(t32) v(t48)
 + v(ph4p) v(ph4n) v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n)
 + v(ph8p) v(ph8n) v(ph9p) v(ph9n) v(ph10p) v(ph10n) v(ph11p) v(ph11n)
 + v(ph12p) v(ph12n) v(ph13p) v(ph13n) v(ph14p) v(ph14n) v(ph15p) v(ph15n)
++ v(pre0p) v(pre0n) v(pre1p) v(pre1n) v(pre2p) v(pre2n) v(pre3p) v(pre3n)
 
 foreach mode 200 50
   if $mode = 50
@@ -166,7 +176,11 @@ foreach mode 200 50
   let d13 = v(ph13p) - v(ph13n)
   let d14 = v(ph14p) - v(ph14n)
   let d15 = v(ph15p) - v(ph15n)
-  wrdata phases_step_{$mode}.txt v(vin) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+  let q0 = v(pre0p) - v(pre0n)
+  let q1 = v(pre1p) - v(pre1n)
+  let q2 = v(pre2p) - v(pre2n)
+  let q3 = v(pre3p) - v(pre3n)
+  wrdata phases_step_{$mode}.txt v(vin) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3
 end
 echo "model_phases_runs = 4"
 .endc

@@ -10,6 +10,8 @@ module tahfold_model;
   localparam int  FOLDERS   = 4;
   localparam int  COARSE    = 3;
   localparam int  MAX_NODES = 24;
+  localparam int  MAX_LEVELS = 16;
+  localparam int  POSITIONS = 4;
   localparam int  WARMUP    = 3;
   localparam int  LATENCY   = 3;
   localparam int  SUBSTEPS  = 256;
@@ -77,8 +79,12 @@ module tahfold_model;
   // --------------------------------------------------------------------------
   real period;
   real track_delay;
-  real track_tau;
-  real phase_tau;
+  int  track_levels;
+  real track_level [MAX_LEVELS];
+  real track_tau [MAX_LEVELS];
+  real track_pedestal [MAX_LEVELS];
+  real settle_fast [POSITIONS];
+  real settle_slow [POSITIONS];
   real th_noise;
   real folder_noise;
   real source_vrefl;
@@ -97,12 +103,28 @@ module tahfold_model;
     prefix       = $sformatf("m%0d", mode);
     period       = (mode == 200) ? 5e-9 : 20e-9;
     track_delay  = value("track_delay");
-    track_tau    = value("track_tau");
+    track_levels = int'(value("track_levels"));
+    if (track_levels < 2 || track_levels > MAX_LEVELS)
+      $fatal(1, "model: the track table has %0d levels", track_levels);
+    for (int i = 0; i < track_levels; i++) begin
+      track_level[i]    = value($sformatf("track_level_%0d", i));
+      track_tau[i]      = value($sformatf("track_tau_%0d", i));
+      track_pedestal[i] = value($sformatf("track_pedestal_%0d", i));
+      if (track_tau[i] <= 0.0)
+        $fatal(1, "model: track_tau_%0d is not positive", i);
+      if (i > 0 && track_level[i] <= track_level[i - 1])
+        $fatal(1, "model: track levels are not in order");
+    end
     th_noise     = value("th_noise");
     source_vrefl = value("source_vrefl");
     source_vrefh = value("source_vrefh");
     lsb          = (source_vrefh - source_vrefl) / 64.0;
-    phase_tau    = value({prefix, "_phase_tau"});
+    for (int a = 0; a < POSITIONS; a++) begin
+      settle_slow[a] = value($sformatf("%s_settle_slow_%0d", prefix, a));
+      settle_fast[a] = value($sformatf("%s_settle_fast_%0d", prefix, a));
+      if (settle_fast[a] < 0.0 || settle_slow[a] <= settle_fast[a])
+        $fatal(1, "model: settling time constants of position %0d are out of order", a);
+    end
     folder_noise = value({prefix, "_folder_noise"});
     for (int k = 0; k < COARSE; k++)
       tap[k] = value($sformatf("tap%0d", 16 * (k + 1)));
@@ -163,29 +185,68 @@ module tahfold_model;
   endfunction
 
   // --------------------------------------------------------------------------
+  // Track table
+  // --------------------------------------------------------------------------
+  // Linear in the held level between the measured levels, flat outside
+  function automatic real track_table(input real v, input bit pedestal);
+    int  i;
+    real u;
+    if (v <= track_level[0])
+      return pedestal ? track_pedestal[0] : track_tau[0];
+    if (v >= track_level[track_levels - 1])
+      return pedestal ? track_pedestal[track_levels - 1] : track_tau[track_levels - 1];
+    i = 0;
+    while (v >= track_level[i + 1])
+      i++;
+    u = (v - track_level[i]) / (track_level[i + 1] - track_level[i]);
+    if (pedestal)
+      return track_pedestal[i] + u * (track_pedestal[i + 1] - track_pedestal[i]);
+    return track_tau[i] + u * (track_tau[i + 1] - track_tau[i]);
+  endfunction
+
+  // --------------------------------------------------------------------------
   // Analog state
   // --------------------------------------------------------------------------
+  // Each phase settles through two poles, the slow one first, so preamp
+  // holds the preamp output in phase units that the thresholds apply to.
   real now;
   real vhold;
   real phase [PHASES];
+  real preamp [PHASES];
   real noise_folder [FOLDERS];
 
-  // Exponential steps: the held node follows vin while tracking, and every
-  // phase settles toward its static value of the held node.
+  // Exact exponential steps for a target held over each step: the held node
+  // follows vin with the time constant of its level while tracking, and the
+  // two poles of every phase follow the static value of the held node.
   task automatic advance(input real finish, input bit tracking);
-    real dt, track_factor, phase_factor;
-    int  steps;
+    real dt, track_factor, target, slow_error, fast_error;
+    real slow_factor [POSITIONS];
+    real fast_factor [POSITIONS];
+    real coupling [POSITIONS];
+    int  steps, a;
     steps = $rtoi((finish - now) / (period / SUBSTEPS) + 0.5);
     if (steps < 1)
       steps = 1;
-    dt           = (finish - now) / steps;
-    track_factor = $exp(-dt / track_tau);
-    phase_factor = $exp(-dt / phase_tau);
+    dt = (finish - now) / steps;
+    for (a = 0; a < POSITIONS; a++) begin
+      slow_factor[a] = $exp(-dt / settle_slow[a]);
+      fast_factor[a] = (settle_fast[a] > 0.0) ? $exp(-dt / settle_fast[a]) : 0.0;
+      coupling[a]    = settle_slow[a] / (settle_slow[a] - settle_fast[a]);
+    end
     for (int n = 0; n < steps; n++) begin
-      if (tracking)
+      if (tracking) begin
+        track_factor = $exp(-dt / track_table(vhold, 1'b0));
         vhold = vin(now + dt / 2.0) + (vhold - vin(now + dt / 2.0)) * track_factor;
-      for (int p = 0; p < PHASES; p++)
-        phase[p] = phase_static(p, vhold) + (phase[p] - phase_static(p, vhold)) * phase_factor;
+      end
+      for (int p = 0; p < PHASES; p++) begin
+        a          = p % POSITIONS;
+        target     = phase_static(p, vhold);
+        slow_error = phase[p] - target;
+        fast_error = preamp[p] - target;
+        phase[p]   = target + slow_error * slow_factor[a];
+        preamp[p]  = target + fast_error * fast_factor[a]
+                   + slow_error * coupling[a] * (slow_factor[a] - fast_factor[a]);
+      end
       now = now + dt;
     end
     now = finish;
@@ -222,7 +283,7 @@ module tahfold_model;
   task automatic strobe();
     real noisy;
     for (int p = 0; p < PHASES; p++) begin
-      noisy = phase[p] + phase_static(p, vhold + phase_noise(p)) - phase_static(p, vhold);
+      noisy = preamp[p] + phase_static(p, vhold + phase_noise(p)) - phase_static(p, vhold);
       fine[p] = (noisy > threshold[p]);
     end
     for (int k = 0; k < COARSE; k++)
@@ -233,7 +294,8 @@ module tahfold_model;
   // Clocked run
   // --------------------------------------------------------------------------
   // clk rises at k period (strobe) and falls at (k + 0.5) period (sample).
-  // The track-and-hold turns on track_delay after the strobe. The code of
+  // The track-and-hold turns on track_delay after the strobe and adds the
+  // pedestal of its level when it opens. The code of
   // sample n is read at the strobe LATENCY cycles after it was taken.
   real sampled_vin [];
   real sampled_hold [];
@@ -275,8 +337,10 @@ module tahfold_model;
 
     now   = 0.0;
     vhold = vin(0.0);
-    for (int p = 0; p < PHASES; p++)
-      phase[p] = phase_static(p, vhold);
+    for (int p = 0; p < PHASES; p++) begin
+      phase[p]  = phase_static(p, vhold);
+      preamp[p] = phase[p];
+    end
     for (int k = 0; k < FOLDERS; k++)
       noise_folder[k] = 0.0;
     fine   = '0;
@@ -299,7 +363,7 @@ module tahfold_model;
 
       // Sample
       sampled_vin[cycle] = vin(now);
-      vhold = vhold + th_noise * gaussian();
+      vhold = vhold + track_table(vhold, 1'b1) + th_noise * gaussian();
       sampled_hold[cycle] = vhold;
       for (int k = 0; k < FOLDERS; k++)
         noise_folder[k] = folder_noise * gaussian();

@@ -35,6 +35,7 @@ OFFSET_DECK  = ROOT / "benches" / "model_offsets.sp"
 TRACK_DECK   = ROOT / "benches" / "model_track.sp"
 NOISE_DECK   = ROOT / "benches" / "noise.sp"
 RAMP_DECK    = ROOT / "benches" / "ramp_200.sp"
+SINE_DECK    = ROOT / "benches" / "sine_nyquist.sp"
 
 # Staircase of model_phases.sp: first step, spacing, and the phase that
 # crosses on each step
@@ -42,6 +43,17 @@ STEP_START   = 2e-9
 STEP_SPACING = {"200": 8e-9, "50": 24e-9}
 STEP_PHASES  = (0, 1, 2, 3)
 EDGE_MIDDLE  = 25e-12
+POSITIONS    = 4
+
+# Two-pole fit of the preamp output's step response: residues fitted, and
+# the grid of time constants searched
+FIT_FROM     = 0.8
+FIT_TO       = 0.02
+FIT_SPAN     = 0.75
+FIT_POINTS   = 400
+FIT_GRID     = np.geomspace(20e-12, 12e-9, 240)
+FIT_SPREAD   = 1.01
+FIT_ERROR    = 0.02
 
 # The time constant is the slope of the settling tail between these residues
 TAIL_FROM    = 0.5
@@ -61,6 +73,10 @@ RECORDS = {
 SAMPLES      = 4096
 RAMP_SAMPLES = 256
 RAMP_STEP    = 0.25
+
+# Sine near Nyquist of benches/sine_nyquist.sp: 63/128 fs, 128 samples
+NYQUIST_SAMPLES = 128
+NYQUIST_BIN     = 63
 
 
 class ModelError(RuntimeError):
@@ -102,6 +118,69 @@ def step_constants(table, mode):
         taus.append(-1.0 / slope)
         lags.append(float(np.trapezoid(residue, moments)) - EDGE_MIDDLE)
     return float(np.mean(taus)), [float(lag) for lag in lags]
+
+
+def two_pole_residue(time, slow, fast):
+    """Residue of a unit step through poles slow and fast (fast may be 0)."""
+    time, slow, fast = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (time, slow, fast)))
+    single = fast <= 0
+    safe = np.where(single, 1.0, fast)
+    double = (slow * np.exp(-time / slow) - safe * np.exp(-time / safe)) / np.where(single, 1.0, slow - safe)
+    return np.where(single, np.exp(-time / slow), double)
+
+
+def best_fit(moments, residue, slow_grid, fast_grid, end):
+    """Best pair of the grid. The model is normalised to its level at end,
+    as the measured response is, since neither has quite settled there."""
+    fitted = two_pole_residue(moments[None, :], slow_grid[:, None], fast_grid[:, None])
+    left = two_pole_residue(end, slow_grid[:, None], fast_grid[:, None])
+    fitted = (fitted - left) / (1.0 - left)
+    errors = np.sqrt(np.mean((fitted - residue) ** 2, axis=1))
+    best = int(np.argmin(errors))
+    return float(slow_grid[best]), float(fast_grid[best]), float(errors[best])
+
+
+def settle_constants(table, mode):
+    """Two time constants (s) of each interpolation position at the preamp output.
+
+    The residue of each normalised step response at the preamp output is
+    fitted between FIT_FROM and FIT_TO by a cascade of two poles, searched
+    on a grid, so the residue at the strobe comes out as measured.
+    """
+    time = table["time"]
+    spacing = STEP_SPACING[mode]
+    slow_grid, fast_grid = np.meshgrid(FIT_GRID, FIT_GRID, indexing="ij")
+    ordered = slow_grid > FIT_SPREAD * fast_grid
+    slow_grid, fast_grid = slow_grid[ordered], fast_grid[ordered]
+    constants = []
+    for index, phase in enumerate(STEP_PHASES):
+        start = STEP_START + index * spacing + EDGE_MIDDLE
+        end = STEP_START + (index + 1) * spacing
+        column = table[f"q{phase}"]
+        before = float(np.interp(start, time, column))
+        after = float(np.interp(end - 1e-12, time, column))
+        if abs(after - before) < 5e-3:
+            raise ModelError(f"preamp {phase} moves {1e3 * (after - before):.2f} mV on its step at {mode} MS/s")
+        moments = np.linspace(0.0, FIT_SPAN * spacing, FIT_POINTS)
+        residue = 1.0 - (np.interp(start + moments, time, column) - before) / (after - before)
+        tail = (residue < FIT_FROM) & (residue > FIT_TO)
+        if np.count_nonzero(tail) < 8:
+            raise ModelError(f"preamp {phase} has {np.count_nonzero(tail)} points to fit at {mode} MS/s")
+        slow, fast, _ = best_fit(moments[tail], residue[tail], slow_grid, fast_grid, end - 1e-12 - start)
+        if slow >= FIT_GRID[-1] or fast <= FIT_GRID[0]:
+            raise ModelError(f"preamp {phase} fits at the edge of the grid at {mode} MS/s")
+
+        # A finer grid of one coarse step either side
+        ratio = FIT_GRID[1] / FIT_GRID[0]
+        fine = np.geomspace(1 / ratio, ratio, 41)
+        slow_fine, fast_fine = np.meshgrid(slow * fine, fast * fine, indexing="ij")
+        ordered = slow_fine > FIT_SPREAD * fast_fine
+        slow, fast, error = best_fit(moments[tail], residue[tail], slow_fine[ordered], fast_fine[ordered],
+                                     end - 1e-12 - start)
+        if error > FIT_ERROR:
+            raise ModelError(f"preamp {phase} departs from two poles by {error:.3f} rms at {mode} MS/s")
+        constants.append((slow, fast, error))
+    return constants
 
 
 def phase_nodes(vin, diff, lag_v):
@@ -191,32 +270,31 @@ def read_parameters(path):
 def measure_blocks(folder, header=None, netlist=None):
     """Run the block decks in folder and return the parameters and crossing rows."""
     folder = Path(folder)
+    if not NOISE_DECK.is_file():
+        raise ModelError(f"{NOISE_DECK} is missing, so the model would have no noise")
     deck.run(PHASE_DECK, folder, header, netlist, expect=["model_phases_runs"])
     thresholds = deck.run(OFFSET_DECK, folder, header, netlist,
                           expect=[f"threshold_{mode}_{index}" for mode in MODES for index in range(COMPARATORS)])
-    track = deck.run(TRACK_DECK, folder, header, netlist,
-                     expect=["track_tau_up_s", "track_tau_down_s", "track_delay_s"])
-    if NOISE_DECK.is_file():
-        noise = deck.run(NOISE_DECK, folder, header, netlist,
-                         expect=["th_noise_uv", "folder_noise_200_uv", "folder_noise_50_uv"])
-        noise_source = "benches/noise.sp"
-    else:
-        noise = {"th_noise_uv": 0.0, "folder_noise_200_uv": 0.0, "folder_noise_50_uv": 0.0}
-        noise_source = "none"
+    track = deck.run(TRACK_DECK, folder, header, netlist, expect=["track_levels", "track_delay_s"])
+    noise = deck.run(NOISE_DECK, folder, header, netlist,
+                     expect=["th_noise_uv", "folder_noise_200_uv", "folder_noise_50_uv"])
 
     names = ["v(vin)", "v(vrefl)", "v(vrefh)", "v(t16)", "v(t32)", "v(t48)"] + [f"d{p}" for p in range(PHASES)]
     parameters = {
         "source_vrefl": SOURCE_VREFL,
         "source_vrefh": SOURCE_VREFH,
-        "track_tau":    0.5 * (track["track_tau_up_s"] + track["track_tau_down_s"]),
         "track_delay":  track["track_delay_s"],
         "th_noise":     1e-6 * noise["th_noise_uv"],
     }
+    parameters.update(track_table(track))
     crossings = []
     for mode in MODES:
         ramp = read_wrdata(folder / f"phases_ramp_{mode}.txt", names, min_rows=200)
-        step = read_wrdata(folder / f"phases_step_{mode}.txt", ["v(vin)"] + [f"d{p}" for p in STEP_PHASES], min_rows=100)
-        tau, lags = step_constants(step, mode)
+        step = read_wrdata(folder / f"phases_step_{mode}.txt",
+                           ["v(vin)"] + [f"d{p}" for p in range(PHASES)] + [f"q{p}" for p in STEP_PHASES],
+                           min_rows=100)
+        _, lags = step_constants(step, mode)
+        settle = settle_constants(step, mode)
         vin = ramp["v(vin)"]
         if np.any(np.diff(vin) <= 0):
             raise ModelError(f"vin does not rise throughout phases_ramp_{mode}.txt")
@@ -230,9 +308,9 @@ def measure_blocks(folder, header=None, netlist=None):
             for tap in (16, 32, 48):
                 parameters[f"tap{tap}"] = float(np.mean(ramp[f"v(t{tap})"]))
         prefix = f"m{mode}"
-        parameters[f"{prefix}_phase_tau"] = tau
-        for position, lag in enumerate(lags):
-            parameters[f"{prefix}_phase_lag_{position}"] = lag
+        for position, (slow, fast, _) in enumerate(settle):
+            parameters[f"{prefix}_settle_slow_{position}"] = slow
+            parameters[f"{prefix}_settle_fast_{position}"] = fast
         parameters[f"{prefix}_folder_noise"] = 1e-6 * noise[f"folder_noise_{mode}_uv"]
         for index in range(COMPARATORS):
             parameters[f"{prefix}_threshold_{index}"] = thresholds[f"threshold_{mode}_{index}"]
@@ -246,7 +324,36 @@ def measure_blocks(folder, header=None, netlist=None):
         for phase, transition, error in transition_errors(vin, ramp, lag_v, vrefl, vrefh):
             crossings.append((mode, phase, transition, error))
     check_thresholds(parameters)
-    return parameters, crossings, noise_source
+    return parameters, crossings
+
+
+def track_table(track):
+    """Track time constant and pedestal against the held level, in level order."""
+    count = int(track["track_levels"])
+    if count < 2:
+        raise ModelError(f"the track testbench gave {count} levels")
+    names = [f"track_{kind}_{index}" for index in range(count) for kind in ("level", "tau", "pedestal")]
+    absent = [name for name in names if name not in track]
+    if absent:
+        raise ModelError(f"the track testbench left out {', '.join(absent)}")
+    table = {"track_levels": count}
+    for index in range(count):
+        level, tau, pedestal = (track[f"track_{kind}_{index}"] for kind in ("level", "tau", "pedestal"))
+        if index and level <= table[f"track_level_{index - 1}"]:
+            raise ModelError("the track levels do not rise")
+        if not 10e-12 < tau < 5e-9:
+            raise ModelError(f"track time constant {tau:.3g} s at {level} V")
+        table[f"track_level_{index}"] = level
+        table[f"track_tau_{index}"] = tau
+        table[f"track_pedestal_{index}"] = pedestal
+    return table
+
+
+def settle_residue(parameters, mode, position):
+    """Model residue of a phase step at the strobe, half a period after sampling."""
+    slow = parameters[f"m{mode}_settle_slow_{position}"]
+    fast = parameters[f"m{mode}_settle_fast_{position}"]
+    return float(two_pole_residue(np.array(PERIODS[mode] / 2), slow, fast))
 
 
 def check_thresholds(parameters):
@@ -327,15 +434,33 @@ def seed_of(environment, record):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def model_bench(folder):
-    folder = Path(folder)
-    parameters, crossings, noise_source = measure_blocks(folder)
+def write_model_files(folder, parameters, crossings):
     parameters_path = folder / "params.txt"
     write_parameters(parameters_path, parameters)
     with open(folder / "crossings.csv", "w") as output:
         output.write("mode,phase,transition,error_lsb\n")
         for mode, phase, transition, error in crossings:
             output.write(f"{mode},{phase},{transition},{error:.4f}\n")
+    return parameters_path
+
+
+def print_parameters(parameters):
+    levels = range(int(parameters["track_levels"]))
+    taus = [parameters[f"track_tau_{index}"] for index in levels]
+    pedestals = [parameters[f"track_pedestal_{index}"] for index in levels]
+    lsb = (SOURCE_VREFH - SOURCE_VREFL) / STEPS
+    print(f"track_tau_min_ps = {1e12 * min(taus):.1f}")
+    print(f"track_tau_max_ps = {1e12 * max(taus):.1f}")
+    print(f"pedestal_max_lsb = {max(abs(value) for value in pedestals) / lsb:.3f}")
+    for mode in MODES:
+        for position in range(POSITIONS):
+            print(f"settle_residue_{mode}_{position} = {settle_residue(parameters, mode, position):.3f}")
+
+
+def model_bench(folder):
+    folder = Path(folder)
+    parameters, crossings = measure_blocks(folder)
+    parameters_path = write_model_files(folder, parameters, crossings)
 
     figures = {}
     for index, (name, record) in enumerate(RECORDS.items()):
@@ -344,58 +469,109 @@ def model_bench(folder):
         figures[f"sndr_{name}_db"] = measure.sinad_db(result["codes"], record["bin"])
         if name in MODES:
             write_spectrum(folder / f"spectrum_{name}.csv", result["codes"])
-    if noise_source == "none":
-        print("model: benches/noise.sp is not there, so both noise sources are 0", file=sys.stderr)
     for name in ("sndr_200_db", "sndr_50_db", "sndr_200_nyquist_db"):
         print(f"{name} = {figures[name]:.2f}")
-    print(f"phase_tau_200_ns = {1e9 * parameters['m200_phase_tau']:.3f}")
-    print(f"phase_tau_50_ns = {1e9 * parameters['m50_phase_tau']:.3f}")
-    print(f"track_tau_ps = {1e12 * parameters['track_tau']:.1f}")
+    print_parameters(parameters)
+
+
+def start_transistors(deck_path, folder):
+    """Start a whole-converter deck in folder/transistors beside the block decks.
+
+    Sign-off starts a command bench late, and the transistor run is the
+    longest part of it, so it runs while the block decks and the model do.
+    """
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    run_folder = folder / "transistors"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    composed = run_folder / Path(deck_path).name
+    composed.write_text(deck.compose(deck_path, header, netlist, run_folder))
+    log_path = run_folder / (composed.stem + ".log")
+    log = open(log_path, "w")
+    process = subprocess.Popen(["ngspice", "-b", composed.name], cwd=run_folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log, log_path
+
+
+def finish_transistors(process, log, log_path):
+    status = process.wait()
+    log.close()
+    text = log_path.read_text(errors="replace")
+    if status != 0:
+        raise ModelError(f"{log_path.name}: ngspice exited with {status}")
+    errors = [line.strip() for line in text.splitlines() if deck.NGSPICE_ERROR.search(line)]
+    if errors:
+        raise ModelError(f"{log_path.name}: {errors[0]}")
+
+
+def beside_transistors(deck_path, folder, work):
+    """Run work() while the transistor deck runs, and wait for both."""
+    process, log, log_path = start_transistors(deck_path, folder)
+    try:
+        result = work()
+    except BaseException:
+        process.kill()
+        process.wait()
+        log.close()
+        raise
+    finish_transistors(process, log, log_path)
+    return result
 
 
 def agreement_bench(folder):
     folder = Path(folder)
-    ramp_folder = folder / "transistors"
-    ramp_folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
-    # The transistor ramp starts first and runs beside the block decks,
-    # because sign-off starts this bench late and the ramp then ends the run
-    composed = ramp_folder / "ramp_200.sp"
-    composed.write_text(deck.compose(RAMP_DECK, header, netlist, ramp_folder))
-    with open(ramp_folder / "ramp_200.log", "w") as log:
-        ramp = subprocess.Popen(["ngspice", "-b", composed.name], cwd=ramp_folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-        try:
-            parameters, _, _ = measure_blocks(folder / "blocks")
-            parameters_path = folder / "params.txt"
-            write_parameters(parameters_path, parameters)
-            model = run_model(parameters_path, folder / "record_ramp.txt", "200", "ramp", RAMP_SAMPLES, seed=1)
-        except BaseException:
-            ramp.kill()
-            ramp.wait()
-            raise
-        status = ramp.wait()
+    def blocks_and_model():
+        parameters, crossings = measure_blocks(folder / "blocks")
+        parameters_path = write_model_files(folder, parameters, crossings)
+        return run_model(parameters_path, folder / "record_ramp.txt", "200", "ramp", RAMP_SAMPLES, seed=1)
 
-    text = (ramp_folder / "ramp_200.log").read_text(errors="replace")
-    if status != 0:
-        raise ModelError(f"transistor ramp: ngspice exited with {status}")
-    errors = [line.strip() for line in text.splitlines() if deck.NGSPICE_ERROR.search(line)]
-    if errors:
-        raise ModelError(f"transistor ramp: {errors[0]}")
-    transistors = measure.read_samples(ramp_folder / "ramp.txt", PERIODS["200"], RAMP_SAMPLES)
+    model = beside_transistors(RAMP_DECK, folder, blocks_and_model)
+    transistors = measure.read_samples(folder / "transistors" / "ramp.txt", PERIODS["200"], RAMP_SAMPLES)
 
-    lsb = float(np.mean(transistors["vrefh"] - transistors["vrefl"])) / STEPS
-    difference = (transitions(model["vin"], model["codes"])
-                  - transitions(transistors["vin"], transistors["codes"])) / lsb
+    # The ideal quantiser reads the transistors' own sampled input and pins
+    vrefl = float(np.mean(transistors["vrefl"]))
+    vrefh = float(np.mean(transistors["vrefh"]))
+    lsb = (vrefh - vrefl) / STEPS
+    ideal = measure.ideal_codes(transistors["vin"], vrefl, vrefh)
+    found = transitions(transistors["vin"], transistors["codes"])
+    difference = (transitions(model["vin"], model["codes"]) - found) / lsb
+    ideal_difference = (transitions(transistors["vin"], ideal) - found) / lsb
     with open(folder / "transitions.csv", "w") as output:
-        output.write("transition,model_minus_transistors_lsb\n")
-        for index, value in enumerate(difference, start=1):
-            output.write(f"{index},{value:.3f}\n")
+        output.write("transition,model_minus_transistors_lsb,ideal_minus_transistors_lsb\n")
+        for index, (value, ideal_value) in enumerate(zip(difference, ideal_difference), start=1):
+            output.write(f"{index},{value:.3f},{ideal_value:.3f}\n")
     print(f"transition_rms_lsb = {float(np.sqrt(np.mean(difference ** 2))):.3f}")
     print(f"transition_max_lsb = {float(np.max(np.abs(difference))):.3f}")
+    print(f"ideal_transition_rms_lsb = {float(np.sqrt(np.mean(ideal_difference ** 2))):.3f}")
+
+
+def nyquist_bench(folder):
+    folder = Path(folder)
+
+    def blocks_and_model():
+        parameters, crossings = measure_blocks(folder / "blocks")
+        parameters_path = write_model_files(folder, parameters, crossings)
+        record = run_model(parameters_path, folder / "record_sine_nyquist.txt", "200", "sine",
+                           NYQUIST_SAMPLES, NYQUIST_BIN, seed_of(os.environ, 0))
+        return parameters, record
+
+    parameters, model = beside_transistors(SINE_DECK, folder, blocks_and_model)
+    transistors = measure.read_samples(folder / "transistors" / "sine.txt", PERIODS["200"], NYQUIST_SAMPLES)
+    with open(folder / "samples.csv", "w") as output:
+        output.write("sample,vin_transistors,code_transistors,vin_model,code_model\n")
+        for index in range(NYQUIST_SAMPLES):
+            output.write(f"{index},{transistors['vin'][index]:.6f},{transistors['codes'][index]},"
+                         f"{model['vin'][index]:.6f},{model['codes'][index]}\n")
+    sinad_transistors = measure.sinad_db(transistors["codes"], NYQUIST_BIN)
+    sinad_model = measure.sinad_db(model["codes"], NYQUIST_BIN)
+    difference = sinad_model - sinad_transistors
+    print(f"sinad_transistor_db = {sinad_transistors:.2f}")
+    print(f"sinad_model_db = {sinad_model:.2f}")
+    print(f"difference_db = {difference:.2f}")
+    print(f"model_error_db = {abs(difference):.2f}")
+    print_parameters(parameters)
 
 
 # ----------------------------------------------------------------------------
@@ -435,6 +611,7 @@ def summary(folder, mode, plot):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tahfold.model", description=__doc__)
     parser.add_argument("--agreement", action="store_true", help="model against the transistor ramp")
+    parser.add_argument("--nyquist", action="store_true", help="model against the transistor sine near Nyquist")
     parser.add_argument("--summary", help="print the figures of a finished model run folder")
     parser.add_argument("--mode", choices=MODES, default="200")
     parser.add_argument("--plot", help="spectrum PNG for --summary")
@@ -449,6 +626,8 @@ def main(argv=None):
             raise ModelError("SIGNOFF_DIR is not set")
         if options.agreement:
             agreement_bench(folder)
+        elif options.nyquist:
+            nyquist_bench(folder)
         else:
             model_bench(folder)
     except (ModelError, deck.DeckError, SpiceOutputError, measure.MeasurementError, OSError) as error:

@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -206,3 +207,130 @@ def test_compose_drops_sign_off_lines(tmp_path):
     assert not any(line.startswith(".option temp") for line in lines)
     assert ".subckt comparator" in text
     assert ".subckt preamp" not in text
+
+
+# ----------------------------------------------------------------------------
+# Settling and track tables
+# ----------------------------------------------------------------------------
+def step_table(slow, fast, mode="200"):
+    spacing = model.STEP_SPACING[mode]
+    time = np.arange(0, model.STEP_START + 4 * spacing, 10e-12)
+    table = {"time": time}
+    for index, phase in enumerate(model.STEP_PHASES):
+        start = model.STEP_START + index * spacing + model.EDGE_MIDDLE
+        moved = np.where(time > start, 1 - model.two_pole_residue(np.maximum(time - start, 0), slow, fast), 0.0)
+        table[f"q{phase}"] = -40e-3 + 80e-3 * moved
+    return table
+
+
+def test_two_pole_fit_keeps_the_residue_at_the_strobe():
+    constants = model.settle_constants(step_table(1.5e-9, 0.4e-9), "200")
+    assert len(constants) == model.POSITIONS
+    for slow, fast, error in constants:
+        assert error < 0.005
+        found = model.two_pole_residue(2.5e-9, slow, fast)
+        assert found == pytest.approx(model.two_pole_residue(2.5e-9, 1.5e-9, 0.4e-9), abs=0.005)
+
+
+def test_two_pole_residue_falls_back_to_one_pole():
+    assert model.two_pole_residue(1e-9, 1e-9, 0.0) == pytest.approx(math.exp(-1))
+    assert model.two_pole_residue(1e-9, 1e-9, 1e-13) == pytest.approx(math.exp(-1), rel=1e-3)
+
+
+def test_track_table_in_level_order():
+    track = {"track_levels": 2, "track_level_0": 1.0, "track_tau_0": 3e-10, "track_pedestal_0": 1e-3,
+             "track_level_1": 1.5, "track_tau_1": 2.5e-10, "track_pedestal_1": -1e-3}
+    table = model.track_table(track)
+    assert table["track_levels"] == 2 and table["track_tau_1"] == 2.5e-10
+    with pytest.raises(model.ModelError):
+        model.track_table(dict(track, track_level_1=0.9))
+    with pytest.raises(model.ModelError):
+        model.track_table({key: value for key, value in track.items() if key != "track_pedestal_1"})
+
+
+def test_missing_noise_deck_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "NOISE_DECK", tmp_path / "noise.sp")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main([]) == 1
+    assert "noise.sp is missing" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Verilator model on known parameters
+# ----------------------------------------------------------------------------
+AMPLITUDE = 0.1
+
+
+@pytest.fixture(scope="module")
+def binary():
+    if not model.MODEL_BINARY.is_file():
+        result = subprocess.run(["make", "model"], cwd=model.ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, f"make model failed:\n{result.stdout}\n{result.stderr}"
+    assert model.MODEL_BINARY.is_file()
+    return model.MODEL_BINARY
+
+
+def ideal_parameters(moved=None):
+    """Ideal converter: every crossing on its tap, zero thresholds, no noise.
+
+    Phase p is AMPLITUDE sin(pi (u - p) / 16) of the input u in LSB, drawn
+    as Hermite nodes at its crossings and extremes. moved = (transition,
+    shift_lsb) moves that transition's crossing.
+    """
+    vrefl, vrefh = model.SOURCE_VREFL, model.SOURCE_VREFH
+    lsb = (vrefh - vrefl) / model.STEPS
+    parameters = {"source_vrefl": vrefl, "source_vrefh": vrefh, "vrefl": vrefl, "vrefh": vrefh,
+                  "track_delay": 0.4e-9, "th_noise": 0.0, "track_levels": 2}
+    for index, level in enumerate((vrefl, vrefh)):
+        parameters[f"track_level_{index}"] = level
+        parameters[f"track_tau_{index}"] = 1e-12
+        parameters[f"track_pedestal_{index}"] = 0.0
+    for tap in (16, 32, 48):
+        parameters[f"tap{tap}"] = vrefl + tap * lsb
+    for mode in model.MODES:
+        prefix = f"m{mode}"
+        parameters[f"{prefix}_folder_noise"] = 0.0
+        for position in range(model.POSITIONS):
+            parameters[f"{prefix}_settle_slow_{position}"] = 1e-12
+            parameters[f"{prefix}_settle_fast_{position}"] = 0.0
+        for index in range(model.COMPARATORS):
+            parameters[f"{prefix}_threshold_{index}"] = 0.0
+        for phase in range(model.PHASES):
+            crossings = [phase + 16 * turn for turn in range(5) if phase + 16 * turn <= model.STEPS]
+            nodes = [(crossings[0] - 8, -AMPLITUDE, 0.0)]
+            for turn, crossing in enumerate(crossings):
+                shift = moved[1] if moved and crossing == moved[0] else 0.0
+                nodes.append((crossing + shift, 0.0, (-1) ** turn * AMPLITUDE * math.pi / 16 / lsb))
+                nodes.append((crossing + 8, (-1) ** turn * AMPLITUDE, 0.0))
+            parameters[f"{prefix}_phase_{phase}_nodes"] = len(nodes)
+            for index, (place, level, slope) in enumerate(nodes):
+                parameters[f"{prefix}_phase_{phase}_x_{index}"] = vrefl + place * lsb
+                parameters[f"{prefix}_phase_{phase}_y_{index}"] = level
+                parameters[f"{prefix}_phase_{phase}_s_{index}"] = slope
+    return parameters
+
+
+def run_ideal(binary, folder, name, kind, samples, signal_bin=1, moved=None):
+    path = folder / f"{name}.txt"
+    model.write_parameters(path, ideal_parameters(moved))
+    return model.run_model(path, folder / f"record_{name}.txt", "200", kind, samples, signal_bin, seed=1)
+
+
+def test_ideal_model_gives_the_ideal_sinad(binary, tmp_path):
+    record = run_ideal(binary, tmp_path, "sine", "sine", model.SAMPLES, 127)
+    ideal = measure.ideal_codes(record["vin"], model.SOURCE_VREFL, model.SOURCE_VREFH)
+    expected = measure.sinad_db(ideal, 127)
+    assert measure.sinad_db(record["codes"], 127) == pytest.approx(expected, abs=0.3)
+
+
+def test_moved_crossing_moves_one_transition(binary, tmp_path):
+    lsb = (model.SOURCE_VREFH - model.SOURCE_VREFL) / model.STEPS
+    before = run_ideal(binary, tmp_path, "ramp", "ramp", model.RAMP_SAMPLES)
+    after = run_ideal(binary, tmp_path, "moved", "ramp", model.RAMP_SAMPLES, moved=(38, 1.0))
+    placed = model.transitions(before["vin"], before["codes"])
+    ideal = model.SOURCE_VREFL + lsb * np.arange(1, model.STEPS)
+    assert np.max(np.abs(placed - ideal)) / lsb <= 0.125 + 1e-9
+
+    shift = (model.transitions(after["vin"], after["codes"]) - placed) / lsb
+    assert np.count_nonzero(np.abs(shift) > 1e-9) == 1
+    assert shift[38 - 1] == pytest.approx(1.0, abs=1e-6)
