@@ -117,6 +117,9 @@ xlat3  vdda vssa vssa pre3p pre3n q3 latch
 * each interpolation position), 8 ns apart at 200 MS/s and 24 ns apart at
 * 50 MS/s, about 5 and 6 time constants at tt. The preamp outputs of the
 * same four phases carry the preamp's own pole on top.
+* The jumps end half an LSB above crossings 16, 32 to 35 and 48, from 14 to
+* 45 LSB away in either direction, within the input range. Their recovery
+* differs from the small steps and with the direction of the jump.
 .control
 set num_threads=1
 set wr_singlescale
@@ -181,7 +184,30 @@ foreach mode 200 50
   let q2 = v(pre2p) - v(pre2n)
   let q3 = v(pre3p) - v(pre3n)
   wrdata phases_step_{$mode}.txt v(vin) d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3
+
+  if $mode = 50
+    alter @vvin[pwl] = [ 0 0.975 18n 0.975 18.05n 1.275 36n 1.275 36.05n 1.425 54n 1.425
++ 54.05n 1.275 72n 1.275 72.05n 1.575 90n 1.575 90.05n 1.275 108n 1.275
++ 108.05n 0.985 126n 0.985 126.05n 1.285 144n 1.285 144.05n 1.575 162n 1.575
++ 162.05n 1.295 180n 1.295 180.05n 1.055 198n 1.055 198.05n 1.305 216n 1.305
++ 216.05n 0.985 234n 0.985 234.05n 1.435 252n 1.435 252.05n 1.565 270n 1.565
++ 270.05n 1.115 288n 1.115 288.05n 0.975 306n 0.975 306.05n 1.115 ]
+    tran 100p 324n 0 100p
+  else
+    alter @vvin[pwl] = [ 0 0.975 6n 0.975 6.05n 1.275 12n 1.275 12.05n 1.425 18n 1.425
++ 18.05n 1.275 24n 1.275 24.05n 1.575 30n 1.575 30.05n 1.275 36n 1.275
++ 36.05n 0.985 42n 0.985 42.05n 1.285 48n 1.285 48.05n 1.575 54n 1.575
++ 54.05n 1.295 60n 1.295 60.05n 1.055 66n 1.055 66.05n 1.305 72n 1.305
++ 72.05n 0.985 78n 0.985 78.05n 1.435 84n 1.435 84.05n 1.565 90n 1.565
++ 90.05n 1.115 96n 1.115 96.05n 0.975 102n 0.975 102.05n 1.115 ]
+    tran 50p 108n 0 50p
+  end
+  let d0 = v(ph0p) - v(ph0n)
+  let d1 = v(ph1p) - v(ph1n)
+  let d2 = v(ph2p) - v(ph2n)
+  let d3 = v(ph3p) - v(ph3n)
+  wrdata phases_jump_{$mode}.txt v(vin) d0 d1 d2 d3
 end
-echo "model_phases_runs = 4"
+echo "model_phases_runs = 6"
 .endc
 .end

@@ -85,6 +85,9 @@ module tahfold_model;
   real track_pedestal [MAX_LEVELS];
   real settle_fast [POSITIONS];
   real settle_slow [POSITIONS];
+  real kick_up;
+  real kick_down;
+  real kick_tau;
   real th_noise;
   real folder_noise;
   real source_vrefl;
@@ -126,6 +129,11 @@ module tahfold_model;
         $fatal(1, "model: settling time constants of position %0d are out of order", a);
     end
     folder_noise = value({prefix, "_folder_noise"});
+    kick_up      = value({prefix, "_kick_up"});
+    kick_down    = value({prefix, "_kick_down"});
+    kick_tau     = value({prefix, "_kick_tau"});
+    if (kick_tau <= 0.0)
+      $fatal(1, "model: %s_kick_tau is not positive", prefix);
     for (int k = 0; k < COARSE; k++)
       tap[k] = value($sformatf("tap%0d", 16 * (k + 1)));
     for (int c = 0; c < PHASES + COARSE; c++)
@@ -209,8 +217,11 @@ module tahfold_model;
   // --------------------------------------------------------------------------
   // Each phase settles through two poles, the slow one first, so preamp
   // holds the preamp output in phase units that the thresholds apply to.
+  // The core input lags a jump of the held node by a share of the jump that
+  // decays with kick_tau. memory is the held node through that time constant.
   real now;
   real vhold;
+  real memory;
   real phase [PHASES];
   real preamp [PHASES];
   real noise_folder [FOLDERS];
@@ -219,7 +230,7 @@ module tahfold_model;
   // follows vin with the time constant of its level while tracking, and the
   // two poles of every phase follow the static value of the held node.
   task automatic advance(input real finish, input bit tracking);
-    real dt, track_factor, target, slow_error, fast_error;
+    real dt, track_factor, kick_factor, core, target, slow_error, fast_error;
     real slow_factor [POSITIONS];
     real fast_factor [POSITIONS];
     real coupling [POSITIONS];
@@ -228,6 +239,7 @@ module tahfold_model;
     if (steps < 1)
       steps = 1;
     dt = (finish - now) / steps;
+    kick_factor = $exp(-dt / kick_tau);
     for (a = 0; a < POSITIONS; a++) begin
       slow_factor[a] = $exp(-dt / settle_slow[a]);
       fast_factor[a] = (settle_fast[a] > 0.0) ? $exp(-dt / settle_fast[a]) : 0.0;
@@ -238,9 +250,11 @@ module tahfold_model;
         track_factor = $exp(-dt / track_table(vhold, 1'b0));
         vhold = vin(now + dt / 2.0) + (vhold - vin(now + dt / 2.0)) * track_factor;
       end
+      memory = vhold + (memory - vhold) * kick_factor;
+      core   = vhold + ((memory < vhold) ? kick_up : kick_down) * (memory - vhold);
       for (int p = 0; p < PHASES; p++) begin
         a          = p % POSITIONS;
-        target     = phase_static(p, vhold);
+        target     = phase_static(p, core);
         slow_error = phase[p] - target;
         fast_error = preamp[p] - target;
         phase[p]   = target + slow_error * slow_factor[a];
@@ -336,7 +350,8 @@ module tahfold_model;
     half_ps = period / 2.0 * 1e12;
 
     now   = 0.0;
-    vhold = vin(0.0);
+    vhold  = vin(0.0);
+    memory = vhold;
     for (int p = 0; p < PHASES; p++) begin
       phase[p]  = phase_static(p, vhold);
       preamp[p] = phase[p];

@@ -55,6 +55,15 @@ FIT_GRID     = np.geomspace(20e-12, 12e-9, 240)
 FIT_SPREAD   = 1.01
 FIT_ERROR    = 0.02
 
+# Jumps of model_phases.sp: spacing, and the grid of the core input's
+# recovery (share of the jump left, up and down, and its time constant)
+JUMP_SPACING  = {"200": 12e-9, "50": 36e-9}
+JUMP_STEP     = {"200": 10e-12, "50": 30e-12}
+JUMP_FIT      = (0.25, 0.9)
+KICK_UP       = np.linspace(0.0, 0.6, 13)
+KICK_DOWN     = np.linspace(0.0, 1.0, 21)
+KICK_TAU      = np.geomspace(0.2, 5.0, 17)
+
 # The time constant is the slope of the settling tail between these residues
 TAIL_FROM    = 0.5
 TAIL_TO      = 0.05
@@ -140,7 +149,7 @@ def best_fit(moments, residue, slow_grid, fast_grid, end):
     return float(slow_grid[best]), float(fast_grid[best]), float(errors[best])
 
 
-def settle_constants(table, mode):
+def settle_constants(table, mode, column="q", single=False):
     """Two time constants (s) of each interpolation position at the preamp output.
 
     The residue of each normalised step response at the preamp output is
@@ -156,17 +165,24 @@ def settle_constants(table, mode):
     for index, phase in enumerate(STEP_PHASES):
         start = STEP_START + index * spacing + EDGE_MIDDLE
         end = STEP_START + (index + 1) * spacing
-        column = table[f"q{phase}"]
-        before = float(np.interp(start, time, column))
-        after = float(np.interp(end - 1e-12, time, column))
+        values = table[f"{column}{phase}"]
+        before = float(np.interp(start, time, values))
+        after = float(np.interp(end - 1e-12, time, values))
         if abs(after - before) < 5e-3:
             raise ModelError(f"preamp {phase} moves {1e3 * (after - before):.2f} mV on its step at {mode} MS/s")
         moments = np.linspace(0.0, FIT_SPAN * spacing, FIT_POINTS)
-        residue = 1.0 - (np.interp(start + moments, time, column) - before) / (after - before)
+        residue = 1.0 - (np.interp(start + moments, time, values) - before) / (after - before)
         tail = (residue < FIT_FROM) & (residue > FIT_TO)
         if np.count_nonzero(tail) < 8:
             raise ModelError(f"preamp {phase} has {np.count_nonzero(tail)} points to fit at {mode} MS/s")
-        slow, fast, _ = best_fit(moments[tail], residue[tail], slow_grid, fast_grid, end - 1e-12 - start)
+        slows, fasts = slow_grid, fast_grid
+        if single:
+            slows = np.concatenate((slow_grid, FIT_GRID))
+            fasts = np.concatenate((fast_grid, np.zeros_like(FIT_GRID)))
+        slow, fast, error = best_fit(moments[tail], residue[tail], slows, fasts, end - 1e-12 - start)
+        if single and fast == 0.0:
+            constants.append((slow, fast, error))
+            continue
         if slow >= FIT_GRID[-1] or fast <= FIT_GRID[0]:
             raise ModelError(f"preamp {phase} fits at the edge of the grid at {mode} MS/s")
 
@@ -181,6 +197,60 @@ def settle_constants(table, mode):
             raise ModelError(f"preamp {phase} departs from two poles by {error:.3f} rms at {mode} MS/s")
         constants.append((slow, fast, error))
     return constants
+
+
+def kick_constants(jump, ramp, lag_v, poles, mode, vrefl, vrefh):
+    """Recovery of the core input after a jump, fitted to the phases' jumps.
+
+    The phases see vc = vh + K (z - vh), where z follows the held input vh
+    with time constant tau and K is kick_up for a rising and kick_down for
+    a falling input. Each candidate is run through the phase's static
+    transfer (the ramp, less its lag) and its own two poles, and the one
+    nearest the measured phases after each jump is kept. tau is searched
+    in units of the slowest phase pole.
+    """
+    time = jump["time"]
+    spacing = JUMP_SPACING[mode]
+    half = spacing / 2.0
+    count = int(round(time[-1] / spacing))
+    if count < 2:
+        raise ModelError(f"phases_jump_{mode}.txt holds {count} jumps")
+    lsb = (vrefh - vrefl) / STEPS
+    scale = max(slow for slow, _, _ in poles)
+    up, down, tau = (grid.ravel() for grid in np.meshgrid(KICK_UP, KICK_DOWN, KICK_TAU * scale, indexing="ij"))
+    step = JUMP_STEP[mode]
+    moments = np.arange(1, int(half / step) + 1) * step
+    window = (moments > JUMP_FIT[0] * half) & (moments < JUMP_FIT[1] * half)
+    cost = np.zeros(up.size)
+    for index in range(count):
+        moment = half + index * spacing
+        start = float(np.interp(moment - 1e-9, time, jump["v(vin)"]))
+        final = float(np.interp(moment + half - 1e-12, time, jump["v(vin)"]))
+        phase = int(np.floor((final - vrefl) / lsb)) % PHASES
+        if phase not in STEP_PHASES or abs(final - start) < 5 * lsb:
+            raise ModelError(f"jump {index} at {mode} MS/s does not end near a crossing of phases 0 to 3")
+        static = ramp[f"d{phase}"]
+        shifted = ramp["v(vin)"] - lag_v[phase]
+        slow, fast, _ = poles[phase]
+        slow_factor = math.exp(-step / slow)
+        fast_factor = math.exp(-step / fast) if fast > 0 else 0.0
+        coupling = slow / (slow - fast)
+        kick_factor = np.exp(-step / tau)
+        memory = np.full(up.size, start)
+        first = np.full(up.size, float(np.interp(start, shifted, static)))
+        second = first.copy()
+        measured = np.interp(moment + EDGE_MIDDLE + moments, time, jump[f"d{phase}"])
+        for point, moment_after in enumerate(moments):
+            memory = final + (memory - final) * kick_factor
+            share = np.where(memory < final, up, down)
+            target = np.interp(final + share * (memory - final), shifted, static)
+            first_error, second_error = first - target, second - target
+            first = target + first_error * slow_factor
+            second = target + second_error * fast_factor + first_error * coupling * (slow_factor - fast_factor)
+            if window[point]:
+                cost += (second - measured[point]) ** 2
+    best = int(np.argmin(cost))
+    return float(up[best]), float(down[best]), float(tau[best]), float(np.sqrt(cost[best] / (count * np.count_nonzero(window))))
 
 
 def phase_nodes(vin, diff, lag_v):
@@ -288,13 +358,17 @@ def measure_blocks(folder, header=None, netlist=None):
     }
     parameters.update(track_table(track))
     crossings = []
+    fits = {}
     for mode in MODES:
         ramp = read_wrdata(folder / f"phases_ramp_{mode}.txt", names, min_rows=200)
         step = read_wrdata(folder / f"phases_step_{mode}.txt",
                            ["v(vin)"] + [f"d{p}" for p in range(PHASES)] + [f"q{p}" for p in STEP_PHASES],
                            min_rows=100)
+        jump = read_wrdata(folder / f"phases_jump_{mode}.txt", ["v(vin)"] + [f"d{p}" for p in STEP_PHASES],
+                           min_rows=100)
         _, lags = step_constants(step, mode)
         settle = settle_constants(step, mode)
+        poles = settle_constants(step, mode, column="d", single=True)
         vin = ramp["v(vin)"]
         if np.any(np.diff(vin) <= 0):
             raise ModelError(f"vin does not rise throughout phases_ramp_{mode}.txt")
@@ -302,6 +376,7 @@ def measure_blocks(folder, header=None, netlist=None):
         lag_v = [rate * lags[phase % len(lags)] for phase in range(PHASES)]
         vrefl = float(np.mean(ramp["v(vrefl)"]))
         vrefh = float(np.mean(ramp["v(vrefh)"]))
+        kick_up, kick_down, kick_tau, kick_error = kick_constants(jump, ramp, lag_v, poles, mode, vrefl, vrefh)
         if mode == "200":
             parameters["vrefl"] = vrefl
             parameters["vrefh"] = vrefh
@@ -311,6 +386,10 @@ def measure_blocks(folder, header=None, netlist=None):
         for position, (slow, fast, _) in enumerate(settle):
             parameters[f"{prefix}_settle_slow_{position}"] = slow
             parameters[f"{prefix}_settle_fast_{position}"] = fast
+        parameters[f"{prefix}_kick_up"] = kick_up
+        parameters[f"{prefix}_kick_down"] = kick_down
+        parameters[f"{prefix}_kick_tau"] = kick_tau
+        fits[f"kick_fit_{mode}_mv"] = 1e3 * kick_error
         parameters[f"{prefix}_folder_noise"] = 1e-6 * noise[f"folder_noise_{mode}_uv"]
         for index in range(COMPARATORS):
             parameters[f"{prefix}_threshold_{index}"] = thresholds[f"threshold_{mode}_{index}"]
@@ -324,7 +403,7 @@ def measure_blocks(folder, header=None, netlist=None):
         for phase, transition, error in transition_errors(vin, ramp, lag_v, vrefl, vrefh):
             crossings.append((mode, phase, transition, error))
     check_thresholds(parameters)
-    return parameters, crossings
+    return parameters, crossings, fits
 
 
 def track_table(track):
@@ -444,7 +523,7 @@ def write_model_files(folder, parameters, crossings):
     return parameters_path
 
 
-def print_parameters(parameters):
+def print_parameters(parameters, fits):
     levels = range(int(parameters["track_levels"]))
     taus = [parameters[f"track_tau_{index}"] for index in levels]
     pedestals = [parameters[f"track_pedestal_{index}"] for index in levels]
@@ -455,11 +534,18 @@ def print_parameters(parameters):
     for mode in MODES:
         for position in range(POSITIONS):
             print(f"settle_residue_{mode}_{position} = {settle_residue(parameters, mode, position):.3f}")
+    for mode in MODES:
+        for kind in ("up", "down", "tau"):
+            name = f"m{mode}_kick_{kind}"
+            scale = 1e9 if kind == "tau" else 1.0
+            print(f"kick_{kind}_{mode}{'_ns' if kind == 'tau' else ''} = {scale * parameters[name]:.3f}")
+    for name, value in fits.items():
+        print(f"{name} = {value:.2f}")
 
 
 def model_bench(folder):
     folder = Path(folder)
-    parameters, crossings = measure_blocks(folder)
+    parameters, crossings, fits = measure_blocks(folder)
     parameters_path = write_model_files(folder, parameters, crossings)
 
     figures = {}
@@ -471,7 +557,7 @@ def model_bench(folder):
             write_spectrum(folder / f"spectrum_{name}.csv", result["codes"])
     for name in ("sndr_200_db", "sndr_50_db", "sndr_200_nyquist_db"):
         print(f"{name} = {figures[name]:.2f}")
-    print_parameters(parameters)
+    print_parameters(parameters, fits)
 
 
 def start_transistors(deck_path, folder):
@@ -523,7 +609,7 @@ def agreement_bench(folder):
     folder = Path(folder)
 
     def blocks_and_model():
-        parameters, crossings = measure_blocks(folder / "blocks")
+        parameters, crossings, _ = measure_blocks(folder / "blocks")
         parameters_path = write_model_files(folder, parameters, crossings)
         return run_model(parameters_path, folder / "record_ramp.txt", "200", "ramp", RAMP_SAMPLES, seed=1)
 
@@ -551,13 +637,13 @@ def nyquist_bench(folder):
     folder = Path(folder)
 
     def blocks_and_model():
-        parameters, crossings = measure_blocks(folder / "blocks")
+        parameters, crossings, fits = measure_blocks(folder / "blocks")
         parameters_path = write_model_files(folder, parameters, crossings)
         record = run_model(parameters_path, folder / "record_sine_nyquist.txt", "200", "sine",
                            NYQUIST_SAMPLES, NYQUIST_BIN, seed_of(os.environ, 0))
-        return parameters, record
+        return parameters, fits, record
 
-    parameters, model = beside_transistors(SINE_DECK, folder, blocks_and_model)
+    parameters, fits, model = beside_transistors(SINE_DECK, folder, blocks_and_model)
     transistors = measure.read_samples(folder / "transistors" / "sine.txt", PERIODS["200"], NYQUIST_SAMPLES)
     with open(folder / "samples.csv", "w") as output:
         output.write("sample,vin_transistors,code_transistors,vin_model,code_model\n")
@@ -571,7 +657,7 @@ def nyquist_bench(folder):
     print(f"sinad_model_db = {sinad_model:.2f}")
     print(f"difference_db = {difference:.2f}")
     print(f"model_error_db = {abs(difference):.2f}")
-    print_parameters(parameters)
+    print_parameters(parameters, fits)
 
 
 # ----------------------------------------------------------------------------

@@ -290,6 +290,9 @@ def ideal_parameters(moved=None):
     for mode in model.MODES:
         prefix = f"m{mode}"
         parameters[f"{prefix}_folder_noise"] = 0.0
+        parameters[f"{prefix}_kick_up"] = 0.0
+        parameters[f"{prefix}_kick_down"] = 0.0
+        parameters[f"{prefix}_kick_tau"] = 1e-9
         for position in range(model.POSITIONS):
             parameters[f"{prefix}_settle_slow_{position}"] = 1e-12
             parameters[f"{prefix}_settle_fast_{position}"] = 0.0
