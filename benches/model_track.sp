@@ -127,14 +127,13 @@ foreach level 0.96 1.0375 1.115 1.1925 1.27 1.3475 1.425 1.5025 1.58
   set index = "$&next"
 end
 echo "track_levels = $index"
-rusage totaltime
 
 * The transient starts from the first level with the switch open
 alter vvin dc = 0.96
 alter vclk dc = 0
 
 save hold clk clk_th
-tran 10p 90n 0 10p
+tran 20p 90n 0 20p
 set index = 0
 foreach level 0.96 1.0375 1.115 1.1925 1.27 1.3475 1.425 1.5025 1.58
   let moment = (2 * $index + 2) * period - 50p
@@ -149,6 +148,5 @@ meas tran clock_rise when v(clk)=$&half rise=2
 meas tran switch_rise when v(clk_th)=$&half rise=2
 let delay = switch_rise - clock_rise
 echo "track_delay_s = $&delay"
-rusage totaltime
 .endc
 .end

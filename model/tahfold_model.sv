@@ -22,6 +22,8 @@ module tahfold_model;
   real   param [string];
   string params_path;
   string output_path;
+  string trace_path;
+  int    trace;
   string input_kind;
   int    mode;
   int    samples;
@@ -294,6 +296,17 @@ module tahfold_model;
     .d      (d)
   );
 
+  // Optional trace: held node and each preamp's distance from its settled
+  // value, at every strobe
+  task automatic write_trace(input int cycle);
+    if (trace == 0)
+      return;
+    $fwrite(trace, "%0d %.9e", cycle, vhold);
+    for (int p = 0; p < PHASES; p++)
+      $fwrite(trace, " %.6e", preamp[p] - phase_static(p, vhold));
+    $fwrite(trace, "\n");
+  endtask
+
   task automatic strobe();
     real noisy;
     for (int p = 0; p < PHASES; p++) begin
@@ -343,6 +356,12 @@ module tahfold_model;
     if (file == 0)
       $fatal(1, "model: can't write %s", output_path);
     $fwrite(file, "sample vin vhold code\n");
+    trace = 0;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0)
+        $fatal(1, "model: can't write %s", trace_path);
+    end
 
     cycles = WARMUP + samples + LATENCY;
     sampled_vin  = new[cycles];
@@ -365,6 +384,7 @@ module tahfold_model;
 
     for (int cycle = 0; cycle < cycles; cycle++) begin
       // Strobe and code read-out
+      write_trace(cycle);
       strobe();
       clk = 1'b1;
       if (cycle >= WARMUP + LATENCY)
@@ -388,6 +408,8 @@ module tahfold_model;
     end
 
     $fclose(file);
+    if (trace != 0)
+      $fclose(trace);
     $finish;
   end
 
