@@ -337,3 +337,48 @@ def test_moved_crossing_moves_one_transition(binary, tmp_path):
     shift = (model.transitions(after["vin"], after["codes"]) - placed) / lsb
     assert np.count_nonzero(np.abs(shift) > 1e-9) == 1
     assert shift[38 - 1] == pytest.approx(1.0, abs=1e-6)
+
+
+JUMPS = [(32.5, 30), (32.5, -15), (32.5, -30), (33.5, 30), (34.5, -28), (35.5, 25), (48.5, 45), (16.5, -45), (16.5, 14)]
+
+
+def test_kick_fit_finds_known_recovery():
+    vrefl, lsb, slow = 0.95, 0.01, 1.5e-9
+    up, down, tau = 0.15, 0.4, model.KICK_TAU[8] * slow
+    vin = np.linspace(0.9, 1.64, 4000)
+    ramp = {"time": np.linspace(0, 1e-6, vin.size), "v(vin)": vin}
+    for phase in model.STEP_PHASES:
+        ramp[f"d{phase}"] = 0.1 * np.sin(np.pi * ((vin - vrefl) / lsb - phase) / 16)
+    poles = [(slow, 0.0, 0.0)] * len(model.STEP_PHASES)
+
+    # The model's own equations, sampled on the fit's time step
+    spacing, step = model.JUMP_SPACING["200"], model.JUMP_STEP["200"]
+    half = spacing / 2
+    times, levels, phases = [], [], {phase: [] for phase in model.STEP_PHASES}
+    for index, (final_lsb, jump_lsb) in enumerate(JUMPS):
+        moment = half + index * spacing
+        final = vrefl + final_lsb * lsb
+        start = final - jump_lsb * lsb
+        static = {phase: (lambda v, p=phase: float(np.interp(v, vin, ramp[f"d{p}"]))) for phase in model.STEP_PHASES}
+        states = {phase: static[phase](start) for phase in model.STEP_PHASES}
+        times += [moment - half + 1e-12, moment + model.EDGE_MIDDLE]
+        levels += [start, start]
+        for phase in model.STEP_PHASES:
+            phases[phase] += [states[phase]] * 2
+        memory = start
+        for point in range(1, int(half / step)):
+            memory = final + (memory - final) * math.exp(-step / tau)
+            core = final + (up if memory < final else down) * (memory - final)
+            times.append(moment + model.EDGE_MIDDLE + point * step)
+            levels.append(final)
+            for phase in model.STEP_PHASES:
+                target = static[phase](core)
+                states[phase] = target + (states[phase] - target) * math.exp(-step / slow)
+                phases[phase].append(states[phase])
+    jump = {"time": np.array(times), "v(vin)": np.array(levels)}
+    for phase in model.STEP_PHASES:
+        jump[f"d{phase}"] = np.array(phases[phase])
+
+    found = model.kick_constants(jump, ramp, [0.0] * model.PHASES, poles, "200", vrefl, vrefl + 64 * lsb)
+    assert found[:3] == pytest.approx((up, down, tau), rel=1e-6)
+    assert found[3] < 1e-4
