@@ -192,7 +192,7 @@ foreach mode 200 50
 + 162.05n 1.295 180n 1.295 180.05n 1.055 198n 1.055 198.05n 1.305 216n 1.305
 + 216.05n 0.985 234n 0.985 234.05n 1.435 252n 1.435 252.05n 1.565 270n 1.565
 + 270.05n 1.115 288n 1.115 288.05n 0.975 306n 0.975 306.05n 1.115 ]
-    tran 100p 324n 0 100p
+    tran 200p 324n 0 200p
   else
     alter @vvin[pwl] = [ 0 0.975 6n 0.975 6.05n 1.275 12n 1.275 12.05n 1.425 18n 1.425
 + 18.05n 1.275 24n 1.275 24.05n 1.575 30n 1.575 30.05n 1.275 36n 1.275
