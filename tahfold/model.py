@@ -173,18 +173,25 @@ def settle_constants(table, mode, column="q", single=False):
         moments = np.linspace(0.0, FIT_SPAN * spacing, FIT_POINTS)
         residue = 1.0 - (np.interp(start + moments, time, values) - before) / (after - before)
         tail = (residue < FIT_FROM) & (residue > FIT_TO)
+        node = "preamp" if column == "q" else "phase"
         if np.count_nonzero(tail) < 8:
-            raise ModelError(f"preamp {phase} has {np.count_nonzero(tail)} points to fit at {mode} MS/s")
+            raise ModelError(f"{node} {phase} has {np.count_nonzero(tail)} points to fit at {mode} MS/s")
         slows, fasts = slow_grid, fast_grid
         if single:
             slows = np.concatenate((slow_grid, FIT_GRID))
             fasts = np.concatenate((fast_grid, np.zeros_like(FIT_GRID)))
         slow, fast, error = best_fit(moments[tail], residue[tail], slows, fasts, end - 1e-12 - start)
-        if single and fast == 0.0:
-            constants.append((slow, fast, error))
+        if slow >= FIT_GRID[-1]:
+            raise ModelError(f"{node} {phase} fits at the edge of the grid at {mode} MS/s")
+
+        # A second pole at the bottom of the grid is one pole where one is allowed
+        if single and fast <= FIT_GRID[0]:
+            if error > FIT_ERROR:
+                raise ModelError(f"{node} {phase} departs from one pole by {error:.3f} rms at {mode} MS/s")
+            constants.append((slow, 0.0, error))
             continue
-        if slow >= FIT_GRID[-1] or fast <= FIT_GRID[0]:
-            raise ModelError(f"preamp {phase} fits at the edge of the grid at {mode} MS/s")
+        if fast <= FIT_GRID[0]:
+            raise ModelError(f"{node} {phase} fits at the edge of the grid at {mode} MS/s")
 
         # A finer grid of one coarse step either side
         ratio = FIT_GRID[1] / FIT_GRID[0]
@@ -194,7 +201,7 @@ def settle_constants(table, mode, column="q", single=False):
         slow, fast, error = best_fit(moments[tail], residue[tail], slow_fine[ordered], fast_fine[ordered],
                                      end - 1e-12 - start)
         if error > FIT_ERROR:
-            raise ModelError(f"preamp {phase} departs from two poles by {error:.3f} rms at {mode} MS/s")
+            raise ModelError(f"{node} {phase} departs from two poles by {error:.3f} rms at {mode} MS/s")
         constants.append((slow, fast, error))
     return constants
 
