@@ -168,12 +168,12 @@ def settle_constants(table, mode, column="q", single=False):
         values = table[f"{column}{phase}"]
         before = float(np.interp(start, time, values))
         after = float(np.interp(end - 1e-12, time, values))
+        node = "preamp" if column == "q" else "phase"
         if abs(after - before) < 5e-3:
-            raise ModelError(f"preamp {phase} moves {1e3 * (after - before):.2f} mV on its step at {mode} MS/s")
+            raise ModelError(f"{node} {phase} moves {1e3 * (after - before):.2f} mV on its step at {mode} MS/s")
         moments = np.linspace(0.0, FIT_SPAN * spacing, FIT_POINTS)
         residue = 1.0 - (np.interp(start + moments, time, values) - before) / (after - before)
         tail = (residue < FIT_FROM) & (residue > FIT_TO)
-        node = "preamp" if column == "q" else "phase"
         if np.count_nonzero(tail) < 8:
             raise ModelError(f"{node} {phase} has {np.count_nonzero(tail)} points to fit at {mode} MS/s")
         slows, fasts = slow_grid, fast_grid
@@ -257,6 +257,8 @@ def kick_constants(jump, ramp, lag_v, poles, mode, vrefl, vrefh):
             if window[point]:
                 cost += (second - measured[point]) ** 2
     best = int(np.argmin(cost))
+    if up[best] >= KICK_UP[-1] or down[best] >= KICK_DOWN[-1] or tau[best] in (KICK_TAU[0] * scale, KICK_TAU[-1] * scale):
+        raise ModelError(f"the jump recovery at {mode} MS/s fits at the edge of its grid")
     return float(up[best]), float(down[best]), float(tau[best]), float(np.sqrt(cost[best] / (count * np.count_nonzero(window))))
 
 

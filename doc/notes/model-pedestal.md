@@ -11,3 +11,7 @@ The MIM capacitor of the block testbench stands in for the gates of 17 folder pa
 ## 3 Decision
 
 The model holds no pedestal. The track-and-hold is an exponential track with the measured time constant and a sampled noise. The SNDR figures changed by at most 0.37 dB with the trial pedestal (37.06 against 36.69 dB at 50 MS/s), so the spectra are not sensitive to it.
+
+## 4 Later change
+
+The MIM stand-in is gone from benches/model_track.sp. The track-and-hold now drives the folding core on its ladder and bias, the three coarse preamps and the top level's wire estimates, and the pedestal is read as the held value 50 ps before the strobe, less the input, at nine levels from 0.96 to 1.58 V. It therefore holds the charge that the folders take during the hold as well as the switch's own charge. The model adds the pedestal of the held level at every sample, as the design note "Real-number model of tahfoldadc" describes. At tt with no mismatch it runs from -1.2 mV at 1.19 V to +2.3 mV at 1.58 V, 0.23 LSB at most (`signoff sim signoff/tahfoldadc.toml model --corner tt --samples 0 --out build/m_tt`, pedestal_max_lsb). The agreement with the transistor ramp did not suffer: transition_rms_lsb read 0.122 against 0.132 before (`signoff sim signoff/tahfoldadc.toml model_agreement --corner tt --out build/agree_tt`), with the two-pole settling and the jump recovery of the same change in the model as well.

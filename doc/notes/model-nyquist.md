@@ -1,0 +1,35 @@
+# Model optimistic near Nyquist
+
+## 1 Failure
+
+The model gave 34.81 dB at 1999/4096 fs and tt with no mismatch, 33.92 dB at ss_cold and 35.00 dB at ff_hot (`signoff sim signoff/tahfoldadc.toml model --corner C --samples 0` on commit 8883d76, runs build/base/m_tt and build/basecopy/build/m_C). A whole-converter sine of 128 samples at 63/128 fs on transistors gave 24.72 dB at tt (benches/sine_nyquist.sp inside `signoff sim signoff/tahfoldadc.toml model_nyquist --corner tt --samples 0 --out build/nq_tt1`). The agreement row could not see the difference, because it compares transitions on a slow ramp, where an ideal quantiser reads 0.214 LSB against the transistors (ideal_transition_rms_lsb of `signoff sim signoff/tahfoldadc.toml model_agreement --corner tt --out build/agree_tt`), inside the 0.25 LSB limit.
+
+## 2 Causes
+
+Three parts of the model were measured again with the next stage of the converter as their load.
+
+| Part | Before | Measured | Testbench |
+|---|---|---|---|
+| Track time constant | 239 ps, one value, 0.4 pF MIM load | 284 to 379 ps against the level at tt, 312 to 562 ps at ss_cold, 265 to 313 ps at ff_hot | benches/model_track.sp, .ac of hold over vin at 100 MHz |
+| Pedestal | none | -1.2 to +2.3 mV at tt, at most 0.23 LSB at every corner | benches/model_track.sp, staircase |
+| Phase settling | one pole at the phase, 1.57 ns, fitted on position 0 | two poles a position at the preamp output, residue at 2.5 ns of 0.26, 0.34, 0.37 and 0.34 for positions 0 to 3 at tt | benches/model_phases.sp, staircase |
+| Recovery after a jump | none | the phases lag a 15 to 45 LSB jump by up to 2.8 LSB at 2.5 ns after it, more after a fall | benches/model_phases.sp, jumps |
+
+The last was found by a hand run of jumps of the phase testbench (build/dev/big2, composed on the tt header of build/base/m_tt). After a jump the phases carry 16 to 20 mV more than the small-step poles predict, the same sign at every position, decaying with about 1.5 ns. Referred to the input it is 0.6 LSB after a rise of 30 LSB and 1.9 LSB after a fall of 30 LSB, 2.5 ns after the jump. A lag of the core's input by a share of the jump, one share for a rise and another for a fall with one time constant, left at most 0.6 LSB between 1.5 and 6 ns over ten jumps, against 2.8 LSB without it.
+
+## 3 Attempts
+
+Each attempt was judged with `signoff sim signoff/tahfoldadc.toml model_nyquist --corner tt --samples 0`, whose transistor sine is the same in every run, and by hand runs of the model on the transistor sine of build/nq_tt1.
+
+| Attempt | Model change | sinad_model_db | difference_db | Run |
+|---|---|---|---|---|
+| 0 | none (commit 8883d76) | | | the 4096-sample figure was 34.81 dB |
+| 1 | track table, pedestal, two poles a position at the preamp output (commit 801e343) | 30.03 | +5.31 | build/nq_tt1 |
+| 2 | as 1, with the fit normalised to the end of the step and the recovery after a jump (commit a123d56) | 27.22 | +2.50 | build/dev/p2, hand run on the transistor sine of build/nq_tt1 |
+| 3 | as 2, 50 MS/s jumps on a 200 ps step and the one-pole fallback of the phase fit (commit bc9982e) | RESULT | RESULT | build/nq_tt |
+
+## 4 Status
+
+RESULT_STATUS
+
+A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. In the converter 0.16 LSB of that arises during the hold (0.51 LSB just after the sample), and it follows the size of the last jump, which suggests that the folders draw charge from the hold node while they recover. The model holds the held node constant during the hold and does not have this.
