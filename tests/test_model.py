@@ -261,11 +261,11 @@ def test_missing_noise_deck_fails_the_bench(tmp_path, monkeypatch, capsys):
 AMPLITUDE = 0.1
 
 
+# make rebuilds a missing or stale binary and does nothing otherwise
 @pytest.fixture(scope="module")
 def binary():
-    if not model.MODEL_BINARY.is_file():
-        result = subprocess.run(["make", "model"], cwd=model.ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, f"make model failed:\n{result.stdout}\n{result.stderr}"
+    result = subprocess.run(["make", "model"], cwd=model.ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, f"make model failed:\n{result.stdout}\n{result.stderr}"
     assert model.MODEL_BINARY.is_file()
     return model.MODEL_BINARY
 
