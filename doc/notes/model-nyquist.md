@@ -26,10 +26,21 @@ Each attempt was judged with `signoff sim signoff/tahfoldadc.toml model_nyquist 
 | 0 | none (commit 8883d76) | | | the 4096-sample figure was 34.81 dB |
 | 1 | track table, pedestal, two poles a position at the preamp output (commit 801e343) | 30.03 | +5.31 | build/nq_tt1 |
 | 2 | as 1, with the fit normalised to the end of the step and the recovery after a jump (commit a123d56) | 27.22 | +2.50 | build/dev/p2, hand run on the transistor sine of build/nq_tt1 |
-| 3 | as 2, 50 MS/s jumps on a 200 ps step and the one-pole fallback of the phase fit (commit bc9982e) | RESULT | RESULT | build/nq_tt |
+| 3 | as 2, 50 MS/s jumps on a 200 ps step and the one-pole fallback of the phase fit (commit bc9982e) | 27.32 | +2.60 | build/nq_tt |
 
 ## 4 Status
 
-RESULT_STATUS
+The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of the model_nyquist row, after three attempts. The table below gives the model's figures at each corner with no mismatch before and after, from `signoff sim signoff/tahfoldadc.toml model --corner C --samples 0` (runs build/base/m_tt, build/basecopy/build/m_ss_cold and m_ff_hot before, build/m_tt, build/runcopy/build/m_ss_cold and build/m_ff_hot after). The transistor figures near Nyquist are those of the 128-sample sine at 63/128 fs, 24.72 dB at tt from build/nq_tt, and 22.8 and 26.5 dB at ss_cold and ff_hot from whole-converter runs of the same sine made before this change and not repeated here.
 
-A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. In the converter 0.16 LSB of that arises during the hold (0.51 LSB just after the sample), and it follows the size of the last jump, which suggests that the folders draw charge from the hold node while they recover. The model holds the held node constant during the hold and does not have this.
+| Corner | 127/4096 fs, 200 MS/s | 127/4096 fs, 50 MS/s | 1999/4096 fs, 200 MS/s | Transistors near Nyquist |
+|---|---|---|---|---|
+| tt, before | 36.84 | 37.04 | 34.81 | |
+| tt, after | 36.50 | 36.62 | 27.10 | 24.72 |
+| ss_cold, before | 37.25 | 37.23 | 33.92 | |
+| ss_cold, after | 35.86 | 37.01 | 24.29 | 22.8 |
+| ff_hot, before | 36.87 | 35.71 | 35.00 | |
+| ff_hot, after | 36.61 | 35.23 | 30.72 | 26.5 |
+
+Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
+
+A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. Just after the sample the same node carried 0.51 LSB, so part of the error arises during the hold. This suggests that the folders draw charge from the hold node while they recover from a jump. The model holds the held node constant during the hold and does not have this, and it was not measured on its own.
