@@ -44,3 +44,16 @@ The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of
 Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
 
 A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. Just after the sample the same node carried 0.51 LSB, so part of the error arises during the hold. This suggests that the folders draw charge from the hold node while they recover from a jump. The model holds the held node constant during the hold and does not have this, and it was not measured on its own.
+
+## 5 Run time
+
+The new testbench runs make the model bench longer. The table below gives `/usr/bin/time -v signoff sim signoff/tahfoldadc.toml model --corner tt --samples 0` before (a copy of commit 8883d76 in build/basecopy) and after, each pair run within a few minutes of each other on the shared machine.
+
+| Pair | Before, wall and user | After, wall and user | Runs |
+|---|---|---|---|
+| First, load average 2 to 7 | 1:48, 104 s | 2:45, 158 s | build/base/m_tt, build/m_tt |
+| Second, load average about 4 | 1:10, 68 s | 1:39, 95 s | build/basecopy/build/m_tt_again, build/m_tt_final |
+
+In the second pair the phase testbench took 26 s against 7 s, for its jumps and the four latches, and the track testbench 15 s against under 1 s, for its nine .ac operating points on the loaded core and its 90 ns staircase. The fits add about 6 s. The 50 MS/s jumps run on a 200 ps step, which left every recovery figure unchanged at tt and cut the phase testbench by about a quarter in a hand run.
+
+In CI the 15 runs of the sndr_200 and sndr_50 rows grow by about 30 s each, the new sndr_200_typical row adds one run, and model_nyquist adds its transistor sine and block testbenches, about 9 core-minutes (532 s of user time at tt, build/nq_tt1). The planted fault folder_pair_wrong_tap now reruns the single run of sndr_200_typical in place of the 15 runs of sndr_200, which saves about 16 core-minutes, so the sum grows by about 3 core-minutes. The fault moves sndr_200_typical to 22.13 dB, below its 32 dB (`make layout model` and `signoff sim signoff/tahfoldadc.toml model --corner tt --samples 0` in a copy of the tree with tests/faults/folder_pair_wrong_tap.patch applied, build/faultcopy2).
