@@ -43,7 +43,7 @@ The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of
 
 Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
 
-A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. Just after the sample the same node carried 0.51 LSB, so part of the error arises during the hold. This suggests that the folders draw charge from the hold node while they recover from a jump. The model holds the held node constant during the hold and does not have this, and it was not measured on its own.
+A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. Just after the sample the same node carried 0.51 LSB, so part of the error arises during the hold. This suggests that the folders draw charge from the hold node while they recover from a jump. The model holds the held node constant during the hold, apart from the static pedestal. A hand run of the loaded track-and-hold of benches/model_track.sp with one-period levels (build/dev/tj, tt header of build/base/m_tt) measured how far the held node moves between 0.3 ns after the sample and 50 ps before the strobe. With the level held it moved -0.14 LSB at 1.27 V, +0.17 LSB at 1.58 V and -0.03 LSB at 0.96 V, which the pedestal holds. After jumps of 16 to 62 LSB it moved 0.04 to 0.30 LSB more, most after a fall to 0.96 V. That part is too small to explain the 2.6 dB, so it was not added to the model.
 
 ## 5 Run time
 
