@@ -296,14 +296,16 @@ module tahfold_model;
     .d      (d)
   );
 
-  // Optional trace: held node and each preamp's distance from its settled
-  // value, at every strobe
+  // Optional trace: held node, then each preamp's and each phase's distance
+  // from its settled value, at every strobe
   task automatic write_trace(input int cycle);
     if (trace == 0)
       return;
     $fwrite(trace, "%0d %.9e", cycle, vhold);
     for (int p = 0; p < PHASES; p++)
       $fwrite(trace, " %.6e", preamp[p] - phase_static(p, vhold));
+    for (int p = 0; p < PHASES; p++)
+      $fwrite(trace, " %.6e", phase[p] - phase_static(p, vhold));
     $fwrite(trace, "\n");
   endtask
 

@@ -74,7 +74,7 @@ tahfold/model.py runs the model three times on one parameter file: 4096 samples 
 | crossings.csv | mode, phase, transition, error_lsb of T1 to T63 against the line through the measured vrefl and vrefh |
 | record_NAME.txt | sample, vin, held value and code of each record |
 
-Besides the SNDR figures the bench prints the range of the track time constant, the largest pedestal, the residue of each position's two poles half a period after a step, the recovery parameters, and the rms distance of the fitted recovery from the measured jumps (kick_fit_M_mv). The model binary also takes `+trace=FILE`, which writes the held node and every preamplifier's distance from its settled value at each strobe.
+Besides the SNDR figures the bench prints the range of the track time constant, the largest pedestal, the residue of each position's two poles half a period after a step, the recovery parameters, and the rms distance of the fitted recovery from the measured jumps (kick_fit_M_mv). The model binary also takes `+trace=FILE`, which writes the held node and then every preamplifier's and every phase's distance from its settled value at each strobe.
 
 Two benches compare the model with the whole converter on transistors at tt, each starting its transistor deck first and running its own block testbenches and the model beside it.
 

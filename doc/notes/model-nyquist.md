@@ -43,6 +43,8 @@ The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of
 
 Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
 
+The figures of this section were read by hand scripts under build/dev from the probe run below and from model runs on the parameters of build/m_tt_final.
+
 A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. Just after the sample the same node carried 0.51 LSB, so part of the error arises during the hold. This suggests that the folders draw charge from the hold node while they recover from a jump. The model holds the held node constant during the hold, apart from the static pedestal. A hand run of the loaded track-and-hold of benches/model_track.sp with one-period levels (build/dev/tj, tt header of build/base/m_tt) measured how far the held node moves between 0.3 ns after the sample and 50 ps before the strobe. With the level held it moved -0.14 LSB at 1.27 V, +0.17 LSB at 1.58 V and -0.03 LSB at 0.96 V, which the pedestal holds. After jumps of 16 to 62 LSB it moved 0.04 to 0.30 LSB more, most after a fall to 0.96 V. That part is too small to explain the 2.6 dB, so it was not added to the model.
 
 ## 5 Run time
@@ -57,3 +59,5 @@ The new testbench runs make the model bench longer. The table below gives `/usr/
 In the second pair the phase testbench took 26 s against 7 s, for its jumps and the four latches, and the track testbench 15 s against under 1 s, for its nine .ac operating points on the loaded core and its 90 ns staircase. The fits add about 6 s. The 50 MS/s jumps run on a 200 ps step, which left every recovery figure unchanged at tt and cut the phase testbench by about a quarter in a hand run.
 
 In CI the 15 runs of the sndr_200 and sndr_50 rows grow by about 30 s each, the new sndr_200_typical row adds one run, and model_nyquist adds its transistor sine and block testbenches, about 9 core-minutes (532 s of user time at tt, build/nq_tt1). The planted fault folder_pair_wrong_tap now reruns the single run of sndr_200_typical in place of the 15 runs of sndr_200, which saves about 16 core-minutes, so the sum grows by about 3 core-minutes. The fault moves sndr_200_typical to 22.13 dB, below its 32 dB (`make layout model` and `signoff sim signoff/tahfoldadc.toml model --corner tt --samples 0` in a copy of the tree with tests/faults/folder_pair_wrong_tap.patch applied, build/faultcopy2).
+
+The recovery after a jump comes out of the phase testbench, where an ideal source drives the core, and it does not carry over to the converter in the same form. Read per sample against the probe, near the crossings, the transistor phases carried 0.72 LSB rms of residue at the strobe (input-referred through the phase slope, 93 samples where model and transistors were both within 2 LSB of a crossing). The model's phases carried 1.24 LSB with the recovery and 0.20 LSB without it, and their correlation with the transistors' residue was -0.72 with the recovery and +0.41 without it. Without the recovery the model read 29.96 dB on the 128-sample tone. By the size of the held node's last jump the transistor residue averaged +0.77 LSB after falls of 20 to 40 LSB and -0.43 LSB after rises of 20 to 40 LSB, as a lag would, but -0.39 and -0.16 LSB after falls and rises of more than 40 LSB, which end near the ends of the range. The testbench's jumps, which end between crossings 16 and 48, showed a lag of 1.7 to 2.6 LSB 2.5 ns after jumps of 45 LSB, and the same when the jump followed the track-and-hold's exponential of 0.35 ns instead of a 50 ps step (build/dev/ej). So the recovery depends on where the jump ends, which one share a direction does not hold, and a second mechanism that the model lacks makes up part of the 2.6 dB. A set of jumps that ends near the ends of the range, as those of a near-Nyquist tone do, and the settled transfer of the probe run (its DC sweep was stopped here, after 20 min) are the next steps.
