@@ -13,7 +13,7 @@ Three parts of the model were measured again with the next stage of the converte
 | Track time constant | 239 ps, one value, 0.4 pF MIM load | 284 to 379 ps against the level at tt, 312 to 562 ps at ss_cold, 265 to 313 ps at ff_hot | benches/model_track.sp, .ac of hold over vin at 100 MHz |
 | Pedestal | none | -1.2 to +2.3 mV at tt, at most 0.23 LSB at every corner | benches/model_track.sp, staircase |
 | Phase settling | one pole at the phase, 1.57 ns, fitted on position 0 | two poles a position at the preamp output, residue at 2.5 ns of 0.26, 0.34, 0.37 and 0.34 for positions 0 to 3 at tt | benches/model_phases.sp, staircase |
-| Recovery after a jump | none | the phases lag a 15 to 45 LSB jump by up to 2.8 LSB at 2.5 ns after it, more after a fall | benches/model_phases.sp, jumps |
+| Recovery after a jump | none | the phases lag a 14 to 45 LSB jump by up to 2.8 LSB 1.5 to 6 ns after it, more after a fall | benches/model_phases.sp, jumps |
 
 The last was found by a hand run of jumps of the phase testbench (build/dev/big2, composed on the tt header of build/base/m_tt). After a jump the phases carry 16 to 20 mV more than the small-step poles predict, the same sign at every position, decaying with about 1.5 ns. Referred to the input it is 0.6 LSB after a rise of 30 LSB and 1.9 LSB after a fall of 30 LSB, 2.5 ns after the jump. A lag of the core's input by a share of the jump, one share for a rise and another for a fall with one time constant, left at most 0.6 LSB between 1.5 and 6 ns over ten jumps, against 2.8 LSB without it.
 
@@ -43,9 +43,11 @@ The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of
 
 Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
 
-The figures of this section were read by hand scripts under build/dev from the probe run below and from model runs on the parameters of build/m_tt_final.
+The analysis below was made by hand scripts under build/dev, from a probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, build/probecopy/build/probe_tt, transient part only, because its DC sweep was stopped after 20 min) and from the model's trace (`+trace=FILE`) of the same tone on the parameters of build/m_tt_final.
 
-A probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, transient part only, build/probecopy/build/probe_tt) was read against the model's trace of the same tone (`+trace=FILE`). Near their crossings the transistor phases carried 0.96 to 1.11 LSB rms of residue at the strobe, and the model's preamp outputs 1.20 to 1.29 LSB, so the phases are now of the measured size. The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model. Just after the sample the same node carried 0.51 LSB, so part of the error arises during the hold. This suggests that the folders draw charge from the hold node while they recover from a jump. The model holds the held node constant during the hold, apart from the static pedestal. A hand run of the loaded track-and-hold of benches/model_track.sp with one-period levels (build/dev/tj, tt header of build/base/m_tt) measured how far the held node moves between 0.3 ns after the sample and 50 ps before the strobe. With the level held it moved -0.14 LSB at 1.27 V, +0.17 LSB at 1.58 V and -0.03 LSB at 0.96 V, which the pedestal holds. After jumps of 16 to 62 LSB it moved 0.04 to 0.30 LSB more, most after a fall to 0.96 V. That part is too small to explain the 2.6 dB, so it was not added to the model.
+The recovery after a jump comes out of the phase testbench, where a 50 ohm source drives the core, and it does not carry over to the converter in the same form. Over the 93 samples at which both the transistor and the model's held node lay within 2 LSB of a crossing, the transistor phases carried 0.72 LSB rms of residue at the strobe, referred to the input through the phase slope. The model's phases carried 1.24 LSB with the recovery and 0.20 LSB without it. The correlation with the transistors' residue, sample by sample, was -0.72 with the recovery and +0.41 without it, and without the recovery the model read 29.96 dB on the 128-sample tone. By the held node's last jump the transistor residue averaged +0.77 LSB after falls of 20 to 40 LSB and -0.43 LSB after rises of 20 to 40 LSB, as a lag would. After falls and rises of more than 40 LSB, which end near the ends of the range, it averaged -0.39 and -0.16 LSB. The testbench's jumps end between crossings 16 and 48, and there they lag by 1.7 to 2.6 LSB 2.5 ns after a jump of 45 LSB, also when the jump follows the track-and-hold's exponential of 0.35 ns instead of a 50 ps step (build/dev/ej). The recovery thus depends on where a jump ends, which one share for each direction does not describe. Jumps that end near the ends of the range, as those of a near-Nyquist tone do, and the settled transfer of a complete probe run are the next steps.
+
+The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model, and 0.51 LSB just after the sample, so part of its error arises during the hold. A hand run of the loaded track-and-hold of benches/model_track.sp with one-period levels (build/dev/tj, tt header of build/base/m_tt) measured how far the held node moves between 0.3 ns after the sample and 50 ps before the strobe. With the level held it moved -0.14 LSB at 1.27 V, +0.17 LSB at 1.58 V and -0.03 LSB at 0.96 V, which the pedestal holds. After jumps of 16 to 62 LSB it moved 0.04 to 0.30 LSB more, most after a fall to 0.96 V. That part is too small to explain the 2.6 dB, so it was not added to the model.
 
 ## 5 Run time
 
@@ -59,5 +61,3 @@ The new testbench runs make the model bench longer. The table below gives `/usr/
 In the second pair the phase testbench took 26 s against 7 s, for its jumps and the four latches, and the track testbench 15 s against under 1 s, for its nine .ac operating points on the loaded core and its 90 ns staircase. The fits add about 6 s. The 50 MS/s jumps run on a 200 ps step, which left every recovery figure unchanged at tt and cut the phase testbench by about a quarter in a hand run.
 
 In CI the 15 runs of the sndr_200 and sndr_50 rows grow by about 30 s each, the new sndr_200_typical row adds one run, and model_nyquist adds its transistor sine and block testbenches, about 9 core-minutes (532 s of user time at tt, build/nq_tt1). The planted fault folder_pair_wrong_tap now reruns the single run of sndr_200_typical in place of the 15 runs of sndr_200, which saves about 16 core-minutes, so the sum grows by about 3 core-minutes. The fault moves sndr_200_typical to 22.13 dB, below its 32 dB (`make layout model` and `signoff sim signoff/tahfoldadc.toml model --corner tt --samples 0` in a copy of the tree with tests/faults/folder_pair_wrong_tap.patch applied, build/faultcopy2).
-
-The recovery after a jump comes out of the phase testbench, where an ideal source drives the core, and it does not carry over to the converter in the same form. Read per sample against the probe, near the crossings, the transistor phases carried 0.72 LSB rms of residue at the strobe (input-referred through the phase slope, 93 samples where model and transistors were both within 2 LSB of a crossing). The model's phases carried 1.24 LSB with the recovery and 0.20 LSB without it, and their correlation with the transistors' residue was -0.72 with the recovery and +0.41 without it. Without the recovery the model read 29.96 dB on the 128-sample tone. By the size of the held node's last jump the transistor residue averaged +0.77 LSB after falls of 20 to 40 LSB and -0.43 LSB after rises of 20 to 40 LSB, as a lag would, but -0.39 and -0.16 LSB after falls and rises of more than 40 LSB, which end near the ends of the range. The testbench's jumps, which end between crossings 16 and 48, showed a lag of 1.7 to 2.6 LSB 2.5 ns after jumps of 45 LSB, and the same when the jump followed the track-and-hold's exponential of 0.35 ns instead of a 50 ps step (build/dev/ej). So the recovery depends on where the jump ends, which one share a direction does not hold, and a second mechanism that the model lacks makes up part of the 2.6 dB. A set of jumps that ends near the ends of the range, as those of a near-Nyquist tone do, and the settled transfer of the probe run (its DC sweep was stopped here, after 20 min) are the next steps.
