@@ -13,7 +13,7 @@ Three parts of the model were measured again with the next stage of the converte
 | Track time constant | 239 ps, one value, 0.4 pF MIM load | 284 to 379 ps against the level at tt, 312 to 562 ps at ss_cold, 265 to 313 ps at ff_hot | benches/model_track.sp, .ac of hold over vin at 100 MHz |
 | Pedestal | none | -1.2 to +2.3 mV at tt, at most 0.23 LSB at every corner | benches/model_track.sp, staircase |
 | Phase settling | one pole at the phase, 1.57 ns, fitted on position 0 | two poles a position at the preamp output, residue at 2.5 ns of 0.26, 0.34, 0.37 and 0.34 for positions 0 to 3 at tt | benches/model_phases.sp, staircase |
-| Recovery after a jump | none | the phases lag a 14 to 45 LSB jump by up to 2.8 LSB 1.5 to 6 ns after it, more after a fall | benches/model_phases.sp, jumps |
+| Recovery after a jump | none | the phases lag a jump of 15 to 40 LSB by up to 2.8 LSB 1.5 to 6 ns after it, more after a fall | benches/model_phases.sp, jumps |
 
 The last was found by a hand run of jumps of the phase testbench (build/dev/big2, composed on the tt header of build/base/m_tt). After a jump the phases carry 16 to 20 mV more than the small-step poles predict, the same sign at every position, decaying with about 1.5 ns. Referred to the input it is 0.6 LSB after a rise of 30 LSB and 1.9 LSB after a fall of 30 LSB, 2.5 ns after the jump. A lag of the core's input by a share of the jump, one share for a rise and another for a fall with one time constant, left at most 0.6 LSB between 1.5 and 6 ns over ten jumps, against 2.8 LSB without it.
 
