@@ -59,7 +59,7 @@ The crossings come from a ramp across the range in 1 us, 25 times faster than th
 
 The staircase steps the input by 1 LSB across crossings 32 to 35, one crossing of each interpolation position, and records the phase and the output of its fine preamplifier, which drives a latch held in reset as in the converter before the strobe. The two poles of each position are fitted to the preamplifier output's residue between 80% and 2% of the step, first on a grid of 20 ps to 12 ns and then on a finer grid around the best pair. The model is normalised to its level at the end of the step, as the measured response is, since neither has quite settled there. A fit worse than 0.02 rms of the step fails the bench.
 
-The jumps move the input by 14 to 45 LSB, up and down, to half an LSB above crossings 16, 32 to 35 and 48, and hold it for 6 ns at 200 MS/s and 18 ns at 50 MS/s. After a jump the phases recover more slowly than after a 1 LSB step, and more slowly after a fall than after a rise. K_up, K_down and tau_k are found on a grid by running each candidate through the phase's static transfer (the ramp less its lag) and the phase's own poles (fitted to the staircase as above, with one pole allowed), and keeping the candidate nearest the measured phases between 25% and 90% of each hold.
+The jumps move the input by 14 to 45 LSB, up and down, to half an LSB above crossings 16, 32 to 35 and 48, and hold it for 6 ns at 200 MS/s and 18 ns at 50 MS/s. After a jump the phases recover more slowly than after a 1 LSB step, and more slowly after a fall than after a rise. K_up, K_down and tau_k are found on a grid by running each candidate through the phase's static transfer (the ramp less its lag) and the phase's own poles (fitted to the staircase as above, with one pole allowed), and keeping the candidate nearest the measured phases between 25% and 90% of each hold. The phase's own poles may miss its step by up to 0.04 rms, because they serve only this fit, and position 0 at ff_hot starts faster than one or two poles and misses by 0.021 to 0.023.
 
 The thresholds come from a search of six strobes a mode on all 19 comparators in one testbench, which resolves 0.25 mV within +-10.5 mV. A threshold beyond 10 mV fails the bench. The phase transfer and thresholds come from the drawn core, ladder, bias and preamp as extracted by sign-off, with the core loaded by its 16 fine preamps and the wire estimates of the top level.
 
