@@ -43,6 +43,16 @@ The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of
 
 Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
 
+The rows with five mismatch samples hold at every corner. The table below gives their ranges before, from the fresh-clone CI run of commit c3b8f60, and after, from `signoff sim signoff/tahfoldadc.toml model --corner tt,ss_cold,ff_hot --samples 5 -j 1` (commit bc9982e, build/runcopy/build/m5) and, for ff_hot, `signoff sim signoff/tahfoldadc.toml model --corner ff_hot --samples 5 -j 2` (after the phase fit's limit was eased for position 0 at ff_hot, build/runcopy2/build/m5ff), in dB.
+
+| Row | tt, before | tt, after | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|---|---|
+| sndr_200, at least 32 | 34.71 to 36.32 | 34.61 to 35.97 | 35.73 to 36.92 | 34.64 to 35.70 | 33.41 to 35.61 | 33.38 to 35.25 |
+| sndr_50, at least 32 | 35.25 to 36.48 | 34.53 to 36.11 | 35.55 to 36.76 | 35.27 to 36.59 | 33.82 to 34.84 | 33.36 to 34.75 |
+| sndr_200_nyquist, stretch 30 | 33.34 to 34.76 | 26.42 to 27.43 | 32.93 to 34.09 | 23.59 to 24.83 | 32.16 to 34.30 | 29.48 to 30.12 |
+
+The stretch row is now missed at every corner, which is what the transistors show as well.
+
 The analysis below was made by hand scripts under build/dev, from a probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, build/probecopy/build/probe_tt, transient part only, because its DC sweep was stopped after 20 min) and from the model's trace (`+trace=FILE`) of the same tone on the parameters of build/m_tt_final.
 
 The recovery after a jump comes out of the phase testbench, where a 50 ohm source drives the core, and it does not carry over to the converter in the same form. Over the 93 samples at which both the transistor and the model's held node lay within 2 LSB of a crossing, the transistor phases carried 0.72 LSB rms of residue at the strobe, referred to the input through the phase slope. The model's phases carried 1.24 LSB with the recovery and 0.20 LSB without it. The correlation with the transistors' residue, sample by sample, was -0.72 with the recovery and +0.41 without it, and without the recovery the model read 29.96 dB on the 128-sample tone. By the held node's last jump the transistor residue averaged +0.77 LSB after falls of 20 to 40 LSB and -0.43 LSB after rises of 20 to 40 LSB, as a lag would. After falls and rises of more than 40 LSB, which end near the ends of the range, it averaged -0.39 and -0.16 LSB. The testbench's jumps end between crossings 16 and 48, and there they lag by 1.7 to 2.6 LSB 2.5 ns after a jump of 45 LSB, also when the jump follows the track-and-hold's exponential of 0.35 ns instead of a 50 ps step (build/dev/ej). The recovery thus depends on where a jump ends, which one share for each direction does not describe. Jumps that end near the ends of the range, as those of a near-Nyquist tone do, and the settled transfer of a complete probe run are the next steps.
