@@ -43,7 +43,7 @@ The model still reads 2.60 dB above the transistors at tt, against the 1.5 dB of
 
 Against the transistors the model stays optimistic at every corner, by about 1.5 dB at ss_cold, 2.4 dB at tt and 4.2 dB at ff_hot, although the model's figure comes from 4096 samples at 1999/4096 fs and the transistors' from 128 samples at 63/128 fs. On the same 128-sample tone at tt the model reads 27.32 dB.
 
-The rows with five mismatch samples hold at every corner. The table below gives their ranges before, from the fresh-clone CI run of commit c3b8f60, and after, from `signoff sim signoff/tahfoldadc.toml model --corner tt,ss_cold,ff_hot --samples 5 -j 1` (commit bc9982e, build/runcopy/build/m5) and, for ff_hot, `signoff sim signoff/tahfoldadc.toml model --corner ff_hot --samples 5 -j 2` (after the phase fit's limit was eased for position 0 at ff_hot, build/runcopy2/build/m5ff), in dB.
+The rows with five mismatch samples hold at every corner. The table below gives their ranges before, from the fresh-clone CI run of commit c3b8f60 as section 2 (Results) of the project overview gives them, and after, from `signoff sim signoff/tahfoldadc.toml model --corner tt,ss_cold,ff_hot --samples 5 -j 1` (commit bc9982e, build/runcopy/build/m5) and, for ff_hot, `signoff sim signoff/tahfoldadc.toml model --corner ff_hot --samples 5 -j 2` (after the phase fit's limit was eased for position 0 at ff_hot, build/runcopy2/build/m5ff), in dB.
 
 | Row | tt, before | tt, after | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
 |---|---|---|---|---|---|---|
