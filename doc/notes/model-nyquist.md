@@ -55,7 +55,7 @@ The stretch row is now missed at every corner, which is what the transistors sho
 
 The analysis below was made by hand scripts under build/dev, from a probe of the converter at tt (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt --samples 0`, build/probecopy/build/probe_tt, transient part only, because its DC sweep was stopped after 20 min) and from the model's trace (`+trace=FILE`) of the same tone on the parameters of build/m_tt_final.
 
-The recovery after a jump comes out of the phase testbench, where a 50 ohm source drives the core, and it does not carry over to the converter in the same form. Over the 93 samples at which both the transistor and the model's held node lay within 2 LSB of a crossing, the transistor phases carried 0.72 LSB rms of residue at the strobe, referred to the input through the phase slope. The model's phases carried 1.24 LSB with the recovery and 0.20 LSB without it. The correlation with the transistors' residue, sample by sample, was -0.72 with the recovery and +0.41 without it, and without the recovery the model read 29.96 dB on the 128-sample tone. By the held node's last jump the transistor residue averaged +0.77 LSB after falls of 20 to 40 LSB and -0.43 LSB after rises of 20 to 40 LSB, as a lag would. After falls and rises of more than 40 LSB, which end near the ends of the range, it averaged -0.39 and -0.16 LSB. The testbench's jumps end between crossings 16 and 48, and there they lag by 1.7 to 2.6 LSB 2.5 ns after a jump of 45 LSB, also when the jump follows the track-and-hold's exponential of 0.35 ns instead of a 50 ps step (build/dev/ej). The recovery thus depends on where a jump ends, which one share for each direction does not describe. Jumps that end near the ends of the range, as those of a near-Nyquist tone do, and the settled transfer of a complete probe run are the next steps.
+The recovery after a jump comes out of the phase testbench, where a 50 ohm source drives the core, and it does not carry over to the converter in the same form. Over the 93 samples at which both the transistor and the model's held node lay within 2 LSB of a crossing, the transistor phases carried 0.72 LSB rms of residue at the strobe, referred to the input through the phase slope. The model's phases carried 1.24 LSB with the recovery and 0.20 LSB without it. The correlation with the transistors' residue, sample by sample, was -0.72 with the recovery and +0.41 without it, and without the recovery the model read 29.96 dB on the 128-sample tone. By the held node's last jump the transistor residue averaged +0.77 LSB after falls of 20 to 40 LSB and -0.43 LSB after rises of 20 to 40 LSB, as a lag would. After falls and rises of more than 40 LSB, which end near the ends of the range, it averaged -0.39 and -0.16 LSB. The testbench's jumps end between crossings 16 and 48, and there they lag by 1.7 to 2.6 LSB 2.5 ns after a jump of 45 LSB, also when the jump follows the track-and-hold's exponential of 0.35 ns instead of a 50 ps step (build/dev/ej). The recovery thus depends on where a jump ends, which one share for each direction does not describe. A hand run of the phase testbench at tt with four more jumps of 46 to 60 LSB that end within 4 LSB of the range ends (build/dev/j13) drove the fit to the top of its grid, a fall's share of 1.0, with 13.7 mV rms left against 4.4 mV for the nine jumps, so one share for each direction cannot hold both sets. A recovery that depends on the level where the jump ends, fitted to jumps like those of a near-Nyquist tone, and the settled transfer of a complete probe run are the next steps.
 
 The held node at the strobe carried 0.67 LSB rms against the source after one fixed delay, against 0.61 LSB in the model, and 0.51 LSB just after the sample, so part of its error arises during the hold. A hand run of the loaded track-and-hold of benches/model_track.sp with one-period levels (build/dev/tj, tt header of build/base/m_tt) measured how far the held node moves between 0.3 ns after the sample and 50 ps before the strobe. With the level held it moved -0.14 LSB at 1.27 V, +0.17 LSB at 1.58 V and -0.03 LSB at 0.96 V, which the pedestal holds. After jumps of 16 to 62 LSB it moved 0.04 to 0.30 LSB more, most after a fall to 0.96 V. That part is too small to explain the 2.6 dB, so it was not added to the model.
 
