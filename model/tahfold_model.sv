@@ -10,6 +10,8 @@ module tahfold_model;
   localparam int  FOLDERS   = 4;
   localparam int  COARSE    = 3;
   localparam int  MAX_NODES = 24;
+  localparam int  MAX_LEVELS = 16;
+  localparam int  POSITIONS = 4;
   localparam int  WARMUP    = 3;
   localparam int  LATENCY   = 3;
   localparam int  SUBSTEPS  = 256;
@@ -20,6 +22,8 @@ module tahfold_model;
   real   param [string];
   string params_path;
   string output_path;
+  string trace_path;
+  int    trace;
   string input_kind;
   int    mode;
   int    samples;
@@ -77,8 +81,15 @@ module tahfold_model;
   // --------------------------------------------------------------------------
   real period;
   real track_delay;
-  real track_tau;
-  real phase_tau;
+  int  track_levels;
+  real track_level [MAX_LEVELS];
+  real track_tau [MAX_LEVELS];
+  real track_pedestal [MAX_LEVELS];
+  real settle_fast [POSITIONS];
+  real settle_slow [POSITIONS];
+  real kick_up;
+  real kick_down;
+  real kick_tau;
   real th_noise;
   real folder_noise;
   real source_vrefl;
@@ -97,13 +108,34 @@ module tahfold_model;
     prefix       = $sformatf("m%0d", mode);
     period       = (mode == 200) ? 5e-9 : 20e-9;
     track_delay  = value("track_delay");
-    track_tau    = value("track_tau");
+    track_levels = int'(value("track_levels"));
+    if (track_levels < 2 || track_levels > MAX_LEVELS)
+      $fatal(1, "model: the track table has %0d levels", track_levels);
+    for (int i = 0; i < track_levels; i++) begin
+      track_level[i]    = value($sformatf("track_level_%0d", i));
+      track_tau[i]      = value($sformatf("track_tau_%0d", i));
+      track_pedestal[i] = value($sformatf("track_pedestal_%0d", i));
+      if (track_tau[i] <= 0.0)
+        $fatal(1, "model: track_tau_%0d is not positive", i);
+      if (i > 0 && track_level[i] <= track_level[i - 1])
+        $fatal(1, "model: track levels are not in order");
+    end
     th_noise     = value("th_noise");
     source_vrefl = value("source_vrefl");
     source_vrefh = value("source_vrefh");
     lsb          = (source_vrefh - source_vrefl) / 64.0;
-    phase_tau    = value({prefix, "_phase_tau"});
+    for (int a = 0; a < POSITIONS; a++) begin
+      settle_slow[a] = value($sformatf("%s_settle_slow_%0d", prefix, a));
+      settle_fast[a] = value($sformatf("%s_settle_fast_%0d", prefix, a));
+      if (settle_fast[a] < 0.0 || settle_slow[a] <= settle_fast[a])
+        $fatal(1, "model: settling time constants of position %0d are out of order", a);
+    end
     folder_noise = value({prefix, "_folder_noise"});
+    kick_up      = value({prefix, "_kick_up"});
+    kick_down    = value({prefix, "_kick_down"});
+    kick_tau     = value({prefix, "_kick_tau"});
+    if (kick_tau <= 0.0)
+      $fatal(1, "model: %s_kick_tau is not positive", prefix);
     for (int k = 0; k < COARSE; k++)
       tap[k] = value($sformatf("tap%0d", 16 * (k + 1)));
     for (int c = 0; c < PHASES + COARSE; c++)
@@ -163,29 +195,74 @@ module tahfold_model;
   endfunction
 
   // --------------------------------------------------------------------------
+  // Track table
+  // --------------------------------------------------------------------------
+  // Linear in the held level between the measured levels, flat outside
+  function automatic real track_table(input real v, input bit pedestal);
+    int  i;
+    real u;
+    if (v <= track_level[0])
+      return pedestal ? track_pedestal[0] : track_tau[0];
+    if (v >= track_level[track_levels - 1])
+      return pedestal ? track_pedestal[track_levels - 1] : track_tau[track_levels - 1];
+    i = 0;
+    while (v >= track_level[i + 1])
+      i++;
+    u = (v - track_level[i]) / (track_level[i + 1] - track_level[i]);
+    if (pedestal)
+      return track_pedestal[i] + u * (track_pedestal[i + 1] - track_pedestal[i]);
+    return track_tau[i] + u * (track_tau[i + 1] - track_tau[i]);
+  endfunction
+
+  // --------------------------------------------------------------------------
   // Analog state
   // --------------------------------------------------------------------------
+  // Each phase settles through two poles, the slow one first, so preamp
+  // holds the preamp output in phase units that the thresholds apply to.
+  // The core input lags a jump of the held node by a share of the jump that
+  // decays with kick_tau. memory is the held node through that time constant.
   real now;
   real vhold;
+  real memory;
   real phase [PHASES];
+  real preamp [PHASES];
   real noise_folder [FOLDERS];
 
-  // Exponential steps: the held node follows vin while tracking, and every
-  // phase settles toward its static value of the held node.
+  // Exact exponential steps for a target held over each step: the held node
+  // follows vin with the time constant of its level while tracking, and the
+  // two poles of every phase follow the static value of the held node.
   task automatic advance(input real finish, input bit tracking);
-    real dt, track_factor, phase_factor;
-    int  steps;
+    real dt, track_factor, kick_factor, core, target, slow_error, fast_error;
+    real slow_factor [POSITIONS];
+    real fast_factor [POSITIONS];
+    real coupling [POSITIONS];
+    int  steps, a;
     steps = $rtoi((finish - now) / (period / SUBSTEPS) + 0.5);
     if (steps < 1)
       steps = 1;
-    dt           = (finish - now) / steps;
-    track_factor = $exp(-dt / track_tau);
-    phase_factor = $exp(-dt / phase_tau);
+    dt = (finish - now) / steps;
+    kick_factor = $exp(-dt / kick_tau);
+    for (a = 0; a < POSITIONS; a++) begin
+      slow_factor[a] = $exp(-dt / settle_slow[a]);
+      fast_factor[a] = (settle_fast[a] > 0.0) ? $exp(-dt / settle_fast[a]) : 0.0;
+      coupling[a]    = settle_slow[a] / (settle_slow[a] - settle_fast[a]);
+    end
     for (int n = 0; n < steps; n++) begin
-      if (tracking)
+      if (tracking) begin
+        track_factor = $exp(-dt / track_table(vhold, 1'b0));
         vhold = vin(now + dt / 2.0) + (vhold - vin(now + dt / 2.0)) * track_factor;
-      for (int p = 0; p < PHASES; p++)
-        phase[p] = phase_static(p, vhold) + (phase[p] - phase_static(p, vhold)) * phase_factor;
+      end
+      memory = vhold + (memory - vhold) * kick_factor;
+      core   = vhold + ((memory < vhold) ? kick_up : kick_down) * (memory - vhold);
+      for (int p = 0; p < PHASES; p++) begin
+        a          = p % POSITIONS;
+        target     = phase_static(p, core);
+        slow_error = phase[p] - target;
+        fast_error = preamp[p] - target;
+        phase[p]   = target + slow_error * slow_factor[a];
+        preamp[p]  = target + fast_error * fast_factor[a]
+                   + slow_error * coupling[a] * (slow_factor[a] - fast_factor[a]);
+      end
       now = now + dt;
     end
     now = finish;
@@ -219,10 +296,23 @@ module tahfold_model;
     .d      (d)
   );
 
+  // Optional trace: held node, then each preamp's and each phase's distance
+  // from its settled value, at every strobe
+  task automatic write_trace(input int cycle);
+    if (trace == 0)
+      return;
+    $fwrite(trace, "%0d %.9e", cycle, vhold);
+    for (int p = 0; p < PHASES; p++)
+      $fwrite(trace, " %.6e", preamp[p] - phase_static(p, vhold));
+    for (int p = 0; p < PHASES; p++)
+      $fwrite(trace, " %.6e", phase[p] - phase_static(p, vhold));
+    $fwrite(trace, "\n");
+  endtask
+
   task automatic strobe();
     real noisy;
     for (int p = 0; p < PHASES; p++) begin
-      noisy = phase[p] + phase_static(p, vhold + phase_noise(p)) - phase_static(p, vhold);
+      noisy = preamp[p] + phase_static(p, vhold + phase_noise(p)) - phase_static(p, vhold);
       fine[p] = (noisy > threshold[p]);
     end
     for (int k = 0; k < COARSE; k++)
@@ -233,7 +323,8 @@ module tahfold_model;
   // Clocked run
   // --------------------------------------------------------------------------
   // clk rises at k period (strobe) and falls at (k + 0.5) period (sample).
-  // The track-and-hold turns on track_delay after the strobe. The code of
+  // The track-and-hold turns on track_delay after the strobe and adds the
+  // pedestal of its level when it opens. The code of
   // sample n is read at the strobe LATENCY cycles after it was taken.
   real sampled_vin [];
   real sampled_hold [];
@@ -267,6 +358,12 @@ module tahfold_model;
     if (file == 0)
       $fatal(1, "model: can't write %s", output_path);
     $fwrite(file, "sample vin vhold code\n");
+    trace = 0;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0)
+        $fatal(1, "model: can't write %s", trace_path);
+    end
 
     cycles = WARMUP + samples + LATENCY;
     sampled_vin  = new[cycles];
@@ -274,9 +371,12 @@ module tahfold_model;
     half_ps = period / 2.0 * 1e12;
 
     now   = 0.0;
-    vhold = vin(0.0);
-    for (int p = 0; p < PHASES; p++)
-      phase[p] = phase_static(p, vhold);
+    vhold  = vin(0.0);
+    memory = vhold;
+    for (int p = 0; p < PHASES; p++) begin
+      phase[p]  = phase_static(p, vhold);
+      preamp[p] = phase[p];
+    end
     for (int k = 0; k < FOLDERS; k++)
       noise_folder[k] = 0.0;
     fine   = '0;
@@ -286,6 +386,7 @@ module tahfold_model;
 
     for (int cycle = 0; cycle < cycles; cycle++) begin
       // Strobe and code read-out
+      write_trace(cycle);
       strobe();
       clk = 1'b1;
       if (cycle >= WARMUP + LATENCY)
@@ -299,7 +400,7 @@ module tahfold_model;
 
       // Sample
       sampled_vin[cycle] = vin(now);
-      vhold = vhold + th_noise * gaussian();
+      vhold = vhold + track_table(vhold, 1'b1) + th_noise * gaussian();
       sampled_hold[cycle] = vhold;
       for (int k = 0; k < FOLDERS; k++)
         noise_folder[k] = folder_noise * gaussian();
@@ -309,6 +410,8 @@ module tahfold_model;
     end
 
     $fclose(file);
+    if (trace != 0)
+      $fclose(trace);
     $finish;
   end
 
