@@ -523,6 +523,10 @@ def limit_of(row):
 
 def source_of(row, netlist):
     bench = bench_of(row)
+    if row["figure"] == "model_nyquist.sinad_transistor_db":
+        return "transistors"
+    if row["figure"] == "model_nyquist.model_error_db":
+        return "model and transistors"
     if bench.startswith("model"):
         return "model"
     if bench == "encoder_bench":
