@@ -2,8 +2,12 @@
 * ladder.spice: 64-segment reference ladder
 * ============================================================================
 .subckt ladder vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh vssa
-* 5.73 um wide so the contact head stays small: about 100 ohm a segment,
-* 6.5 kOhm end to end at tt, 0.1 mA from the references.
+* 5.73 um wide so the contact head stays small. Each segment is four
+* units in parallel, about 26 ohm, 1.6 kOhm end to end at tt and 0.4 mA
+* from the references. The folder pairs kick the taps through their gates
+* whenever vin steps, and at 6.5 kOhm the taps were still a few mV off at
+* the next strobe. The parallel units keep the tap ratios, so the
+* pre-distortion below holds.
 * Taps 4, 8, 12 sit low by 0.71, 0.62, 0.27 LSB and taps 52, 56, 60 high
 * by 0.28, 0.46, 0.46 LSB. This pre-distortion cancels most of the end-fold
 * residual of the folder pairs, whose neighbour 16 LSB away is missing on
@@ -12,77 +16,293 @@
 * The kit's generator draws this resistor DRC-clean from 0.51 um and
 * rounds lengths to 0.01 um, so the uniform segments are 0.52 um and every
 * length sits on that grid. The two end groups need less than one unit,
-* so each of their segments is two longer units in parallel.
+* so each of their segments is eight longer units in parallel.
 xr0a  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr0b  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr0c  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr0d  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr0e  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr0f  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr0g  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr0h  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr1a  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr1b  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr1c  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr1d  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr1e  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr1f  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr1g  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr1h  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr2a  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr2b  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr2c  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr2d  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr2e  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr2f  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr2g  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr2h  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr3a  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
 xr3b  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr4   t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr5   t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr6   t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr7   t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr8   t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr9   t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr10  t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr11  t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr12  t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr13  t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr14  t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr15  t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr16  t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr17  t17    t18    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr18  t18    t19    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr19  t19    t20    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr20  t20    t21    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr21  t21    t22    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr22  t22    t23    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr23  t23    t24    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr24  t24    t25    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr25  t25    t26    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr26  t26    t27    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr27  t27    t28    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr28  t28    t29    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr29  t29    t30    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr30  t30    t31    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr31  t31    t32    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr32  t32    t33    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr33  t33    t34    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr34  t34    t35    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr35  t35    t36    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr36  t36    t37    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr37  t37    t38    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr38  t38    t39    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr39  t39    t40    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr40  t40    t41    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr41  t41    t42    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr42  t42    t43    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr43  t43    t44    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr44  t44    t45    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr45  t45    t46    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr46  t46    t47    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr47  t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr48  t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr49  t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr50  t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr51  t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr52  t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr53  t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr54  t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr55  t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr56  t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr57  t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr58  t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr59  t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr3c  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr3d  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr3e  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr3f  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr3g  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr3h  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
+xr4a  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr4b  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr4c  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr4d  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr5a  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr5b  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr5c  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr5d  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr6a  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr6b  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr6c  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr6d  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr7a  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr7b  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr7c  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr7d  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr8a  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr8b  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr8c  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr8d  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr9a  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr9b  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr9c  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr9d  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr10a t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr10b t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr10c t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr10d t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr11a t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr11b t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr11c t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr11d t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
+xr12a t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr12b t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr12c t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr12d t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr13a t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr13b t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr13c t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr13d t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr14a t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr14b t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr14c t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr14d t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr15a t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr15b t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr15c t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr15d t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+xr16a t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr16b t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr16c t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr16d t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr17a t17    t18    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr17b t17    t18    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr17c t17    t18    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr17d t17    t18    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr18a t18    t19    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr18b t18    t19    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr18c t18    t19    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr18d t18    t19    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr19a t19    t20    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr19b t19    t20    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr19c t19    t20    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr19d t19    t20    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr20a t20    t21    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr20b t20    t21    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr20c t20    t21    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr20d t20    t21    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr21a t21    t22    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr21b t21    t22    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr21c t21    t22    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr21d t21    t22    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr22a t22    t23    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr22b t22    t23    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr22c t22    t23    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr22d t22    t23    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr23a t23    t24    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr23b t23    t24    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr23c t23    t24    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr23d t23    t24    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr24a t24    t25    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr24b t24    t25    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr24c t24    t25    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr24d t24    t25    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr25a t25    t26    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr25b t25    t26    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr25c t25    t26    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr25d t25    t26    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr26a t26    t27    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr26b t26    t27    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr26c t26    t27    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr26d t26    t27    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr27a t27    t28    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr27b t27    t28    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr27c t27    t28    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr27d t27    t28    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr28a t28    t29    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr28b t28    t29    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr28c t28    t29    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr28d t28    t29    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr29a t29    t30    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr29b t29    t30    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr29c t29    t30    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr29d t29    t30    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr30a t30    t31    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr30b t30    t31    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr30c t30    t31    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr30d t30    t31    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr31a t31    t32    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr31b t31    t32    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr31c t31    t32    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr31d t31    t32    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr32a t32    t33    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr32b t32    t33    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr32c t32    t33    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr32d t32    t33    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr33a t33    t34    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr33b t33    t34    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr33c t33    t34    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr33d t33    t34    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr34a t34    t35    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr34b t34    t35    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr34c t34    t35    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr34d t34    t35    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr35a t35    t36    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr35b t35    t36    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr35c t35    t36    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr35d t35    t36    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr36a t36    t37    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr36b t36    t37    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr36c t36    t37    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr36d t36    t37    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr37a t37    t38    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr37b t37    t38    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr37c t37    t38    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr37d t37    t38    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr38a t38    t39    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr38b t38    t39    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr38c t38    t39    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr38d t38    t39    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr39a t39    t40    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr39b t39    t40    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr39c t39    t40    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr39d t39    t40    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr40a t40    t41    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr40b t40    t41    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr40c t40    t41    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr40d t40    t41    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr41a t41    t42    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr41b t41    t42    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr41c t41    t42    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr41d t41    t42    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr42a t42    t43    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr42b t42    t43    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr42c t42    t43    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr42d t42    t43    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr43a t43    t44    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr43b t43    t44    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr43c t43    t44    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr43d t43    t44    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr44a t44    t45    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr44b t44    t45    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr44c t44    t45    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr44d t44    t45    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr45a t45    t46    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr45b t45    t46    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr45c t45    t46    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr45d t45    t46    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr46a t46    t47    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr46b t46    t47    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr46c t46    t47    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr46d t46    t47    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr47a t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr47b t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr47c t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr47d t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr48a t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr48b t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr48c t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr48d t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr49a t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr49b t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr49c t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr49d t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr50a t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr50b t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr50c t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr50d t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr51a t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr51b t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr51c t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr51d t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
+xr52a t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr52b t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr52c t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr52d t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr53a t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr53b t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr53c t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr53d t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr54a t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr54b t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr54c t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr54d t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr55a t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr55b t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr55c t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr55d t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr56a t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr56b t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr56c t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr56d t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr57a t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr57b t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr57c t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr57d t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr58a t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr58b t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr58c t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr58d t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr59a t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr59b t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr59c t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
+xr59d t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
 xr60a t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr60b t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr60c t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr60d t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr60e t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr60f t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr60g t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr60h t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr61a t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr61b t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr61c t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr61d t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr61e t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr61f t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr61g t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr61h t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr62a t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr62b t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr62c t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr62d t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr62e t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr62f t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr62g t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr62h t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr63a t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 xr63b t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr63c t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr63d t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr63e t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr63f t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr63g t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr63h t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
 .ends ladder
