@@ -102,7 +102,7 @@ vramp   vin_s   vin_r   pwl(0 {static * (0.90 - first_level)} {ramp_time} {stati
 
 .control
 set num_threads=1
-save v(vinp) v(xadc.vhold) v(xadc.clk_latch)
+save v(clk) v(vinp) v(xadc.vhold) v(xadc.clk_latch)
 + v(xadc.ph0p) v(xadc.ph0n) v(xadc.ph1p) v(xadc.ph1n) v(xadc.ph2p) v(xadc.ph2n) v(xadc.ph3p) v(xadc.ph3n)
 + v(xadc.ph4p) v(xadc.ph4n) v(xadc.ph5p) v(xadc.ph5n) v(xadc.ph6p) v(xadc.ph6n) v(xadc.ph7p) v(xadc.ph7n)
 + v(xadc.ph8p) v(xadc.ph8n) v(xadc.ph9p) v(xadc.ph9n) v(xadc.ph10p) v(xadc.ph10n) v(xadc.ph11p) v(xadc.ph11n)
@@ -169,12 +169,16 @@ foreach mode 200 50
   * --------------------------------------------------------------------------
   * Residue of the target phase at each crossing strobe
   * --------------------------------------------------------------------------
-  * The residue is the departure from the settled transfer at the same held
-  * input, as a fraction of the settled step from the previous sample.
+  * Residue and step are departures from the settled transfer at the held
+  * value, at the strobe and at the sampling instant. The fraction of a
+  * position is the least-squares ratio of its eight residues to their steps,
+  * which is what is left of a step after the hold.
   let found = 0
   foreach position 0 1 2 3
-    let worst_phase = 0
-    let worst_preamp = 0
+    let product_ph = 0
+    let square_ph = 0
+    let product_pre = 0
+    let square_pre = 0
     foreach fold 0 1 2 3
       let phase = 4 * $fold + $position
       set p = "$&phase"
@@ -182,41 +186,35 @@ foreach mode 200 50
       let pre = v(xadc.xfine{$p}.outp) - v(xadc.xfine{$p}.outn)
       foreach direction 0 1
         let sample = 4 + 4 * phase + 2 * $direction
-        let before = (sample - 0.25) * $cycle
+        let before = (sample + 0.25) * $cycle
         let after = (sample + 0.75) * $cycle
-        meas tran strobe_prev when v(xadc.clk_latch)=$&half rise=1 td=$&before
-        meas tran strobe_now when v(xadc.clk_latch)=$&half rise=1 td=$&after
-        meas tran held_prev find v(xadc.vhold) at=$&strobe_prev
-        meas tran held_now find v(xadc.vhold) at=$&strobe_now
-        meas tran ph_now find ph at=$&strobe_now
-        meas tran pre_now find pre at=$&strobe_now
-        if strobe_now > after
+        meas tran instant when v(clk)=$&half fall=1 td=$&before
+        meas tran strobe when v(xadc.clk_latch)=$&half rise=1 td=$&after
+        meas tran held find v(xadc.vhold) at=$&strobe
+        meas tran ph_strobe find ph at=$&strobe
+        meas tran pre_strobe find pre at=$&strobe
+        meas tran ph_instant find ph at=$&instant
+        meas tran pre_instant find pre at=$&instant
+        if strobe > after
           let found = found + 1
         end
 
-        let index = {$settled}.skip + (held_now - {$settled}.vlow) / {$settled}.vstep
+        let index = {$settled}.skip + (held - {$settled}.vlow) / {$settled}.vstep
         let below = floor(index)
         let part = index - below
         let flat_ph = {$settled}.ph{$p}[below] + part * ({$settled}.ph{$p}[below + 1] - {$settled}.ph{$p}[below])
         let flat_pre = {$settled}.pre{$p}[below] + part * ({$settled}.pre{$p}[below + 1] - {$settled}.pre{$p}[below])
-        let index = {$settled}.skip + (held_prev - {$settled}.vlow) / {$settled}.vstep
-        let below = floor(index)
-        let part = index - below
-        let from_ph = {$settled}.ph{$p}[below] + part * ({$settled}.ph{$p}[below + 1] - {$settled}.ph{$p}[below])
-        let from_pre = {$settled}.pre{$p}[below] + part * ({$settled}.pre{$p}[below + 1] - {$settled}.pre{$p}[below])
 
-        let residue_ph = abs((ph_now - flat_ph) / (from_ph - flat_ph))
-        let residue_pre = abs((pre_now - flat_pre) / (from_pre - flat_pre))
-        if residue_ph > worst_phase
-          let worst_phase = residue_ph
-        end
-        if residue_pre > worst_preamp
-          let worst_preamp = residue_pre
-        end
+        let product_ph = product_ph + (ph_strobe - flat_ph) * (ph_instant - flat_ph)
+        let square_ph = square_ph + (ph_instant - flat_ph) ^ 2
+        let product_pre = product_pre + (pre_strobe - flat_pre) * (pre_instant - flat_pre)
+        let square_pre = square_pre + (pre_instant - flat_pre) ^ 2
       end
     end
-    set phase_{$position} = "$&worst_phase"
-    set preamp_{$position} = "$&worst_preamp"
+    let fraction_ph = product_ph / square_ph
+    let fraction_pre = product_pre / square_pre
+    set phase_{$position} = "$&fraction_ph"
+    set preamp_{$position} = "$&fraction_pre"
   end
 
   * A strobe that was not found leaves no figure, so the run fails
