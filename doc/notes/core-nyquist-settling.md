@@ -43,8 +43,20 @@ The table below gives the fractions at the sampling instant, the measure of the 
 | 3 | Attempt 1 with folder tails of six sub-units at 200 MS/s (225 uA), first load 0.89 kOhm | hand run, build/hand/AV1full | 0.103 / 0.152 / 0.177 / 0.160 | not written |
 | 4 | Attempt 1 with interpolator resistors of half the length | hand run, build/hand/B1full | 0.168 / 0.185 / 0.198 / 0.191 | not written |
 | 6 | Attempt 1 drawn and extracted (design as committed) | `signoff sim signoff/tahfoldadc.toml core_settle --corner tt --samples 0 --out build/settle/lad4b_tt` | 0.204 / 0.222 / 0.206 / 0.215 | 0.207 / 0.136 / 0.072 / 0.083 |
+| 7 | Attempt 3 drawn and extracted | same command in a copy of the tree with attempt 3's folder, build/av1tree | 0.115 / 0.163 / 0.185 / 0.174 | 0.135 / 0.165 / 0.123 / 0.155 |
 
-At 50 MS/s attempt 6 read 0.166 to 0.169 at the phases and 0.130 to 0.151 at the preamps. Attempts 3 and 4 were not drawn, and their crossing, offset and power rows were not run. Attempt 3 costs 1.5 mA at 200 MS/s (about 15.7 mW at tt) and raises the inversion coefficient of the pairs from about 0.65 to about 1, which moves the end folds that the ladder taps are fitted to.
+At 50 MS/s attempt 6 read 0.166 to 0.169 at the phases and 0.130 to 0.151 at the preamps, and attempt 7, whose 50 MS/s tail is unchanged, 0.168 to 0.171 and 0.141 to 0.159. Attempt 4 was not drawn. The preamp fractions of this testbench scatter more than the phase fractions, because a preamp output that lags far behind at the sampling instant makes a large step with a residue of either sign.
+
+Attempt 7 was run through the rows below in the copy of the tree (build/av1tree), and it was not kept, because the converter got no better.
+
+| Figure | Attempt 6 (committed) | Attempt 7 | Command |
+|---|---|---|---|
+| crossing_sigma, 20 samples | 0.142 to 0.259 LSB | 0.170 to 0.303 LSB | `signoff run signoff/folding_core.toml -j 1` |
+| Power at tt, 200 / 50 MS/s | 13.34 / 3.54 mW | 16.03 / 3.54 mW | `signoff sim signoff/tahfoldadc.toml short_200 short_50 --corner tt -j 1` |
+| sine_nyquist at tt | 30.36 dB | 29.67 dB | `signoff sim signoff/tahfoldadc.toml sine_nyquist --corner tt` |
+| Folder-output wiring | 161.4 to 191.5 fF | 160.2 to 190.4 fF | `signoff sim signoff/tahfoldadc.toml folder_wiring --corner tt` |
+
+Attempt 7 raises the inversion coefficient of the pairs from about 0.65 to about 1 at 200 MS/s and leaves the ladder taps fitted to the old end folds. Which of its errors outweighed the faster phases in the sine was not measured.
 
 The cause was found on attempt 0 with the same hand set-up (build/hand/diag, phase 5 stepped from 45 to 21 LSB at tt, 200 MS/s). At the retrack taps 20 and 24 fell by about 45 mV, and tap 24 was still 4 mV low at the strobe. The phase crossed its settled value, reached -28 mV about 0.5 ns into the hold and came back with a time constant of about 1.5 ns, so 13 mV of a 77 mV step remained at the strobe. With the quarter ladder the same step left 2.6 mV (build/hand/Adiag), the largest tap error at any strobe was 0.2 mV (build/hand/Afull), and the rest of the residue decayed with a time constant of about 1.7 ns.
 
@@ -62,12 +74,33 @@ The table below gives the committed design at tt. The probe figures come from `s
 | Preamp residue, fraction of the step (probe) | 0.165 | 0.217 | 0.234 | 0.215 | 0.10 |
 | Phase residue near the crossings, LSB rms (probe) | 0.41 | 0.56 | 0.60 | 0.54 | 0.45 |
 | Preamp residue near the crossings, LSB rms (probe) | 0.54 | 0.71 | 0.74 | 0.67 | 0.45 |
-| Phase residue, fraction of the step (core_settle) | 0.204 | 0.222 | 0.206 | 0.215 | 0.10 |
-| Preamp residue, fraction of the step (core_settle) | 0.207 | 0.136 | 0.072 | 0.083 | 0.10 |
+| Phase residue, fraction of the step, 200 MS/s (core_settle) | 0.204 | 0.222 | 0.206 | 0.215 | 0.10 |
+| Preamp residue, fraction of the step, 200 MS/s (core_settle) | 0.207 | 0.136 | 0.072 | 0.083 | 0.10 |
+| Phase residue, fraction of the step, 50 MS/s (core_settle) | 0.169 | 0.169 | 0.167 | 0.166 | 0.10 |
+| Preamp residue, fraction of the step, 50 MS/s (core_settle) | 0.151 | 0.139 | 0.134 | 0.130 | 0.10 |
 
-Before the ladder change the probe read 0.21 at position 0 and 0.27 to 0.30 at positions 1 to 3 at the phases. The same probe run gave a sampler delay of 206.8 ps, 0.61 LSB rms of sampler error after one fixed delay and 0.22 LSB rms with a level-dependent delay.
+The same probe run gave a sampler delay of 206.8 ps, 0.61 LSB rms of sampler error after one fixed delay and 0.22 LSB rms with a level-dependent delay.
 
-The budget is not met. Attempt 3 is the best figure found, 0.10 to 0.18 at the phases in a hand run, and it was neither drawn nor checked against the crossing, offset and power rows.
+The table below gives the committed design at the other corners. The probe figures come from `signoff sim signoff/tahfoldadc.toml probe_200 --corner CORNER --out build/probe_CORNER`, the core_settle figures from `signoff sim signoff/tahfoldadc.toml core_settle --corner CORNER --samples 0 --out build/settle/lad4b_CORNER`. The scatter of core_settle at ss_cold, and its negative preamp fractions, come from steps that were nearly settled at the sampling instant, so the probe is the better figure where both were run.
+
+| Corner | Figure | a = 0 | a = 1 | a = 2 | a = 3 |
+|---|---|---|---|---|---|
+| ss_cold | Phase residue, fraction (probe) | 0.157 | 0.209 | 0.227 | 0.209 |
+| ss_cold | Preamp residue, fraction (probe) | 0.161 | 0.227 | 0.251 | 0.224 |
+| ss_cold | Phase residue near the crossings, LSB rms (probe) | 0.48 | 0.64 | 0.71 | 0.64 |
+| ss_cold | Preamp residue near the crossings, LSB rms (probe) | 0.61 | 0.80 | 0.88 | 0.80 |
+| ss_cold | Phase residue, fraction, 200 MS/s (core_settle) | 0.241 | 0.141 | 0.055 | 0.062 |
+| ss_cold | Preamp residue, fraction, 200 MS/s (core_settle) | 0.143 | 0.020 | -0.012 | -0.018 |
+| ss_cold | Phase residue, fraction, 50 MS/s (core_settle) | 0.153 | 0.144 | 0.133 | 0.123 |
+| ss_cold | Preamp residue, fraction, 50 MS/s (core_settle) | 0.116 | 0.108 | 0.099 | 0.092 |
+| ff_hot | Phase residue, fraction, 200 MS/s (core_settle) | 0.166 | 0.190 | 0.202 | 0.195 |
+| ff_hot | Preamp residue, fraction, 200 MS/s (core_settle) | 0.173 | 0.190 | 0.184 | 0.186 |
+| ff_hot | Phase residue, fraction, 50 MS/s (core_settle) | 0.141 | 0.147 | 0.150 | 0.152 |
+| ff_hot | Preamp residue, fraction, 50 MS/s (core_settle) | 0.187 | 0.180 | 0.181 | 0.188 |
+
+The probe at ss_cold also gave a sampler delay of 243.4 ps and 0.95 LSB rms of sampler error after one fixed delay (0.32 LSB rms with a level-dependent delay).
+
+The budget is not met. Attempt 7 gave the lowest phase fractions of this testbench at tt (0.115 to 0.185), but a lower SINAD than the committed design.
 
 ## 6 Rows kept
 
