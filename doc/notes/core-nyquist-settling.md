@@ -39,13 +39,14 @@ The table below gives the fractions at the sampling instant, the measure of the 
 
 | Attempt | Change | Run | Phases, a = 0 / 1 / 2 / 3 | Preamps, a = 0 / 1 / 2 / 3 |
 |---|---|---|---|---|
+| 0 | Second core as shipped | `signoff sim signoff/tahfoldadc.toml core_settle --corner tt --samples 0` in a copy of the tree with the old ladder, build/basetree | 0.468 / 0.535 / 0.504 / 0.681 | 0.475 / 0.014 / -0.235 / -0.100 |
 | 1 | Ladder at a quarter of its resistance | hand run, build/hand/Afull | 0.207 / 0.223 / 0.213 / 0.227 | not written |
 | 3 | Attempt 1 with folder tails of six sub-units at 200 MS/s (225 uA), first load 0.89 kOhm | hand run, build/hand/AV1full | 0.103 / 0.152 / 0.177 / 0.160 | not written |
 | 4 | Attempt 1 with interpolator resistors of half the length | hand run, build/hand/B1full | 0.168 / 0.185 / 0.198 / 0.191 | not written |
 | 6 | Attempt 1 drawn and extracted (design as committed) | `signoff sim signoff/tahfoldadc.toml core_settle --corner tt --samples 0 --out build/settle/lad4b_tt` | 0.204 / 0.222 / 0.206 / 0.215 | 0.207 / 0.136 / 0.072 / 0.083 |
 | 7 | Attempt 3 drawn and extracted | same command in a copy of the tree with attempt 3's folder, build/av1tree | 0.115 / 0.163 / 0.185 / 0.174 | 0.135 / 0.165 / 0.123 / 0.155 |
 
-At 50 MS/s attempt 6 read 0.166 to 0.169 at the phases and 0.130 to 0.151 at the preamps, and attempt 7, whose 50 MS/s tail is unchanged, 0.168 to 0.171 and 0.141 to 0.159. Attempt 4 was not drawn. The preamp fractions of this testbench scatter more than the phase fractions, because a preamp output that lags far behind at the sampling instant makes a large step with a residue of either sign.
+At 50 MS/s attempt 0 read 0.205 to 0.215 at the phases and 0.206 to 0.215 at the preamps, attempt 6 0.166 to 0.169 and 0.130 to 0.151, and attempt 7, whose 50 MS/s tail is unchanged, 0.168 to 0.171 and 0.141 to 0.159. Attempt 4 was not drawn. The preamp fractions of this testbench scatter more than the phase fractions, because a preamp output that lags far behind at the sampling instant makes a large step with a residue of either sign.
 
 Attempt 7 was run through the rows below in the copy of the tree (build/av1tree), and it was not kept, because the converter got no better.
 
@@ -93,12 +94,16 @@ The table below gives the committed design at the other corners. The probe figur
 | ss_cold | Preamp residue, fraction, 200 MS/s (core_settle) | 0.143 | 0.020 | -0.012 | -0.018 |
 | ss_cold | Phase residue, fraction, 50 MS/s (core_settle) | 0.153 | 0.144 | 0.133 | 0.123 |
 | ss_cold | Preamp residue, fraction, 50 MS/s (core_settle) | 0.116 | 0.108 | 0.099 | 0.092 |
+| ff_hot | Phase residue, fraction (probe) | 0.091 | 0.122 | 0.133 | 0.122 |
+| ff_hot | Preamp residue, fraction (probe) | 0.167 | 0.207 | 0.220 | 0.205 |
+| ff_hot | Phase residue near the crossings, LSB rms (probe) | 0.34 | 0.48 | 0.52 | 0.47 |
+| ff_hot | Preamp residue near the crossings, LSB rms (probe) | 0.47 | 0.61 | 0.65 | 0.61 |
 | ff_hot | Phase residue, fraction, 200 MS/s (core_settle) | 0.166 | 0.190 | 0.202 | 0.195 |
 | ff_hot | Preamp residue, fraction, 200 MS/s (core_settle) | 0.173 | 0.190 | 0.184 | 0.186 |
 | ff_hot | Phase residue, fraction, 50 MS/s (core_settle) | 0.141 | 0.147 | 0.150 | 0.152 |
 | ff_hot | Preamp residue, fraction, 50 MS/s (core_settle) | 0.187 | 0.180 | 0.181 | 0.188 |
 
-The probe at ss_cold also gave a sampler delay of 243.4 ps and 0.95 LSB rms of sampler error after one fixed delay (0.32 LSB rms with a level-dependent delay).
+The probe gave a sampler delay of 243.4 ps and 0.95 LSB rms of sampler error after one fixed delay at ss_cold (0.32 LSB rms with a level-dependent delay), and 195.6 ps and 0.38 LSB rms at ff_hot (0.22 LSB rms).
 
 The budget is not met. Attempt 7 gave the lowest phase fractions of this testbench at tt (0.115 to 0.185), but a lower SINAD than the committed design.
 
@@ -133,3 +138,9 @@ The headroom testbench (`signoff sim signoff/tahfoldadc.toml headroom --corner s
 The figures are those of the committed design (run build/headroom/lad4). The second core with the old ladder gave the same figures within 2 mV (run build/headroom/base).
 
 The preamp cascodes leave saturation when the preamp is switched hard, because the full tail current through R_P pulls the output below the cascode source, whose gate sits at vdda. The coarse preamps, whose input spans the whole range, also push their pair into triode. Neither happens near a decision, but it slows the recovery from a large input.
+
+## 8 Open
+
+The residue budget is missed at every interpolation position and corner on the committed design. What remains after the ladder change decays with a time constant of about 1.7 ns at 200 MS/s and about four times that at 50 MS/s, so it follows the folder loads of the mode, and the hand runs of attempts 3 and 4 show that more folder current and a lower interpolator resistance both shorten it. A lever that keeps the pair inversion coefficient, and a refit of the ladder taps for it, have not been tried. The preamp adds 0.04 to 0.07 of a step in the probe at tt.
+
+The following were not run on the committed design: the 256-sample ramps at any corner, sine_nyquist_50 and probe_50, the speed-change and overdrive testbenches, crossing_sigma outside tt, supply_ripple outside tt and with more than two samples, comparator_offset with more than five samples, and the model benches, whose phase time constant comes from the blocks and will move with the ladder.
