@@ -118,7 +118,7 @@ The table below gives the binding rows on the committed design, each with the co
 | 16-cycle codes at tt, ss_cold, ff_hot, both modes | largest code error 1 LSB or less, no reversal | same command at each corner, runs build/short_tt, build/short_ss_cold, build/short_ff_hot |
 | supply_ripple_shift, 2 samples at tt | 0.0126 to 0.0127 LSB | `signoff sim signoff/tahfoldadc.toml supply_ripple --corner tt --samples 2 -j 1 --out build/ripple_tt` |
 | Comparator offset sigma, 5 samples at tt, 200 / 50 MS/s | 1.27 / 1.50 mV, 0.091 / 0.120 LSB through the smallest phase slopes 1.40 / 1.24 of the first sample of the crossings run | `signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 5 -j 1 --out build/offset_tt` |
-| sine_nyquist at tt | sinad_db 30.36 (24.8 before the ladder change) | `signoff sim signoff/tahfoldadc.toml sine_nyquist --corner tt --out build/sine_tt` |
+| sine_nyquist at tt, ss_cold, ff_hot | sinad_db 30.36, 27.61, 32.23 | `signoff sim signoff/tahfoldadc.toml sine_nyquist --corner CORNER --out build/sine_CORNER` |
 
 The power figures of the ramps in the README (13.00 / 3.46 mW) come from the 256-sample ramps. The 16-cycle runs were not made on the old ladder, so the 0.3 mW between the two has not been split between the testbench and the ladder. The ladder itself draws from the references, not from vdda.
 
@@ -141,6 +141,6 @@ The preamp cascodes leave saturation when the preamp is switched hard, because t
 
 ## 8 Open
 
-The residue budget is missed at every interpolation position and corner on the committed design. What remains after the ladder change decays with a time constant of about 1.7 ns at 200 MS/s and about four times that at 50 MS/s, so it follows the folder loads of the mode, and the hand runs of attempts 3 and 4 show that more folder current and a lower interpolator resistance both shorten it. A lever that keeps the pair inversion coefficient, and a refit of the ladder taps for it, have not been tried. The preamp adds 0.04 to 0.07 of a step in the probe at tt.
+The residue budget is missed at every interpolation position and corner on the committed design. What remains after the ladder change decays with a time constant of about 1.7 ns at 200 MS/s and about four times that at 50 MS/s, so it follows the folder loads of the mode, and the hand runs of attempts 3 and 4 show that more folder current and a lower interpolator resistance both shorten it. A lever that keeps the pair inversion coefficient, and a refit of the ladder taps for it, have not been tried. The preamp adds 0.04 to 0.05 of a step to the phase fraction in the probe at tt.
 
 The following were not run on the committed design: the 256-sample ramps at any corner, sine_nyquist_50 and probe_50, the speed-change and overdrive testbenches, crossing_sigma outside tt, supply_ripple outside tt and with more than two samples, comparator_offset with more than five samples, and the model benches, whose phase time constant comes from the blocks and will move with the ladder.
