@@ -1,0 +1,126 @@
+# ============================================================================
+# sampler.py: held value against the input at the sampling instant
+# ============================================================================
+"""Sampler error of a near-Nyquist run, after a fixed and a level-dependent delay."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from tahfold.spiceout import SpiceOutputError, read_wrdata
+
+LSB = 0.01
+
+
+class SamplerError(RuntimeError):
+    """A run too short or too broken to hold the samples asked for."""
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def fit_fixed(edges, held, time, signal, low=-200e-12, high=600e-12, step=0.5e-12):
+    best = None
+    for delay in np.arange(low, high, step):
+        residual = held - np.interp(edges + delay, time, signal)
+        residual = residual - residual.mean()
+        rms = float(np.sqrt(np.mean(residual ** 2)))
+        if best is None or rms < best[1]:
+            best = (delay, rms)
+    delay = best[0]
+    error = held - np.interp(edges + delay, time, signal)
+    return delay, float(error.mean()), error - error.mean()
+
+
+def fit_level(edges, held, time, signal, mid, centre, span=150e-12, step=1e-12):
+    # Delay linear in the level at the instant: d0 + d1 (level - mid), with
+    # d1 scanned as the change over half the range (0.32 V).
+    level = np.interp(edges + centre, time, signal) - mid
+    best = None
+    for change in np.arange(-300e-12, 300e-12, 2e-12):
+        for delay in np.arange(centre - span, centre + span, step):
+            residual = held - np.interp(edges + delay + change * level / 0.32, time, signal)
+            residual = residual - residual.mean()
+            rms = float(np.sqrt(np.mean(residual ** 2)))
+            if best is None or rms < best[2]:
+                best = (delay, change, rms, residual)
+    return best
+
+
+def analyse(path, period, warmup, vdd, table=None):
+    data = read_wrdata(path, ["v(clk)", "v(vin_s)", "v(vin)", "v(vhold)", "v(clk_latch)"])
+    time = data["scale"]
+    falls = crossings(time, data["v(clk)"], vdd / 2, rising=False)
+    strobes = crossings(time, data["v(clk_latch)"], vdd / 2, rising=True)
+    falls = falls[falls > warmup * period]
+    used_falls, used_strobes = [], []
+    for edge in falls:
+        later = strobes[(strobes > edge) & (strobes < edge + period)]
+        if len(later):
+            used_falls.append(edge)
+            used_strobes.append(later[0])
+    if len(used_falls) < 8:
+        raise SamplerError(f"{path}: only {len(used_falls)} samples with a strobe")
+    edges = np.array(used_falls)
+    held = np.interp(np.array(used_strobes), time, data["v(vhold)"])
+
+    # The input is taken at the pin, after the 50 ohm source, so the source
+    # resistance's share of the track time constant is no error.
+    pin = data["v(vin)"]
+    mid = 0.5 * (pin.max() + pin.min())
+    delay, pedestal, error_fixed = fit_fixed(edges, held, time, pin)
+    delay_level, change, rms_level, error_level = fit_level(edges, held, time, pin, mid, delay)
+    source_delay, _, error_source = fit_fixed(edges, held, time, data["v(vin_s)"])
+    level = np.interp(edges + delay, time, pin)
+
+    if table:
+        with open(table, "w") as handle:
+            handle.write("edge_s,level_v,held_v,error_fixed_lsb,error_level_lsb\n")
+            for row in zip(edges, level, held, error_fixed / LSB, error_level / LSB):
+                handle.write(",".join(f"{x:.6g}" for x in row) + "\n")
+
+    return {
+        "sampler_samples": len(edges),
+        "sample_delay_ps": delay * 1e12,
+        "sampler_pedestal_lsb": pedestal / LSB,
+        "sampler_err_fixed_lsb": float(np.sqrt(np.mean(error_fixed ** 2))) / LSB,
+        "sampler_err_fixed_max_lsb": float(np.max(np.abs(error_fixed))) / LSB,
+        "sampler_err_level_lsb": rms_level / LSB,
+        "delay_low_ps": (delay_level - change) * 1e12,
+        "delay_high_ps": (delay_level + change) * 1e12,
+        "source_delay_ps": source_delay * 1e12,
+        "source_err_fixed_lsb": float(np.sqrt(np.mean(error_source ** 2))) / LSB,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tahfold.sampler", description=__doc__)
+    parser.add_argument("table", help="wrdata table of the sampler bench")
+    parser.add_argument("--period", type=float, required=True, help="clock period (s)")
+    parser.add_argument("--warmup", type=int, default=3, help="clock cycles left out")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default SIGNOFF_VDD or 1.8)")
+    parser.add_argument("--csv", default=None, help="per-sample table to write")
+    options = parser.parse_args(argv)
+
+    vdd = options.vdd or float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        result = analyse(options.table, options.period, options.warmup, vdd, options.csv)
+    except (SpiceOutputError, SamplerError) as error:
+        print(f"sampler: {error}", file=sys.stderr)
+        return 1
+    for name, number in result.items():
+        print(f"{name} = {number:.4g}" if isinstance(number, float) else f"{name} = {number}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
