@@ -36,8 +36,8 @@ rclk    clksrc  clk  50
 * current
 xclk    vddc  0  clk  clk_th  clk_thb  clk_latch  clock_driver
 
-* Wire estimate on the strobe line
-xcw     clk_latch  0  sky130_fd_pr__cap_mim_m3_1  w=7  l=7
+* Strobe wire of the top level
+cwclkl  clk_latch  0  150f
 
 * ----------------------------------------------------------------------------
 * Track-and-hold with its load, as the clk_th load
@@ -59,9 +59,12 @@ vdiff   vd  0  pwl(0 {vstep}
 + {3*period} {vstep}   {3*period+50p} {-vstep}
 + {4*period} {-vstep}  {4*period+50p} -200m
 + {5*period} -200m     {5*period+50p} {vstep})
+* About 3 kOhm of interpolator output impedance on each input
 vcm     cm    0  {vcm}
-einp    inp   cm  vd  0  0.5
-einn    inn   cm  vd  0  -0.5
+einp    srcp  cm  vd  0  0.5
+einn    srcn  cm  vd  0  -0.5
+xrsp    srcp  inp  0  sky130_fd_pr__res_high_po  w=1.41  l=12
+xrsn    srcn  inn  0  sky130_fd_pr__res_high_po  w=1.41  l=12
 xdut    vdda  0  inp  inn  clk_latch  nb  nb_x  speed_b  q  comparator
 .ic v(xdut.xlat.x)={vdd} v(xdut.xlat.y)=0
 

@@ -20,7 +20,7 @@ sampler: held value at the strobe against the input near Nyquist
 .param warmup      = 3
 .param samples     = 48
 .param tstop       = {(warmup + samples + 0.6) * period}
-.param fin         = {63 / (128 * period)}
+.param fin         = {23 / (samples * period)}
 .param amplitude   = {31 * lsb}
 .option temp       = 27
 .csparam vdd       = {vdd}

@@ -91,6 +91,8 @@ set pedestal_max = "$&ped_max"
 set pedestal_spread = "$&ped_spread"
 set held_low = "$&h1"
 set held_high = "$&h5"
+set held_under = "$&h0"
+set held_over = "$&h6"
 meas tran sdown find v(held) at=117.3n
 meas tran sup find v(held) at=122.3n
 meas tran t10 when v(held)=1.06 rise=1 from=117.5n
@@ -103,11 +105,13 @@ let tau = 1e12*(t90 - t10)/ln(9)
 set settle_200 = "$&err200"
 set tau_ps = "$&tau"
 
-* 50 MS/s: both steps with the longer track phase
+* 50 MS/s: both steps with the longer track phase, then three holds of
+* 9 ns against a far input. Droop is the held value less the held value of
+* the same static level.
 alterparam period = 20n
 reset
-alter @vvin[pwl] = [ 0 1.64 20.5n 1.64 20.55n 1.00 40.5n 1.00 40.55n 1.60 ]
-tran 20p 70n
+alter @vvin[pwl] = [ 0 1.64 20.5n 1.64 20.55n 1.00 40.5n 1.00 40.55n 1.60 80.5n 1.60 80.55n 1.00 90.5n 1.00 90.55n 1.64 100.5n 1.64 100.55n 0.90 110.5n 0.90 120.5n 0.90 120.55n 1.64 ]
+tran 20p 130n
 meas tran sdown find v(held) at=49n
 meas tran sup find v(held) at=69n
 let err = vector(2)
@@ -115,10 +119,22 @@ let err[0] = 100*abs(sdown - $held_low)
 let err[1] = 100*abs(sup - $held_high)
 let err50 = vecmax(err)
 set settle_50 = "$&err50"
+meas tran hrev find v(held) at=89n
+meas tran hover find v(held) at=109n
+meas tran hunder find v(held) at=129n
+let droop_rev = 100*(hrev - $held_high)
+let droop_over = 100*(hover - $held_over)
+let droop_under = 100*(hunder - $held_under)
+set droop_rev_50 = "$&droop_rev"
+set droop_over_50 = "$&droop_over"
+set droop_under_50 = "$&droop_under"
 
 echo "ron_max_ohm = $ron_max_ohm"
 echo "settle_err_200_lsb = $settle_200"
 echo "settle_err_50_lsb = $settle_50"
+echo "droop_high_in_low_50_lsb = $droop_rev_50"
+echo "droop_over_range_50_lsb = $droop_over_50"
+echo "droop_under_range_50_lsb = $droop_under_50"
 echo "track_tau_ps = $tau_ps"
 echo "pedestal_max_lsb = $pedestal_max"
 echo "pedestal_spread_lsb = $pedestal_spread"

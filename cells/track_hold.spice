@@ -9,16 +9,19 @@
 * ----------------------------------------------------------------------------
 * Low-Vt devices because a regular-Vt gate leaves a dead band near 1.0 V at
 * ss_cold. The PMOS carries the range above 1.0 V, the NMOS the bottom end.
-xmn     vin   clk_th   vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=70   l=0.15  ad=20.3  as=20.3  pd=140.58  ps=140.58
-xmp     vin   clk_thb  vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=150  l=0.35  ad=43.5  as=43.5  pd=300.58  ps=300.58
+* Both doubled against the folders' level-dependent gate load: at half this
+* width the sampling delay moved by 230 ps over the range at ss_cold.
+xmn     vin   clk_th   vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=140  l=0.15  ad=40.6  as=40.6  pd=280.58  ps=280.58
+xmp     vin   clk_thb  vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=300  l=0.35  ad=87    as=87    pd=600.58  ps=600.58
 
 * ----------------------------------------------------------------------------
 * Dummies on the hold side
 * ----------------------------------------------------------------------------
-* The PMOS dummy is 0.61 of the main device, not half, because more than
+* The PMOS dummy is 0.65 of the main device, not half, because more than
 * half of the PMOS channel charge reaches the hold side at these edges.
-xdn     vout  clk_thb  vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=35   l=0.15  ad=10.15 as=10.15 pd=70.58   ps=70.58
-xdp     vout  clk_th   vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=92   l=0.35  ad=26.68 as=26.68 pd=184.58  ps=184.58
+* 0.61 and 0.69 left 0.2 and 0.6 LSB more pedestal spread at tt.
+xdn     vout  clk_thb  vout  vssa  sky130_fd_pr__nfet_01v8_lvt  w=70   l=0.15  ad=20.3  as=20.3  pd=140.58  ps=140.58
+xdp     vout  clk_th   vout  vdda  sky130_fd_pr__pfet_01v8_lvt  w=196  l=0.35  ad=56.84 as=56.84 pd=392.58  ps=392.58
 
 * ----------------------------------------------------------------------------
 * Hold capacitor

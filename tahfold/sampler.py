@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from tahfold import probe
 from tahfold.spiceout import SpiceOutputError, read_wrdata
 
 LSB = 0.01
@@ -28,32 +29,16 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def fit_fixed(edges, held, time, signal, low=-200e-12, high=600e-12, step=0.5e-12):
+def fit_gain(edges, held, time, signal, low=-200e-12, high=600e-12, step=0.5e-12):
     best = None
     for delay in np.arange(low, high, step):
-        residual = held - np.interp(edges + delay, time, signal)
-        residual = residual - residual.mean()
+        value = np.interp(edges + delay, time, signal)
+        basis = np.column_stack([value, np.ones_like(value)])
+        residual = held - basis @ np.linalg.lstsq(basis, held, rcond=None)[0]
         rms = float(np.sqrt(np.mean(residual ** 2)))
         if best is None or rms < best[1]:
-            best = (delay, rms)
-    delay = best[0]
-    error = held - np.interp(edges + delay, time, signal)
-    return delay, float(error.mean()), error - error.mean()
-
-
-def fit_level(edges, held, time, signal, mid, centre, span=150e-12, step=1e-12):
-    # Delay linear in the level at the instant: d0 + d1 (level - mid), with
-    # d1 scanned as the change over half the range (0.32 V).
-    level = np.interp(edges + centre, time, signal) - mid
-    best = None
-    for change in np.arange(-300e-12, 300e-12, 2e-12):
-        for delay in np.arange(centre - span, centre + span, step):
-            residual = held - np.interp(edges + delay + change * level / 0.32, time, signal)
-            residual = residual - residual.mean()
-            rms = float(np.sqrt(np.mean(residual ** 2)))
-            if best is None or rms < best[2]:
-                best = (delay, change, rms, residual)
-    return best
+            best = (delay, rms, residual)
+    return best[0], best[2]
 
 
 def analyse(path, period, warmup, vdd, table=None):
@@ -73,33 +58,25 @@ def analyse(path, period, warmup, vdd, table=None):
     edges = np.array(used_falls)
     held = np.interp(np.array(used_strobes), time, data["v(vhold)"])
 
-    # The input is taken at the pin, after the 50 ohm source, so the source
-    # resistance's share of the track time constant is no error.
-    pin = data["v(vin)"]
-    mid = 0.5 * (pin.max() + pin.min())
-    delay, pedestal, error_fixed = fit_fixed(edges, held, time, pin)
-    delay_level, change, rms_level, error_level = fit_level(edges, held, time, pin, mid, delay)
-    source_delay, _, error_source = fit_fixed(edges, held, time, data["v(vin_s)"])
-    level = np.interp(edges + delay, time, pin)
+    # The input is taken at the pin, after the 50 ohm source, as the probe
+    # of the whole converter takes it, so both give the same figures.
+    figures = probe.sampler_figures(time, data["v(vin)"], edges, held, LSB)
+
+    # Against the source, the 50 ohm share of the track time constant adds a
+    # small linear attenuation, so the gain is fitted with the delay.
+    source_delay, error_source = fit_gain(edges, held, time, data["v(vin_s)"])
+    figures["source_delay_ps"] = source_delay * 1e12
+    figures["source_error_rms_lsb"] = float(np.sqrt(np.mean(error_source ** 2))) / LSB
+    figures["sampler_samples"] = len(edges)
 
     if table:
+        delay = figures["sampler_delay_ps"] * 1e-12
+        error = held - np.interp(edges + delay, time, data["v(vin)"])
         with open(table, "w") as handle:
-            handle.write("edge_s,level_v,held_v,error_fixed_lsb,error_level_lsb\n")
-            for row in zip(edges, level, held, error_fixed / LSB, error_level / LSB):
+            handle.write("edge_s,held_v,error_lsb\n")
+            for row in zip(edges, held, (error - error.mean()) / LSB):
                 handle.write(",".join(f"{x:.6g}" for x in row) + "\n")
-
-    return {
-        "sampler_samples": len(edges),
-        "sample_delay_ps": delay * 1e12,
-        "sampler_pedestal_lsb": pedestal / LSB,
-        "sampler_err_fixed_lsb": float(np.sqrt(np.mean(error_fixed ** 2))) / LSB,
-        "sampler_err_fixed_max_lsb": float(np.max(np.abs(error_fixed))) / LSB,
-        "sampler_err_level_lsb": rms_level / LSB,
-        "delay_low_ps": (delay_level - change) * 1e12,
-        "delay_high_ps": (delay_level + change) * 1e12,
-        "source_delay_ps": source_delay * 1e12,
-        "source_err_fixed_lsb": float(np.sqrt(np.mean(error_source ** 2))) / LSB,
-    }
+    return figures
 
 
 def main(argv=None):
