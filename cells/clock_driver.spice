@@ -24,11 +24,13 @@ xl2p    clk_latch  lb  vdda  vdda  sky130_fd_pr__pfet_01v8  w=48  l=0.15  ad=13.
 * ----------------------------------------------------------------------------
 * Retrack delay line
 * ----------------------------------------------------------------------------
-* Long-channel inverters set the 0.4 ns from strobe to retrack
-xd1n    d1    ck    vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58   ps=1.58
-xd1p    d1    ck    vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xd2n    dly   d1    vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58   ps=1.58
-xd2p    dly   d1    vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58
+* Long-channel inverters set the 0.4 ns from strobe to retrack. They are
+* twice their first width because the track window gate doubled, and at the
+* first width the retrack came 140 ps late at tt.
+xd1n    d1    ck    vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xd1p    d1    ck    vdda  vdda  sky130_fd_pr__pfet_01v8  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xd2n    dly   d1    vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xd2p    dly   d1    vdda  vdda  sky130_fd_pr__pfet_01v8  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Track window gate
@@ -47,7 +49,7 @@ xt1p    pt    na    vdda  vdda  sky130_fd_pr__pfet_01v8  w=32   l=0.15  ad=9.28 
 * ----------------------------------------------------------------------------
 * The pass gate stands in for one inverter delay, so clk_th and clk_thb
 * cross together. The whole chain from the input buffer on was doubled with
-* the switch, which kept the sampling edge within 50 ps of its old delay.
+* the switch, which kept the sampling edge within 30 ps of its old delay.
 xt2n    ptb   pt    vssa  vssa  sky130_fd_pr__nfet_01v8  w=12   l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
 xt2p    ptb   pt    vdda  vdda  sky130_fd_pr__pfet_01v8  w=24   l=0.15  ad=6.96  as=6.96  pd=48.58  ps=48.58
 xt3n    clk_th  ptb  vssa  vssa  sky130_fd_pr__nfet_01v8  w=48   l=0.15  ad=13.92 as=13.92 pd=96.58  ps=96.58
