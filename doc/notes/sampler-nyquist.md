@@ -63,6 +63,8 @@ The whole converter confirms the testbench's trend at tt. The probe of the near-
 | sinad_db of sine_nyquist | 24.8 | 25.04 | 25.64 |
 | vdda_power_mw of sine_nyquist | | 14.09 | 14.10 |
 
+At ss_cold the same two runs (`--corner ss_cold`, runs build/confirm/probe_ss and build/confirm/sine_ss) gave sampler_error_rms_lsb 0.652 against 0.93 on the former design, sampler_level_rms_lsb 0.434, sampler_delay_ps 292.8, sinad_db 23.75 against 22.8, and 12.65 mW.
+
 The sampler's share of the error fell by less in the whole converter than in the testbench, and the phase residue at the strobe (20% to 27% of a step) still dominates the SINAD near Nyquist.
 
 After the last change, `signoff sim signoff/tahfoldadc.toml short_200 short_50 --corner ss_cold -j 2` (run build/confirm/short_ss2) gave rising codes within one code of the ideal code at all 20 samples, which sit on ideal transitions, and 12.68 mW and 3.37 mW of vdda power.
