@@ -5,7 +5,7 @@ tahfoldadc design review
 1 Scope
 =======
 
-The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, and the model and the encoder flow added R21 to R23. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
+The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, the model and the encoder flow added R21 to R23, and a review of the converter near Nyquist added R24 to R34. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
 
 2 Findings
 ==========
@@ -138,14 +138,69 @@ The table below holds every finding of both reviews and of the first converter r
      - `signoff sim signoff/tahfoldadc.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/noise`: 34.83, 30.72 and 39.66 uV for the track_hold and 283.99, 210.77 and 426.77 uV for a folder at 200 MS/s, against 34.87, 30.75, 39.70 and 284.25, 210.97, 427.17 uV with 20 points a decade.
    * - R23
      - medium
-     - The model leaves out the preamplifier's settling, the kickback between comparators and the track-and-hold pedestal, and its phases settle with one time constant a mode.
-     - Agreement with the transistors is the measure: a pedestal taken from the track-and-hold bench made the agreement worse (0.263 against 0.154 LSB RMS) and was left out (design note "Track-and-hold pedestal left out of the model"). The one-pole fit leaves 20% of a phase step at 2.5 ns against 21% in the step response.
-     - model_agreement at tt in the fresh-clone CI run of commit cc8908e: transition_rms_lsb 0.132, largest difference 0.26 LSB, against the specification's 0.25 LSB RMS.
+     - The model left out the preamplifier's settling, the kickback between comparators and the track-and-hold pedestal, and its phases settled with one time constant a mode. The ramp agreement was taken as the reason, but an ideal quantiser reads 0.214 LSB RMS on the same ramp and passes the 0.25 LSB limit, so that row cannot see dynamics (R28).
+     - Corrected by R28: the model now tabulates the track time constant and the pedestal against the level with the real load, settles each interpolation position through two poles measured at the preamp outputs, and is compared with the transistors near Nyquist by the row model_nyquist. Kickback between comparators is still not modelled.
+     - model_agreement prints ideal_transition_rms_lsb beside transition_rms_lsb; model_nyquist at tt (R28).
+   * - R24
+     - high
+     - Near Nyquist the whole converter had never run on transistors. A 31 LSB, 128-sample sine at 63/128 fs read 24.72 dB at tt (`signoff sim signoff/tahfoldadc.toml sine_nyquist --corner tt`), and 22.8 / 26.5 / 18.2 dB at ss_cold, ff_hot and ss_hot in an earlier run of the same kind, against 30.6 / 28.1 / 32.3 dB on the first converter.
+     - Testbenches sine_nyquist and sine_nyquist_50 (make nyquist, four corners, both modes) and probe_200 and probe_50 (make probe), which split the error into the sampler's part and the phase residue at the strobe. The row sine_nyquist (at least 30 dB at tt) takes its figure from model_nyquist, so CI runs the transistor sine once. R25 and R26 give the fixes.
+     - make nyquist on the final cells: 31.34 / 29.00 / 32.34 / 27.57 dB at tt, ss_cold, ff_hot and ss_hot at 200 MS/s, and 34.41 / 33.19 / 33.46 / 32.35 dB at 50 MS/s. ss_cold and ss_hot stay below the aim of 30 dB and are listed in signoff/pending.
+   * - R25
+     - high
+     - Phase residue at the strobe. probe_200 at tt left 0.198 / 0.246 / 0.266 / 0.249 of a step at the phases at interpolation positions 0 to 3 (0.232 to 0.322 at the preamp outputs), against a budget of 0.10. The cause was the ladder, not the RC of the folder outputs. A step of vin pulls the taps through the gate capacitance of the tap-side pair devices, and at 6.5 kOhm end to end the taps recovered with a time constant of about 1.3 ns, which left tap 24 still 4 mV low at the strobe (design note "Folding core: phase residue at the strobe near Nyquist").
+     - Every ladder segment is now four 5.73 um units in parallel (eight in the end-group segments), about 1.6 kOhm end to end with the tap ratios kept. The ladder now draws 0.4 mA from the reference pins, below the plan's first budget of 4 to 8 kOhm, and every linearity figure stays referred to the pin voltages (R3). More folder current (six tail sub-units, 225 uA) and halved interpolator resistors were tried and not kept.
+     - probe_200 at tt on the final cells: 0.126 / 0.168 / 0.183 / 0.168 at the phases and 0.159 / 0.212 / 0.230 / 0.211 at the preamp outputs. The 10% budget stays missed and is listed in signoff/pending. crossing_sigma 0.142 to 0.259 LSB with 20 samples on the extracted core, comparator offset 0.091 / 0.120 LSB at tt with 5 samples.
+   * - R26
+     - high
+     - Sampler. After one fixed delay the held value carried 0.565 LSB RMS at tt and 0.921 LSB at ss_cold on the sampler testbench, against 0.3 and 0.4. Most of it comes from the folders' gate load, which changes with the level and the direction of the input: with the core replaced by 0.3 pF the error fell to 0.353 LSB, and with ideal switch clocks it barely moved (design note "Sampler error near Nyquist").
+     - Switch doubled to 140/0.15 um NMOS and 300/0.35 um PMOS with dummies of 70 and 196 um, and the clock chain to the switches and the retrack delay line doubled, so the sampling edge and the 0.4 ns retrack hold. A 3.2 pF hold capacitor, a switch three times wider and a 0.5 um PMOS were tried and not kept for their pedestal, settling or droop.
+     - `signoff sim signoff/tahfoldadc.toml sampler --corner tt,ss_cold`: 0.445 / 0.623 LSB; probe_200 in the whole converter 0.527 / 0.686 LSB. The budget stays missed and is listed in signoff/pending. The pedestal rose from 0.58 to 1.41 LSB at ff_hot and the clock driver's current from 611 to 961 uA at tt.
+   * - R27
+     - medium
+     - Hold droop. The track_hold testbench held only 1.00 V with the input at 1.60 V. At ff, 85 C and 1.71 V the off low-Vt PMOS has 0.07 to 0.12 V of reverse gate drive and leaks 2.8 uA.
+     - The testbench also holds 1.60 V with the input at 1.00 V, and 5 LSB over and under the range, at every corner and in config/crossed.toml. A 0.5 um PMOS cut the droop to 0.019 LSB but raised the pedestal to 3.47 LSB and the sampler error at ss_cold to 1.22 LSB, and regular-Vt and high-Vt devices do not conduct near 1.0 V at ss_cold (design note "Hold droop of the track_hold at ff, 85 C, 1.71 V").
+     - `signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`: 0.468, -0.448, -1.374 and 1.543 LSB with the doubled switch, against under 0.1 LSB at the locked corners. Listed in signoff/pending as crossed_hold_droop.
+   * - R28
+     - high
+     - The model was about 9 dB optimistic near Nyquist. It sampled with one time constant from a 0.4 pF stand-in, settled every phase with the time constant of position 0, never read the per-position lags it wrote, had no preamp pole and no pedestal.
+     - model_track.sp loads the switch with the extracted core, ladder, bias and coarse preamps and gives the track time constant and the pedestal at nine levels; model_phases.sp fits two poles for each interpolation position at the preamp outputs in both modes and a lag of the core's input after a jump of the held node (design notes "Real-number model of tahfoldadc" and "Model optimistic near Nyquist"). The command bench model_nyquist runs the transistor sine near Nyquist beside the model at the same tone.
+     - `signoff sim signoff/tahfoldadc.toml model_nyquist --corner tt --samples 0` on the final cells: transistors 31.34 dB, model 31.92 dB, difference 0.58 dB against 1.5 dB. Before the ladder change the same bench read 24.72 against 27.32 dB.
+   * - R29
+     - low
+     - A missing noise testbench gave the model zero noise and a message, and the Verilator model had no test on known parameters.
+     - The model bench now fails without benches/noise.sp. tests/test_model.py runs the built model: ideal parameters give the ideal SINAD within 0.3 dB, and one crossing moved by 1 LSB moves exactly one transition.
+     - pytest.
+   * - R30
+     - medium
+     - The speed-change testbench could not fail. A slow tail only scales the phases, a code within one code was accepted, and the 200 MS/s mode ran with a 20 ns clock.
+     - The testbench runs 200 MS/s with a 5 ns clock before and after 50 MS/s with a 20 ns clock, holds the input at one level, and holds nb_fold_x and the phase amplitude to within 1% by 1 us after the change to 200 MS/s (design note "Speed-change testbench that could not fail").
+     - make speed at ss_cold, figures in the README.
+   * - R31
+     - medium
+     - latch_decision drove the preamp from ideal sources with no wire on the strobe or inside the latch, and comparator_offset ramped one way from a state set by .ic.
+     - latch_decision drives through the 3 kOhm source of comparator_offset, with the 150 fF strobe wire and wire estimates of 1.5 to 3 fF inside the latch, which are now part of cells/latch.spice. comparator_offset ramps up and then down and prints the mean of both thresholds and their difference.
+     - latch_decision at 1 mV: 264.4 / 325.4 / 327.3 ps at tt, ss_cold and ss_hot, against 300 ps, and no decision at ff_hot, where the comparator carries more than 1 mV of systematic offset with the former cells too (design note "Latch decision at 1 mV fails at ff_hot"); listed in signoff/pending. comparator_offset at tt with no mismatch: -0.99 / -0.87 mV, hysteresis 0.25 mV (one step of the ramp) and 0 mV at 200 and 50 MS/s.
+   * - R32
+     - medium
+     - Headroom with vin 5 LSB above VREFH at ss_cold and 1.71 V was never shown device by device.
+     - The headroom testbench prints the smallest vds - vdsat of each group. The fine and coarse preamp cascodes and the coarse preamp pairs leave saturation there, because the whole tail current through R_P pulls the output below the cascode source. No change: this happens only far from a decision, and the overdrive testbench (R33) shows the codes on the way back.
+     - `signoff sim signoff/tahfoldadc.toml headroom --corner ss_cold --schematic --samples 0`: folder pairs 0.206 V, fine preamp pairs 0.237 V, fine cascodes -0.064 V, coarse cascodes -0.088 V, coarse pairs -0.124 V, folder tails at VREFL - 5 LSB 0.050 V.
+   * - R33
+     - medium
+     - An input driven past both ends of the range at a low frequency was reported to come back with a code error of 2 at tt and ss_cold.
+     - The overdrive testbenches drive one period in 128 samples from 0.77 to 1.77 V, 18 LSB past each end, in both modes, and judge the four samples after each return into the range apart from the rest. The input of the original report was not recorded, so this testbench may not be the same case.
+     - make overdrive figures in the README.
+   * - R34
+     - medium
+     - CI time. The converter testbenches ran with ngspice's two OpenMP threads: a 16-cycle run took 100 s of CPU for 67 s of wall time, against 71 s for 73 s on one thread. The planted faults reran 15 model runs and 20 crossings runs.
+     - `set num_threads=1` in every converter testbench. The interpolator fault aims at crossing_sigma_nominal and the folder fault at sndr_200_typical, each one run at tt with no mismatch. The transistor sine near Nyquist runs once, inside model_nyquist.
+     - Fresh-clone CI time in the README.
 
 3 Runs behind the table
 =======================
 
-Each run above was made with `signoff sim`, one thread a run, and is named by its command. The build/ folders that R1 to R10 name held the runs of the first converter and are not kept. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow.
+Each run above was made with `signoff sim`, one thread a run, and is named by its command. The build/ folders that R1 to R10 name held the runs of the first converter and are not kept. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow. R24 to R34 are the findings of a review that ran the converter near Nyquist, and R23 was corrected by it.
 
 4 Crossed corners
 =================
