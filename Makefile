@@ -13,7 +13,7 @@ SIGNOFF ?= signoff
 CORNERS         := tt,ss_cold,ff_hot
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all typical corners nyquist probe crossed offset mc psr test pytest signoff gmid layout pex clean
+.PHONY: all typical corners nyquist probe overdrive crossed offset mc psr test pytest signoff gmid layout pex clean
 
 all: build/encoder.vvp layout model
 
@@ -47,6 +47,10 @@ probe: all
 	status=0; $(SIGNOFF) sim $(CONFIG) probe_$(MODE) --corner $(CORNERS) -j $(JOBS) --out build/probe_$(MODE) || status=$$?; \
 	$(SIGNOFF) sim $(EXTRA) probe_$(MODE) --corner ss_hot -j 1 --out build/probe_$(MODE)_ss_hot || status=$$?; \
 	exit $$status
+
+# Slow sine 18 LSB past both ends, both modes, at tt and ss_cold
+overdrive: all
+	$(SIGNOFF) sim $(CONFIG) overdrive_200 overdrive_50 --corner tt,ss_cold -j $(JOBS) --out build/overdrive
 
 # Shortest bench of each block, nominal devices
 crossed: all
