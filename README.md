@@ -56,53 +56,98 @@ Table 2 compares the core's figures on the schematic and extracted. The schemati
 | sinad_db of sine_200 | 36.82 | 37.17 | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, before and after the core was drawn |
 | Wiring capacitance of folding_core | 40 fF a folder output and 15 fF a phase, estimated | 4.30 pF in all, 161 to 191 fF a folder output | `signoff run signoff/folding_core.toml` (pex) |
 
-Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The end-fold errors and slopes were taken with the crossings testbench before its ramp was made twice as fast, which moved zc_sigma_lsb by under 0.001 LSB on two samples at tt (design note "CI time with the model and its agreement ramp").
+Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The end-fold errors, slopes and comparator offsets at ss_cold, ff_hot and ss_hot come from the cells before the ladder was cut to a quarter of its resistance and the sampling switch was doubled, and were not run again. The crossings testbench then also ramped at half its present rate, which moved zc_sigma_lsb by under 0.001 LSB (design note "CI time with the model and its agreement ramp").
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | Command |
 |---|---|---|---|---|---|
-| End-fold error, 200 / 50 MS/s (LSB, budget 0.45) | 0.22 / 0.44 | 0.28 / 0.52 | 0.75 / 0.44 | 0.79 / 0.46 | `signoff sim signoff/tahfoldadc.toml crossings --samples 0 --schematic` at each corner |
-| Smallest phase slope, 200 / 50 MS/s | 1.41 / 1.25 | 1.85 / 1.60 | 0.96 / 0.85 | 1.20 / 1.09 | same |
-| Comparator offset sigma, 20 samples, 200 / 50 MS/s (mV) | 1.72 / 1.70 | 1.64 / 1.56 | 1.97 / 1.94 | 1.71 / 1.67 | `signoff sim signoff/tahfoldadc.toml comparator_offset --samples 20` at each corner |
-| Same, referred to vin (LSB, budget 0.15) | 0.122 / 0.136 | 0.089 / 0.098 | 0.205 / 0.228 | 0.143 / 0.153 | same, through the slopes above |
-| Latch decision with 1 mV (ps, budget 300) | 198.7 | 285.7 | 147.9 | 284.4 | `signoff sim signoff/tahfoldadc.toml latch_decision` at each corner |
-| Track-and-hold settling error, 200 MS/s (LSB) | 0.007 | 0.160 | 0.001 | 0.114 | `signoff sim signoff/tahfoldadc.toml track_hold` at each corner |
+| End-fold error, 200 / 50 MS/s (LSB, budget 0.45), former cells | 0.22 / 0.44 | 0.28 / 0.52 | 0.75 / 0.44 | 0.79 / 0.46 | `signoff sim signoff/tahfoldadc.toml crossings --samples 0 --schematic` at each corner |
+| Smallest phase slope, 200 / 50 MS/s, former cells | 1.41 / 1.25 | 1.85 / 1.60 | 0.96 / 0.85 | 1.20 / 1.09 | same |
+| Comparator offset sigma, 200 / 50 MS/s (mV) | 1.27 / 1.50, 5 samples | 1.64 / 1.56, 20 samples, former cells | 1.97 / 1.94, same | 1.71 / 1.67, same | `signoff sim signoff/tahfoldadc.toml comparator_offset --samples N` at each corner |
+| Same, referred to vin (LSB, budget 0.15) | 0.091 / 0.120 | 0.089 / 0.098 | 0.205 / 0.228 | 0.143 / 0.153 | same, through the slopes above |
+| Latch decision with 1 mV through 3 kOhm (ps, budget 300) | 264.4 | 325.4 | no decision | 327.3 | `signoff sim signoff/tahfoldadc.toml latch_decision` at each corner |
+| Margin of the retrack after the decision (ps) | 122.5 | 155.8 | | 155.6 | same |
+| Sampler error after one fixed delay, sampler testbench (LSB rms, budget 0.3 at tt, 0.4 at ss_cold) | 0.445 | 0.623 | 0.414 | 0.533 | `signoff sim signoff/tahfoldadc.toml sampler` at each corner |
+| Track-and-hold settling error, 200 MS/s (LSB) | 0.007 | 0.064 | 0.002 | 0.050 | `signoff sim signoff/tahfoldadc.toml track_hold` at each corner |
+| Track-and-hold pedestal, largest (LSB) | 0.75 | 0.39 | 1.41 | 0.87 | same |
+| Hold droop at 50 MS/s, largest of four cases (LSB) | 0.093 | 0.032 | 0.053 | 0.031 | same |
 
-The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s), ff_hot and ss_hot (200 MS/s), and the comparator offset above its 0.15 LSB budget at ff_hot and at ss_hot (50 MS/s). Neither is a row of the specification. Both enter the model through the measured crossings and thresholds, and its SNDR in Table 1 holds its rows at every corner with them.
+The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s), ff_hot and ss_hot (200 MS/s), and the comparator offset above its 0.15 LSB budget at ff_hot and at ss_hot (50 MS/s). Neither is a row of the specification. Both enter the model through the measured crossings and thresholds, and its SNDR in Table 1 holds its rows at every corner with them. At ff_hot a 1 mV input does not flip the comparator, which carries more than 1 mV of systematic offset there with the former cells too (a 3 mV input decides in 134 ps), and the decision at ss_cold and ss_hot misses its budget once the testbench has its source, strobe wire and internal wiring. Both are listed in signoff/pending (design notes "Latch decision with its source, strobe wire and internal wiring" and "Latch decision at 1 mV fails at ff_hot").
 
-At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run keeps every code within one code of the ideal code. The track_hold's hold droop at ff, 85 C and 1.71 V (0.290 LSB at 50 MS/s) is open and listed in signoff/pending.
+At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run of the former cells kept every code within one code of the ideal code. The track_hold's hold droop at ff, 85 C and 1.71 V reads 0.468 LSB, and 1.374 and 1.543 LSB with the hold 5 LSB over and under the range (`signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`). It is open and listed in signoff/pending.
 
 ### 2.1 Real-number model
 
-The model (model/tahfold_model.sv, run in Verilator) holds the track-and-hold with its measured tracking time constant and a seeded noise of the .noise estimate, the 16 phases as Hermite curves through their measured zero crossings, slopes and swings, a first-order settling of each phase with the measured time constant between hold and strobe, the 19 measured comparator thresholds, and the project's own rtl/encoder.sv behind them. The model bench (`python3 -m tahfold.model`) runs the block testbenches benches/model_phases.sp, benches/model_offsets.sp, benches/model_track.sp and benches/noise.sp through the sign-off header and netlist of its corner and sample, writes the parameter file and runs three records of 4096 samples. The design note "Real-number model of tahfoldadc" gives its equations and the testbench behind each parameter. `make sndr MODE=200` or `MODE=50` runs it at tt with no mismatch and plots the spectrum under build/sndr/.
+The model (model/tahfold_model.sv, run in Verilator) holds the track-and-hold with a track time constant and a pedestal tabulated against the held level, measured with the folding core, ladder, bias and coarse preamps as its load, and a seeded noise of the .noise estimate. The core's input lags a jump of the held node by a share that depends on the jump's direction. The 16 phases are Hermite curves through their measured crossings, slopes and swings, and each settles through two poles of its interpolation position, measured at the fine preamp output. The 19 measured comparator thresholds and the project's own rtl/encoder.sv follow. The model bench (`python3 -m tahfold.model`) runs the block testbenches benches/model_phases.sp, benches/model_offsets.sp, benches/model_track.sp and benches/noise.sp through the sign-off header and netlist of its corner and sample, writes the parameter file and runs three records of 4096 samples. It fails when a block testbench is missing or fails. The design notes "Real-number model of tahfoldadc" and "Model optimistic near Nyquist" give its equations and the testbench behind each parameter. `make sndr MODE=200` or `MODE=50` runs it at tt with no mismatch and plots the spectrum under build/sndr/.
 
-Table 4 gives the model's time constants and figures at tt with no mismatch, from `make sndr MODE=50` in a fresh clone of commit c3b8f60.
+Sample N of the model bench runs each of its four block testbenches with mismatch seed N. ngspice draws each device's mismatch in the order in which the netlist lists the devices, and each testbench lists its own devices in its own order. The phases, thresholds, track-and-hold and noise of sample N are therefore each a valid draw of the process's mismatch, but not one set of devices, so sample N of the model is a converter assembled from four independent draws and not the die that a whole-converter run with seed N simulates. It gives the spread of the model's figures over dies, and a comparison sample by sample with the transistors holds only at sample 0, with no mismatch.
 
-| Parameter | 200 MS/s | 50 MS/s |
+MODELTABLE
+
+The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. An ideal quantiser reads about 0.21 LSB on the same ramp, which the bench prints beside the model's figure, so that row cannot tell a model from an ideal converter. The model_nyquist bench therefore runs the transistor sine at 63/128 fs beside the model at the same tone and prints both SINADs. Kickback between comparators is not modelled, and the latch enters only through its threshold.
+
+### 2.2 Near Nyquist
+
+Near Nyquist consecutive samples step by up to 62 LSB, so the sampler and the phases must settle a near full-scale step in every clock, which the ramps and the low-frequency sine never ask for. `make nyquist` runs the whole converter on a 31 LSB, 128-sample sine at 63/128 fs in both modes at every corner and at ss_hot. Table 5 gives its SINAD and the power of the same runs, from the commands of make nyquist (`signoff sim signoff/tahfoldadc.toml sine_nyquist sine_nyquist_50 --corner tt,ss_cold,ff_hot`, and the same two benches with config/ss_hot.toml at ss_hot), run on cells and testbenches equal to those of commit COMMIT. The figure at tt and 200 MS/s is also the row sine_nyquist of Table 1, which CI reads from the model_nyquist bench.
+
+| Corner | SINAD, 200 MS/s | SINAD, 50 MS/s | Power, 200 / 50 MS/s |
+|---|---|---|---|
+| tt | 31.34 dB | 34.41 dB | 14.10 / 3.74 mW |
+| ss_cold | 29.00 dB | 33.19 dB | 12.66 / 3.38 mW |
+| ff_hot | 32.34 dB | 33.46 dB | 15.73 / 4.17 mW |
+| ss_hot | 27.57 dB | 32.35 dB | 13.17 / 3.51 mW |
+
+Before this design the same 200 MS/s tone read 24.72 dB at tt (`signoff sim signoff/tahfoldadc.toml sine_nyquist --corner tt` on commit 8883d76). At ss_cold and ss_hot the 200 MS/s mode stays below the aim of 30 dB after three recorded attempts, and both corners are listed in signoff/pending (design review R24 to R26).
+
+The Walden figure of merit P / (2^ENOB fs), with ENOB = (SINAD - 1.76 dB) / 6.02 dB, gives the values of Table 6 at tt. The low-frequency figure uses sine_200 of the CI run, and the near-Nyquist figures use the runs of Table 5. No low-frequency sine runs at 50 MS/s on transistors.
+
+| Input | 200 MS/s | 50 MS/s |
 |---|---|---|
-| Phase time constant | 1.568 ns | 3.712 ns |
-| Track time constant | 239.2 ps | same |
-| SNDR at 127/4096 fs | 36.84 dB | 37.04 dB |
-| SNDR at 1999/4096 fs | 34.81 dB | |
+| 5/128 fs | FOMLOW pJ a conversion step | not run |
+| 63/128 fs | 2.34 pJ a conversion step | 1.74 pJ a conversion step |
 
-The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. The phase time constant at 200 MS/s leaves about 20% of a phase step unsettled at the strobe, which is what holds the SNDR at 1999/4096 fs below that at 127/4096 fs. The preamplifier's own settling, kickback and the track-and-hold pedestal are not modelled (design review R23).
+`make probe` runs the same tone with the encoder left out, and splits the error into its causes (tahfold/probe.py). The sampler figures compare the held node at the strobe with the input pin at the sampling instant, after one fitted delay and with the mean removed (the pedestal), and again with a delay linear in the level. The residue is the part of the step that the phases and the fine preamp outputs still lack at the strobe, by interpolation position. Table 7 gives the probe at 200 MS/s on the same cells (`signoff sim signoff/tahfoldadc.toml probe_200 --corner CORNER` and config/ss_hot.toml at ss_hot). The plan budgets the sampler at 0.3 / 0.4 LSB rms (tt / ss_cold) and the residue at 0.10 of a step. Both budgets stay missed and are listed in signoff/pending.
 
-### 2.2 Noise and speed change
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| Sampling delay from the falling clk edge | 237 ps | 290 ps | 215 ps | 290 ps |
+| Pedestal, mean | -0.12 LSB | 0.18 LSB | -1.95 LSB | -0.34 LSB |
+| Sampler error after one fixed delay | 0.527 LSB | 0.686 LSB | 0.476 LSB | 0.595 LSB |
+| Change of the delay over the range | 44 ps | 89 ps | 13 ps | 70 ps |
+| Sampler error left by a level-dependent delay | 0.334 LSB | 0.435 LSB | 0.386 LSB | 0.359 LSB |
+| Phase residue, positions 0 / 1 / 2 / 3 | 0.13 / 0.17 / 0.18 / 0.17 | 0.16 / 0.21 / 0.23 / 0.21 | 0.09 / 0.12 / 0.13 / 0.12 | 0.17 / 0.23 / 0.25 / 0.23 |
+| Preamp output residue, positions 0 / 1 / 2 / 3 | 0.16 / 0.21 / 0.23 / 0.21 | 0.17 / 0.24 / 0.26 / 0.23 | 0.17 / 0.21 / 0.22 / 0.21 | 0.21 / 0.29 / 0.32 / 0.29 |
+| Preamp output residue near the crossings, rms | 0.66 LSB | 0.78 LSB | 0.58 LSB | 0.95 LSB |
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`). The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. Table 5 gives the estimates, referred to vin in uV rms.
+The residue was set by the ladder. A step of vin pulls the taps through the gate capacitance of the tap-side pair devices, and at 6.5 kOhm end to end the taps recovered with a time constant of about 1.3 ns, so the probe of the former design left 0.20 to 0.27 of a step at the phases. Each ladder segment is now four units in parallel, about 1.6 kOhm end to end, which draws 0.4 mA from the reference pins (design note "Folding core: phase residue at the strobe near Nyquist"). Most of the sampler error comes from the folders' gate load on the hold node, which changes with the level and with the direction of the input. The sampling switch and the clock chain that drives it are twice their former width, which cut the error of the sampler testbench from 0.565 to 0.445 LSB at tt and from 0.921 to 0.623 LSB at ss_cold and raised the pedestal at ff_hot from 0.58 to 1.41 LSB (design note "Sampler error near Nyquist"). The folder-output wiring of the drawn core is 161.4 to 191.5 fF (`signoff sim signoff/tahfoldadc.toml folder_wiring`, wire_max_ff), and the residue figures above hold for it, so a redraw must keep wire_max_ff at or below 192 fF.
+
+### 2.3 Noise, speed change, overdrive and headroom
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`). The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. Table 8 gives the estimates, referred to vin in uV rms, from `make noise` on commit COMMIT.
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track_hold, sampled | 34.8 | 30.7 | 39.6 |
-| One folder, 200 MS/s | 284.0 | 210.8 | 426.7 |
-| One folder, 50 MS/s | 241.2 | 178.6 | 362.5 |
+| Track_hold, sampled | 32.7 | 29.0 | 37.1 |
+| One folder, 200 MS/s | 279.7 | 205.4 | 425.9 |
+| One folder, 50 MS/s | 239.2 | 175.7 | 363.1 |
 
 The largest, 0.043 LSB at ff_hot, is small against the 0.29 LSB rms of quantisation. The model draws both as seeded noise.
 
-The speed-change testbench (`make speed`) is described in section 5. It gave 0 cycles to the first correct code in both directions at ss_cold.
+The speed-change testbench (`make speed`, section 5) gave 0 cycles to the first code within one code of the ideal code in both directions at ss_cold. After the change to 200 MS/s the tail gate line nb_fold_x came within 1% of its value before the change in 324 ns and the phase amplitude in 434 ns, against the budget of 1 us, and at 1 us they were 0.07% and 0.55% off.
 
-### 2.3 Encoder
+The overdrive testbenches (`make overdrive`) run one period of a sine in 128 samples from 0.77 to 1.77 V, 18 LSB past each end of the range. Table 9 gives the largest code error against the ideal code, over the four samples after each return into the range and over the rest.
 
-The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_encoder.sh) for sky130_fd_sc_hd at 200 MHz, and is then timed with the routed parasitics at the slow and fast corners, one corner a session, with a 5% derate. The count of ones in the fine code was first a 16-input adder, which missed setup by 1.74 ns at the slow corner, and is now a binary search over the voted ring (design review R21). Table 6 gives the flow's figures from the CI run. The worst path is the reset, from rst_n to d[0] at the slow corner, and the worst hold slack is 0.253 ns at the fast corner.
+| Run | After a return | Inside the range | Outside the range | Errors above 1 |
+|---|---|---|---|---|
+| 200 MS/s, tt | 1 | 1 | 0 | 0 |
+| 200 MS/s, ss_cold | 1 | 1 | 0 | 0 |
+| 50 MS/s, tt | 1 | 1 | 0 | 0 |
+| 50 MS/s, ss_cold | 1 | 1 | 0 | 0 |
+
+The headroom testbench (`signoff sim signoff/tahfoldadc.toml headroom --corner ss_cold --schematic --samples 0`) prints the smallest vds - vdsat of each group at ss_cold and 1.71 V. With vin 5 LSB above VREFH the folder pairs keep 0.206 V and the fine preamp pairs 0.237 V, while the fine preamp cascodes (-0.064 V), the coarse preamp cascodes (-0.088 V) and the coarse preamp pairs (-0.124 V) leave saturation, because the whole tail current through R_P pulls one output below the cascode source. That happens only far from a decision, and the overdrive runs above show no code error above one on the way back. With vin 5 LSB below VREFL the folder tails keep 0.050 V.
+
+### 2.4 Encoder
+
+The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_encoder.sh) for sky130_fd_sc_hd at 200 MHz, and is then timed with the routed parasitics at the slow and fast corners, one corner a session, with a 5% derate. The count of ones in the fine code was first a 16-input adder, which missed setup by 1.74 ns at the slow corner, and is now a binary search over the voted ring (design review R21). Table 10 gives the flow's figures from the CI run. The worst path is the reset, from rst_n to d[0] at the slow corner, and the worst hold slack is 0.253 ns at the fast corner.
 
 | Figure | Value |
 |---|---|
@@ -111,7 +156,7 @@ The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_en
 | Registers | 25 |
 | Cell area | 1819 um^2 at 64% utilisation |
 
-### 2.4 Layout
+### 2.5 Layout
 
 `make layout` draws the folding core, and for the core's own sign-off also the ladder, the bias block and the preamp, with gdstk from the kit's unit devices. `signoff run signoff/folding_core.toml` finds zero DRC errors and an LVS match on all four cells. The folding core measures 253.5 x 516.7 um.
 
@@ -147,6 +192,9 @@ The targets are listed in the following table.
 |---|---|
 | typical | ramp_200 and ramp_50 at tt, histogram and DNL printed and plotted |
 | corners MODE=200 or 50 | the ramp of that mode at tt, ss_cold and ff_hot, and at ss_hot from config/ss_hot.toml |
+| nyquist | the sine at 63/128 fs in both modes at tt, ss_cold and ff_hot, and at ss_hot from config/ss_hot.toml |
+| probe MODE=200 or 50 | the sampler error and the phase residue near Nyquist at the same corners, in build/probe_MODE/ |
+| overdrive | a slow sine 18 LSB past both ends of the range, both modes, at tt and ss_cold |
 | crossed | the shortest testbench of each block at the four crossed corners of config/crossed.toml |
 | offset | comparator offset with 20 fixed-seed mismatch samples at tt |
 | mc | crossings with 20 fixed-seed mismatch samples at tt |
@@ -163,7 +211,7 @@ The targets are listed in the following table.
 | datasheet | builds doc/datasheet.md and its plots from a sign-off run, or from doc/record/ when there is none |
 | test | encoder and model build, layout, pytest, `signoff run` on both configurations under signoff/ |
 
-The make variable JOBS (default 2) sets the cores of crossed and offset, and of the first part of corners.
+The make variable JOBS (default 2) sets the cores of crossed, offset, nyquist, overdrive and noise, and of the first part of corners and probe.
 
 ## 5 Ports
 
@@ -180,7 +228,7 @@ The top-level subcircuit tahfoldadc (cells/tahfoldadc.spice) has the ports below
 | fine0 to fine15 | out | fine comparator outputs, at vdda levels |
 | coarse0 to coarse2 | out | coarse comparator outputs, at vdda levels |
 
-A change of the speed pin switches the tails and the load resistors, and the tail gate lines then settle. The speed testbench (`make speed`) runs the whole converter at ss_cold with a 50 MS/s clock, which is valid in both modes, on a slow ramp of 0.5 LSB a cycle, and changes the pin from high to low and back. Every code stayed within one code of the ideal code in both directions, so the recovery is 0 cycles each way, although the gate line nb_fold_x takes about 0.44 us to settle after the change to 200 MS/s. A change with the 200 MS/s clock running was not simulated.
+A change of the speed pin switches the tails and the load resistors, and the tail gate lines then settle. Codes are valid 1 us after a change. The speed testbench (`make speed`) runs the whole converter with the encoder at ss_cold, with the input held at the centre of code 30, for 24 cycles at 200 MS/s with a 5 ns clock, 40 cycles at 50 MS/s with a 20 ns clock and 240 cycles back at 200 MS/s with a 5 ns clock. A slow tail only scales the phases, so besides the codes it holds nb_fold_x and the phase amplitude (the rms of the 16 phases at each strobe, times the square root of 2) to within 1% of their values before the first change, by 1 us after the change to 200 MS/s. Section 2.3 gives the figures.
 
 ## 6 Repository
 
@@ -210,7 +258,7 @@ The planted faults are listed in the following table. Each is a patch under test
 
 | Fault | Slip | Row or check that must fail | Configuration |
 |---|---|---|---|
-| swapped_interpolator_taps | the taps of phases 5 and 6 swapped in both interpolator strings | crossing_sigma | tahfoldadc |
-| folder_pair_wrong_tap | the taps of folder 1's third input pair and its centring pair swapped (44 and 36) | sndr_200, from the model | tahfoldadc |
+| swapped_interpolator_taps | the taps of phases 5 and 6 swapped in both interpolator strings | crossing_sigma_nominal, one run at tt with no mismatch | tahfoldadc |
+| folder_pair_wrong_tap | the taps of folder 1's third input pair and its centring pair swapped (44 and 36) | sndr_200_typical, one model run at tt with no mismatch | tahfoldadc |
 | encoder_seam_not_inverted | the bubble vote takes the neighbours across the fine[15]/fine[0] seam without inverting them | encoder_bubbles | tahfoldadc |
 | short_interpolator_string | the P string of the interpolator drawn one resistor short | LVS | folding_core |
