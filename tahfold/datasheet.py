@@ -461,7 +461,7 @@ DIAGRAM = """\
 PORTS = [
     ("vdda, vssa", "supply", "Analog supply, 1.71 to 1.89 V"),
     ("vin", "in", "Input, 0.95 to 1.59 V"),
-    ("vrefh, vrefl", "in", "Ladder ends, 1.59 V and 0.95 V"),
+    ("vrefh, vrefl", "in", "Ladder ends, 1.59 V and 0.95 V, about 0.4 mA through 1.6 kOhm"),
     ("ibias", "in", "Bias current, 10 uA into the pin"),
     ("clk", "in", "Sampling clock, 50% duty"),
     ("speed", "in", "1 for 200 MS/s, 0 for 50 MS/s"),

@@ -19,33 +19,38 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 ## 2 Results
 
-The figures below come from the fresh-clone CI run of commit c3b8f60 (`make test`, which ends with `signoff run` on both configurations), one thread a run, unless a row names another command. The source of each figure is given as in the specification. "Transistors" means the whole converter in ngspice, with the drawn folding core, ladder, bias and preamp simulated from their Magic extractions and the track_hold, latch and clock_driver from their schematics with junction areas and estimated wire loads. "Extracted" means that every block of the testbench ran from its extraction. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample.
+The figures below come from the fresh-clone CI run of commit 7ba39eb (`.ci/run` with an empty HOME, whose `make test` ends with `signoff run` on both configurations), one thread a run, unless a row names another command. The source of each figure is given as in the specification. "Transistors" means the whole converter in ngspice, with the drawn folding core, ladder, bias and preamp simulated from their Magic extractions and the track_hold, latch and clock_driver from their schematics with junction areas and estimated wire loads. "Extracted" means that every block of the testbench ran from its extraction. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample.
 
-The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner. A range covers the fixed-seed mismatch samples of a row. The ramps at ss_hot run outside sign-off, and that corner is printed for information.
+The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner, and below them the project's own rows. A range covers the fixed-seed mismatch samples of a row. The ss_hot column comes from runs outside sign-off, printed for information, on the cells of that time.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | transistors | met |
-| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.25 | 0.5 | transistors | met |
-| Analog supply power, 200 MS/s | 18 mW at tt | 13.00 | 11.72 | 14.40 | 12.16 | transistors | met |
+| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | 0.5 | transistors | met |
+| Analog supply power, 200 MS/s | 18 mW at tt | 13.73 | 12.34 | 15.30 | 12.16 | transistors | met |
 | Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.25 | 0.5 | transistors | |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.46 | 3.14 | 3.83 | 3.25 | transistors | met |
-| SINAD, 128-sample sine, 200 MS/s | 32 dB at tt | 36.72 | | | | transistors | met |
-| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.126 to 0.310 | | | | extracted | met |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.039 to 0.040 | 0.041 to 0.042 | 0.039 to 0.040 | | extracted | met |
-| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.41 to 35.61 | | model | met |
-| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 35.25 to 36.48 | 35.55 to 36.76 | 33.82 to 34.84 | | model | met |
-| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.30 | | model | met (stretch) |
-| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.141 | | | | model and transistors | met |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.64 | 3.30 | 4.06 | 3.25 | transistors | met |
+| SINAD, 128-sample sine at 5/128 fs, 200 MS/s | 32 dB at tt | 36.59 | | | | transistors | met |
+| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.142 to 0.259 | | | | extracted | met |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.012 to 0.013 | 0.012 to 0.013 | 0.013 to 0.014 | | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 35.55 to 36.20 | 35.32 to 36.19 | 34.10 to 34.44 | | model | met |
+| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 34.33 to 35.34 | 35.33 to 36.28 | 33.50 to 33.98 | | model | met |
+| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 31.04 to 32.15 | 29.05 to 29.72 | 32.11 to 33.21 | | model | missed at ss_cold (stretch) |
+| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.186 (ideal quantiser 0.251) | | | | model and transistors | met |
 | Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | RTL | met |
 | Worst setup or hold slack, slow and fast corners, 5% derate | 0 ns | 0.087 | | | | routed encoder | met |
 | Routing violations after the stock flow | 0 | 0 | | | | routed encoder | met |
+| Single fine bubbles that move the code by more than one (project) | 0 | 0 | | | | RTL | met |
+| Sigma of fine crossings, no mismatch (project) | 0.35 LSB | 0.107 | | | | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, no mismatch (project) | 32 dB | 36.96 | | | | model | met |
+| SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 31.34 | 29.00 | 32.34 | 27.57 | transistors | met at tt |
+| SINAD of model less that of transistors, same sine (project) | 1.5 dB | 0.58 | | | | model and transistors | met |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run before the converter benches took xtrtol 4 and before the encoder's count of ones became a binary search. The ramps at the three sign-off corners with xtrtol 4, and later 7, gave the same rows as before, with a few codes one code lower at each step (design notes "Ramp run time and the XSPICE time-step tolerance" and "Converter run time and the simulator tolerances"). The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
+Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column of the ramps comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on the cells before the ladder was cut to a quarter of its resistance and the sampling switch was doubled, and not run again since. The near-Nyquist figures at ss_cold, ff_hot and ss_hot come from make nyquist (section 2.2), outside sign-off. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
 
 Table 2 compares the core's figures on the schematic and extracted. The schematic figures come from runs made before the core was drawn, with its wire estimates, or with `--schematic`, as the command says.
 
@@ -81,13 +86,21 @@ The model (model/tahfold_model.sv, run in Verilator) holds the track-and-hold wi
 
 Sample N of the model bench runs each of its four block testbenches with mismatch seed N. ngspice draws each device's mismatch in the order in which the netlist lists the devices, and each testbench lists its own devices in its own order. The phases, thresholds, track-and-hold and noise of sample N are therefore each a valid draw of the process's mismatch, but not one set of devices, so sample N of the model is a converter assembled from four independent draws and not the die that a whole-converter run with seed N simulates. It gives the spread of the model's figures over dies, and a comparison sample by sample with the transistors holds only at sample 0, with no mismatch.
 
-MODELTABLE
+Table 4 gives the model's parameters and figures at tt with no mismatch, from the model run of the row sndr_200_typical in the CI run of commit 7ba39eb.
 
-The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. An ideal quantiser reads about 0.21 LSB on the same ramp, which the bench prints beside the model's figure, so that row cannot tell a model from an ideal converter. The model_nyquist bench therefore runs the transistor sine at 63/128 fs beside the model at the same tone and prints both SINADs. Kickback between comparators is not modelled, and the latch enters only through its threshold.
+| Parameter | 200 MS/s | 50 MS/s |
+|---|---|---|
+| Track time constant over the range | 287 to 347 ps | same |
+| Largest pedestal | 0.354 LSB | same |
+| Residue of the fitted step response half a period after a step, positions 0 to 3 | 0.198, 0.276, 0.308, 0.269 | 0.112, 0.121, 0.125, 0.115 |
+| SNDR at 127/4096 fs | 36.96 dB | 35.41 dB |
+| SNDR at 1999/4096 fs | 32.27 dB | |
+
+The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. An ideal quantiser read 0.251 LSB on the same ramp in the CI run, against 0.186 LSB for the model, and the bench prints it beside the model's figure, because that row can hardly tell a model from an ideal converter. The model_nyquist bench therefore runs the transistor sine at 63/128 fs beside the model at the same tone and prints both SINADs. Kickback between comparators is not modelled, and the latch enters only through its threshold.
 
 ### 2.2 Near Nyquist
 
-Near Nyquist consecutive samples step by up to 62 LSB, so the sampler and the phases must settle a near full-scale step in every clock, which the ramps and the low-frequency sine never ask for. `make nyquist` runs the whole converter on a 31 LSB, 128-sample sine at 63/128 fs in both modes at every corner and at ss_hot. Table 5 gives its SINAD and the power of the same runs, from the commands of make nyquist (`signoff sim signoff/tahfoldadc.toml sine_nyquist sine_nyquist_50 --corner tt,ss_cold,ff_hot`, and the same two benches with config/ss_hot.toml at ss_hot), run on cells and testbenches equal to those of commit COMMIT. The figure at tt and 200 MS/s is also the row sine_nyquist of Table 1, which CI reads from the model_nyquist bench.
+Near Nyquist consecutive samples step by up to 62 LSB, so the sampler and the phases must settle a near full-scale step in every clock, which the ramps and the low-frequency sine never ask for. `make nyquist` runs the whole converter on a 31 LSB, 128-sample sine at 63/128 fs in both modes at every corner and at ss_hot. Table 5 gives its SINAD and the power of the same runs, from the commands of make nyquist (`signoff sim signoff/tahfoldadc.toml sine_nyquist sine_nyquist_50 --corner tt,ss_cold,ff_hot`, and the same two benches with config/ss_hot.toml at ss_hot), run on cells and testbenches equal to those of commit 7ba39eb. The figure at tt and 200 MS/s is also the row sine_nyquist of Table 1, which CI reads from the model_nyquist bench.
 
 | Corner | SINAD, 200 MS/s | SINAD, 50 MS/s | Power, 200 / 50 MS/s |
 |---|---|---|---|
@@ -102,7 +115,7 @@ The Walden figure of merit P / (2^ENOB fs), with ENOB = (SINAD - 1.76 dB) / 6.02
 
 | Input | 200 MS/s | 50 MS/s |
 |---|---|---|
-| 5/128 fs | FOMLOW pJ a conversion step | not run |
+| 5/128 fs | 1.27 pJ a conversion step | not run |
 | 63/128 fs | 2.34 pJ a conversion step | 1.74 pJ a conversion step |
 
 `make probe` runs the same tone with the encoder left out, and splits the error into its causes (tahfold/probe.py). The sampler figures compare the held node at the strobe with the input pin at the sampling instant, after one fitted delay and with the mean removed (the pedestal), and again with a delay linear in the level. The residue is the part of the step that the phases and the fine preamp outputs still lack at the strobe, by interpolation position. Table 7 gives the probe at 200 MS/s on the same cells (`signoff sim signoff/tahfoldadc.toml probe_200 --corner CORNER` and config/ss_hot.toml at ss_hot). The plan budgets the sampler at 0.3 / 0.4 LSB rms (tt / ss_cold) and the residue at 0.10 of a step. Both budgets stay missed and are listed in signoff/pending.
@@ -122,7 +135,7 @@ The residue was set by the ladder. A step of vin pulls the taps through the gate
 
 ### 2.3 Noise, speed change, overdrive and headroom
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`). The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. Table 8 gives the estimates, referred to vin in uV rms, from `make noise` on commit COMMIT.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`). The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. Table 8 gives the estimates, referred to vin in uV rms, from `make noise` on the cells of commit 7ba39eb.
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -182,7 +195,7 @@ Two commands cover normal use.
     make typical    # both ramps at tt on transistors, with DNL and code histogram
     make test       # builds everything, then runs pytest beside signoff run, whole
 
-`make typical` prints the histogram and DNL of each ramp and copies a plot of them to build/plots/. `make test` ends with the verdicts of `signoff run` on signoff/tahfoldadc.toml and signoff/folding_core.toml. While open items remain in signoff/pending that verdict is SIGNOFF OPEN, which is not a sign-off.
+`make typical` prints the histogram and DNL of each ramp and copies a plot of them to build/plots/. `make test` ends with the verdicts of `signoff run` on signoff/tahfoldadc.toml and signoff/folding_core.toml. signoff/pending lists the project's own open items, which do not change the verdict. A row of the specification listed there while it fails makes the verdict SIGNOFF OPEN, which is not a sign-off.
 
 ## 4 Make targets
 
@@ -221,7 +234,7 @@ The top-level subcircuit tahfoldadc (cells/tahfoldadc.spice) has the ports below
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.71 to 1.89 V |
 | vin | in | input, 0.95 to 1.59 V |
-| vrefh, vrefl | in | ladder ends, 1.59 V and 0.95 V |
+| vrefh, vrefl | in | ladder ends, 1.59 V and 0.95 V, about 0.4 mA through 1.6 kOhm |
 | ibias | in | bias current, 10 uA into the pin |
 | clk | in | sampling clock, 50% duty |
 | speed | in | 1 for 200 MS/s, 0 for 50 MS/s |
@@ -252,7 +265,7 @@ The repository is organised as follows.
 
 ## 7 Sign-off
 
-`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. In the fresh-clone CI run of commit c3b8f60 both configurations ended SIGNOFF PASS, and the whole run took 47.9 min of wall time on 8 cores (305 core-minutes), against the specification's aim of 30 min (listed in signoff/pending). The converter's sign-off runs two jobs a core (design note "CI time with the model and its agreement ramp"). `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
+`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. In the fresh-clone CI run of commit 7ba39eb (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone) both configurations ended SIGNOFF PASS, pytest passed 198 tests, and the whole run took 25.0 min of wall time on 8 cores and 156.5 core-minutes of user and system time (9201.5 s and 186.6 s). The spec check of the converter took 22.0 min and its three faults 2.4 min. The converter's sign-off runs two jobs a core (design note "CI time with the model and its agreement ramp"), every converter testbench runs on one thread (design note "Converter testbenches on one thread"), and each fault reruns one row of one run. `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
 
 The planted faults are listed in the following table. Each is a patch under tests/faults/ that sign-off applies to a copy of the project, and each must make its row fail.
 

@@ -29,7 +29,7 @@ Table 1 lists the ports of the top-level subcircuit tahfoldadc and of the encode
 |---|---|---|
 | vdda, vssa | supply | Analog supply, 1.71 to 1.89 V |
 | vin | in | Input, 0.95 to 1.59 V |
-| vrefh, vrefl | in | Ladder ends, 1.59 V and 0.95 V |
+| vrefh, vrefl | in | Ladder ends, 1.59 V and 0.95 V, about 0.4 mA through 1.6 kOhm |
 | ibias | in | Bias current, 10 uA into the pin |
 | clk | in | Sampling clock, 50% duty |
 | speed | in | 1 for 200 MS/s, 0 for 50 MS/s |
@@ -64,21 +64,25 @@ Table 3 gives each row of the specification.
 | Code reversals, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
 | Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
 | Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | transistors | met |
-| Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 13 |  |  | transistors | met |
-| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.461 |  |  | transistors | met |
-| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.72 |  |  | transistors | met |
+| Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 13.73 |  |  | transistors | met |
+| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.644 |  |  | transistors | met |
+| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.59 |  |  | transistors | met |
 | Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 1 | transistors | met |
-| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1263 to 0.3104 |  |  | extracted | met |
-| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0388 to 0.0398 | 0.0413 to 0.0421 | 0.0388 to 0.04 | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.71 to 36.32 | 35.73 to 36.92 | 33.41 to 35.61 | model | met |
-| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 35.25 to 36.48 | 35.55 to 36.76 | 33.82 to 34.84 | model | met |
-| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 33.34 to 34.76 | 32.93 to 34.09 | 32.16 to 34.3 | model | stretch, met on the schematic (stretch) |
-| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.141 |  |  | model | met |
+| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1418 to 0.2588 |  |  | extracted | met |
+| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0119 to 0.0129 | 0.0116 to 0.0125 | 0.0131 to 0.0144 | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 35.55 to 36.2 | 35.32 to 36.19 | 34.1 to 34.44 | model | met |
+| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 34.33 to 35.34 | 35.33 to 36.28 | 33.5 to 33.98 | model | met |
+| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 31.04 to 32.15 | 29.05 to 29.72 | 32.11 to 33.21 | model | stretch, missed on the schematic (stretch) |
+| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.186 |  |  | model | met |
 | Encoder bench mismatches against the reference |  | at most 0 | 0 |  |  | RTL | met |
 | Unknown encoder outputs after reset |  | at most 0 | 0 |  |  | RTL | met |
 | Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns | 0.0873 |  |  | routed netlist | met |
 | Routing violations after the stock flow |  | at most 0 | 0 |  |  | routed netlist | met |
 | Single fine bubbles that move the code by more than one |  | at most 0 | 0 |  |  | RTL | met |
+| Sigma of the fine zero-crossing positions, no mismatch, extracted core | worst of both | at most 0.35 LSB | 0.1074 |  |  | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s, no mismatch (model) | 200 MS/s | at least 32 dB | 36.96 |  |  | model | met |
+| SINAD difference of model and transistors, 63/128 fs sine at 200 MS/s | 200 MS/s | at most 1.5 dB | 0.58 |  |  | model and transistors | met |
+| SINAD of a 128-sample sine at 63/128 fs, 200 MS/s (transistors) | 200 MS/s | at least 30 dB | 31.34 |  |  | transistors | met |
 
 DNL and power are binding at tt only. SNDR is taken from the real-number model, which reads its parameters from block simulations at the same corner.
 
@@ -89,7 +93,7 @@ The ramps apply 256 samples in steps of 0.25 LSB from 0.125 LSB above VREFL, so 
 | Figure at tt | Value |
 |---|---|
 | Largest DNL, 200 MS/s | 0.25 LSB |
-| Largest INL, 200 MS/s | 0.42 LSB |
+| Largest INL, 200 MS/s | 0.50 LSB |
 | Codes seen, 200 MS/s / 50 MS/s | 64 / 64 |
 
 ![DNL and INL of the 200 MS/s ramp at tt](datasheet_linearity.png)
@@ -124,20 +128,20 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track_hold, sampled noise | 34.8 (0.0035) | 30.7 (0.0031) | 39.6 (0.0040) |
-| One folder, 200 MS/s | 284.0 (0.0284) | 210.8 (0.0211) | 426.7 (0.0427) |
-| One folder, 50 MS/s | 241.2 (0.0241) | 178.6 (0.0179) | 362.5 (0.0362) |
+| Track_hold, sampled noise | 32.7 (0.0033) | 29.0 (0.0029) | 37.1 (0.0037) |
+| One folder, 200 MS/s | 279.7 (0.0280) | 205.3 (0.0205) | 425.9 (0.0426) |
+| One folder, 50 MS/s | 239.2 (0.0239) | 175.7 (0.0176) | 363.1 (0.0363) |
 
 ## 5 Speed change
 
-A change of the speed pin switches the tail currents and the load resistors, and the tail gate lines then settle. The design allows 1 us after a change before codes are valid. The testbench runs the whole converter with the encoder on a slow ramp with a 50 MS/s clock at ss_cold, changes the pin from high to low and back, and counts the cycles from each change to the first code after which every code stays within one code of the ideal code until the next change. Table 6 gives the recovery of run R3.
+A change of the speed pin switches the tail currents and the load resistors, and the tail gate lines then settle. The design allows 1 us after a change before codes are valid. The testbench runs the whole converter with the encoder at ss_cold, with the input held at the centre of code 30, a 5 ns clock at 200 MS/s and a 20 ns clock at 50 MS/s, changes the pin from high to low and back, and counts the cycles from each change to the first code after which every code stays within one code of the ideal code until the next change. Table 6 gives the recovery of run R3.
 
 | Change | Cycles | Time (us) |
 |---|---|---|
 | 200 to 50 MS/s mode | 0 | 0.00 |
 | 50 to 200 MS/s mode | 0 | 0.00 |
 
-Every code stayed within one code of the ideal code through both changes, while the tail gate lines settled. A change with a 200 MS/s clock has not been simulated.
+A slow tail only scales the phases, so the codes alone can hide it. After the change to 200 MS/s the tail gate line nb_fold_x and the phase amplitude (the rms of the 16 phases at each strobe, times the square root of 2) are therefore held to within 1% of their values before the first change, which the converter reached from its 200 MS/s operating point, by 1 us. In run R3 nb_fold_x settled in 324 ns and the phase amplitude in 434 ns.
 
 ## 6 Layout
 
@@ -151,8 +155,13 @@ tahfoldadc is not released while any item below stands. Table 7 lists every row 
 
 | Item | Reason |
 |---|---|
-| crossed_hold_droop | track_hold hold droop at ff, 85 C, 1.71 V: settle_err_50_lsb 0.290 LSB against under 0.06 LSB at the locked corners; the off low-Vt PMOS switch leaks at 0.11 V from its source; a longer or regular-Vt PMOS is not tried yet; the 16-cycle converter runs there keep every code within one of ideal |
-| ci_time | the fresh-clone .ci/run of commit c3b8f60 took 47.9 min of wall time on 8 cores (305 core-minutes), against the specification's aim of 30 min: the six converter ramps and the agreement ramp hold about 150 of the 305 core-minutes, each 21 to 24 min on one thread, so with these ramps the run needs about 40 min even with every core busy; the cuts tried are in the design notes on CI time and on the simulator tolerances |
+| nyquist_ss_cold | sine_nyquist at ss_cold reads 29.00 dB against the aim of 30 dB (tt 31.34, ff_hot 32.34 dB); three recorded attempts: the ladder at a quarter of its resistance, the sampling switch and its clock chain doubled, and six tail sub-units a folder, which lowered the SINAD at tt to 29.67 dB and raised power to 16.03 mW (design notes "Folding core: phase residue at the strobe near Nyquist" and "Sampler error near Nyquist"); the trade that holds it is the folders' level-dependent gate load behind the switch and the phase residue, where a wider switch or a larger hold capacitor raises the pedestal and the droop, and more folder current raises power and the crossing spread |
+| nyquist_ss_hot | sine_nyquist at ss_hot (config/ss_hot.toml) reads 27.57 dB against the aim of 30 dB, after the same three attempts and with the same trade as nyquist_ss_cold |
+| sampler_budget | sampler error after one fixed delay 0.445 LSB rms at tt and 0.623 at ss_cold on the sampler testbench, and 0.527 and 0.686 in the whole converter (probe_200), against 0.3 and 0.4; six attempts on switch, clock chain, hold capacitor and PMOS length in design note "Sampler error near Nyquist"; most of it is the folders' dynamic gate load on the hold node |
+| phase_residue_budget | phase residue at the strobe at the fine preamp outputs, probe_200 at tt: 0.159, 0.212, 0.230 and 0.211 of a step at interpolation positions 0 to 3 (0.126 to 0.183 at the phases), against 0.10; attempts in design note "Folding core: phase residue at the strobe near Nyquist" |
+| latch_decision | with the 3 kOhm source, the strobe wire and the latch's wire estimates the decision at 1 mV takes 325.4 ps at ss_cold and 327.3 ps at ss_hot against 300 ps, and at ff_hot a 1 mV input gives no decision (3 mV decides in 134 ps), the former cells and testbench included; the kick of the latch on the preamp outputs is not common mode and the extracted preamp's outputs are not symmetric (design notes "Latch decision with its source, strobe wire and internal wiring" and "Latch decision at 1 mV fails at ff_hot") |
+| crossed_hold_droop | track_hold hold droop at ff, 85 C, 1.71 V with the doubled switch: settle_err_50_lsb 0.468, hold high with input low -0.448, hold 5 LSB over the range -1.374 and 5 LSB under 1.543 LSB, against under 0.1 LSB at the locked corners; the off low-Vt PMOS leaks with 0.07 to 0.12 V of reverse gate drive; a 0.5 um PMOS cut it to 0.019 LSB but raised the pedestal to 3.47 LSB and the sampler error at ss_cold to 1.22 LSB, and regular-Vt or high-Vt devices do not conduct near 1.0 V at ss_cold (design note "Hold droop of the track_hold at ff, 85 C, 1.71 V") |
+| sndr_200_nyquist_stretch | the model's SNDR at 1999/4096 fs reads 29.05 to 29.72 dB at ss_cold against the stretch limit of 30 dB (31.04 to 32.15 at tt, 32.11 to 33.21 at ff_hot) in the fresh-clone CI run of commit 7ba39eb, now that the model sees the sampler and the phase residue; it follows the transistors' 29.00 dB near Nyquist at ss_cold (nyquist_ss_cold) |
 
 ## 8 Runs
 
@@ -160,6 +169,6 @@ Table 8 names the runs behind the figures. The datasheet is written by `make dat
 
 | Run | Source |
 |---|---|
-| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-21 14:39 UTC, inputs d9c7223b59a2) |
-| R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-21 13:59 UTC) |
-| R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-21 06:54 UTC) |
+| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-21 23:06 UTC, inputs 2acd335453eb) |
+| R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-21 22:21 UTC) |
+| R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-21 22:30 UTC) |
