@@ -6,4 +6,4 @@ The probe testbench (benches/probe.inc) runs the whole converter without the enc
 
 ## 2 Failures
 
-The first version swept vin with a DC analysis after the transient, with the clock held high. Every point needed gmin stepping, because the StrongARM latches evaluate with the clock high and regenerate at each comparator's crossing, and the sweep ran at about 2 s a point, so the range at 2 mV would take about 12 min (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt`, stopped after 155 points). A DC sweep with the clock low took 51 s, but with the sampler off the held node does not follow vin at all: it stayed at 0.883 V from vin = 0.90 V up to 1.38 V. The up-and-down transient takes about 70 s on one thread at tt.
+The first version swept vin with a DC analysis after the transient, with the clock held high. Every point needed gmin stepping, because the StrongARM latches evaluate with the clock high and regenerate at each comparator's crossing, and the sweep ran at about 2 s a point, so the range at 2 mV would take about 12 min (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt`, stopped before the end of the sweep). A DC sweep with the clock low took 51 s, but with the sampler off the held node does not follow vin at all: it stayed at 0.883 V from vin = 0.90 V up to 1.38 V. The up-and-down transient takes about 70 s on one thread at tt.
