@@ -4,12 +4,11 @@
 """Sampler error of a near-Nyquist run, after a fixed and a level-dependent delay."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from tahfold import probe
+from tahfold import measure, probe
 from tahfold.spiceout import SpiceOutputError, read_wrdata
 
 LSB = 0.01
@@ -17,16 +16,6 @@ LSB = 0.01
 
 class SamplerError(RuntimeError):
     """A run too short or too broken to hold the samples asked for."""
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def fit_gain(edges, held, time, signal, low=-200e-12, high=600e-12, step=0.5e-12):
@@ -41,11 +30,11 @@ def fit_gain(edges, held, time, signal, low=-200e-12, high=600e-12, step=0.5e-12
     return best[0], best[2]
 
 
-def analyse(path, period, warmup, vdd, table=None):
+def analyse(path, period, warmup, table=None):
     data = read_wrdata(path, ["v(clk)", "v(vin_s)", "v(vin)", "v(vhold)", "v(clk_latch)"])
     time = data["scale"]
-    falls = crossings(time, data["v(clk)"], vdd / 2, rising=False)
-    strobes = crossings(time, data["v(clk_latch)"], vdd / 2, rising=True)
+    falls = measure.falling_edges(time, data["v(clk)"])
+    strobes = probe.rising_edges(time, data["v(clk_latch)"])
     falls = falls[falls > warmup * period]
     used_falls, used_strobes = [], []
     for edge in falls:
@@ -84,14 +73,12 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata table of the sampler bench")
     parser.add_argument("--period", type=float, required=True, help="clock period (s)")
     parser.add_argument("--warmup", type=int, default=3, help="clock cycles left out")
-    parser.add_argument("--vdd", type=float, default=None, help="supply (default SIGNOFF_VDD or 1.8)")
     parser.add_argument("--csv", default=None, help="per-sample table to write")
     options = parser.parse_args(argv)
 
-    vdd = options.vdd or float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        result = analyse(options.table, options.period, options.warmup, vdd, options.csv)
-    except (SpiceOutputError, SamplerError) as error:
+        result = analyse(options.table, options.period, options.warmup, options.csv)
+    except (SpiceOutputError, SamplerError, measure.MeasurementError, probe.ProbeError) as error:
         print(f"sampler: {error}", file=sys.stderr)
         return 1
     for name, number in result.items():

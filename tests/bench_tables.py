@@ -40,3 +40,14 @@ def table_lines(columns, rows=None):
     lines = [" ".join(f"{name:<15}" for name in names)]
     lines += [" ".join(f"{value: .8e}" for value in row) for row in table]
     return lines
+
+
+def run_main(main, argv, capsys, kind=float):
+    """Exit status, printed figures and error text of a post script's main."""
+    status = main(argv)
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = kind(value)
+    return status, figures, output.err

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from tahfold import measure, overdrive
+from bench_tables import run_main
 from test_ramp import LSB, PERIOD, VREFH, VREFL, write_table
 
 SAMPLES = 128
@@ -29,13 +30,7 @@ def entries():
 
 
 def run(capsys, path, samples=SAMPLES):
-    status = overdrive.main([str(path), "--period", str(PERIOD), "--samples", str(samples)])
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = int(value)
-    return status, figures, output.err
+    return run_main(overdrive.main, [str(path), "--period", str(PERIOD), "--samples", str(samples)], capsys, int)
 
 
 def test_ideal_converter(tmp_path, capsys):

@@ -5,7 +5,7 @@ import pytest
 
 from tahfold import sampler
 from test_probe import DELAY, PEDESTAL, LSB, PERIOD, synthetic_run
-from bench_tables import table_lines
+from bench_tables import run_main, table_lines
 
 NAMES = {"v(vinp)": "v(vin)", "v(xadc.vhold)": "v(vhold)", "v(xadc.clk_latch)": "v(clk_latch)"}
 
@@ -19,13 +19,7 @@ def write_run(path, span=100e-12, rows=None):
 
 
 def run(capsys, path):
-    status = sampler.main([str(path), "--period", str(PERIOD), "--vdd", "1.8"])
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, output.err
+    return run_main(sampler.main, [str(path), "--period", str(PERIOD)], capsys)
 
 
 def test_known_delay_span_and_pedestal(tmp_path, capsys):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bench_tables import DELAY, table_lines
+from bench_tables import DELAY, run_main, table_lines
 from tahfold import measure, speed
 
 VREFL   = 0.95
@@ -108,13 +108,7 @@ def codes_with(bad):
 
 
 def run(capsys, path):
-    status = speed.main([str(path)])
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, output.err
+    return run_main(speed.main, [str(path)], capsys)
 
 
 # ----------------------------------------------------------------------------
