@@ -95,6 +95,17 @@ def test_end_fold_covers_only_end_transitions(tmp_path):
     assert figures["zc_systematic_max_lsb"] == pytest.approx(0.5, abs=0.01)
 
 
+
+@pytest.mark.parametrize("transition", [1, 12, 52, 63])
+def test_end_fold_window_reaches_the_twelfth_transition(tmp_path, transition):
+    errors = np.zeros(63)
+    errors[transition - 1] = 0.5
+    write_sweep(tmp_path / "crossings_200.txt", errors)
+    write_sweep(tmp_path / "crossings_50.txt", errors)
+    figures = crossings.evaluate(tmp_path)
+    assert figures["end_fold_max_lsb"] == pytest.approx(0.5, abs=0.01)
+
+
 def test_slope_halved_is_seen(tmp_path):
     write_sweep(tmp_path / "crossings_200.txt", np.zeros(63), gain=2.0)
     write_sweep(tmp_path / "crossings_50.txt", np.zeros(63), gain=1.0)

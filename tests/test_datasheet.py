@@ -36,15 +36,16 @@ def histogram_text(rows):
     return "\n".join(lines) + "\n"
 
 
-def write_record(record, spectra=False, noise=True):
-    rows = ramp_rows()
+def write_record(record, spectra=False, noise=True, rows=None, missing="0", status="met on the schematic"):
+    rows = rows or ramp_rows()
     put = datasheet.write_record_file
     put(record / "values.csv", RUN, "row,where,value,unit,netlist\n"
-        "missing_codes_200,tt,0.0,,schematic\ncrossing_sigma,tt sample 1,0.2,LSB,configured\n"
-        "crossing_sigma,tt sample 2,0.3,LSB,configured\n")
+        f"missing_codes_200,tt,{missing},,schematic\ncrossing_sigma,tt sample 1,0.25,LSB,configured\n"
+        "crossing_sigma,tt sample 2,0.2,LSB,configured\ncrossing_sigma,tt sample 3,0.3,LSB,configured\n")
     put(record / "table.md", RUN, "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
         "|---|---|---|---|---|---|---|---|\n"
-        "| Missing codes, 200 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |\n", "html")
+        f"| Missing codes, 200 MS/s ramp | at most 0 | {missing} |  | tt | {missing} | {missing} | {status} |\n",
+        "html")
     put(record / "run.csv", RUN, "key,value\nschematic_cells,clock_driver track_hold latch\n")
     for mode in datasheet.MODES:
         put(record / f"ramp_{mode}_codes.csv", RUN, datasheet.csv_text(list(rows[0]), rows))
@@ -173,3 +174,38 @@ def test_speed_figures_come_from_the_post_log(tmp_path):
     assert datasheet.csv_rows(body) == [{"corner": "ss_cold", "recovery_to_50_cycles": "3",
                                          "recovery_to_200_cycles": "17", "invalid_before_change": "0",
                                          "gate_settling_ns": "460", "amplitude_settling_ns": "215.5"}]
+
+
+def results_row(text, about):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {about} |"))
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def test_range_is_smallest_to_largest_sample(tmp_path):
+    write_record(tmp_path / "record")
+    datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
+    row = results_row((tmp_path / "datasheet.md").read_text(),
+                      "Sigma of the fine zero-crossing positions, before trim")
+    assert row[3] == "0.2 to 0.3"
+    assert row[6] == "extracted"
+
+
+def test_failing_row_is_not_met_and_open(tmp_path):
+    write_record(tmp_path / "record", missing="1", status="not met")
+    datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
+    text = (tmp_path / "datasheet.md").read_text()
+    row = results_row(text, "Missing codes, 200 MS/s ramp")
+    assert row[3] == "1"
+    assert row[7] == "not met"
+    assert "| tahfoldadc:spec:missing_codes_200 | not met |" in text
+
+
+def test_negative_inl_reads_its_magnitude(tmp_path):
+    rows = ramp_rows()
+    for row in rows:
+        if row["code"] == 19 and float(row["vin_v"]) > VREFL + 19.6 * LSB:
+            row["code"] = 20
+    assert np.nanmin(datasheet.transition_errors(rows)) == pytest.approx(-0.5, abs=1e-4)
+    write_record(tmp_path / "record", rows=rows)
+    datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
+    assert "| Largest INL, 200 MS/s | 0.50 LSB |" in (tmp_path / "datasheet.md").read_text()

@@ -169,6 +169,15 @@ def test_bits_to_codes_rejects_middle_level():
         measure.bits_to_codes(levels, 0.0, 1.8)
 
 
+
+@pytest.mark.parametrize("level", [0.6, 1.2])
+def test_bits_to_codes_rejects_a_third_of_the_swing(level):
+    levels = np.zeros((6, 3))
+    levels[4, 2] = level
+    with pytest.raises(measure.MeasurementError, match="d4 .* neither low nor high"):
+        measure.bits_to_codes(levels, 0.0, 1.8)
+
+
 def test_bits_to_codes_rejects_flat_outputs():
     with pytest.raises(measure.MeasurementError, match="never toggle"):
         measure.bits_to_codes(np.zeros((6, 3)), 0.0, 0.0)

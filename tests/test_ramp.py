@@ -92,6 +92,21 @@ def test_missing_code(tmp_path, capsys):
     assert values["code_reversals"] == 0
 
 
+
+@pytest.mark.parametrize("end, neighbour", [(0, 1), (63, 62)])
+def test_end_code_never_reached(tmp_path, capsys, end, neighbour):
+    codes = ideal_ramp_codes()
+    codes[codes == end] = neighbour
+    path = write_table(tmp_path / "ramp.txt", codes, ramp_input)
+    histogram = tmp_path / "histogram.csv"
+    status, values, _ = figures(capsys, [str(path), "--period", "5e-9", "--histogram", str(histogram)])
+    assert status == 0
+    assert values["missing_codes"] == 1
+    rows = histogram.read_text().splitlines()[1:]
+    assert [int(row.split(",")[0]) for row in rows] == list(range(64))
+    assert rows[end].split(",")[1] == "0"
+
+
 def test_swapped_output_bits(tmp_path, capsys):
     # Within every group of four codes 0 1 2 3 reads 0 2 1 3: one reversal each
     path = write_table(tmp_path / "ramp.txt", ideal_ramp_codes(), ramp_input, swap=("v(d0)", "v(d1)"))

@@ -155,6 +155,16 @@ def test_error_of_one_code_is_valid(tmp_path, capsys):
     assert figures["recovery_to_50_cycles"] == 0
 
 
+
+def test_error_of_two_codes_is_invalid(tmp_path, capsys):
+    codes = ideal_codes()
+    window = slice(TO_LOW, TO_LOW + 5)
+    codes[window] = np.where(codes[window] <= 61, codes[window] + 2, codes[window] - 2)
+    status, figures, _ = run(capsys, write_table(tmp_path / "speed.txt", codes))
+    assert status == 0
+    assert figures["recovery_to_50_cycles"] == 5
+
+
 def test_error_before_change_is_counted(tmp_path, capsys):
     status, figures, _ = run(capsys, write_table(tmp_path / "speed.txt", codes_with([5, 6])))
     assert status == 0
