@@ -60,6 +60,10 @@ cwnbfx   nb_fold_x vssa 60f
 cwnbp    nb_pre    vssa 80f
 cwnbpx   nb_pre_x  vssa 80f
 cwspeed  speed_b   vssa 80f
+* The reference pins reach both ladder ends and the folder 0 gates on vrefl
+* and vrefh, about 400 um each beside the core.
+cwrefl   vrefl     vssa 40f
+cwrefh   vrefh     vssa 40f
 cwt4  t4 vssa 15f
 cwt8  t8 vssa 15f
 cwt12 t12 vssa 15f
