@@ -11,6 +11,8 @@ tahfoldadc noise estimate: .noise of the track_hold in track mode and of one fol
 *                        larger of the two modes
 *   folder_noise_NN_uv   differential output of folder 1 (phase 4) at its
 *                        crossing on tap 36, over its low-frequency gain
+*   th_hold_pf           hold-node capacitance with the switch on, 200 MS/s
+*   th_ktc_uv            kT/C of th_hold_pf, to set beside th_noise_uv
 * Hand runs only: sign-off drops the lines below and supplies its own.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ladder.spice
@@ -57,6 +59,9 @@ xclock  vdda vssa clk clk_th clk_thb clk_latch clock_driver
 
 vinth   vin_th   0        dc {vin_level} ac 1
 xsample vdda vssa vin_th clk_th clk_thb hold track_hold
+
+* Probe current for the hold node's admittance, silent in .noise
+ihold   0        hold     dc 0 ac 1
 
 * Next stage: folding core and the three coarse preamps on the hold node.
 * The fine preamps load the phases and not the hold node, so they are left
@@ -132,6 +137,7 @@ let poly_ohm = v(poly_b) / 10u
 let kelvin = v(celsius) + 273.15
 let expected = sqrt(4 * 1.380649e-23 * kelvin * poly_ohm)
 set poly_expected = "$&expected"
+set kelvin = "$&kelvin"
 noise v(poly_b) vpoly dec 10 1k 10k
 setplot previous
 let poly_ratio = onoise_spectrum[0] / $poly_expected
@@ -144,6 +150,18 @@ set total = "$&onoise_total"
 setplot previous
 let th_200 = 1e6 * $total / (onoise_spectrum[0] / inoise_spectrum[0])
 set th_200 = "$&th_200"
+
+* Hold-node capacitance in track mode from Y = G + j w C at 10 MHz, far
+* below the switch pole, and the kT/C that it gives. It counts the switch
+* channel, the dummies, the junctions and the folder and coarse preamp
+* gates beside the MIM capacitor, which kT/C of the MIM alone leaves out.
+alter @vinth[acmag] = 0
+ac lin 1 10meg 10meg
+let th_hold_pf = 1e12 * imag(1 / v(hold)) / (2 * pi * 10e6)
+let th_ktc_uv = 1e6 * sqrt(1.380649e-23 * $kelvin / (1e-12 * th_hold_pf))
+set th_hold_pf = "$&th_hold_pf"
+set th_ktc_uv = "$&th_ktc_uv"
+alter @vinth[acmag] = 1
 
 noise v(ph4p, ph4n) vinf dec 10 10k 100g
 set total = "$&onoise_total"
@@ -172,9 +190,11 @@ if $th_50 > $th_200
 end
 let folder_noise_200_uv = $folder_200
 let folder_noise_50_uv = $folder_50
+let th_hold_pf = $th_hold_pf
+let th_ktc_uv = $th_ktc_uv
 echo "poly resistor noise over 4kTR: $poly_ratio"
 if $poly_ratio > 0.98 & $poly_ratio < 1.02
-  print th_noise_uv folder_noise_200_uv folder_noise_50_uv
+  print th_noise_uv folder_noise_200_uv folder_noise_50_uv th_hold_pf th_ktc_uv
 else
   echo "noise: poly resistors are not noisy in .noise, no estimate printed"
 end

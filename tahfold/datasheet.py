@@ -41,7 +41,7 @@ CORNERS     = ["tt", "ss_cold", "ff_hot"]
 MODES       = {"200": 5e-9, "50": 20e-9}
 RAMP_CODES  = 256
 LSB_UV      = 10000.0
-NOISE_NAMES = ["th_noise_uv", "folder_noise_200_uv", "folder_noise_50_uv"]
+NOISE_NAMES = ["th_noise_uv", "th_ktc_uv", "th_hold_pf", "folder_noise_200_uv", "folder_noise_50_uv"]
 SPEED_NAMES = ["recovery_to_50_cycles", "recovery_to_200_cycles", "invalid_before_change",
                "gate_settling_ns", "amplitude_settling_ns"]
 SPEED_CLOCK = {"recovery_to_50_cycles": 20e-9, "recovery_to_200_cycles": 5e-9}
@@ -661,18 +661,23 @@ def noise_section(data, tables):
     corners = [corner for corner in CORNERS if corner in rows]
     labels = {
         "th_noise_uv": "Track_hold, sampled noise",
+        "th_ktc_uv": "kT/C of the hold node",
         "folder_noise_200_uv": "One folder, 200 MS/s",
         "folder_noise_50_uv": "One folder, 50 MS/s",
     }
     body = []
-    for name in NOISE_NAMES:
+    for name in (n for n in NOISE_NAMES if n in labels):
         body.append([labels[name]] + [f"{float(rows[corner][name]):.1f} ({float(rows[corner][name]) / LSB_UV:.4f})"
                                       for corner in corners])
+    hold = ", ".join(f"{float(rows[corner]['th_hold_pf']):.2f} pF at {corner}" for corner in corners)
     text += [
         "ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are "
         "estimates from a small-signal .noise analysis at one operating point. The track_hold figure is the "
         "noise on the hold node with the switch on and the input pin driven from a zero-impedance source, "
-        "integrated from 10 kHz to 100 GHz, which the falling clk edge samples. The folder figure is the "
+        "integrated from 10 kHz to 100 GHz, which the falling clk edge samples. It is kT/C of the whole hold "
+        f"node, whose capacitance in track mode is {hold}, taken from the node's admittance at 10 MHz. That "
+        "is more than twice the 1.6 pF MIM capacitor, because the switch channel, the dummies, their junctions "
+        "and the folder and coarse preamp gates add to it. The folder figure is the "
         "output noise of folder 1 (phase 4) at its crossing on tap 36, integrated over the same band and "
         f"divided by its low-frequency gain from vin. Table {tables.next()} gives the estimates of run R2 in uV rms referred "
         "to vin, with LSB in parentheses.",

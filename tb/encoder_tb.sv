@@ -67,6 +67,17 @@ module encoder_tb;
     return bits;
   endfunction
 
+  // A bubble with two unchanged phases on each side is voted out exactly.
+  // Nearer the transition the vote can move the code by one.
+  function automatic int bubble_tolerance(input logic [15:0] bits, input int p);
+    logic [31:0] ring;
+    ring = {~bits, bits};
+    for (int k = -2; k <= 2; k++)
+      if (ring[(p + k + 32) % 32] != ring[p])
+        return 1;
+    return 0;
+  endfunction
+
   function automatic int clamp(input int c);
     return c < 0 ? 0 : (c > 63 ? 63 : c);
   endfunction
@@ -214,14 +225,14 @@ module encoder_tb;
     for (int c = -4; c <= 67; c++)
       for (int p = 0; p < 16; p++)
         apply(fine_at(c, -1, 0, 0) ^ (16'd1 << p), coarse_at(c, 0, 0, 0),
-              c, 1, BUBBLE, 1'b0, 1'b0);
+              c, bubble_tolerance(fine_at(c, -1, 0, 0), p), BUBBLE, 1'b0, 1'b0);
 
     // A bubble leaves 7 LSB of the coarse margin
     for (int error = -7; error <= 7; error += 14)
       for (int c = -4; c <= 67; c++)
         for (int p = 0; p < 16; p++)
           apply(fine_at(c, -1, 0, 0) ^ (16'd1 << p), coarse_at(c, error, error, error),
-                c, 1, BUBBLE, 1'b0, 1'b0);
+                c, bubble_tolerance(fine_at(c, -1, 0, 0), p), BUBBLE, 1'b0, 1'b0);
 
     // Rising ramps with one crossing moved by up to 2 LSB
     for (int p = 0; p < 16; p++)

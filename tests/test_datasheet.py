@@ -59,7 +59,8 @@ def write_record(record, spectra=False, noise=True, rows=None, missing="0", stat
                                                                              for b in range(2048)))
     if noise:
         put(record / "noise.csv", "signoff sim run noise (synthetic)",
-            "corner,th_noise_uv,folder_noise_200_uv,folder_noise_50_uv\ntt,35.00,280.00,240.00\n")
+            "corner,th_noise_uv,th_ktc_uv,th_hold_pf,folder_noise_200_uv,folder_noise_50_uv\n"
+            "tt,35.00,35.50,3.30,280.00,240.00\n")
 
 
 # ----------------------------------------------------------------------------

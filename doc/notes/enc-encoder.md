@@ -4,18 +4,20 @@
 
 The encoder (rtl/encoder.sv) turns the 16 fine comparator outputs and the 3 coarse comparator outputs into the 6-bit code d. Both inputs are registered on the falling clock edge, in the middle of the window in which the comparators' SR latches hold their decisions. The code is registered on the next falling edge, so the latency is 2 falling edges.
 
-The fine outputs form a cyclic thermometer code of 32 states. Read as a ring, fine[0..15] followed by their inverses, every state holds one run of 16 ones. A majority vote of each bit with its two ring neighbours removes an isolated bubble before the ones are counted. Across the fine[15]/fine[0] seam the neighbour enters inverted, because the ring closes with a sign flip there.
+The fine outputs form a cyclic thermometer code of 32 states. Read as a ring, fine[0..15] followed by their inverses, every state holds one run of 16 ones. A majority vote of each bit with its two ring neighbours removes an isolated bubble before the position is found. Across the fine[15]/fine[0] seam the neighbour enters inverted, because the ring closes with a sign flip there.
 
-The position m (0 to 31) within a 32-LSB period follows from the count of ones after the vote. The voted fine[0] selects the half, as the following table shows.
+The position m (0 to 31) within a 32-LSB period follows from the voted bits. The voted fine[0] selects the half, and in the falling half the voted bits are inverted, so that in both halves the bits form a thermometer that fills from bit 0 upward (the level vector). Bit 4 of m is the inverted voted fine[0], and bits 3 to 0 are found by a binary search on the level vector: bit 3 is level[8], bit 2 is level[8 m3 + 4], and so on down to bit 0. The search replaced a count of the ones, because the 16-input adder of that count missed 200 MHz at the slow corner.
 
 | Voted fine[0] | Half | Position m |
 |---|---|---|
-| 1 | rising | ones - 1 (0 to 15) |
-| 0 | falling | 31 - ones (16 to 31) |
+| 1 | rising | top of the level thermometer (0 to 15) |
+| 0 | falling | 16 + top of the level thermometer (16 to 31) |
 
 The fold f (0 to 3) is the number of coarse outputs that are high. Bit synchronisation takes the fold parity from m (m < 16 is an even fold). Where the coarse parity disagrees, f moves by one toward the half of the fold that m names: down by one when m mod 16 is 8 or more, up by one otherwise. The code is 16 f + (m mod 16). A fold of -1 gives code 0 and a fold of 4 gives code 63.
 
 A coarse threshold can therefore be off by up to 8 LSB. A single fine bubble uses 1 LSB of that margin, so 7 LSB of coarse error are corrected in the presence of a bubble.
+
+A single bubble gives the exact code when the two phases on each side of it hold its value, that is, when at least two unchanged phases lie between the bubble and the transition of the thermometer. Nearer the transition the vote of a neighbour includes the flipped bit, and the transition can move by one phase, so the code can be off by one.
 
 ## 2 Ports
 
@@ -90,11 +92,11 @@ The checked cases and their results from that run are listed in the following ta
 | codes | 99 | 0 | Every code from -8 to 71 and a stream of steps |
 | frozen | 6 | 0 | m = 29 to 31 with coarse 000, m = 0 to 2 with coarse 111 |
 | coarse | 4896 | 0 | Codes -4 to 67, each coarse threshold and all three off by -8 to +8 LSB |
-| bubble | 3456 | 0 | One flipped fine bit at every phase and code, alone and with all coarse thresholds off by ±7 LSB, output within 1 code |
+| bubble | 3456 | 0 | One flipped fine bit at every phase and code, alone and with all coarse thresholds off by ±7 LSB; the exact code where two unchanged phases separate the bubble from the transition, otherwise within 1 code |
 | shift | 18720 | 0 | Rising ramps with one crossing of one phase moved by ±1 or ±2 LSB, output within 1 code |
 | reversal | 18460 | 0 | Steps of those ramps, no code below the previous one |
 | latency | 1 | 0 | A single code appears after exactly 2 falling edges |
 
-The run ended with failures = 0 and unknown_outputs = 0. Without the majority vote (a copy of the encoder with voted = fine_q) the same testbench counts 174 failures: 162 bubbles, 6 shifted crossings and 6 reversals. Among them code 17 with fine[0] still high reads 14.
+The run ended with failures = 0 and unknown_outputs = 0. Without the majority vote (a copy of the encoder with voted[p] = ring[p+1], that is, the registered bit itself) the same testbench counts 594 bubble failures. A rule that asked for the exact code with only one unchanged phase on each side of the bubble gives bubble failures on the encoder as built, which is the one-phase move that the vote allows near the transition.
 
-A netlist mapped onto sky130_fd_sc_hd by Yosys and ABC (156 cells, 25 flip-flops) passes the same testbench with the PDK's functional cell models. This run used no timing. Timing at 200 MHz is left to the encoder flow and was not run here.
+Timing at 200 MHz is checked by the encoder flow (flow/run_encoder.sh), whose figures are given in the design note "Encoder flow at the cold slow corner".
