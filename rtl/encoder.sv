@@ -11,11 +11,11 @@ module encoder (
   output logic [5:0]  d
 );
 
-  logic [15:0] fine_q;
-  logic [2:0]  coarse_q;
   logic [17:0] ring;
   logic [15:0] voted;
+  logic [15:0] voted_q;
   logic [15:0] level;
+  logic [2:0]  coarse_q;
   logic [4:0]  position;
   logic [1:0]  fold;
   logic [1:0]  fold_sync;
@@ -26,30 +26,32 @@ module encoder (
   logic [5:0]  code;
 
   // --------------------------------------------------------------------------
-  // Input register
-  // --------------------------------------------------------------------------
-  // The comparators' SR latches change on the rising edge, so both registers
-  // sample on the falling edge in the middle of the stable window.
-  always_ff @(negedge clk) begin
-    if (!rst_n) begin
-      fine_q   <= '0;
-      coarse_q <= '0;
-    end else begin
-      fine_q   <= fine;
-      coarse_q <= coarse;
-    end
-  end
-
-  // --------------------------------------------------------------------------
   // Bubble filter
   // --------------------------------------------------------------------------
   // The 16 phases form a ring that closes with a sign flip, so the neighbours
   // across the fine[15]/fine[0] seam enter the vote inverted. Without the vote
   // a late fine[0] flips the half and moves the code by three.
-  assign ring = {~fine_q[0], fine_q, ~fine_q[15]};
+  assign ring = {~fine[0], fine, ~fine[15]};
 
   for (genvar p = 0; p < 16; p++) begin : g_vote
     assign voted[p] = (ring[p] & ring[p+1]) | (ring[p+1] & ring[p+2]) | (ring[p] & ring[p+2]);
+  end
+
+  // --------------------------------------------------------------------------
+  // Input register
+  // --------------------------------------------------------------------------
+  // The comparators' SR latches change on the rising edge, so the registers
+  // sample on the falling edge in the middle of the stable window. The vote
+  // runs in the first half of that window, ahead of the register, because
+  // behind it the path to d left no setup slack at the cold slow corner.
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      voted_q  <= '0;
+      coarse_q <= '0;
+    end else begin
+      voted_q  <= voted;
+      coarse_q <= coarse;
+    end
   end
 
   // --------------------------------------------------------------------------
@@ -59,9 +61,9 @@ module encoder (
   // from voted[0] upward in the upper half, so level is a thermometer that
   // starts at level[0] in both. Its top is found by a binary search over
   // the levels, because a 16-input adder missed 200 MHz at the slow corner.
-  assign level = voted[0] ? voted : ~voted;
+  assign level = voted_q[0] ? voted_q : ~voted_q;
 
-  assign position[4] = ~voted[0];
+  assign position[4] = ~voted_q[0];
   assign position[3] = level[8];
   assign position[2] = level[{position[3], 3'b100}];
   assign position[1] = level[{position[3:2], 2'b10}];
