@@ -78,6 +78,7 @@ layout:
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/preamp.py
 	$(PYTHON) layout/track_hold.py
+	$(PYTHON) layout/clock_driver.py
 
 pex: layout
 	$(SIGNOFF) sim $(CORE) crossings --corner tt --samples 20 -j 2 --out build/pex
