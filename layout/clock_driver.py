@@ -21,7 +21,7 @@ COLUMNS = [("xi1n", "xi1p", 1), ("xi2n", "xi2p", 1), ("xl1n", "xl1p", 1), ("xl2n
            ("xd1n", "xd1p", 1), ("xd2n", "xd2p", 1), ("xg1n", "xg1p", 1), ("xg2n", "xg2p", 1),
            ("xt1n", "xt1p", 2), ("xt2n", "xt2p", 2), ("xt3n", "xt3p", 6), ("xpgn", "xpgp", 2),
            ("xt4n", "xt4p", 8)]
-GAP       = 1.00
+GAP       = 0.60
 ROW_CLEAR = 0.60
 SPACE     = 0.40
 RAIL      = 1.00

@@ -130,7 +130,7 @@ def main():
 
     channel, y = stack(CHANNEL, n_top + ROW_CLEAR, HOLD_SPACE)
 
-    # PMOS groups top-aligned, so that gates and rings line up
+    # PMOS units top-aligned, so that gates and rings line up
     p_y = y + ROW_CLEAR
     p_pins = []
     p_facing = facing(P_ORDER)
@@ -146,7 +146,7 @@ def main():
     row_right = max(p_right, row_x + (len(n_order) - 1) * n_pitch + nmos.width)
     p_top = p_y + pmos.height
     rect(top, NWELL, row_x, p_y, p_right, p_top)
-    upper, height = stack(UPPER, p_top + ROW_CLEAR)
+    upper, _ = stack(UPPER, p_top + ROW_CLEAR)
 
     tracks = {}
     for name, centre, width in bottom + upper:
@@ -201,7 +201,7 @@ def main():
     rect(top, MET3, 0.0, vin_y - HOLD / 2, max(reach["vin"]) + 0.25, vin_y + HOLD / 2)
     units.label(top, "vin", MET3, 0.0, vin_y - HOLD / 2, 1.0, vin_y + HOLD / 2)
 
-    # Hold capacitor beside the rows, its top plate level with vout
+    # Hold capacitor beside the rows, its top plate fed level with the channel
     mim = drawn[keys["xch"]]
     mim_x = drop_x + MIM_GAP
     mim_y = max(tracks["vssa"][0][0] + RAIL / 2 + 0.5, vin_y - mim.height / 2)
