@@ -24,13 +24,14 @@ xl2p    clk_latch  lb  vdda  vdda  sky130_fd_pr__pfet_01v8  w=48  l=0.15  ad=13.
 * ----------------------------------------------------------------------------
 * Retrack delay line
 * ----------------------------------------------------------------------------
-* Long-channel inverters set the 0.4 ns from strobe to retrack. They are
-* twice their first width because the track window gate doubled, and at the
-* first width the retrack came 140 ps late at tt.
-xd1n    d1    ck    vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xd1p    d1    ck    vdda  vdda  sky130_fd_pr__pfet_01v8  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xd2n    dly   d1    vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xd2p    dly   d1    vdda  vdda  sky130_fd_pr__pfet_01v8  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* Long-channel inverters set the 0.4 ns from strobe to retrack. Their
+* widths are set on the drawn block, whose extracted strips and wiring load
+* these small nets most: at 1 and 2 um the drawn retrack came at 540 ps at
+* tt, and at 2.2 and 4.4 um it comes at 394 ps.
+xd1n    d1    ck    vssa  vssa  sky130_fd_pr__nfet_01v8  w=2.2  l=0.35  ad=0.638 as=0.638 pd=4.98   ps=4.98
+xd1p    d1    ck    vdda  vdda  sky130_fd_pr__pfet_01v8  w=4.4  l=0.35  ad=1.276 as=1.276 pd=9.38   ps=9.38
+xd2n    dly   d1    vssa  vssa  sky130_fd_pr__nfet_01v8  w=2.2  l=0.35  ad=0.638 as=0.638 pd=4.98   ps=4.98
+xd2p    dly   d1    vdda  vdda  sky130_fd_pr__pfet_01v8  w=4.4  l=0.35  ad=1.276 as=1.276 pd=9.38   ps=9.38
 
 * ----------------------------------------------------------------------------
 * Track window gate

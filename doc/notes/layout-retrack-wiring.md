@@ -31,8 +31,24 @@ The table below lists the layout attempts, with the figures of `signoff sim sign
 | Both rows turned toward one channel, 1.0 um between units | 95.0 x 36.7 um | 540.3 / 669.6 / 463.8 | 5.5, 6.3 fF |
 | Same, 0.6 um between units | 83.4 x 36.7 um | 540.0 / 669.4 / 463.5 | 5.5, 6.3 fF |
 
-The last attempt shortened every track by about 12% and moved the delay by under 1 ps, so what remains lies in the units themselves: the strips and gate contacts of the kit's cells, which the extraction counts on top of the junction areas of the schematic.
+The third attempt shortened every track by about 12% and moved the delay by under 1 ps, so what remains lies in the units themselves: the strips and gate contacts of the kit's cells, which the extraction counts on top of the junction areas of the schematic. The layout cannot recover the retrack, so the fourth attempt changed the circuit. Both delay-line inverters were widened from 1 and 2 um to 2.2 and 4.4 um, which brings the drawn retrack back to the schematic's former timing. The table below gives the figures of `signoff sim signoff/clock_driver.toml clock_driver_block --corner tt,ss_cold,ff_hot` for each size, drawn and with `--schematic`.
+
+| Attempt | retrack_delay_ps drawn, tt / ss_cold / ff_hot | Same, schematic | strobe_delay_ps drawn, tt |
+|---|---|---|---|
+| Third drawing, delay line 1 and 2 um | 540.0 / 669.4 / 463.5 | 397.2 / 484.2 / 344.4 | 248.8 |
+| Delay line 2 and 4 um | 406.6 / 488.4 / 359.2 | not run | not run |
+| Delay line 2.2 and 4.4 um | 393.7 / 471.4 / 349.1 | 302.8 / 355.3 / 272.4 | 256.9 |
+
+The wider delay line loads ck a little more, so the strobe comes 8 ps later at tt. `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt,ss_cold` and `signoff sim config/ss_hot.toml latch_decision --corner ss_hot`, with both blocks drawn, then gave the figures below. The margin is the time from the latch's decision to the retrack.
+
+| Corner | decision_ps | retrack_delay_ps | retrack_margin_ps |
+|---|---|---|---|
+| tt | 262.0 | 387.2 | 125.2 |
+| ss_cold | 325.6 | 473.5 | 147.8 |
+| ss_hot | 327.5 | 482.1 | 154.6 |
+
+With the 1 and 2 um delay line the same runs gave margins of 271.0 ps at tt and 345.8 ps at ss_cold, so the track window was 140 to 190 ps shorter than intended.
 
 ## 4 Status
 
-The row is listed in signoff/pending. The circuit was not changed. Bringing the retrack back to 400 ps means resizing the delay line against the extracted load, and a shorter retrack must be shown against the latch decision at ss_cold and ss_hot by latch_decision, which runs the drawn latch of another work item.
+The row is still missed at ss_cold, by 71 ps, as the schematic of the former sizes missed it by 84 ps. It is listed in signoff/pending. The schematic of the clock_driver now retracks earlier than the drawn block (302.8 ps at tt), so testbenches that take the clock_driver from its schematic, such as the track_hold's own, track about 90 ps longer than the converter does.

@@ -22,9 +22,11 @@ layout/clock_driver.py draws the clock_driver in 83.4 x 36.7 um as 30 columns, o
 
 The tracks are assigned by hand in the script. clk_latch, clk_th and clk_thb run on 1.5 um metal3 and the rails on 1 um. clk, vdda and vssa have metal4 ports at the left end, and the three outputs have metal4 ports over their own drivers.
 
+The layout forced one change to the circuit. The extracted load of the drawn units made the long-channel delay line slow, and the retrack came 140 ps late at tt, so both delay-line inverters were widened from 1 and 2 um to 2.2 and 4.4 um (design note "Clock driver layout: retrack delay after extraction").
+
 ## 3 Checks
 
-`signoff run signoff/track_hold.toml` and `signoff run signoff/clock_driver.toml` passed lock, DRC (KLayout and Magic), LVS and pex, and ended OPEN on the one row of each, which is listed in signoff/pending. pex reported 513.5 fF of wiring capacitance in the track_hold and 492.0 fF in the clock_driver, with areas of 4716 and 3064 um2.
+`signoff run signoff/track_hold.toml` and `signoff run signoff/clock_driver.toml` passed lock, DRC (KLayout and Magic), LVS and pex, and ended OPEN on the one row of each, which is listed in signoff/pending. pex reported 513.5 fF of wiring capacitance in the track_hold and 493.8 fF in the clock_driver, with areas of 4716 and 3064 um2.
 
 ## 4 Rows per corner
 
@@ -32,26 +34,26 @@ The figures below are from `signoff sim signoff/track_hold.toml track_hold_block
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| settle_err_200_lsb (row settling_200) | 0.3 LSB | 1.148 | 1.199 | 1.220 | extracted |
-| same | | 0.007 | 0.064 | 0.002 | schematic |
-| settle_err_before_step_lsb | | 0.021 | 0.181 | 0.004 | extracted |
-| feedthrough_pct | | 1.88 | 1.70 | 2.03 | extracted |
-| track_tau_ps | | 291.1 | 298.1 | 268.1 | extracted |
-| same | | 257.6 | 263.7 | 237.5 | schematic |
-| pedestal_max_lsb | | 0.798 | 0.422 | 1.350 | extracted |
-| same | | 0.749 | 0.392 | 1.407 | schematic |
-| pedestal_spread_lsb | | 0.761 | 0.362 | 0.979 | extracted |
-| same | | 0.852 | 0.444 | 1.070 | schematic |
-| retrack_delay_ps (row retrack_delay) | 400 ps | 540.0 | 669.4 | 463.5 | extracted |
-| same | | 397.2 | 484.2 | 344.4 | schematic |
-| strobe_delay_ps | | 248.8 | 316.0 | 212.4 | extracted |
-| same | | 204.3 | 258.8 | 175.3 | schematic |
-| sample_delay_ps | | 402.3 | 507.0 | 345.9 | extracted |
-| same | | 323.0 | 402.3 | 280.9 | schematic |
-| strobe_edge_ps | | 120.0 | 164.2 | 98.8 | extracted |
-| same | | 111.3 | 154.1 | 90.2 | schematic |
+| settle_err_200_lsb (row settling_200) | 0.3 LSB | 1.142 | 1.159 | 1.219 | extracted |
+| same | | 0.005 | 0.043 | 0.002 | schematic |
+| settle_err_before_step_lsb | | 0.014 | 0.179 | 0.003 | extracted |
+| feedthrough_pct | | 1.88 | 1.63 | 2.03 | extracted |
+| track_tau_ps | | 290.8 | 298.0 | 268.3 | extracted |
+| same | | 257.5 | 263.7 | 237.8 | schematic |
+| pedestal_max_lsb | | 0.792 | 0.423 | 1.358 | extracted |
+| same | | 0.757 | 0.401 | 1.406 | schematic |
+| pedestal_spread_lsb | | 0.764 | 0.362 | 0.983 | extracted |
+| same | | 0.855 | 0.454 | 1.067 | schematic |
+| retrack_delay_ps (row retrack_delay) | 400 ps | 393.7 | 471.4 | 349.1 | extracted |
+| same | | 302.8 | 355.3 | 272.4 | schematic |
+| strobe_delay_ps | | 256.9 | 326.6 | 219.3 | extracted |
+| same | | 212.2 | 269.0 | 182.0 | schematic |
+| sample_delay_ps | | 408.0 | 513.5 | 351.0 | extracted |
+| same | | 328.4 | 408.5 | 285.8 | schematic |
+| strobe_edge_ps | | 120.3 | 164.4 | 99.1 | extracted |
+| same | | 111.5 | 154.2 | 90.5 | schematic |
 
-Both rows are missed once drawn. The settling row fails on the hold feedthrough (design note "Track-and-hold layout: input feedthrough in the hold") and the retrack row on the load that the extraction adds to the delay line (design note "Clock driver layout: retrack delay after extraction"). The retrack row already misses at ss_cold on the schematic.
+Both rows are missed once drawn. The settling row fails at every corner on the hold feedthrough (design note "Track-and-hold layout: input feedthrough in the hold"). The retrack row fails at ss_cold only, as it did on the schematic of the former delay line (design note "Clock driver layout: retrack delay after extraction"). The track_hold testbench takes the clock_driver from its schematic, which now retracks about 90 ps earlier than the drawn block.
 
 ## 5 Wiring capacitance
 
@@ -63,7 +65,7 @@ The table below gives the largest couplings of the extracted netlists (build/ext
 | clk_th to vout | 13.2 fF |
 | clk_thb to vout | 11.0 fF |
 | clk_thb, clk_th, ptg, pt, ptb, each in all | 72.7, 54.8, 44.0, 43.0, 37.6 fF |
-| d1, dly (delay line), each in all | 5.5, 6.3 fF |
+| d1, dly (delay line), each in all | 6.6, 7.2 fF |
 
 Magic also counts the junction of the vout diffusion twice where a dummy's drain and source are one net. One dummy unit of each type carries the whole node's area as its source (as = 200.68 um2 for the PMOS and 81.2 um2 for the NMOS), while every unit also keeps its own drain area. A hand run of the extracted testbench at tt with those two areas set to the unit's own gave track_tau_ps 274.9, feedthrough_pct 2.01 and pedestal_max_lsb 0.919, so the double count adds about 16 ps to the time constant and lowers the pedestal and feedthrough by about 7%.
 
