@@ -71,28 +71,28 @@ Magic also counts the junction of the vout diffusion twice where a dummy's drain
 
 ## 6 Converter testbenches
 
-The converter's sampler and track_hold testbenches were run at tt with both blocks drawn, and compared with runs from the schematics. The sampler testbench was also run with the folding core, ladder, bias and preamp drawn but the track_hold and clock_driver from their schematics, from build/scratch/tahfold_prev.toml, a copy of signoff/tahfoldadc.toml without the two new layout keys. The table below gives the figures of `signoff sim CONFIG sampler --corner tt --samples 0`.
+The converter's sampler and track_hold testbenches were run at tt with both blocks drawn, and compared with runs from the schematics. The sampler testbench was also run with the folding core, ladder, bias and preamp drawn but the track_hold and clock_driver from their schematics, from a copy of signoff/tahfoldadc.toml without the two new layout keys, before the delay line was widened. The table below gives the figures of `signoff sim CONFIG sampler --corner tt --samples 0`, with `--schematic` where the table says so.
 
-| Figure at tt | All schematic (`--schematic`) | Core, ladder, bias, preamp drawn | All drawn |
-|---|---|---|---|
-| sampler_error_rms_lsb | 0.423 | 0.462 | 0.479 |
-| sampler_delay_ps | 239.0 | 239.7 | 320.1 |
-| sampler_pedestal_lsb | -0.124 | -0.092 | -1.149 |
-| sampler_delay_span_ps | 44.8 | 44.8 | -6.4 |
-| sampler_level_rms_lsb | 0.256 | 0.268 | 0.443 |
+| Run at tt | sampler_error_rms_lsb | sampler_delay_ps | sampler_pedestal_lsb | sampler_delay_span_ps | sampler_level_rms_lsb |
+|---|---|---|---|---|---|
+| All schematic, delay line 1 and 2 um | 0.423 | 239.0 | -0.124 | 44.8 | 0.256 |
+| Core, ladder, bias, preamp drawn, delay line 1 and 2 um | 0.462 | 239.7 | -0.092 | 44.8 | 0.268 |
+| All drawn, delay line 1 and 2 um | 0.479 | 320.1 | -1.149 | -6.4 | 0.443 |
+| All schematic, delay line 2.2 and 4.4 um | 0.425 | 243.8 | -0.140 | 44.8 | 0.260 |
+| All drawn, delay line 2.2 and 4.4 um | 0.484 | 326.4 | -1.239 | -6.4 | 0.449 |
 
-The next table gives the figures of `signoff sim signoff/tahfoldadc.toml track_hold --corner tt`, with and without `--schematic`.
+The next table gives the figures of `signoff sim signoff/tahfoldadc.toml track_hold --corner tt`, with and without `--schematic`, on the final cells.
 
 | Figure at tt | Schematic | Drawn |
 |---|---|---|
 | ron_max_ohm | 25.37 | 25.40 |
-| settle_err_200_lsb | 0.007 | 1.159 |
-| settle_err_50_lsb | 0.069 | 1.137 |
-| droop_high_in_low_50_lsb | -0.027 | -1.096 |
-| droop_over_range_50_lsb | 0.007 | -1.343 |
-| droop_under_range_50_lsb | -0.093 | 1.448 |
-| track_tau_ps | 257.6 | 290.8 |
-| pedestal_max_lsb | 0.749 | 0.819 |
-| pedestal_spread_lsb | 0.852 | 0.838 |
+| settle_err_200_lsb | 0.005 | 1.146 |
+| settle_err_50_lsb | 0.064 | 1.144 |
+| droop_high_in_low_50_lsb | 0.031 | -1.098 |
+| droop_over_range_50_lsb | 0.007 | -1.371 |
+| droop_under_range_50_lsb | -0.058 | 1.449 |
+| track_tau_ps | 257.5 | 291.3 |
+| pedestal_max_lsb | 0.757 | 0.817 |
+| pedestal_spread_lsb | 0.855 | 0.839 |
 
-The drawn blocks move the sampler error by 0.017 LSB rms, from 0.462 to 0.479 LSB, against a budget of 0.3 LSB at tt that the schematic already missed. The sampling instant comes 80 ps later, which matches the clock_driver's own sample delay (323.0 ps on the schematic, 402.3 ps drawn). The pedestal of the sampler testbench moves by about 1.06 LSB and its level-dependent part grows from 0.27 to 0.44 LSB. The static pedestals of the track_hold testbench move by under 0.1 LSB, so the larger share comes with the moving input, through the 1.9% hold feedthrough of design note "Track-and-hold layout: input feedthrough in the hold". That split was not measured further. The feedthrough also sets the settling and droop figures of the track_hold testbench, whose input steps fall in the hold.
+Drawing the track_hold and the clock_driver moves the sampler error from 0.462 to 0.484 LSB rms, against a budget of 0.3 LSB at tt that the schematic already missed. The sampling instant comes 83 ps later, which follows the clock_driver's own sample delay (328.4 ps on the schematic, 408.0 ps drawn). The pedestal of the sampler testbench moves by about 1.1 LSB and its level-dependent part grows from 0.27 to 0.45 LSB, while the static pedestals of the track_hold testbench move by under 0.1 LSB. The larger share therefore comes with the moving input, through the hold feedthrough of design note "Track-and-hold layout: input feedthrough in the hold", but that split was not measured further. The same feedthrough sets the settling and droop figures of the track_hold testbench, whose input steps fall in the hold.
