@@ -21,8 +21,9 @@ The table below lists the layout attempts, each run with `signoff sim signoff/tr
 | Same, tracks 4.0 um apart | 84.5 fF | 1.397 / 1.434 / 1.489 | 2.29 / 2.09 / 2.47 |
 | vout beside each row and vin in the middle, 1.5 um apart | 85.0 fF | not run | not run |
 | Every other main unit mirrored, so that neighbours face vin to vin and vout to vout | 68.8 fF | 1.148 / 1.199 / 1.220 | 1.88 / 1.70 / 2.03 |
+| Same drawing, after the clock_driver's delay line was widened | 68.8 fF | 1.142 / 1.159 / 1.219 | 1.88 / 1.63 / 2.03 |
 
-The last drawing is kept. The strips carry the switch current along their own metal1, which adds under 1 ohm to an on-resistance of 25 ohm at tt (ron_max_ohm 25.40 extracted against 25.37 on the schematic, `signoff sim signoff/tahfoldadc.toml track_hold --corner tt`). Settling alone, read just before the rising step, is 0.021 / 0.181 / 0.004 LSB extracted against 0.007 / 0.105 / 0.001 LSB on the schematic.
+The last drawing is kept. The strips carry the switch current along their own metal1, which adds under 1 ohm to an on-resistance of 25 ohm at tt (ron_max_ohm 25.40 extracted against 25.37 on the schematic, `signoff sim signoff/tahfoldadc.toml track_hold --corner tt`). Settling alone, read just before the rising step, is 0.014 / 0.179 / 0.003 LSB extracted against 0.005 / 0.108 / 0.001 LSB on the schematic, in the last row's runs.
 
 ## 4 Status
 
