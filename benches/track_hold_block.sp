@@ -24,8 +24,10 @@ xcl     clk_latch  0  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 * ----------------------------------------------------------------------------
 * Input, 50 ohm source
 * ----------------------------------------------------------------------------
-* Seven static levels for the pedestal, then a 0.64 V fall and a 0.6 V rise
-* placed in the hold phase ahead of the last two samples.
+* Seven static levels for the pedestal, then a 0.64 V fall and a 0.6 V rise,
+* each in the hold phase ahead of the sample that it tests. The rise comes
+* after the fallen sample is read, 0.1 ns before the strobe, so that the
+* fallen sample shows its settling and the rise shows the feedthrough.
 vvin    vinsrc  0  pwl(0 0.90
 + 18n 0.90    18.05n 1.00
 + 33n 1.00    33.05n 1.10
@@ -34,7 +36,7 @@ vvin    vinsrc  0  pwl(0 0.90
 + 78n 1.45    78.05n 1.60
 + 93n 1.60    93.05n 1.64
 + 110.5n 1.64 110.55n 1.00
-+ 115.5n 1.00 115.55n 1.60)
++ 117.35n 1.00 117.4n 1.60)
 rvin    vinsrc  vin  50
 
 * ----------------------------------------------------------------------------
@@ -48,10 +50,8 @@ xch     held  0  sky130_fd_pr__cap_mim_m3_1  w=14.1  l=14.1
 * Run and measure
 * ----------------------------------------------------------------------------
 * Settling error is the held value after a step less the held value of the
-* same static level, so the pedestal cancels out of it. The rising step
-* falls in the hold of the sample after the falling one, so that sample
-* also carries the input's feedthrough, printed on its own from the held
-* value just before the rising step.
+* same static level, so the pedestal cancels out of it. Feedthrough is the
+* move of the held node for the 0.6 V rise during the hold, in percent.
 .control
 set num_threads=1
 save held vin clk_th
@@ -75,8 +75,8 @@ let ped_max = vecmax(abs(ped))
 let ped_spread = vecmax(ped) - vecmin(ped)
 
 meas tran sdown find v(held) at=117.3n
+meas tran sthrough find v(held) at=117.5n
 meas tran sup find v(held) at=122.3n
-meas tran sheld find v(held) at=115.5n
 meas tran t10 when v(held)=1.06 rise=1 from=117.5n
 meas tran t90 when v(held)=1.54 rise=1 from=117.5n
 let err = vector(2)
@@ -84,13 +84,11 @@ let err[0] = 100*abs(sdown - h1)
 let err[1] = 100*abs(sup - h5)
 let err200 = vecmax(err)
 let tau = 1e12*(t90 - t10)/ln(9)
-let through = 100*(sdown - sheld)/0.6
-let early = 100*abs(sheld - h1)
+let through = 100*(sthrough - sdown)/0.6
 
 echo "settle_err_200_lsb = $&err200"
 echo "track_tau_ps = $&tau"
 echo "feedthrough_pct = $&through"
-echo "settle_err_before_step_lsb = $&early"
 echo "pedestal_max_lsb = $&ped_max"
 echo "pedestal_spread_lsb = $&ped_spread"
 .endc

@@ -27,4 +27,6 @@ The last drawing is kept. The strips carry the switch current along their own me
 
 ## 4 Status
 
-The row is listed in signoff/pending. About 57 fF of the remaining 69 fF lie in the kit units, so the layout cannot bring the feedthrough under about 1.5%. The same coupling moves the hold droop of the converter's track_hold testbench at 50 MS/s from under 0.1 LSB to 1.1 to 1.45 LSB at tt (section 6 of design note "Track-and-hold and clock driver layout"). Lower figures need units with less metal1 over the strips (shorter fingers, so that li can carry the current) or a larger hold capacitor. Both are outside this layout.
+The block testbench first placed its 0.6 V rise in the hold of the sample that it read as settled, so its settling row counted the feedthrough as well. The rise now comes 0.1 ns before the strobe, after that sample is read, and the feedthrough is printed on its own (feedthrough_pct). `signoff sim signoff/track_hold.toml track_hold_block --corner tt,ss_cold,ff_hot` on the drawn block then gave a settling error of 0.015 / 0.101 / 0.005 LSB, within the row's 0.3 LSB, and a feedthrough of 1.88 / 1.76 / 2.03% at tt / ss_cold / ff_hot.
+
+About 57 fF of the remaining 69 fF lie in the kit units, so the layout cannot bring the feedthrough under about 1.5%. A change of the input during the hold moves the held value by that fraction, a linear memory of the input that a coherent sine sees as a small change of gain and phase, while a step that arrives in the hold shows up to about 1.2 LSB in the sample before it. The same coupling moves the hold droop of the converter's track_hold testbench at 50 MS/s from under 0.1 LSB to 1.1 to 1.45 LSB at tt (section 6 of design note "Track-and-hold and clock driver layout"). Lower figures need units with less metal1 over the strips (shorter fingers, so that li can carry the current) or a larger hold capacitor.
