@@ -3,6 +3,7 @@
 # ============================================================================
 CONFIG  := signoff/tahfoldadc.toml
 CORE    := signoff/folding_core.toml
+BLOCKS  := $(CORE) signoff/track_hold.toml signoff/clock_driver.toml
 EXTRA   := config/ss_hot.toml
 CROSSED := config/crossed.toml
 JOBS    ?= 2
@@ -95,9 +96,9 @@ test: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole, and either verdict can fail the target.
-# The core's run shares the cores that the long converter ramps leave idle,
-# and its report is printed after the converter's.
+# Every configuration runs whole, and any verdict can fail the target. The
+# drawn blocks' runs go one after another on one job, beside the converter's
+# long ramps, and their reports are printed after the converter's.
 # The converter gets two jobs a core. Sign-off starts runs in the order of
 # the specification's rows and gives each planted fault a third of the jobs,
 # so with one job a core the agreement ramp waited behind the short runs and
@@ -105,9 +106,13 @@ pytest:
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 signoff: all
-	status=0; $(SIGNOFF) run $(CORE) -j 1 > build/signoff_core.log 2>&1 & core=$$!; \
+	status=0; \
+	( failed=0; for config in $(BLOCKS); do \
+	    $(SIGNOFF) run $$config -j 1 > build/signoff_$$(basename $$config .toml).log 2>&1 || failed=1; \
+	  done; exit $$failed ) & blocks=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=$$?; \
-	wait $$core || status=$$?; cat build/signoff_core.log; exit $$status
+	wait $$blocks || status=$$?; \
+	for config in $(BLOCKS); do cat build/signoff_$$(basename $$config .toml).log; done; exit $$status
 
 clean:
 	rm -rf build
