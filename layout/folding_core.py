@@ -1,151 +1,312 @@
 #!/usr/bin/env python3
 # ============================================================================
-# folding_core.py: draws folding_core from the kit's unit devices
+# folding_core.py: four folders and the interpolator ring
 # ============================================================================
-import math
-
 import gdstk
 
-from drawing import (BUILD, CELLS, GROUND, KIT, ROOT, UNIT_GAP, flatten, generate, kind_of,
-                     read_subcircuits, read_unit, unit_of, write_cell)
+import units
+from units import MET1, MET2, MET3, MET4, VIA1, centred, label, rect, snap, via
 
-PICTURE = ROOT / "doc" / "folding_core_layout.png"
-TOP     = "folding_core"
-DUMMIES = 2
+FILES   = [units.CELLS / f"{name}.spice" for name in ("folder", "interpolator", "folding_core")]
+PICTURE = units.ROOT / "doc" / "folding_core_layout.png"
+
+# ----------------------------------------------------------------------------
+# Pitches and wires, um
+# ----------------------------------------------------------------------------
+TAIL_PITCH   = 6.35
+PAIR_PITCH   = TAIL_PITCH / 2
+LOAD_PITCH   = 7.78
+SWITCH_PITCH = 3.61
+RING_GAP     = 1.00
+STUB         = 0.20
+TRACK        = 0.50
+PITCH        = 1.20
+CLEAR        = 1.00
+SPINE        = 0.60
+WIDTH        = 12 * TAIL_PITCH + 2.4
+EDGE         = 0.80
+STEER        = 3.00
+JOIN_AT      = 2.11
+
+# Tracks of each channel, bottom up. The folder's channels lie between its
+# rows, the ring's below, between and above its two pairs of rows.
+CHANNELS = {
+    "tails":   ["nb_x", "nb", "s0", "s1", "s2", "s3", "sc"],
+    "sources": ["s0", "s1", "s2", "s3", "sc", "outp", "outn"],
+    "gates":   ["vin", "ref0", "ref1", "ref2", "ref3", "refc", "steer", "outp", "outn"],
+    "middle":  ["midp", "midn", "upp2", "upn2"],
+    "upper":   ["upp1", "upn1", "vdda", "midp", "midn"],
+    "top":     ["speed_b"],
+    "ring0":   ["ph0n", "ph4n", "ph8n"],
+    "ring1":   ["ph4p", "ph8p", "ph0p", "ph12n", "ph8n"],
+    "ring2":   ["ph0n", "ph12p", "ph8p"],
+}
+GLOBAL = {"vin", "nb", "nb_x", "vdda", "speed_b"}
+
+# Metal4 drops of the core from the folder's channels, from its centre
+SLOTS = {"ref0": -7.0, "ref1": -5.0, "ref2": -3.0, "ref3": -1.0, "refc": 1.0, "outp": 3.0, "outn": 5.0}
+
+# Taps that two folders share, joined below the core
+JOINED = ["t44", "t48", "t52"]
+
+# Folders 0 and 2 drive the ends of the ring rows and folders 1 and 3 their
+# middles, hence this order from left to right.
+ORDER = ["xf0", "xf1", "xf3", "xf2"]
 
 
 # ============================================================================
-# Floorplan
+# Wiring
 # ============================================================================
-def floorplan(devices, widths):
-    """Rows from bottom to top, as (units, mirrored); a unit is (device, unit, finger)."""
-    parents = sorted({d["parent"] for d in devices}, key=lambda p: (len(p), p))
-    folders = [p for p in parents if any(kind_of(d["model"]) != "res" for d in devices if d["parent"] == p)]
-    strings = [p for p in parents if p not in folders]
-    if len(strings) != 1:
-        raise SystemExit(f"layout: expected one interpolator, found {strings}")
+def via1(cell, x, y):
+    """Via1 with 0.26 x 0.32 pads, which fit beside a gate contact."""
+    x, y = snap(x), snap(y)
+    centred(cell, VIA1, x, y, 0.15, 0.15)
+    centred(cell, MET1, x, y, 0.26, 0.32)
+    centred(cell, MET2, x, y, 0.26, 0.32)
 
-    def split(device):
-        unit, fingers = unit_of(device)
-        return [(device, unit, f) for f in range(fingers)]
 
-    def dummy(template):
-        terminals = 4 if "fet" in template["model"] else 3
-        return (dict(name="dummy", model=template["model"], nodes=[GROUND] * terminals,
-                     params=template["params"], parent=None), unit_of(template)[0], 0)
+def stub(cell, x, y0, y1, ends=(1, 3)):
+    """Metal2 from y0 to y1; each end on metal1 (1) or on a metal3 track (3)."""
+    x = snap(x)
+    rect(cell, MET2, x - STUB / 2, y0, x + STUB / 2, y1)
+    for y, level in zip((y0, y1), ends):
+        via1(cell, x, y) if level == 1 else via(cell, x, snap(y), 2, 3)
 
-    tails, pairs, loads, switches = {}, {}, {}, {}
-    for folder in folders:
-        own = [d for d in devices if d["parent"] == folder]
-        tails[folder] = [d for d in own if kind_of(d["model"]) == "nfet" and d["nodes"][2] == GROUND]
-        pairs[folder] = [d for d in own if kind_of(d["model"]) == "nfet" and d["nodes"][2] != GROUND]
-        loads[folder] = [d for d in own if kind_of(d["model"]) == "res"]
-        switches[folder] = [d for d in own if kind_of(d["model"]) == "pfet"]
 
-    # Input pairs: a pair shares its source. Each folder's group mirrors about
-    # its own centre, which is then the centroid of every device in it.
-    pair_rows = []
-    for folder in folders:
-        by_source = {}
-        for device in pairs[folder]:
-            by_source.setdefault(device["nodes"][2], []).append(device)
-        left, right = [], []
-        for group in by_source.values():
-            for device in group:
-                units = split(device)
-                half = len(units) // 2
-                if half == 0 or len(units) % 2:
-                    raise SystemExit(f"layout: {device['name']} needs an even nf for its centroid")
-                left += units[:half]
-                right = units[half:] + right
-        ends = [dummy(pairs[folder][0])] * DUMMIES
-        pair_rows.append(ends + left + right + ends)
+def spine(cell, x, y0, y1, stops):
+    """Metal4 from y0 to y1 with a via to metal3 at each stop."""
+    x = snap(x)
+    rect(cell, MET4, x - SPINE / 2, y0, x + SPINE / 2, y1)
+    for y in stops:
+        via(cell, x, snap(y), 3, 4)
 
-    # Tails and switches interleaved by folder
-    def interleaved(groups):
+
+def channel(name, y, ys):
+    """Adds the track centres of one channel from y up; returns its top."""
+    for index, net in enumerate(CHANNELS[name]):
+        ys[(name, net)] = snap(y + CLEAR + TRACK / 2 + index * PITCH)
+    return y + 2 * CLEAR + (len(CHANNELS[name]) - 1) * PITCH + TRACK
+
+
+def tie(cell, pin, key):
+    """Shorts a dummy's terminals to its guard bar with one metal1 block."""
+    bar = pin("b")
+    if "fet" in key[0]:
+        drain, source, gate = pin("d"), pin("s"), pin("g")
+        low, high = (drain[3] - 0.3, bar[3]) if gate[1] > drain[1] else (bar[1], drain[1] + 0.3)
+        rect(cell, MET1, drain[0], low, source[2], high)
+    else:
+        shapes = [pin("1"), pin("2"), bar]
+        rect(cell, MET1, shapes[0][0], min(s[1] for s in shapes), shapes[0][2], max(s[3] for s in shapes))
+
+
+# ============================================================================
+# Folder
+# ============================================================================
+def folder(library, drawn, devices):
+    cell = library.new_cell("folding_core_folder")
+    by_name = {d["name"]: d for d in devices}
+    pairs = ["0", "1", "2", "3", "c"]
+
+    def row(names, flip=False, below=None):
+        """Units with a dummy at each end; a load faces its first node to `below`."""
         out = []
-        width = max(len(g) for g in groups)
-        for index in range(width):
-            for group in groups:
-                if index < len(group):
-                    out += split(group[index])
+        for name in [names[0], *names, names[0]]:
+            device = by_name[name or names[0]]
+            key = units.unit_of(device)[0]
+            nets = dict(zip("dgsb" if "fet" in key[0] else "12b", device["nodes"]))
+            real = name and len(out) not in (0, len(names) + 1)
+            out.append((key, nets if real else None, flip or bool(real and below and nets["1"] in CHANNELS[below])))
         return out
 
-    tail_units = interleaved([tails[f] for f in folders])
-    switch_units = interleaved([switches[f] for f in folders])
+    # Rows bottom up. The four tails of a pair fill one column of each tail
+    # row at both sides of the centre; at 50 MS/s only the a sub-units conduct.
+    # Every pair's fingers mirror about the centre. The 3 R_L strings share
+    # their centroid with p at 1, 5, 6 and n at 2, 3, 7.
+    fingers = [f"xm{p}{side}" for p in pairs for side in "rv"]
+    stack = [("tail_b", row([f"xts{p}d" for p in pairs] + [f"xts{p}c" for p in pairs[::-1]]), TAIL_PITCH),
+             "tails",
+             ("tail_a", row([f"xts{p}a" for p in pairs] + [f"xts{p}b" for p in pairs[::-1]], True), TAIL_PITCH),
+             "sources", ("pairs", row(fingers + fingers[::-1]), PAIR_PITCH), "gates",
+             ("loads", row(["xrlp0", "xrln0", "xrln4", "xrlp4"], below="gates"), LOAD_PITCH), "middle",
+             ("upper_loads", row(["xrlp1", "xrln1", "xrln2", None, "xrlp2", "xrlp3", "xrln3"], below="middle"),
+              LOAD_PITCH), "upper", ("switches", row(["xsp", "xsn"]), SWITCH_PITCH), "top"]
+    y, rows, ys, starts, tracks, bars = 0.0, {}, {}, {}, {}, {}
+    for item in stack:
+        if isinstance(item, str):
+            y = channel(item, y, ys)
+            continue
+        name, entries, pitch = item
+        x = starts["tail_b"] + PAIR_PITCH if name == "pairs" else \
+            (WIDTH - (len(entries) - 1) * pitch - drawn[entries[0][0]].width) / 2
+        starts[name], rows[name] = x, []
+        for index, (key, nets, flip) in enumerate(entries):
+            pin = units.place(cell, drawn[key], x + index * pitch, y, flip=flip)
+            tie(cell, pin, key) if nets is None else rows[name].append((pin, nets, key))
+            bars.setdefault(round(pin("b")[1], 3), (pin("b"), "vdda" if "pfet" in key[0] else "vssa"))
+        y += max(drawn[e[0]].height for e in entries)
+    names = [item if isinstance(item, str) else item[0] for item in stack]
 
-    # Loads: one size a row, outp and outn partners side by side. The second
-    # half of a row mirrors the first, so both strings of a folder share a
-    # centroid.
-    load_rows = {}
-    for folder in folders:
-        half = len(loads[folder]) // 2
-        for index in range(half):
-            pair = (loads[folder][index], loads[folder][half + index])
-            load_rows.setdefault(unit_of(pair[0])[0], {}).setdefault(index, []).append(pair)
-    load_units = []
-    for by_index in load_rows.values():
-        partners = [pair for index in sorted(by_index) for pair in by_index[index]]
-        front = partners[:(len(partners) + 1) // 2]
-        back = partners[(len(partners) + 1) // 2:]
-        row = [u for a, b in front for u in split(a) + split(b)]
-        row += [u for a, b in reversed(back) for u in split(b) + split(a)]
-        load_units.append(row)
+    def to_track(chan, net, x, pin_y):
+        stub(cell, x, pin_y, ys[(chan, net)])
+        tracks.setdefault((chan, net), []).append(snap(x))
 
-    # Interpolator: the N string is the P string's mirror image about the
-    # core's horizontal axis, with each resistor under its P partner.
-    string = [d for d in devices if d["parent"] == strings[0]]
-    half = len(string) // 2
-    p_string = [u for d in string[:half] for u in split(d)]
-    n_string = [u for d in string[half:] for u in split(d)]
-    p_string = [dummy(string[0])] + p_string + [dummy(string[0])]
-    n_string = [dummy(string[0])] + n_string + [dummy(string[0])]
+    # Heads go to the channel on their side. Gates leave away from the
+    # strips, strips to the channel below (above for the lower tails).
+    for name, placed in rows.items():
+        below, above = names[max(names.index(name) - 1, 0)], names[names.index(name) + 1]
+        for pin, nets, key in placed:
+            if "fet" not in key[0]:
+                low, high = sorted("12", key=lambda t: pin(t)[1])
+                for terminal, side in ((low, below), (high, above)):
+                    to_track(side, nets[terminal], pin(terminal)[0] + 1.2, (pin(terminal)[1] + pin(terminal)[3]) / 2)
+                continue
+            gate, bar = pin("g"), pin("b")
+            up = gate[1] > pin("d")[1]
+            to_track(above if up else below, nets["g"], (gate[0] + gate[2]) / 2, gate[1] + 0.16 if up else gate[3] - 0.16)
+            for terminal in "ds":
+                strip = pin(terminal)
+                x, end_y = (strip[0] + strip[2]) / 2, strip[3] - 0.16 if up else strip[1] + 0.16
+                if name.startswith("tail") and terminal == "s":
+                    stub(cell, x, end_y, (bar[1] + bar[3]) / 2, (1, 1))
+                else:
+                    to_track(above if name == "tail_b" else below, nets[terminal], x,
+                             end_y if name == "tail_b" else strip[1] + 0.16)
 
-    # Pair row sets the core width
-    def span(units):
-        return sum(widths[u[1]] + UNIT_GAP[kind_of(u[0]["model"])] for u in units)
+    # Guard bars run the folder's width and meet the next folder's
+    for bar, net in bars.values():
+        rect(cell, MET1, 0, bar[1], WIDTH, bar[3])
+    vssa = sorted((b[1] + b[3]) / 2 for b, net in bars.values() if net == "vssa")
+    for bar_y in vssa[1:]:
+        stub(cell, EDGE, vssa[0], bar_y, (1, 1))
+    switch_bar = next(b for b, net in bars.values() if net == "vdda")
+    to_track("upper", "vdda", WIDTH - EDGE, (switch_bar[1] + switch_bar[3]) / 2)
 
-    pair_rows = [[u for r in pair_rows for u in r]]
-    target = span(pair_rows[0])
+    # Tail drains up to the pair sources, over the a tail of each pair, and
+    # the centre taps of the 3 R_L strings up past their row's first dummy
+    joins = [(starts["tail_b"] + (i + 1) * TAIL_PITCH + JOIN_AT, f"s{p}", "tails", "sources") for i, p in enumerate(pairs)]
+    joins += [(starts["upper_loads"] + offset, net, "middle", "upper") for offset, net in ((1.6, "midp"), (4.1, "midn"))]
+    for x, net, low, high in joins:
+        stub(cell, x, ys[(low, net)], ys[(high, net)], (3, 3))
+        tracks[(low, net)].append(snap(x))
+        tracks[(high, net)].append(snap(x))
 
-    def cut(units):
-        count = max(1, math.ceil(span(units) / target - 0.05))
-        size = math.ceil(len(units) / count)
-        return [units[i:i + size] for i in range(0, len(units), size)]
-
-    # Tails flipped, sources up
-    rows = [(r, True) for r in cut(tail_units)]
-    rows += [(r, False) for r in pair_rows]
-    rows += [(r, False) for r in cut(switch_units)]
-    for row in load_units:
-        ends = [dummy(row[0][0])]
-        rows += [(ends + r + ends, False) for r in cut(row)]
-    rows += [(n_string, True), (p_string, False)]
-    return rows
+    # Tracks, with room for the core's drops
+    for net, offset in SLOTS.items():
+        for chan in ("sources", "gates"):
+            tracks.get((chan, net), []).append(WIDTH / 2 + offset)
+    tracks[("gates", "steer")].append(STEER)
+    for (chan, net), xs in tracks.items():
+        x0, x1 = (0, WIDTH) if net in GLOBAL else (min(xs) - 0.5, max(xs) + 0.5)
+        rect(cell, MET3, x0, ys[(chan, net)] - TRACK / 2, x1, ys[(chan, net)] + TRACK / 2)
+    return cell, ys, y, switch_bar, rows["pairs"][0][0]("b"), vssa[-1]
 
 
 # ============================================================================
-# Main
+# Interpolator ring
+# ============================================================================
+def ring(top, drawn, devices, y, ys, labels):
+    """Four rows of the ring over the folders; returns their bars and taps."""
+    by_name = {d["name"]: d for d in devices}
+    key = units.unit_of(by_name["xrp0"])[0]
+    unit, pitch, rows_y = drawn[key], 3 * WIDTH / 7, []
+    for index in range(3):
+        y = channel(f"ring{index}", y, ys)
+        if index < 2:
+            rows_y += [y, y + unit.height + RING_GAP]
+            y += 2 * unit.height + RING_GAP
+
+    # Each N row lies under its P row, mirrored about the horizontal line
+    # between them, so rn_i sits below rp_i. A gradient along x then scales
+    # both strings alike and no phase moves its crossing. The upper pair of
+    # rows runs the ring back from ph0n, which keeps ph0 and ph8 at the row
+    # ends and ph4 and ph12 in the middle.
+    strings = [("n", range(8)), ("p", range(8)), ("n", range(15, 7, -1)), ("p", range(15, 7, -1))]
+    bars, taps, x0 = set(), {}, WIDTH / 2 - unit.width / 2
+    for index, (side, order) in enumerate(strings):
+        y, chan = rows_y[index], f"ring{index // 2 + (side == 'p')}"
+        in_row = [by_name[f"xr{side}{i}"] for i in order]
+        ends = [d["nodes"][:2] if order.step > 0 else d["nodes"][1::-1] for d in in_row]
+        heads = []
+        for j, (device, (left, right)) in enumerate(zip(in_row, ends)):
+            upper = (left, right)[(j % 2) ^ (side == "n")]
+            pin = units.place(top, unit, x0 + j * pitch, y, flip=device["nodes"][0] != upper)
+            heads.append({device["nodes"][0]: pin("1"), device["nodes"][1]: pin("2")})
+            bars.add((round(pin("b")[1], 3), round(pin("b")[3], 3)))
+        for x in (x0 - unit.width - 0.5, x0 + (len(heads) - 1) * pitch + unit.width + 0.5):
+            tie(top, units.place(top, unit, x, y, flip=side == "n"), key)
+
+        # Straps between neighbours, then taps down or up to the ring channel
+        for j in range(len(heads) - 1):
+            a, b = heads[j][ends[j][1]], heads[j + 1][ends[j][1]]
+            rect(top, MET1, a[0], (a[1] + a[3]) / 2 - 0.25, b[2], (a[1] + a[3]) / 2 + 0.25)
+        tapped = set()
+        for found in heads:
+            for net, head in found.items():
+                labels.setdefault(net, (MET1, head))
+                facing = (head[1] > y + unit.height / 2) == (side == "p")
+                if facing and net in CHANNELS[chan] and net not in tapped:
+                    tapped.add(net)
+                    taps.setdefault((chan, net), []).append(snap((head[0] + head[2]) / 2))
+                    stub(top, taps[(chan, net)][-1], (head[1] + head[3]) / 2, ys[(chan, net)])
+    return sorted(bars), taps
+
+
+# ============================================================================
+# Core
 # ============================================================================
 def main():
-    subcircuits = read_subcircuits([CELLS / "folder.spice", CELLS / "interpolator.spice",
-                                    CELLS / "folding_core.spice"])
-    core_ports = subcircuits[TOP][0]
+    ports, core = units.subcircuit("folding_core", FILES)
+    folder_ports, folder_devices = units.subcircuit("folder", FILES)
+    _, string = units.subcircuit("interpolator", FILES)
+    library, drawn = units.generate([units.unit_of(d)[0] for d in folder_devices + string], "folding_core")
+    cell, ys, height, switch_bar, pair_bar, top_bar = folder(library, drawn, folder_devices)
+    top = library.new_cell("folding_core")
+    nets = {d["name"]: dict(zip(folder_ports, d["nodes"])) for d in core if d["model"] == "folder"}
+    labels, ring_ys = {}, {}
 
-    # Plain wire-estimate capacitors are dropped, because the drawn wiring
-    # replaces them.
-    ports, instances = subcircuits[TOP]
-    subcircuits[TOP] = (ports, [i for i in instances if not (i[0].startswith("c") and i[2] not in subcircuits
-                                                             and not i[2].startswith(KIT))])
-    devices = flatten(subcircuits, TOP, "", {p: p for p in core_ports})
+    # Ring above the folders, its guard bars on vssa at the left edge
+    bars, tracks = ring(top, drawn, string, height, ring_ys, labels)
+    for y0, y1 in bars:
+        rect(top, MET1, 0, y0, 4 * WIDTH, y1)
+        stub(top, EDGE, top_bar, (y0 + y1) / 2, (1, 1))
 
-    needed = sorted({unit_of(d)[0] for d in devices})
-    folder = generate(needed, BUILD / "units")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    units = {unit: read_unit(library, folder, unit) for unit in needed}
+    # Folders, their outputs up to the ring and their taps down
+    joins = {net: -CLEAR - TRACK / 2 - index * PITCH for index, net in enumerate(JOINED)}
+    bottom = -2 * CLEAR - len(JOINED) * PITCH
+    for index, name in enumerate(ORDER):
+        top.add(gdstk.Reference(cell, (index * WIDTH, 0)))
+        centre = index * WIDTH + WIDTH / 2
+        for port in ("outp", "outn"):
+            x, found = centre + SLOTS[port], [k for k in ring_ys if k[1] == nets[name][port]]
+            stops = [ys[("sources", port)], ys[("gates", port)]] + [ring_ys[k] for k in found]
+            spine(top, x, stops[0], max(stops), stops)
+            for k in found:
+                tracks.setdefault(k, []).append(snap(x))
+        for port in ("ref0", "ref1", "ref2", "ref3", "refc"):
+            net, x = nets[name][port], centre + SLOTS[port]
+            spine(top, x, bottom, ys[("gates", port)], [ys[("gates", port)]] + ([joins[net]] if net in joins else []))
+            tracks.setdefault(("join", net), []).append(snap(x))
+            labels.setdefault(net, (MET4, (x - SPINE / 2, bottom, x + SPINE / 2, bottom + 1)))
+        x, vin, steer = index * WIDTH + STEER, ys[("gates", "vin")], ys[("gates", "steer")]
+        if nets[name]["steer"] == "vin":
+            spine(top, x, vin, steer, [vin, steer])
+        else:
+            stub(top, x, (pair_bar[1] + pair_bar[3]) / 2, steer)
+    for (chan, net), xs in tracks.items():
+        y = joins.get(net) if chan == "join" else ring_ys[(chan, net)]
+        if y is not None and len(xs) > 1:
+            rect(top, MET3, min(xs) - 0.5, y - TRACK / 2, max(xs) + 0.5, y + TRACK / 2)
 
-    rows = floorplan(devices, {u: units[u][1][2] - units[u][1][0] for u in units})
-    write_cell(TOP, core_ports, rows, library, units, PICTURE)
+    # Rails and bias lines take their ports at the core's left edge
+    edges = {"vdda": (MET1, switch_bar), "vssa": (MET1, pair_bar)}
+    for port, chan in (("vin", "gates"), ("nb", "tails"), ("nb_x", "tails"), ("speed_b", "top")):
+        edges[port] = (MET3, (0, ys[(chan, port)] - TRACK / 2, 1, ys[(chan, port)] + TRACK / 2))
+    for port, (layer, shape) in edges.items():
+        labels.setdefault(nets[ORDER[0]][port], (layer, (0, shape[1], 1, shape[3])))
+    for port in ports:
+        label(top, port, labels[port][0], *labels[port][1])
+    units.write(library, top, ports, PICTURE)
 
 
 if __name__ == "__main__":

@@ -4,18 +4,16 @@
 # ============================================================================
 import gdstk
 
-from drawing import (BUILD, CELLS, GDS, GROUND, MET1, MET2, ROOT, UNIT_GAP, VIA1, VIA1_SIZE, centred,
-                     dummy, flatten, generate, picture, read_subcircuits, read_unit, rect, snap, split)
+from units import MET1, MET2, ROOT, VIA1, centred, generate, label, rect, snap, subcircuit, unit_of, write
 
 PICTURE = ROOT / "doc" / "ladder_layout.png"
 TOP     = "ladder"
-
-MET1_PIN, MET1_LABEL = (68, 16), (68, 5)
-MET2_PIN, MET2_LABEL = (69, 16), (69, 5)
+GROUND  = "vssa"
 
 # ----------------------------------------------------------------------------
 # Wiring rules, um
 # ----------------------------------------------------------------------------
+VIA1_SIZE    = 0.15
 VIA1_PITCH   = 0.32
 VIA1_INSET   = 0.10
 STRAP_HEIGHT = 0.60
@@ -24,13 +22,14 @@ RAIL_CLEAR   = 0.50
 END_BAR      = 2.00
 PORT_WIDTH   = 1.00
 PORT_REACH   = 1.50
+UNIT_GAP     = 0.50
 
 
 # ============================================================================
 # String
 # ============================================================================
 def string(devices):
-    """Units in string order, each as (entry, flipped).
+    """Units in string order, each as (nodes, unit, flipped).
 
     A unit is flipped when its first node must sit at the bottom, so that
     the net it shares with the unit before it stays on the same side and
@@ -46,10 +45,12 @@ def string(devices):
         else:
             flipped = False
         side[first], side[second] = ("bottom", "top") if flipped else ("top", "bottom")
-        placed += [(entry, flipped) for entry in split(device)]
+        unit, count = unit_of(device)
+        placed += [(device["nodes"], unit, flipped)] * count
 
-    ends = placed[0], placed[-1]
-    return [(dummy(ends[0][0]), ends[0][1])] + placed + [(dummy(ends[1][0]), ends[1][1])]
+    # End dummies with every terminal on ground
+    first, last = placed[0], placed[-1]
+    return [([GROUND] * 3, first[1], first[2])] + placed + [([GROUND] * 3, last[1], last[2])]
 
 
 # ============================================================================
@@ -73,8 +74,8 @@ def draw(ports, row, library, units):
 
     # Units side by side, each centred on y = 0
     x, pads, guards, low, high = 0.0, {}, [], 0.0, 0.0
-    for (device, unit, _), flipped in row:
-        cell, outline, pins = units[unit]
+    for nodes, unit, flipped in row:
+        cell, outline = units[unit].cell, units[unit].outline
         origin_x = snap(x - outline[0])
         middle = (outline[1] + outline[3]) / 2
         origin_y = snap(middle if flipped else -middle)
@@ -87,14 +88,14 @@ def draw(ports, row, library, units):
             ys = (origin_y + sign * shape[1], origin_y + sign * shape[3])
             return (origin_x + shape[0], min(ys), origin_x + shape[2], max(ys))
 
-        terminals = dict(zip("12b", device["nodes"]))
-        for terminal, shape, _, _ in pins:
+        terminals = dict(zip("12b", nodes))
+        for terminal, shape in units[unit].pins.items():
             if terminal == "b":
                 guards.append(placed(shape))
             else:
                 pads.setdefault(terminals[terminal], []).append(placed(shape))
-        x = origin_x + outline[2] + UNIT_GAP["res"]
-    width = x - UNIT_GAP["res"]
+        x = origin_x + outline[2] + UNIT_GAP
+    width = x - UNIT_GAP
 
     # Ground rails above and below, joined by bars at both ends
     top_rail = (snap(high + RAIL_CLEAR), snap(high + RAIL_CLEAR + RAIL_WIDTH))
@@ -137,9 +138,7 @@ def draw(ports, row, library, units):
     # Ports: taps leave the string on metal2 past the rail on their side
     for port in ports:
         if port == GROUND:
-            rect(top, MET1_PIN, left, top_rail[0], right, top_rail[1])
-            top.add(gdstk.Label(port, ((left + right) / 2, sum(top_rail) / 2),
-                                layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
+            label(top, port, MET1, left, top_rail[0], right, top_rail[1])
             continue
         if port not in straps:
             raise SystemExit(f"layout: port {port} has no device pin")
@@ -151,31 +150,20 @@ def draw(ports, row, library, units):
         else:
             end = (bottom_rail[0] - RAIL_CLEAR - PORT_REACH, bottom_rail[0] - RAIL_CLEAR)
             rect(top, MET2, x - PORT_WIDTH / 2, end[0], x + PORT_WIDTH / 2, y1)
-        rect(top, MET2_PIN, x - PORT_WIDTH / 2, end[0], x + PORT_WIDTH / 2, end[1])
-        top.add(gdstk.Label(port, (x, sum(end) / 2), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-    return top, right - left, top_rail[1] - bottom_rail[0] + 2 * (RAIL_CLEAR + PORT_REACH)
+        label(top, port, MET2, x - PORT_WIDTH / 2, end[0], x + PORT_WIDTH / 2, end[1])
+    return top
 
 
 # ============================================================================
 # Main
 # ============================================================================
 def main():
-    subcircuits = read_subcircuits([CELLS / f"{TOP}.spice"])
-    ports = subcircuits[TOP][0]
-    devices = flatten(subcircuits, TOP, "", {p: p for p in ports})
+    ports, devices = subcircuit(TOP)
     row = string(devices)
-
-    drawn = sorted({unit for (_, unit, _), _ in row})
-    folder = generate(drawn, BUILD / f"units_{TOP}")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    units = {unit: read_unit(library, folder, unit) for unit in drawn}
-    top, width, height = draw(ports, row, library, units)
-
-    path = GDS / f"{TOP}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    picture(top, PICTURE, TOP, width=10.0)
-    print(f"layout: {path.relative_to(ROOT)}, {width:.1f} x {height:.1f} um, {len(row)} units in one string")
+    library, units = generate([unit for _, unit, _ in row], TOP)
+    top = draw(ports, row, library, units)
+    write(library, top, ports, PICTURE, width=10.0)
+    print(f"layout: {len(row)} units in one string")
 
 
 if __name__ == "__main__":
