@@ -88,6 +88,14 @@ def channel(name, y, ys):
     return y + 2 * CLEAR + (len(CHANNELS[name]) - 1) * PITCH + TRACK
 
 
+def lay_tracks(cell, tracks, ys):
+    """Metal3 tracks across the stubs and drops that reach them."""
+    for key, xs in tracks.items():
+        if key in ys:
+            x0, x1 = (0, WIDTH) if key[1] in GLOBAL else (min(xs) - 0.5, max(xs) + 0.5)
+            rect(cell, MET3, x0, ys[key] - TRACK / 2, x1, ys[key] + TRACK / 2)
+
+
 def tie(cell, pin, key):
     """Shorts a dummy's terminals to its guard bar with one metal1 block."""
     bar = pin("b")
@@ -196,9 +204,7 @@ def folder(library, drawn, devices):
         for chan in ("sources", "gates"):
             tracks.get((chan, net), []).append(WIDTH / 2 + offset)
     tracks[("gates", "steer")].append(STEER)
-    for (chan, net), xs in tracks.items():
-        x0, x1 = (0, WIDTH) if net in GLOBAL else (min(xs) - 0.5, max(xs) + 0.5)
-        rect(cell, MET3, x0, ys[(chan, net)] - TRACK / 2, x1, ys[(chan, net)] + TRACK / 2)
+    lay_tracks(cell, tracks, ys)
     return cell, ys, y, switch_bar, rows["pairs"][0][0]("b"), vssa[-1]
 
 
@@ -272,7 +278,7 @@ def main():
         stub(top, EDGE, top_bar, (y0 + y1) / 2, (1, 1))
 
     # Folders, their outputs up to the ring and their taps down
-    joins = {net: -CLEAR - TRACK / 2 - index * PITCH for index, net in enumerate(JOINED)}
+    ring_ys.update({("join", net): -CLEAR - TRACK / 2 - index * PITCH for index, net in enumerate(JOINED)})
     bottom = -2 * CLEAR - len(JOINED) * PITCH
     for index, name in enumerate(ORDER):
         top.add(gdstk.Reference(cell, (index * WIDTH, 0)))
@@ -285,7 +291,8 @@ def main():
                 tracks.setdefault(k, []).append(snap(x))
         for port in ("ref0", "ref1", "ref2", "ref3", "refc"):
             net, x = nets[name][port], centre + SLOTS[port]
-            spine(top, x, bottom, ys[("gates", port)], [ys[("gates", port)]] + ([joins[net]] if net in joins else []))
+            stops = [ys[("gates", port)]] + ([ring_ys[("join", net)]] if net in JOINED else [])
+            spine(top, x, bottom, stops[0], stops)
             tracks.setdefault(("join", net), []).append(snap(x))
             labels.setdefault(net, (MET4, (x - SPINE / 2, bottom, x + SPINE / 2, bottom + 1)))
         x, vin, steer = index * WIDTH + STEER, ys[("gates", "vin")], ys[("gates", "steer")]
@@ -293,10 +300,7 @@ def main():
             spine(top, x, vin, steer, [vin, steer])
         else:
             stub(top, x, (pair_bar[1] + pair_bar[3]) / 2, steer)
-    for (chan, net), xs in tracks.items():
-        y = joins.get(net) if chan == "join" else ring_ys[(chan, net)]
-        if y is not None and len(xs) > 1:
-            rect(top, MET3, min(xs) - 0.5, y - TRACK / 2, max(xs) + 0.5, y + TRACK / 2)
+    lay_tracks(top, tracks, ring_ys)
 
     # Rails and bias lines take their ports at the core's left edge
     edges = {"vdda": (MET1, switch_bar), "vssa": (MET1, pair_bar)}
