@@ -57,24 +57,23 @@ ORDER = ["xf0", "xf1", "xf3", "xf2"]
 # ============================================================================
 # Wiring
 # ============================================================================
-def via1(cell, x, y):
-    """Via1 with 0.26 x 0.32 pads, which fit beside a gate contact."""
-    x, y = snap(x), snap(y)
-    centred(cell, VIA1, x, y, 0.15, 0.15)
-    centred(cell, MET1, x, y, 0.26, 0.32)
-    centred(cell, MET2, x, y, 0.26, 0.32)
-
-
 def stub(cell, x, y0, y1, ends=(1, 3)):
-    """Metal2 from y0 to y1; each end on metal1 (1) or on a metal3 track (3)."""
+    """Metal2 from y0 to y1; each end on metal1 (1) or on a metal3 track (3).
+
+    A via1 gets 0.26 x 0.32 um pads, which fit beside a gate contact.
+    """
     x = snap(x)
     rect(cell, MET2, x - STUB / 2, y0, x + STUB / 2, y1)
-    for y, level in zip((y0, y1), ends):
-        via1(cell, x, y) if level == 1 else via(cell, x, snap(y), 2, 3)
+    for y, level in zip((snap(y0), snap(y1)), ends):
+        if level == 3:
+            via(cell, x, y, 2, 3)
+            continue
+        centred(cell, VIA1, x, y, 0.15, 0.15)
+        centred(cell, MET1, x, y, 0.26, 0.32)
+        centred(cell, MET2, x, y, 0.26, 0.32)
 
 
 def spine(cell, x, y0, y1, stops):
-    """Metal4 from y0 to y1 with a via to metal3 at each stop."""
     x = snap(x)
     rect(cell, MET4, x - SPINE / 2, y0, x + SPINE / 2, y1)
     for y in stops:
@@ -82,14 +81,12 @@ def spine(cell, x, y0, y1, stops):
 
 
 def channel(name, y, ys):
-    """Adds the track centres of one channel from y up; returns its top."""
     for index, net in enumerate(CHANNELS[name]):
         ys[(name, net)] = snap(y + CLEAR + TRACK / 2 + index * PITCH)
     return y + 2 * CLEAR + (len(CHANNELS[name]) - 1) * PITCH + TRACK
 
 
 def lay_tracks(cell, tracks, ys):
-    """Metal3 tracks across the stubs and drops that reach them."""
     for key, xs in tracks.items():
         if key in ys:
             x0, x1 = (0, WIDTH) if key[1] in GLOBAL else (min(xs) - 0.5, max(xs) + 0.5)
@@ -127,10 +124,10 @@ def folder(library, drawn, devices):
             out.append((key, nets if real else None, flip or bool(real and below and nets["1"] in CHANNELS[below])))
         return out
 
-    # Rows bottom up. The four tails of a pair fill one column of each tail
-    # row at both sides of the centre; at 50 MS/s only the a sub-units conduct.
-    # Every pair's fingers mirror about the centre. The 3 R_L strings share
-    # their centroid with p at 1, 5, 6 and n at 2, 3, 7.
+    # Rows bottom up. A pair's four tails fill two columns mirrored about the
+    # centre, one sub-unit in each row, and its fingers mirror about the same
+    # centre. The 3 R_L strings share their centroid with p at 1, 5, 6 and n
+    # at 2, 3, 7, which takes the dummy between them.
     fingers = [f"xm{p}{side}" for p in pairs for side in "rv"]
     stack = [("tail_b", row([f"xts{p}d" for p in pairs] + [f"xts{p}c" for p in pairs[::-1]]), TAIL_PITCH),
              "tails",
@@ -303,11 +300,11 @@ def main():
     lay_tracks(top, tracks, ring_ys)
 
     # Rails and bias lines take their ports at the core's left edge
-    edges = {"vdda": (MET1, switch_bar), "vssa": (MET1, pair_bar)}
+    edges = {"vdda": (MET1, switch_bar[1], switch_bar[3]), "vssa": (MET1, pair_bar[1], pair_bar[3])}
     for port, chan in (("vin", "gates"), ("nb", "tails"), ("nb_x", "tails"), ("speed_b", "top")):
-        edges[port] = (MET3, (0, ys[(chan, port)] - TRACK / 2, 1, ys[(chan, port)] + TRACK / 2))
-    for port, (layer, shape) in edges.items():
-        labels.setdefault(nets[ORDER[0]][port], (layer, (0, shape[1], 1, shape[3])))
+        edges[port] = (MET3, ys[(chan, port)] - TRACK / 2, ys[(chan, port)] + TRACK / 2)
+    for port, (layer, y0, y1) in edges.items():
+        labels.setdefault(nets[ORDER[0]][port], (layer, (0, y0, 1, y1)))
     for port in ports:
         label(top, port, labels[port][0], *labels[port][1])
     units.write(library, top, ports, PICTURE)

@@ -1,0 +1,57 @@
+# Folding core layout: matched placement from one folder cell
+
+## 1 Placement
+
+The folding core is drawn by layout/folding_core.py on the shared units module, with no router and no placement from the netlist. One folder is drawn as a cell of its own and placed four times side by side, in the order folder 0, 1, 3, 2 from left to right. The interpolator ring lies above the folders, with its end taps (ph0, ph8) over the outer folders and its middle taps (ph4, ph12) over the inner two. The core measures 314.4 x 339.3 um, against 253.5 x 516.7 um for the channel-routed drawing that it replaces.
+
+The rows of one folder are listed below from the bottom up. D is a dummy, and p and n are the outp and outn sides of a load.
+
+| Row | Unit | Order | Matching |
+|---|---|---|---|
+| Lower tails | nfet 40/4 um | D 0d 1d 2d 3d cd cc 3c 2c 1c 0c D | mirrored about the folder's centre |
+| Upper tails, flipped | nfet 40/4 um | D 0a 1a 2a 3a ca cb 3b 2b 1b 0b D | mirrored about the folder's centre |
+| Input pairs | nfet 28/0.25 um, one finger | D 0r 0v 1r 1v ... cr cv cv cr ... 1v 1r 0v 0r D | common centroid of every device |
+| Loads of 2 R_L | res_high_po 5.73 x 45.68 um | D p0 n0 n4 p4 D | common centroid |
+| Loads of 3 R_L | res_high_po 5.73 x 22.2 um | D p1 n1 n2 D p2 p3 n3 D | common centroid (positions 1, 5, 6 and 2, 3, 7) |
+| Speed switches | pfet 20/0.15 um | D sp sn D | end dummies |
+
+The four tail sub-units of a pair fill two columns at equal distance from the folder's centre, one sub-unit in each row, so every tail has its centroid on the centre at 200 MS/s. At 50 MS/s only the a sub-units conduct. They lie side by side in the left half of the upper row, so a gradient along x between them is not cancelled, and their matching rests on the size of each sub-unit, as the schematic intends. The input pairs sit on a pitch of half a tail column, so that each pair's sources meet the drains of its tails over the column of its a sub-unit. The 3 R_L row has an inner dummy, because no order of six units gives both strings one centroid.
+
+The ring has four rows of eight 1.41 x 7.8 um units with a dummy at each end: rn0 to rn7, rp0 to rp7 above them, then rn15 to rn8 and rp15 to rp8. Each N row is the mirror image of the P row above it about the horizontal line between the two rows, so rn_i lies under rp_i and a gradient along x scales both strings alike. The units of a row are 33.7 um apart and span from the centre of folder 0 to the centre of folder 2.
+
+Every dummy has all its terminals tied to its guard bar, which is vssa for the NMOS and resistor units and vdda for the PMOS switches.
+
+## 2 Wiring
+
+Each terminal reaches a metal3 track in the channel beside its row through a metal2 stub, and a hand-written table in the script gives the tracks of each channel. Metal1 guard bars run the width of each folder and meet those of the next folder, as do the tracks of vin, nb, nb_x, vdda and speed_b. Metal4 drops take each folder's outputs up to the ring channels and its taps down under the core, where taps 44, 48 and 52, which two folders share, are joined on metal3. The rails and bias lines take their ports at the core's left edge, the ladder taps at the lower ends of their drops and the phases on the resistor heads.
+
+## 3 Figures
+
+The figures of the final drawing are given below.
+
+| Figure | Value | Command |
+|---|---|---|
+| Size | 314.4 x 339.3 um (1.067e5 um^2 as LVS reports it) | `make layout` |
+| Wiring on the folder outputs | 113.7 to 129.3 fF, wire_max_ff = 129.3 (192 allowed) | `signoff sim signoff/tahfoldadc.toml folder_wiring --corner tt --out build/fw_final` |
+| Wiring over all nets | 3563 fF | `signoff run signoff/folding_core.toml --only drc,lvs,pex` |
+| crossing_sigma at tt, 20 samples | 0.146 to 0.247 LSB (met) | `signoff sim signoff/folding_core.toml crossings --corner tt --samples 20 -j 2 --out build/xs_tt` |
+| crossing_sigma at ss_cold, 20 samples | 0.134 to 0.287 LSB (met) | `signoff sim signoff/folding_core.toml crossings --corner ss_cold --samples 20 -j 1 --out build/xs_ss_cold` |
+| crossing_sigma at ff_hot, 20 samples | 0.385 to 0.574 LSB (missed in every sample) | `signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20 -j 1 --out build/xs_ff_hot` |
+
+The folder-output wiring stays below the 192 fF that the dynamics were tuned with, so core_settle was not run again. The miss at ff_hot is covered in section 4.3.
+
+layout/ladder.py now draws the ladder on the same module. Its drawing is unchanged, apart from the metal that each port label now draws under its pin, and it measures 2260.7 x 14.6 um.
+
+## 4 Failures met
+
+### 4.1 Via1 cuts off the 5 nm grid
+
+The first drawing failed DRC with 56 via.1a_a errors in KLayout and 64 met2.5 and 56 via.1a + 2 via.4a errors in Magic, all at via1 cuts on resistor heads and in the ring. A via's centre was taken from the middle of a pin, which can lie between grid points, and the two edges of its cut then snapped apart by 0.145 or 0.155 um. Every via centre is now snapped to the grid before its cut and pads are drawn, and DRC passes.
+
+### 4.2 A ring tap drawn once for two rows
+
+The first match reported that ph0p lacked one resistor end. Its tap was drawn once for the channel between the ring's row pairs, although ph0p ends both in the row below that channel and in the row above it. Each row now draws its own tap of a net, and LVS matches.
+
+### 4.3 crossing_sigma missed at ff_hot
+
+With 20 samples at ff_hot the row reads 0.385 to 0.574 LSB against 0.35. The error is systematic: with no mismatch (`--samples 0`) the new core gives zc_sigma_lsb = 0.441 and end_fold_max_lsb = 0.816, and the channel-routed drawing before it gives 0.441 and 0.8165 with the same command in a copy of the project at its last commit. With 20 samples that drawing reads 0.395 to 0.609 LSB (`signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20 -j 2 --out build/xs_ff_hot` in the same copy), so it missed in every sample as well. The layout neither causes nor cures the miss. It is the end-fold error at ff_hot, which Table 3 of "tahfoldadc", section 2, gives as 0.75 LSB at 200 MS/s against a budget of 0.45 LSB, and it needs a change of the circuit, which this drawing does not make.
