@@ -43,10 +43,10 @@ CHANNELS = {
 }
 GLOBAL = {"vin", "nb", "nb_x", "vdda", "speed_b"}
 
-# Metal4 drops of the core from the folder's channels, from its centre
+# Metal4 drops, from the folder's centre
 SLOTS = {"ref0": -7.0, "ref1": -5.0, "ref2": -3.0, "ref3": -1.0, "refc": 1.0, "outp": 3.0, "outn": 5.0}
 
-# Taps that two folders share, joined below the core
+# Taps shared by two folders
 JOINED = ["t44", "t48", "t52"]
 
 # Folders 0 and 2 drive the ends of the ring rows and folders 1 and 3 their
@@ -156,8 +156,7 @@ def folder(library, drawn, devices):
         stub(cell, x, pin_y, ys[(chan, net)])
         tracks.setdefault((chan, net), []).append(snap(x))
 
-    # Heads go to the channel on their side. Gates leave away from the
-    # strips, strips to the channel below (above for the lower tails).
+    # Terminals to their channels
     for name, placed in rows.items():
         below, above = names[max(names.index(name) - 1, 0)], names[names.index(name) + 1]
         for pin, nets, key in placed:
@@ -178,7 +177,7 @@ def folder(library, drawn, devices):
                     to_track(above if name == "tail_b" else below, nets[terminal], x,
                              end_y if name == "tail_b" else strip[1] + 0.16)
 
-    # Guard bars run the folder's width and meet the next folder's
+    # Guard bars and rail links
     for bar, net in bars.values():
         rect(cell, MET1, 0, bar[1], WIDTH, bar[3])
     vssa = sorted((b[1] + b[3]) / 2 for b, net in bars.values() if net == "vssa")
@@ -187,8 +186,7 @@ def folder(library, drawn, devices):
     switch_bar = next(b for b, net in bars.values() if net == "vdda")
     to_track("upper", "vdda", WIDTH - EDGE, (switch_bar[1] + switch_bar[3]) / 2)
 
-    # Tail drains up to the pair sources, over the a tail of each pair, and
-    # the centre taps of the 3 R_L strings up past their row's first dummy
+    # Tail drains to pair sources, 3 R_L taps up
     joins = [(starts["tail_b"] + (i + 1) * TAIL_PITCH + JOIN_AT, f"s{p}", "tails", "sources") for i, p in enumerate(pairs)]
     joins += [(starts["upper_loads"] + offset, net, "middle", "upper") for offset, net in ((1.6, "midp"), (4.1, "midn"))]
     for x, net, low, high in joins:
@@ -196,7 +194,7 @@ def folder(library, drawn, devices):
         tracks[(low, net)].append(snap(x))
         tracks[(high, net)].append(snap(x))
 
-    # Tracks, with room for the core's drops
+    # Tracks
     for net, offset in SLOTS.items():
         for chan in ("sources", "gates"):
             tracks.get((chan, net), []).append(WIDTH / 2 + offset)
@@ -239,7 +237,7 @@ def ring(top, drawn, devices, y, ys, labels):
         for x in (x0 - unit.width - 0.5, x0 + (len(heads) - 1) * pitch + unit.width + 0.5):
             tie(top, units.place(top, unit, x, y, flip=side == "n"), key)
 
-        # Straps between neighbours, then taps down or up to the ring channel
+        # Straps, then taps
         for j in range(len(heads) - 1):
             a, b = heads[j][ends[j][1]], heads[j + 1][ends[j][1]]
             rect(top, MET1, a[0], (a[1] + a[3]) / 2 - 0.25, b[2], (a[1] + a[3]) / 2 + 0.25)
@@ -268,13 +266,13 @@ def main():
     nets = {d["name"]: dict(zip(folder_ports, d["nodes"])) for d in core if d["model"] == "folder"}
     labels, ring_ys = {}, {}
 
-    # Ring above the folders, its guard bars on vssa at the left edge
+    # Ring and its guard bars
     bars, tracks = ring(top, drawn, string, height, ring_ys, labels)
     for y0, y1 in bars:
         rect(top, MET1, 0, y0, 4 * WIDTH, y1)
         stub(top, EDGE, top_bar, (y0 + y1) / 2, (1, 1))
 
-    # Folders, their outputs up to the ring and their taps down
+    # Folders, outputs and taps
     ring_ys.update({("join", net): -CLEAR - TRACK / 2 - index * PITCH for index, net in enumerate(JOINED)})
     bottom = -2 * CLEAR - len(JOINED) * PITCH
     for index, name in enumerate(ORDER):
@@ -299,7 +297,7 @@ def main():
             stub(top, x, (pair_bar[1] + pair_bar[3]) / 2, steer)
     lay_tracks(top, tracks, ring_ys)
 
-    # Rails and bias lines take their ports at the core's left edge
+    # Ports at the left edge
     edges = {"vdda": (MET1, switch_bar[1], switch_bar[3]), "vssa": (MET1, pair_bar[1], pair_bar[3])}
     for port, chan in (("vin", "gates"), ("nb", "tails"), ("nb_x", "tails"), ("speed_b", "top")):
         edges[port] = (MET3, ys[(chan, port)] - TRACK / 2, ys[(chan, port)] + TRACK / 2)

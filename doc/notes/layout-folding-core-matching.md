@@ -38,7 +38,7 @@ The figures of the final drawing are given below.
 | crossing_sigma at ss_cold, 20 samples | 0.134 to 0.287 LSB (met) | `signoff sim signoff/folding_core.toml crossings --corner ss_cold --samples 20 -j 1 --out build/xs_ss_cold` |
 | crossing_sigma at ff_hot, 20 samples | 0.385 to 0.574 LSB (missed in every sample) | `signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20 -j 1 --out build/xs_ff_hot` |
 
-The folder-output wiring stays below the 192 fF that the dynamics were tuned with, so core_settle was not run again. The miss at ff_hot is covered in section 4.3.
+The folder-output wiring stays below the 192 fF that the dynamics were tuned with, so core_settle was not run again. DRC, LVS and pex of the four drawn cells pass in `signoff run signoff/folding_core.toml --only drc,lvs,pex`, and the planted fault short_interpolator_string, rewritten for this script, is caught by LVS in `signoff run signoff/folding_core.toml --only faults`. The miss at ff_hot is covered in section 4.3.
 
 layout/ladder.py now draws the ladder on the same module. Its drawing is unchanged, apart from the metal that each port label now draws under its pin, and it measures 2260.7 x 14.6 um.
 
@@ -46,7 +46,7 @@ layout/ladder.py now draws the ladder on the same module. Its drawing is unchang
 
 ### 4.1 Via1 cuts off the 5 nm grid
 
-The first drawing failed DRC with 56 via.1a_a errors in KLayout and 64 met2.5 and 56 via.1a + 2 via.4a errors in Magic, all at via1 cuts on resistor heads and in the ring. A via's centre was taken from the middle of a pin, which can lie between grid points, and the two edges of its cut then snapped apart by 0.145 or 0.155 um. Every via centre is now snapped to the grid before its cut and pads are drawn, and DRC passes.
+The first drawing failed DRC with 56 via.1a_a errors in KLayout and 64 met2.5 and 56 via.1a + 2 via.4a errors in Magic, all at via1 cuts on resistor heads. A via's centre was taken from the middle of a pin, which can lie between grid points, and the two edges of its cut then snapped on their own, so 56 cuts came out 0.15 x 0.145 um. Every via centre is now snapped to the grid before its cut and pads are drawn, and DRC passes.
 
 ### 4.2 A ring tap drawn once for two rows
 
@@ -54,4 +54,4 @@ The first match reported that ph0p lacked one resistor end. Its tap was drawn on
 
 ### 4.3 crossing_sigma missed at ff_hot
 
-With 20 samples at ff_hot the row reads 0.385 to 0.574 LSB against 0.35. The error is systematic: with no mismatch (`--samples 0`) the new core gives zc_sigma_lsb = 0.441 and end_fold_max_lsb = 0.816, and the channel-routed drawing before it gives 0.441 and 0.8165 with the same command in a copy of the project at its last commit. With 20 samples that drawing reads 0.395 to 0.609 LSB (`signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20 -j 2 --out build/xs_ff_hot` in the same copy), so it missed in every sample as well. The layout neither causes nor cures the miss. It is the end-fold error at ff_hot, which Table 3 of "tahfoldadc", section 2, gives as 0.75 LSB at 200 MS/s against a budget of 0.45 LSB, and it needs a change of the circuit, which this drawing does not make.
+With 20 samples at ff_hot the row reads 0.385 to 0.574 LSB against 0.35. The error is systematic. With no mismatch the new core gives zc_sigma_lsb = 0.441 and end_fold_max_lsb = 0.816 (`signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 0 -j 1 --out build/xs_ff0`), and the channel-routed drawing before it gives 0.441 and 0.8165 with the same command, run in a copy of the project at the commit before this drawing. With 20 samples that drawing reads 0.395 to 0.609 LSB (`signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20 -j 2 --out build/xs_ff_hot` in the same copy), so it missed in every sample as well. The layout neither causes nor cures the miss. It is the end-fold error at ff_hot, which Table 3 of "tahfoldadc", section 2, gives as 0.75 LSB at 200 MS/s against a budget of 0.45 LSB, and it needs a change of the circuit, which this drawing does not make.
