@@ -55,9 +55,12 @@ fi
 # ----------------------------------------------------------------------------
 # STA, one corner a session
 # ----------------------------------------------------------------------------
-for corner in slow fast; do
+# The library has no slow corner at -20 C and 1.71 V. cold takes the nearest,
+# -40 C and 1.76 V.
+for corner in slow cold fast; do
   case $corner in
     slow) lib=$libs/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+    cold) lib=$libs/sky130_fd_sc_hd__ss_n40C_1v76.lib ;;
     fast) lib=$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
   esac
   ENCODER_CORNER=$corner ENCODER_LIB=$lib ENCODER_SDC=$design/constraint.sdc \
@@ -72,7 +75,7 @@ end=$(date +%s)
 # Figures
 # ----------------------------------------------------------------------------
 worst=
-for corner in slow fast; do
+for corner in slow cold fast; do
   report=$work/sta/$corner.rpt
   grep -q '^== check_setup' "$report" || fail "no constraint check in $report"
   if sed -n '/^== check_setup/,/^== worst/p' "$report" | grep -q '^Warning'; then
@@ -84,12 +87,13 @@ for corner in slow fast; do
     if [ -z "$worst" ] || awk -v a="$slack" -v b="$worst" 'BEGIN { exit !(a < b) }'; then
       worst=$slack
     fi
+    [ "$corner" = cold ] && echo "cold_${check}_slack_ns = $slack"
   done
 done
 
 # Worst paths, size and run time for the record
 {
-  for corner in slow fast; do
+  for corner in slow cold fast; do
     awk -v corner="$corner" '
       /^== worst (setup|hold) path/ { check = $3 }
       /^Startpoint:/ { start = $2 }

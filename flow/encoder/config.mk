@@ -25,9 +25,12 @@ export ENCODER_SDC   = $(ENCODER_FLOW)/constraint.sdc
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The kit has no Liberty at 1.71 V, so these bound 1.71 to 1.89 V and -20 to 85 C
-export CORNERS        = slow fast
+# The kit has no Liberty at 1.71 V or -20 C, so these bound 1.71 to 1.89 V
+# and -20 to 85 C. The cold slow corner is the kit's nearest to -20 C and
+# 1.71 V, and the hot one bounds the slow end of the range.
+export CORNERS        = slow cold fast
 export SLOW_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ss_n40C_1v76.lib
 export FAST_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ----------------------------------------------------------------------------
