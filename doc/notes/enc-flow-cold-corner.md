@@ -22,4 +22,4 @@ The encoder registers the voted ring in place of the raw comparator outputs (rtl
 
 ## Open
 
-At 1.60 V, the kit's nearest cold corner below 1.71 V, the synchronous reset path still misses by 0.126 ns after the three attempts above. Linear interpolation between the 1.60 V and 1.76 V results puts 1.71 V at about +0.06 ns on the same run, at -40 C rather than -20 C. The reset enters the logic cone of d[0] four gates deep, and a registered reset would add a cycle of reset latency.
+At 1.60 V, the kit's nearest cold corner below 1.71 V, the encoder still misses after the three attempts above: by 0.126 ns on the reset path when the flow repairs at 1.60 V, and by 0.177 ns on the input path from fine[1] to voted_q[0] when the final routed encoder (build/flow_cold4) is timed there with flow/encoder/sta.tcl. On that one routed encoder, linear interpolation between 1.60 V (-0.177 ns) and 1.76 V (+0.242 ns) puts 1.71 V at about +0.11 ns, at -40 C rather than -20 C. The reset enters the logic cone of d[0] four gates deep, and a registered reset would add a cycle of reset latency. The miss at 1.60 V is listed in signoff/pending as encoder_cold_1v60.
