@@ -1,11 +1,8 @@
 # ============================================================================
-# units.py: what every block's layout script repeats
+# units.py: kit units and drawing helpers of the layout scripts
 # ============================================================================
-# Reads a block's devices from its schematic, has Magic's sky130 generators
-# draw the unit devices, places one unit, draws rectangles and via stacks,
-# labels the ports and writes the GDS and its picture. It places nothing by
-# itself and routes nothing: each block's script says where every unit and
-# every wire goes.
+# Each block's script says where every unit and every wire goes; nothing
+# here places or routes by itself.
 import os
 import re
 import subprocess
@@ -27,19 +24,17 @@ NWELL, DIFF, POLY, LI1 = (64, 20), (65, 20), (66, 20), (67, 20)
 MET1, VIA1 = (68, 20), (68, 44)
 MET2, VIA2 = (69, 20), (69, 44)
 MET3, VIA3 = (70, 20), (70, 44)
-MET4, VIA4 = (71, 20), (71, 44)
-MET5       = (72, 20)
-METALS     = [MET1, MET2, MET3, MET4, MET5]
-VIAS       = [VIA1, VIA2, VIA3, VIA4]
-PIN        = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
-LABEL      = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+MET4       = (71, 20)
+METALS     = [MET1, MET2, MET3, MET4]
+VIAS       = [VIA1, VIA2, VIA3]
+PIN        = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+LABEL      = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
-# Cut size and the pads below and above it, um. Each pad keeps the larger
-# enclosure on both sides and the metal's minimum area (met3 and met4 0.24
-# um^2), so that a stack stands alone where no wire widens it.
-CUT  = {VIA1: 0.15, VIA2: 0.20, VIA3: 0.20, VIA4: 0.80}
-PAD  = {VIA1: (0.32, 0.32), VIA2: (0.37, 0.50), VIA3: (0.50, 0.50), VIA4: (1.10, 1.10)}
-PITCH = {VIA1: 0.32, VIA2: 0.40, VIA3: 0.40, VIA4: 1.60}
+# Cut, pads and pitch, um. A pad keeps the larger enclosure on every side and
+# the metal's minimum area, so that a stack stands alone.
+CUT   = {VIA1: 0.15, VIA2: 0.20, VIA3: 0.20}
+PAD   = {VIA1: (0.32, 0.32), VIA2: (0.37, 0.50), VIA3: (0.50, 0.50)}
+PITCH = {VIA1: 0.32, VIA2: 0.40, VIA3: 0.40}
 
 # Generated resistor widths of res_high_po
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -49,11 +44,8 @@ RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 # Schematic
 # ============================================================================
 def subcircuit(name, files=None):
-    """Ports and devices of one subcircuit, as written (no flattening).
-
-    A device is dict(name, nodes, model, params); plain capacitors (the wire
-    estimates that the drawing replaces) are left out.
-    """
+    """Ports and devices of one subcircuit, unflattened, without the plain
+    wire-estimate capacitors that the drawing replaces."""
     lines = []
     for path in files or [CELLS / f"{name}.spice"]:
         for raw in Path(path).read_text().splitlines():
@@ -89,11 +81,8 @@ def number(text):
 
 
 def unit_of(device, parts=None):
-    """Kit generator and parameters of one drawn unit of a device, and the count.
-
-    A MOS is drawn one unit a finger, or cut into `parts` equal units; a
-    res_high_po wider than a kit class is drawn as parallel units of one class.
-    """
+    """Kit generator and parameters of one unit of a device, and the count:
+    a MOS one unit a finger or `parts` units, a wide resistor parallel units."""
     model, params = device["model"], device["params"]
     if "fet" in model:
         count = parts or int(number(params.get("nf", "1")))
@@ -123,12 +112,8 @@ def unit_name(unit):
 
 
 class Unit:
-    """A generated unit: its cell, outline and metal1 (or MIM plate) pins.
-
-    pins maps a terminal to its rectangle in the unit's own coordinates:
-    MOS d, g, s and b (the guard ring's top bar), resistor 1, 2 and b, MIM
-    c1 (the top plate's metal4) and c2 (the bottom plate's metal3).
-    """
+    """A generated unit with its outline and pins in its own coordinates:
+    MOS d, g, s, b (guard-ring top bar), resistor 1, 2, b, MIM c1 and c2."""
 
     def __init__(self, cell, unit):
         self.cell = cell
@@ -160,10 +145,8 @@ class Unit:
 
 
 def generate(units, block):
-    """Magic's sky130 generators draw each unit into build/layout/units_BLOCK.
-
-    Returns a gdstk library holding them and {unit: Unit}.
-    """
+    """Magic draws each unit into build/layout/units_BLOCK; returns a gdstk
+    library holding them and {unit: Unit}."""
     folder = BUILD / f"units_{block}"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.gds"):
@@ -223,21 +206,13 @@ def centred(cell, layer, x, y, w, h):
 
 
 def place(cell, unit, x, y, flip=False, mirror=False):
-    """Places a unit with its outline's lower-left corner at (x, y).
-
-    flip mirrors it about its horizontal axis, mirror about its vertical axis.
-    Returns a function that maps a pin name to its rectangle in the cell.
-    """
+    """Places a unit with its outline's lower-left corner at (x, y), flipped
+    about its horizontal or mirrored about its vertical axis; returns pin()."""
     x0, y0, x1, y1 = unit.outline
     ox = snap(x + x1 if mirror else x - x0)
     oy = snap(y + y1 if flip else y - y0)
-    rotation = 3.141592653589793 if mirror and flip else 0
-    if mirror and flip:
-        cell.add(gdstk.Reference(unit.cell, (ox, oy), rotation=rotation))
-    elif mirror:
-        cell.add(gdstk.Reference(unit.cell, (ox, oy), rotation=3.141592653589793, x_reflection=True))
-    else:
-        cell.add(gdstk.Reference(unit.cell, (ox, oy), x_reflection=flip))
+    turn = 3.141592653589793 if mirror else 0
+    cell.add(gdstk.Reference(unit.cell, (ox, oy), rotation=turn, x_reflection=flip != mirror))
 
     def pin(name):
         a0, b0, a1, b1 = unit.pins[name]
@@ -248,8 +223,7 @@ def place(cell, unit, x, y, flip=False, mirror=False):
 
 
 def via(cell, x, y, low, high, columns=1, rows=1):
-    """Via stack from metal `low` to metal `high` (1 to 5) centred at (x, y),
-    an array of columns x rows cuts at each level, with a pad on every metal."""
+    """Via stack from metal `low` to `high` at (x, y), columns x rows cuts."""
     for level in range(low, high):
         cut = VIAS[level - 1]
         pitch = PITCH[cut]
@@ -290,8 +264,7 @@ def picture(top, path, title, width=5.0):
     from matplotlib.collections import PolyCollection
 
     colours = [(NWELL, "#c8e6c9"), (DIFF, "#66bb6a"), (POLY, "#ef5350"), (LI1, "#ce93d8"),
-               (MET1, "#42a5f5"), (MET2, "#ab47bc"), (MET3, "#ffb300"), (MET4, "#8d6e63"),
-               (MET5, "#90a4ae")]
+               (MET1, "#42a5f5"), (MET2, "#ab47bc"), (MET3, "#ffb300"), (MET4, "#8d6e63")]
     flat = top.copy("picture").flatten()
     layers = {}
     for polygon in flat.polygons:
