@@ -77,6 +77,7 @@ layout:
 	$(PYTHON) layout/ladder.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/preamp.py
+	$(PYTHON) layout/latch.py
 
 pex: layout
 	$(SIGNOFF) sim $(CORE) crossings --corner tt --samples 20 -j 2 --out build/pex

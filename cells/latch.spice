@@ -62,20 +62,4 @@ xo1p    q     x     vdda  vdda  sky130_fd_pr__pfet_01v8  w=7    l=0.15  ad=2.03 
 xo2n    q     x     vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo3n    q     opb   vssa  vssa  sky130_fd_pr__nfet_01v8  w=8    l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-* About 0.1 fF/um of metal 1 and 0.5 fF a contact stack, for a latch cell
-* near 12 x 10 um. on and op cross the cell to the far gates and buffer, so
-* they get the longest runs, about 20 um each, and opb also reaches the
-* output pull-down.
-cwxp    xp    vssa  1.5f
-cwxn    xn    vssa  1.5f
-cwon    on    vssa  3f
-cwop    op    vssa  3f
-cwonb   onb   vssa  2f
-cwopb   opb   vssa  2.5f
-cwx     x     vssa  2f
-cwy     y     vssa  2f
-
 .ends latch

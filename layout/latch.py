@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+# ============================================================================
+# latch.py: StrongARM latch with set-reset hold, drawn mirror-symmetric
+# ============================================================================
+import gdstk
+
+import units
+
+TOP     = "latch"
+PICTURE = units.ROOT / "doc" / "latch_layout.png"
+
+# ----------------------------------------------------------------------------
+# Rules, um
+# ----------------------------------------------------------------------------
+TRACK, LEVEL, MARGIN = 0.40, 0.80, 1.00
+SPINE, STUB          = 0.50, 0.20
+GAP                  = {"nfet": 0.50, "pfet": 0.30}
+VSSA_X, VDDA_X       = 18.5, 20.0
+
+# ----------------------------------------------------------------------------
+# Rows, bottom to top
+# ----------------------------------------------------------------------------
+# Left halves from the outside in. Each right half is the mirror image with
+# every device swapped for its partner, so the on side and the op side see
+# the same metal. Input pair and both cross pairs are cut in four and run
+# A B B A | B A A B, which puts each pair on one centroid. The output stage
+# has no partner, so tied-off copies of its devices stand opposite it.
+# name, flip, left half
+ROWS = [
+    ("tail",   True,  ["dummy:xm0", "xm0"]),
+    ("pair",   False, ["dummy:xm1", "xm1", "xm2", "xm2", "xm1"]),
+    ("ncross", True,  ["xb1n", "dummy:xm3", "xm3", "xm4", "xm4", "xm3"]),
+    ("pcross", False, ["xb1p", "xr3", "xr1", "dummy:xm5", "xm5", "xm6", "xm6", "xm5"]),
+    ("nor_n",  True,  ["dummy:xo3n", "dummy:xo2n", "xa4n", "xa3n"]),
+    ("nor_p",  False, ["dummy:xo1p", "xa2p", "xa1p"]),
+]
+PARTS = {"xm0": 2, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4}
+PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3", "xr4"),
+         ("xb1n", "xb2n"), ("xb1p", "xb2p"), ("xa1p", "xc1p"), ("xa2p", "xc2p"),
+         ("xa3n", "xc3n"), ("xa4n", "xc4n"), ("dummy:xo1p", "xo1p"), ("dummy:xo2n", "xo2n"),
+         ("dummy:xo3n", "xo3n")]
+
+# Tracks of each channel, bottom to top; a/b puts two nets on one level, one
+# on each side of the axis, and - leaves a level empty. Channel k lies below
+# row k. A net that enters a channel from both rows gets a track for each.
+CHANNELS = [
+    ["clk"],
+    ["vssa", "tail", "xp", "tail", "xn", "tail"],
+    ["vssa", "inp", "-", "inn", "vssa", "on", "-", "op", "vssa"],
+    ["vssa", "on", "xp", "xn", "op", "vssa", "onb/opb", "vdda", "on", "-", "op", "vdda", "xp/xn"],
+    ["clk", "on", "-", "op", "clk", "onb/opb", "x", "y"],
+    ["vssa", "x", "y", "q", "x", "y", "sa/sc", "q", "vdda"],
+    ["onb/opb", "y", "x"],
+]
+
+# Stubs of both nets of a group reach across both tracks, and their tracks
+# and spines have one length.
+GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
+
+# Spines on metal4, x of each
+SPINES = {"clk": [0.0], "tail": [-1.5, 1.5], "inp": [-3.0], "inn": [3.0], "xp": [-4.5],
+          "xn": [4.5], "on": [-6.0], "op": [6.0], "onb": [-7.5], "opb": [7.5], "x": [-9.0],
+          "y": [9.0], "q": [10.5]}
+
+
+# ============================================================================
+# Wiring
+# ============================================================================
+def via1(top, x, y, wide=False):
+    """Via1 with pads that keep clear of the unit's strips and gate pad."""
+    x, y = units.snap(x), units.snap(y)
+    units.centred(top, units.VIA1, x, y, 0.15, 0.15)
+    units.centred(top, units.MET1, x, y, 0.32 if wide else 0.26, 0.26 if wide else 0.32)
+    units.centred(top, units.MET2, x, y, 0.26, 0.32)
+
+
+def stub(top, x, y_pin, y_end, wide=False):
+    via1(top, x, y_pin, wide)
+    units.rect(top, units.MET2, x - STUB / 2, y_pin, x + STUB / 2, y_end)
+
+
+def tie(top, pin, flip):
+    """Dummy MOS: drain, gate and source joined to the guard ring on metal1."""
+    d, s, b = pin("d"), pin("s"), pin("b")
+    x0, x1 = min(d[0], s[0]), max(d[2], s[2])
+    if flip:
+        units.rect(top, units.MET1, x0, b[1], x1, d[1] + 0.3)
+    else:
+        units.rect(top, units.MET1, x0, d[3] - 0.3, x1, b[3])
+
+
+def build():
+    ports, devices = units.subcircuit(TOP)
+    by_name = {d["name"]: d for d in devices}
+    swap = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+
+    def device_of(entry):
+        return by_name[entry.split(":")[-1]]
+
+    keys = {}
+    for _, _, left in ROWS:
+        for entry in left + [swap.get(e, e) for e in left]:
+            name = entry.split(":")[-1]
+            keys[entry] = units.unit_of(device_of(entry), PARTS.get(name))[0]
+    library, drawn = units.generate(sorted(set(keys.values())), TOP)
+    top = gdstk.Cell(TOP)
+    library.add(top)
+
+    # Rows and channels stacked from the bottom
+    stubs, straps, channel_y, y = [], [], [], 0.0
+    for index, (name, flip, left) in enumerate(ROWS):
+        channel_y.append(y + MARGIN)
+        y += 2 * MARGIN + LEVEL * len(CHANNELS[index])
+        order = left + [swap.get(e, e) for e in reversed(left)]
+        kind = "pfet" if "pfet" in device_of(left[-1])["model"] else "nfet"
+        width = max(drawn[keys[e]].width for e in order)
+        height = max(drawn[keys[e]].height for e in order)
+        pitch = width + GAP[kind]
+        if kind == "pfet":
+            span = pitch * len(order) / 2
+            units.rect(top, units.NWELL, -span, y, span, y + height)
+        for slot, entry in enumerate(order):
+            unit = drawn[keys[entry]]
+            mirrored = slot >= len(order) // 2
+            x = units.snap(-pitch * len(order) / 2 + slot * pitch + (pitch - unit.width) / 2)
+            pin = units.place(top, unit, x, y if flip else y + height - unit.height, flip=flip,
+                              mirror=mirrored)
+            straps.append((index, kind, pin("b")))
+            if entry.startswith("dummy"):
+                tie(top, pin, flip)
+                continue
+            direction = +1 if flip else -1
+            for terminal, net in zip("dgs", device_of(entry)["nodes"][:3]):
+                rect = pin(terminal)
+                x = (rect[0] + rect[2]) / 2
+                if terminal == "g":
+                    stubs.append((index + (direction < 0), net, x, (rect[1] + rect[3]) / 2, True))
+                else:
+                    y_pin = rect[3] - 0.16 if direction > 0 else rect[1] + 0.16
+                    stubs.append((index + (direction > 0), net, x, y_pin, False))
+        y += height
+    channel_y.append(y + MARGIN)
+    height = y + 2 * MARGIN + LEVEL * len(CHANNELS[-1])
+
+    # Tracks as (net, y): channel
+    tracks, shared = {}, set()
+    for channel, levels in enumerate(CHANNELS):
+        for level, names in enumerate(levels):
+            for net in names.split("/"):
+                if net != "-":
+                    tracks[(net, channel_y[channel] + LEVEL * (level + 0.5))] = channel
+                    if "/" in names:
+                        shared.add((net, channel_y[channel] + LEVEL * (level + 0.5)))
+    group_of = {net: group for group in GROUPS for net in group}
+
+    def nearest(net, channel, y_pin):
+        return min((y for (n, y), c in tracks.items() if n == net and c == channel),
+                   key=lambda y: abs(y - y_pin))
+
+    # Stubs to their tracks, reaching across the group's tracks
+    extent = {key: [] for key in tracks}
+    for channel, net, x, y_pin, wide in stubs:
+        x, y_pin = units.snap(x), units.snap(y_pin)
+        y_track = nearest(net, channel, y_pin)
+        ends = [nearest(n, channel, y_pin) for n in group_of.get(net, (net,))]
+        far = max(ends) if y_pin < y_track else min(ends)
+        stub(top, x, y_pin, far + (0.185 if far > y_pin else -0.185), wide)
+        units.centred(top, units.MET2, x, y_track, 0.28, 0.37)
+        units.centred(top, units.VIA2, x, y_track, 0.20, 0.20)
+        extent[(net, y_track)].append(x)
+
+    # Tracks reach their spines; the two tracks of a group have one length
+    edges = {"vssa": VSSA_X, "vdda": VDDA_X}
+    for (net, y_track), xs in extent.items():
+        xs += SPINES.get(net, []) + ([-edges[net], edges[net]] if net in edges else [])
+    for (net, y_track), channel in tracks.items():
+        xs = list(extent[(net, y_track)])
+        for (n, y), c in tracks.items():
+            if n in group_of.get(net, (net,)) and c == channel and y != y_track and \
+                    not {(net, y_track), (n, y)} & shared:
+                xs += extent[(n, y)]
+        units.rect(top, units.MET3, min(xs) - 0.4, y_track - TRACK / 2, max(xs) + 0.4,
+                   y_track + TRACK / 2)
+
+    labels = {}
+    for net, xs in list(SPINES.items()) + [(n, [-x, x]) for n, x in edges.items()]:
+        ys = [y for (n, y) in tracks if n in group_of.get(net, (net,))]
+        y0, y1 = min(ys) - 1.0, max(ys) + 1.0
+        if net in edges:
+            y0, y1 = 0.0, height
+        for x in xs:
+            units.rect(top, units.MET4, x - SPINE / 2, y0, x + SPINE / 2, y1)
+            for (n, y_track) in tracks:
+                if n == net:
+                    units.via(top, x, y_track, 3, 4)
+        labels[net] = (xs[0] - SPINE / 2, y0, xs[0] + SPINE / 2, y1)
+
+    # Guard rings: one metal1 strap a row, to the supply spines
+    for index in range(len(ROWS)):
+        bars = [(kind, b) for i, kind, b in straps if i == index]
+        x_edge = edges["vdda" if bars[0][0] == "pfet" else "vssa"]
+        y0, y1 = bars[0][1][1], bars[0][1][3]
+        units.rect(top, units.MET1, -x_edge, y0, x_edge, y1)
+        for x in (-x_edge, x_edge):
+            units.via(top, x, (y0 + y1) / 2, 1, 4)
+
+    for port in ports:
+        units.label(top, port, units.MET4, *labels[port])
+    units.write(library, top, ports, PICTURE)
+
+
+if __name__ == "__main__":
+    build()
