@@ -12,10 +12,11 @@ PICTURE = units.ROOT / "doc" / "latch_layout.png"
 # ----------------------------------------------------------------------------
 # Rules, um
 # ----------------------------------------------------------------------------
-TRACK, LEVEL, MARGIN = 0.40, 0.80, 1.00
+TRACK, LEVEL, MARGIN = 0.40, 0.80, 0.50
 SPINE, STUB          = 0.50, 0.20
 GAP                  = {"nfet": 0.50, "pfet": 0.30}
-VSSA_X, VDDA_X       = 18.5, 20.0
+VSSA_X, VDDA_X       = 20.0, 21.0
+PITCH                = {"pair": 2.55, "ncross": 2.55}
 
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
@@ -25,32 +26,34 @@ VSSA_X, VDDA_X       = 18.5, 20.0
 # the same metal. Input pair and both cross pairs are cut in four and run
 # A B B A | B A A B, which puts each pair on one centroid. The output stage
 # has no partner, so tied-off copies of its devices stand opposite it.
-# name, flip, left half
+# Every pin of a row leaves on the side away from the gates, and the rows
+# face each other in pairs, so the StrongARM nets stay in two channels.
+# name, flip, strapped guard rings, left half
 ROWS = [
-    ("tail",   True,  ["dummy:xm0", "xm0"]),
-    ("pair",   False, ["dummy:xm1", "xm1", "xm2", "xm2", "xm1"]),
-    ("ncross", True,  ["xb1n", "dummy:xm3", "xm3", "xm4", "xm4", "xm3"]),
-    ("pcross", False, ["xb1p", "xr3", "xr1", "dummy:xm5", "xm5", "xm6", "xm6", "xm5"]),
-    ("nor_n",  True,  ["dummy:xo3n", "dummy:xo2n", "xa4n", "xa3n"]),
-    ("nor_p",  False, ["dummy:xo1p", "xa2p", "xa1p"]),
+    ("pair",   True,  True,  ["dummy:xm1", "xm1", "xm2", "xm2", "xm1", "xm0", "xm0"]),
+    ("ncross", False, True,  ["dummy:xm3", "xm3", "xm4", "xm4", "xm3", "dummy:xm3", "xb1n"]),
+    ("pcross", False, False, ["dummy:xm5", "xm5", "xm6", "xm6", "xm5", "xr1", "xr3", "xb1p"]),
+    ("nor_n",  True,  True,  ["dummy:xo3n", "dummy:xo2n", "xa4n", "xa3n"]),
+    ("nor_p",  False, True,  ["dummy:xo1p", "xa2p", "xa1p"]),
 ]
-PARTS = {"xm0": 2, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4}
+PARTS = {"xm0": 4, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4}
 PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3", "xr4"),
          ("xb1n", "xb2n"), ("xb1p", "xb2p"), ("xa1p", "xc1p"), ("xa2p", "xc2p"),
          ("xa3n", "xc3n"), ("xa4n", "xc4n"), ("dummy:xo1p", "xo1p"), ("dummy:xo2n", "xo2n"),
          ("dummy:xo3n", "xo3n")]
 
 # Tracks of each channel, bottom to top; a/b puts two nets on one level, one
-# on each side of the axis, and - leaves a level empty. Channel k lies below
-# row k. A net that enters a channel from both rows gets a track for each.
+# on each side of the axis. Channel k lies below row k. The pair and the
+# NMOS cross pair share one pitch, so that their stubs meet only on the
+# tracks of xp and xn.
 CHANNELS = [
-    ["clk"],
-    ["vssa", "tail", "xp", "tail", "xn", "tail"],
-    ["vssa", "inp", "-", "inn", "vssa", "on", "-", "op", "vssa"],
-    ["vssa", "on", "xp", "xn", "op", "vssa", "onb/opb", "vdda", "on", "-", "op", "vdda", "xp/xn"],
-    ["clk", "on", "-", "op", "clk", "onb/opb", "x", "y"],
-    ["vssa", "x", "y", "q", "x", "y", "sa/sc", "q", "vdda"],
-    ["onb/opb", "y", "x"],
+    [],
+    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa", "on", "onb/opb", "op",
+     "vssa"],
+    ["clk", "xp/xn", "vdda", "on", "onb/opb", "op", "vdda"],
+    [],
+    ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
+    [],
 ]
 
 # Stubs of both nets of a group reach across both tracks, and their tracks
@@ -58,9 +61,8 @@ CHANNELS = [
 GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
 
 # Spines on metal4, x of each
-SPINES = {"clk": [0.0], "tail": [-1.5, 1.5], "inp": [-3.0], "inn": [3.0], "xp": [-4.5],
-          "xn": [4.5], "on": [-6.0], "op": [6.0], "onb": [-7.5], "opb": [7.5], "x": [-9.0],
-          "y": [9.0], "q": [10.5]}
+SPINES = {"clk": [0.0], "onb": [-1.25], "opb": [1.25], "xp": [-2.5], "xn": [2.5], "on": [-3.75],
+          "op": [3.75], "inp": [-5.0], "inn": [5.0], "x": [-6.25], "y": [6.25], "q": [7.5]}
 
 
 # ============================================================================
@@ -98,7 +100,7 @@ def build():
         return by_name[entry.split(":")[-1]]
 
     keys = {}
-    for _, _, left in ROWS:
+    for *_, left in ROWS:
         for entry in left + [swap.get(e, e) for e in left]:
             name = entry.split(":")[-1]
             keys[entry] = units.unit_of(device_of(entry), PARTS.get(name))[0]
@@ -108,14 +110,14 @@ def build():
 
     # Rows and channels stacked from the bottom
     stubs, straps, channel_y, y = [], [], [], 0.0
-    for index, (name, flip, left) in enumerate(ROWS):
+    for index, (name, flip, strapped, left) in enumerate(ROWS):
         channel_y.append(y + MARGIN)
         y += 2 * MARGIN + LEVEL * len(CHANNELS[index])
         order = left + [swap.get(e, e) for e in reversed(left)]
         kind = "pfet" if "pfet" in device_of(left[-1])["model"] else "nfet"
         width = max(drawn[keys[e]].width for e in order)
         height = max(drawn[keys[e]].height for e in order)
-        pitch = width + GAP[kind]
+        pitch = max(width + GAP[kind], PITCH.get(name, 0.0))
         if kind == "pfet":
             span = pitch * len(order) / 2
             units.rect(top, units.NWELL, -span, y, span, y + height)
@@ -123,21 +125,44 @@ def build():
             unit = drawn[keys[entry]]
             mirrored = slot >= len(order) // 2
             x = units.snap(-pitch * len(order) / 2 + slot * pitch + (pitch - unit.width) / 2)
-            pin = units.place(top, unit, x, y if flip else y + height - unit.height, flip=flip,
+            # Strapped rows line up their guard rings, the others their pins
+            low = flip if strapped else not flip
+            pin = units.place(top, unit, x, y if low else y + height - unit.height, flip=flip,
                               mirror=mirrored)
-            straps.append((index, kind, pin("b")))
+            ring = "vdda" if kind == "pfet" else "vssa"
+            b = pin("b")
+            x_ring = units.snap(b[0] + 0.15 if mirrored else b[2] - 0.15)
+            y_ring = units.snap((b[1] + b[3]) / 2)
+            if strapped:
+                straps.append((index, kind, b))
+            elif entry.startswith("dummy"):
+                stubs.append((index + flip, ring, x_ring, y_ring, True))
             if entry.startswith("dummy"):
                 tie(top, pin, flip)
                 continue
-            direction = +1 if flip else -1
-            for terminal, net in zip("dgs", device_of(entry)["nodes"][:3]):
-                rect = pin(terminal)
-                x = (rect[0] + rect[2]) / 2
-                if terminal == "g":
-                    stubs.append((index + (direction < 0), net, x, (rect[1] + rect[3]) / 2, True))
-                else:
-                    y_pin = rect[3] - 0.16 if direction > 0 else rect[1] + 0.16
-                    stubs.append((index + (direction > 0), net, x, y_pin, False))
+            # Gate: a metal2 jog into the gap on the drain side, then along it
+            channel = index + flip
+            d, g, s = (pin(t) for t in "dgs")
+            nodes = device_of(entry)["nodes"]
+            x_gate, y_gate = units.snap((g[0] + g[2]) / 2), units.snap((g[1] + g[3]) / 2)
+            x_gap = units.snap(x - (pitch - unit.width) / 2 if d[0] < g[0] else
+                               x + unit.width + (pitch - unit.width) / 2)
+            via1(top, x_gate, y_gate, wide=True)
+            reach = STUB / 2 if x_gap > x_gate else -STUB / 2
+            units.rect(top, units.MET2, x_gate, y_gate - STUB / 2, x_gap + reach, y_gate + STUB / 2)
+            stubs.append((channel, nodes[1], x_gap, y_gate, False))
+            for rect, net in ((d, nodes[0]), (s, nodes[2])):
+                y_pin = rect[3] - 0.16 if flip else rect[1] + 0.16
+                stubs.append((channel, net, (rect[0] + rect[2]) / 2, y_pin, True))
+
+            # Unstrapped guard ring: down beside the source, which is on the ring's net
+            if not strapped:
+                assert nodes[2] == ring, entry
+                x_source, y_source = units.snap((s[0] + s[2]) / 2), units.snap(s[1] + 0.16)
+                via1(top, x_ring, y_ring)
+                units.rect(top, units.MET2, x_ring - STUB / 2, y_source - STUB / 2, x_ring + STUB / 2,
+                           y_ring)
+                units.rect(top, units.MET2, x_source, y_source - STUB / 2, x_ring, y_source + STUB / 2)
         y += height
     channel_y.append(y + MARGIN)
     height = y + 2 * MARGIN + LEVEL * len(CHANNELS[-1])
@@ -159,12 +184,17 @@ def build():
 
     # Stubs to their tracks, reaching across the group's tracks
     extent = {key: [] for key in tracks}
-    for channel, net, x, y_pin, wide in stubs:
+    for channel, net, x, y_pin, strip in stubs:
         x, y_pin = units.snap(x), units.snap(y_pin)
         y_track = nearest(net, channel, y_pin)
         ends = [nearest(n, channel, y_pin) for n in group_of.get(net, (net,))]
         far = max(ends) if y_pin < y_track else min(ends)
-        stub(top, x, y_pin, far + (0.185 if far > y_pin else -0.185), wide)
+        y_end = far + (0.185 if far > y_pin else -0.185)
+        if strip:
+            stub(top, x, y_pin, y_end)
+        else:
+            units.rect(top, units.MET2, x - STUB / 2, min(y_pin - STUB / 2, y_end), x + STUB / 2,
+                       max(y_pin + STUB / 2, y_end))
         units.centred(top, units.MET2, x, y_track, 0.28, 0.37)
         units.centred(top, units.VIA2, x, y_track, 0.20, 0.20)
         extent[(net, y_track)].append(x)
@@ -196,7 +226,7 @@ def build():
         labels[net] = (xs[0] - SPINE / 2, y0, xs[0] + SPINE / 2, y1)
 
     # Guard rings: one metal1 strap a row, to the supply spines
-    for index in range(len(ROWS)):
+    for index in {i for i, *_ in straps}:
         bars = [(kind, b) for i, kind, b in straps if i == index]
         x_edge = edges["vdda" if bars[0][0] == "pfet" else "vssa"]
         y0, y1 = bars[0][1][1], bars[0][1][3]
