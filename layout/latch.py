@@ -48,9 +48,9 @@ PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3",
 # tracks of xp and xn.
 CHANNELS = [
     [],
-    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa", "on", "onb/opb", "op",
-     "vssa"],
-    ["clk", "xp/xn", "vdda", "on", "onb/opb", "op", "vdda"],
+    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa", "on", "vssa", "op", "vssa",
+     "onb/opb"],
+    ["clk", "xp/xn", "vdda", "on", "vdda", "op", "vdda", "onb/opb"],
     [],
     ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
     [],
