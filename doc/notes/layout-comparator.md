@@ -1,0 +1,152 @@
+# Comparator layout: preamp and latch
+
+## 1 Design
+
+The preamp and the latch are each drawn by a script of their own, layout/preamp.py and layout/latch.py, from the kit's unit devices (layout/units.py). Each script states the position of every unit and draws its wiring from hand-written tables, which give the tracks of each channel between two rows and the x position of each metal4 spine. A pin leaves its unit on a metal2 stub to a metal3 track in the channel next to its row, and a net that reaches more than one channel, or is a port, gets a spine. Every port is labelled on its spine in the top cell.
+
+Both cells are mirror images about their vertical axis. Every unit on the left stands opposite its partner on the right (xm1 opposite xm2, xrn1 opposite xrp1, xb1n opposite xb2n, and so on), drawn mirrored, so each net of one side sees the same metal as its partner on the other. Two partner nets that span both halves can't share a track level, so they run on two tracks of one length, and every stub of either net reaches across both tracks. A supply track is placed on each side of such a pair wherever the neighbours would otherwise differ. Partner nets that stay on their own side share one level (outn/outp in the preamp's top channel, onb/opb in the latch).
+
+### 1.1 Preamp
+
+The preamp is 41.8 x 90.2 um. Table 1 gives its rows from the bottom, each as its left half from the outside in. The right half is the mirror image with each device swapped for its partner.
+
+| Row | Units | Left half | Whole row |
+|---|---|---|---|
+| tail | xt0 to xt3, each cut in two (5/1 um) | dummy, xt1, xt2, xt3, xt0 | fixed sub-unit xt0 in the middle |
+| pair | xm1, xm2, each cut in four (6.5/0.5 um) | dummy, xm1, xm2, xm2, xm1 | D A B B A B A A B D |
+| cascode | xc1, xc2, each cut in four (4/0.15 um) | as the pair, over it | D A B B A B A A B D |
+| load | eight 1.41/24.5 um segments | dummy, xrn1, xrp3, xrp2, xrn0 | n string at positions 1, 4, 6, 7 and p string at 2, 3, 5, 8 |
+| switch | xsn, xsp (8/0.15 um) | dummy, xsn | D xsn xsp D |
+
+The pair, the cascodes and both load strings each have their centroid on the axis. xrn0 and xrp0, which carry the outputs, stand either side of the axis. Every matched row ends in a dummy at both sides, tied off on metal1 to its guard ring. Each row's guard rings are joined by one metal1 strap, which reaches the supply spines at both edges.
+
+### 1.2 Latch
+
+The latch is 42.8 x 65.6 um. Table 2 gives its rows in the same form.
+
+| Row | Units | Left half |
+|---|---|---|
+| pair | xm1, xm2 cut in four (2.5/0.2 um), xm0 cut in four (3/0.15 um) | dummy, xm1, xm2, xm2, xm1, xm0, xm0 |
+| NMOS cross pair | xm3, xm4 cut in four (1.5/0.15 um), xb1n | dummy, xm3, xm4, xm4, xm3, dummy, xb1n |
+| PMOS cross pair | xm5, xm6 cut in four (0.5/0.15 um), xr1, xr3, xb1p | dummy, xm5, xm6, xm6, xm5, xr1, xr3, xb1p |
+| NOR, NMOS | xa3n, xa4n, tied-off copies of xo3n and xo2n | dummy xo3n, dummy xo2n, xa4n, xa3n |
+| NOR, PMOS | xa1p, xa2p, a tied-off copy of xo1p | dummy xo1p, xa2p, xa1p |
+
+The input pair and both cross pairs run A B B A B A A B, so each pair's centroid lies on the axis. The output stage has no partner, so tied-off copies of xo1p, xo2n and xo3n stand opposite it. Every pin of a latch row leaves on the side away from the gates, and a gate reaches that side through a metal2 jog into the gap beside its unit, because on a 0.15 um unit the gate pad lies between the drain and source strips. The rows face each other in pairs, so the StrongARM's nets stay in two channels, and the pair and the NMOS cross pair share one pitch of 2.55 um, so that their stubs meet only on the tracks of xp and xn. The guard rings of the PMOS cross-pair row are joined to vdda beside each source rather than by a strap, which lets the short units line up at their pins.
+
+## 2 Results
+
+### 2.1 Checks
+
+`signoff run signoff/latch.toml -j 1` passed lock, DRC, LVS and pex for the latch, and its one row is open (section 2.3), so the verdict is SIGNOFF OPEN. `signoff run signoff/folding_core.toml --only drc,lvs,pex -j 2` passed DRC, LVS and pex on all four cells of that configuration, the preamp among them. Table 3 gives the figures of those runs.
+
+| Cell | Size | Area | Extracted wiring |
+|---|---|---|---|
+| preamp | 41.8 x 90.2 um | 3769.9 um^2 | 204.7 fF |
+| latch | 42.8 x 65.6 um | 2808.5 um^2 | 289.4 fF |
+
+### 2.2 Extracted capacitance
+
+Table 4 gives the preamp's outputs. Each figure in it and in Table 5 is the sum of the Magic-extracted capacitors of one net in build/extracted/CELL.spice, written by `signoff extract signoff/folding_core.toml preamp` and `signoff extract signoff/latch.toml latch`. The former preamp is the drawing of commit 9539836, extracted by the same command.
+
+| Net | Former preamp | Preamp now |
+|---|---|---|
+| outp | 22.91 fF | 18.00 fF |
+| outn | 20.04 fF | 18.01 fF |
+| outp to outn | 0.40 fF | 3.20 fF |
+
+Table 5 gives the latch's nets. The former latch schematic carried wire estimates of 1.5 to 3 fF on its internal nets.
+
+| Nets | Extracted |
+|---|---|
+| inp, inn | 12.99, 12.99 fF |
+| xp, xn | 24.81, 24.81 fF |
+| on, op | 41.05, 41.06 fF |
+| onb, opb | 12.54, 15.72 fF |
+| x, y | 19.45, 15.38 fF |
+| clk, tail, q | 17.03, 20.74, 9.58 fF |
+
+onb, opb, x and y differ because opb also drives xo3n and the NOR gates cross over. The preamp's outputs now carry 4.5 fF each for the wire to the latch, in cells/comparator.spice.
+
+### 2.3 Row of the latch
+
+The row decision_1mv takes the latch alone, 1 mV on its inputs through one preamp load segment each, a strobe with 150 ps edges through 50 ohm and the encoder's input on q, and gives the time from the strobe at mid-supply to q at mid-supply, the worse of a rising and a falling q (benches/latch_alone.sp). The limit is the latch's 300 ps of the architecture (section 4). Table 6 gives the figures, which come from `signoff run signoff/latch.toml -j 1`, the former latch schematic with its wire estimates from `signoff sim signoff/latch.toml latch_alone --corner tt,ss_cold,ff_hot --schematic`, and the larger inputs from `signoff sim signoff/latch.toml latch_alone --corner ss_cold --at vstep=2m,4m`.
+
+| Corner | Drawn latch | Former schematic |
+|---|---|---|
+| tt | 599.3 ps (falling q), 521.2 ps rising | 272.7 ps |
+| ss_cold | no decision within the strobe, 1097.8 ps at 2 mV and 811.0 ps at 4 mV | 422.3 ps |
+| ff_hot | 467.6 ps (rising q), 376.0 ps falling | 257.6 ps |
+
+The row misses at every corner and is listed in signoff/pending.
+
+### 2.4 Comparator
+
+Table 7 compares the comparator testbenches before and after. The earlier figures are those of the design notes "Latch decision with its source, strobe wire and internal wiring" and "Latch decision at 1 mV fails at ff_hot". The column "Preamp drawn" ran the drawn preamp with the former latch schematic (cells/latch.spice of commit 9539836 and no latch layout key, in a scratch copy of this branch). The last column runs both cells extracted. The commands are `signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 0` and `signoff sim signoff/tahfoldadc.toml latch_decision --corner CORNER`, and `signoff sim config/ss_hot.toml latch_decision --corner ss_hot`.
+
+| Figure | Earlier | Preamp drawn | Preamp and latch drawn |
+|---|---|---|---|
+| offset_200_mv, tt, no mismatch | -0.99 | 0.00 | -0.124 |
+| offset_50_mv, tt, no mismatch | | 0.00 | -0.124 |
+| hysteresis_200_mv, tt | | 0.247 | 0.000 |
+| preamp_gain_200 / preamp_gain_50, tt | 7.12 / 8.94 | 6.781 / 8.441 | 6.781 / 8.441 |
+| kickback_mv, tt | 3.79 | 3.56 | 2.72 |
+| decision_ps, tt | 264.4 | 204.2 | 436.8 |
+| decision_ps, ss_cold | 325.4 | 282.8 | 658.4 |
+| decision_ps, ff_hot | no decision at 1 mV | | 306.6 |
+| decision_ps, ss_hot | 327.3 | | 628.9 |
+| retrack_margin_ps, tt / ss_cold | 122.5 / 155.8 | 182.7 / 198.4 | -85.1 / -223.2 |
+| retrack_margin_ps, ff_hot / ss_hot | | | -8.3 / -186.9 |
+| strobe_edge_ps, tt / ss_cold | | 154.7 / 187.2 | 253.8 / 313.1 |
+| latch_ua, tt | | 36.4 | 71.4 |
+| clock_driver_ua, tt | | 961 | 1100 |
+
+The offset's step is 0.247 mV, so both offsets of the drawn cells lie within one step of zero. The comparator_offset runs of the column "Preamp drawn" came before the preamp outputs gained their 4.5 fF wire estimates. The symmetric preamp alone brought the decision at ss_cold within 300 ps, and at ff_hot the drawn cells now decide at 1 mV. The drawn latch doubles the decision time. Its extracted wiring puts about 14 times the estimated capacitance on on and op, and its 19 copies on clk_latch slow the strobe edge from 155 to 254 ps at tt. At every corner q now settles after the track_hold retracks, and at ss_cold and ss_hot the 1 mV strobe that follows the -200 mV one gives no decision.
+
+## 3 Attempts on the latch
+
+Each attempt in Table 8 kept the cell's symmetry, DRC and LVS, and gave the figures shown with `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt`, and `--corner tt,ss_cold` for the first.
+
+| Drawing | on, op | decision_ps |
+|---|---|---|
+| Gates and pins on opposite sides, on and op in four channels | 48.7, 48.5 fF | 493.9 at tt, 761.0 at ss_cold |
+| Every pin away from the gates, rows facing in pairs | 46.0 fF | 509.6 |
+| PMOS cross-pair row lined up at its pins, tail cut in four, narrower margins | 40.7 fF | 468.9 |
+| Resets and buffers moved to the axis | 36.0 fF | 442.4 |
+| on and op shielded from onb and opb (kept) | 41.05 fF | 436.8 |
+
+The fourth drawing gave a comparator offset of -0.124 mV (comparator_offset at tt), but the latch alone did not decide at 1 mV at tt and took 566.3 ps at 2 mV, because on and op coupled unequally to onb and opb (1.12 and 0.34 fF against 0.43 and 1.21 fF), whose loads differ. The shields of the kept drawing made those couplings equal and let the latch decide at 1 mV, at the cost of 5 fF on on and op. A drawing with the input pair and both cross pairs uncut, which gives up their common centroid and was not kept, put 23.4 fF on on and op, and the latch alone took 461.9 ps at 1 mV at tt. The schematic with every matched device cut as drawn and the former wire estimates gave 291.0 ps at tt and 475.5 ps at ss_cold on the same bench. Cutting the devices therefore costs 7 to 13%, and the rest comes from the metal that every unit's own guard ring and the channel wiring add. No latch drawn from these units has been shown to meet 300 ps, and the decision time stays open (signoff/pending). A faster comparator now needs a change of the latch's sizes for its real wiring, or of the retrack timing, which this work did not make.
+
+## 4 Failures on the way
+
+### 4.1 Preamp outputs shorted
+
+The first preamp failed LVS with outp and outn shorted. The two tracks of a partner pair had been given one length, and the script did this for the shared level of the top channel too, where outn and outp lie end to end, so each track ran over the other. Tracks on a shared level now keep their own length.
+
+### 4.2 Preamp pair twice its width
+
+LVS then gave xm1 and xm2 a width of 52 um against 26 um. Each half of the row held both devices cut in two, so each device had four halves. The pair and cascodes are now cut in four.
+
+### 4.3 Preamp vias off the grid
+
+DRC failed via.1a_b, m2.5 and via2.1a_b in KLayout and met2.5 in Magic. A resistor head's centre lies on a 2.5 nm grid, so the via and its pads snapped to different sides of it. Every via centre is now snapped first. Two via2 cuts of midp also stood 0.06 um apart, where a switch's drain stub fell beside a load stub, and the switches now sit 5 um apart.
+
+### 4.4 Preamp outputs unequal
+
+The first clean preamp gave outp 16.12 fF and outn 17.30 fF, with 6.50 and 7.79 fF to vssa. A vssa track lay beside outn in the middle channel, and outp had none. A second vssa track above outp gave 18.00 and 18.01 fF.
+
+### 4.5 Latch internal nets shorted
+
+The first latch failed LVS with xp and xn shorted, for the same reason as in section 4.1. The latch's script got the same fix.
+
+### 4.6 Latch PMOS units abutted
+
+With abutted PMOS units DRC failed nsdm.1 in 68 places. The generator's n+ implant rings of two abutted units stand 0.11 um apart, and two nwells closer than 1.27 um must merge. The PMOS units now stand 0.3 um apart under one nwell rectangle a row.
+
+### 4.7 Latch gate jogs and ring stubs
+
+The first gate jogs ended at the centre of the stub in the gap and left a metal2 sliver (m2.1 in 29 places), so each jog now reaches across the stub. Ring stubs of the unstrapped row then stood 0.14 um from the source stubs of the same net and overlapped their via2 cuts, so each ring now joins its unit's source stub below the source via.
+
+### 4.8 Latch offset from the buffer outputs
+
+Section 3 describes the offset of the fourth drawing and its fix.
