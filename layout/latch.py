@@ -16,7 +16,7 @@ TRACK, LEVEL, MARGIN = 0.40, 0.80, 0.50
 SPINE, STUB          = 0.50, 0.20
 GAP                  = {"nfet": 0.50, "pfet": 0.30}
 VSSA_X, VDDA_X       = 20.0, 21.0
-PITCH                = {"pair": 2.55, "ncross": 2.55}
+PITCH                = {"ncross": 2.55, "pcross": 2.55}
 
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
@@ -26,12 +26,13 @@ PITCH                = {"pair": 2.55, "ncross": 2.55}
 # the same metal. Input pair and both cross pairs are cut in four and run
 # A B B A | B A A B, which puts each pair on one centroid. The output stage
 # has no partner, so tied-off copies of its devices stand opposite it.
-# Every pin of a row leaves on the side away from the gates, and the rows
-# face each other in pairs, so the StrongARM nets stay in two channels.
+# Every pin of a row leaves on the side away from the gates. Both cross
+# pairs face one channel, so on and op have one track each.
 # name, flip, strapped guard rings, left half
 ROWS = [
     ("pair",   True,  True,  ["dummy:xm1", "xm1", "xm2", "xm2", "xm1", "xm0", "xm0"]),
-    ("ncross", False, True,  ["dummy:xm3", "xm3", "xm4", "xm4", "xm3", "dummy:xm3", "xb1n"]),
+    ("ncross", True,  True,  ["dummy:xm3", "xm3", "xm4", "xm4", "xm3", "dummy:xm3", "xb1n",
+                              "dummy:xb1n"]),
     ("pcross", False, False, ["dummy:xm5", "xm5", "xm6", "xm6", "xm5", "xr1", "xr3", "xb1p"]),
     ("nor_n",  True,  True,  ["dummy:xo3n", "dummy:xo2n", "xa4n", "xa3n"]),
     ("nor_p",  False, True,  ["dummy:xo1p", "xa2p", "xa1p"]),
@@ -43,14 +44,12 @@ PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3",
          ("dummy:xo3n", "xo3n")]
 
 # Tracks of each channel, bottom to top; a/b puts two nets on one level, one
-# on each side of the axis. Channel k lies below row k. The pair and the
-# NMOS cross pair share one pitch, so that their stubs meet only on the
-# tracks of xp and xn.
+# on each side of the axis. Channel k lies below row k. Both cross pairs
+# share one pitch, so that their stubs meet only on tracks of one net.
 CHANNELS = [
     [],
-    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa", "on", "vssa", "op", "vssa",
-     "onb/opb"],
-    ["clk", "xp/xn", "vdda", "on", "vdda", "op", "vdda", "onb/opb"],
+    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa"],
+    ["onb/opb", "vssa", "xp", "xn", "vssa", "on", "vdda", "op", "vdda", "clk"],
     [],
     ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
     [],
@@ -61,8 +60,8 @@ CHANNELS = [
 GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
 
 # Spines on metal4, x of each
-SPINES = {"clk": [0.0], "onb": [-1.25], "opb": [1.25], "xp": [-2.5], "xn": [2.5], "on": [-3.75],
-          "op": [3.75], "inp": [-5.0], "inn": [5.0], "x": [-6.25], "y": [6.25], "q": [7.5]}
+SPINES = {"clk": [0.0], "onb": [-1.25], "opb": [1.25], "xp": [-2.5], "xn": [2.5], "inp": [-5.0],
+          "inn": [5.0], "x": [-6.25], "y": [6.25], "q": [7.5]}
 
 
 # ============================================================================
@@ -207,7 +206,7 @@ def build():
         xs = list(extent[(net, y_track)])
         for (n, y), c in tracks.items():
             if n in group_of.get(net, (net,)) and c == channel and y != y_track and \
-                    not {(net, y_track), (n, y)} & shared:
+                    (n == net or not {(net, y_track), (n, y)} & shared):
                 xs += extent[(n, y)]
         units.rect(top, units.MET3, min(xs) - 0.4, y_track - TRACK / 2, max(xs) + 0.4,
                    y_track + TRACK / 2)
