@@ -43,7 +43,7 @@ PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3",
          ("xa3n", "xc3n"), ("xa4n", "xc4n"), ("dummy:xo1p", "xo1p"), ("dummy:xo2n", "xo2n"),
          ("dummy:xo3n", "xo3n")]
 
-# Tracks of each channel, bottom to top; a/b puts two nets on one level, one
+# Tracks of each channel, bottom to top. a/b puts two nets on one level, one
 # on each side of the axis. Channel k lies below row k. Both cross pairs
 # share one pitch, so that their stubs meet only on tracks of one net.
 CHANNELS = [
@@ -75,8 +75,8 @@ def via1(top, x, y, wide=False):
     units.centred(top, units.MET2, x, y, 0.26, 0.32)
 
 
-def stub(top, x, y_pin, y_end, wide=False):
-    via1(top, x, y_pin, wide)
+def stub(top, x, y_pin, y_end):
+    via1(top, x, y_pin)
     units.rect(top, units.MET2, x - STUB / 2, y_pin, x + STUB / 2, y_end)
 
 
@@ -171,10 +171,9 @@ def build():
     for channel, levels in enumerate(CHANNELS):
         for level, names in enumerate(levels):
             for net in names.split("/"):
-                if net != "-":
-                    tracks[(net, channel_y[channel] + LEVEL * (level + 0.5))] = channel
-                    if "/" in names:
-                        shared.add((net, channel_y[channel] + LEVEL * (level + 0.5)))
+                tracks[(net, channel_y[channel] + LEVEL * (level + 0.5))] = channel
+                if "/" in names:
+                    shared.add((net, channel_y[channel] + LEVEL * (level + 0.5)))
     group_of = {net: group for group in GROUPS for net in group}
 
     def nearest(net, channel, y_pin):
@@ -198,7 +197,7 @@ def build():
         units.centred(top, units.VIA2, x, y_track, 0.20, 0.20)
         extent[(net, y_track)].append(x)
 
-    # Tracks reach their spines; the two tracks of a group have one length
+    # Tracks reach their spines, and the tracks of a group have one length
     edges = {"vssa": VSSA_X, "vdda": VDDA_X}
     for (net, y_track), xs in extent.items():
         xs += SPINES.get(net, []) + ([-edges[net], edges[net]] if net in edges else [])

@@ -19,10 +19,10 @@ VSSA_X, VDDA_X       = 19.0, 20.5
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
 # ----------------------------------------------------------------------------
-# Left halves from the outside in; each right half is the mirror image with
-# every n net swapped for its p net. Pair and cascodes are A B B A on each
-# side (A B B A B A A B in all), so both devices share the row's centroid.
-# Every string resistor is likewise mirrored by its partner.
+# Left halves from the outside in. Each right half is the mirror image with
+# every device swapped for its partner, so the n side and the p side see the
+# same metal. Pair and cascodes read A B B A B A A B, so both devices share
+# the row's centroid, and so do the two load strings.
 # name, cut into, flip, pitch, left half, direction of d, g, s (+1 up)
 ROWS = [
     ("tail",     2, True,  3.35, ["dummy", "xt1", "xt2", "xt3", "xt0"], (+1, -1, +1)),
@@ -32,7 +32,7 @@ ROWS = [
     ("switch",   1, False, 5.00, ["dummy", "xsn"], (-1, +1, -1)),
 ]
 
-# Tracks of each channel, bottom to top; a/b names two nets on one level,
+# Tracks of each channel, bottom to top. a/b names two nets on one level,
 # one on each side of the axis. Channel k lies below row k.
 CHANNELS = [
     ["nb_x", "nb"],
@@ -121,6 +121,8 @@ def build():
                 (tie_resistor(top, pin, mirrored) if name == "load" else tie(top, pin, flip))
                 continue
             nodes = by_name[device]["nodes"]
+
+            # Both resistor pins go up, the lower one on metal2 over the body
             if name == "load":
                 for terminal, net, inner in (("1", nodes[0], False), ("2", nodes[1], True)):
                     rect = pin(terminal)
@@ -165,7 +167,7 @@ def build():
         units.centred(top, units.VIA2, x, y_track, 0.20, 0.20)
         extent[(net, y_track)].append(x)
 
-    # Tracks reach their spines; the two tracks of a group have one length
+    # Tracks reach their spines, and the tracks of a group have one length
     edges = {"vssa": VSSA_X, "vdda": VDDA_X}
     for (net, y_track), xs in extent.items():
         xs += SPINES.get(net, []) + ([-edges[net], edges[net]] if net in edges else [])
