@@ -9,10 +9,10 @@ xlat    vdda  vssa  clk  outp outn  q  latch
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
-* The latch is placed beside the preamp (41.8 x 90.2 um and 40.8 x 93.6 um).
-* Each output runs about 50 um of 0.4 um metal 3 to its latch input, both
-* routed to one length. Magic's sky130 rules give about 0.09 fF/um to the
-* substrate (12.4 aF/um^2 and 41 aF/um of edge).
+* The latch is placed beside the preamp (41.8 x 90.2 um and 42.8 x 63.2 um).
+* outn has the longer way, about 50 um of 0.4 um metal 3 to inn, and outp is
+* routed to the same length. Magic's sky130 rules give about 0.09 fF/um to
+* the substrate (12.4 aF/um^2 and 41 aF/um of edge).
 cwoutp  outp  vssa  4.5f
 cwoutn  outn  vssa  4.5f
 .ends comparator
