@@ -26,8 +26,9 @@ PITCH                = {"ncross": 2.55, "pcross": 2.55}
 # the same metal. Input pair and both cross pairs are cut in four and run
 # A B B A | B A A B, which puts each pair on one centroid. The output stage
 # has no partner, so tied-off copies of its devices stand opposite it.
-# Every pin of a row leaves on the side away from the gates. Both cross
-# pairs face one channel, so on and op have one track each.
+# Every pin of a row leaves on the side away from the gates, but the NMOS
+# cross pair's sources, which go down to the pair's drains. Both cross pairs
+# face one channel, so on and op have one track each.
 # name, flip, strapped guard rings, left half
 ROWS = [
     ("pair",   True,  True,  ["dummy:xm1", "xm1", "xm2", "xm2", "xm1", "xm0", "xm0"]),
@@ -37,6 +38,10 @@ ROWS = [
     ("nor_n",  True,  True,  ["dummy:xo3n", "dummy:xo2n", "xa4n", "xa3n"]),
     ("nor_p",  False, True,  ["dummy:xo1p", "xa2p", "xa1p"]),
 ]
+# Rows whose sources leave past the gates, which move their via toward the
+# drain to clear the source stub
+SPLIT = {"ncross"}
+
 PARTS = {"xm0": 4, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4}
 PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3", "xr4"),
          ("xb1n", "xb2n"), ("xb1p", "xb2p"), ("xa1p", "xc1p"), ("xa2p", "xc2p"),
@@ -49,7 +54,7 @@ PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3",
 CHANNELS = [
     [],
     ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa"],
-    ["onb/opb", "vssa", "xp", "xn", "vssa", "on", "vdda", "op", "vdda", "clk"],
+    ["onb/opb", "xp/xn", "vdda", "on", "vdda", "op", "vdda", "clk"],
     [],
     ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
     [],
@@ -144,15 +149,17 @@ def build():
             d, g, s = (pin(t) for t in "dgs")
             nodes = device_of(entry)["nodes"]
             x_gate, y_gate = units.snap((g[0] + g[2]) / 2), units.snap((g[1] + g[3]) / 2)
+            if name in SPLIT:
+                x_gate += -0.16 if d[0] < g[0] else 0.16
             x_gap = units.snap(x - (pitch - unit.width) / 2 if d[0] < g[0] else
                                x + unit.width + (pitch - unit.width) / 2)
             via1(top, x_gate, y_gate, wide=True)
             reach = STUB / 2 if x_gap > x_gate else -STUB / 2
             units.rect(top, units.MET2, x_gate, y_gate - STUB / 2, x_gap + reach, y_gate + STUB / 2)
             stubs.append((channel, nodes[1], x_gap, y_gate, False))
-            for rect, net in ((d, nodes[0]), (s, nodes[2])):
-                y_pin = rect[3] - 0.16 if flip else rect[1] + 0.16
-                stubs.append((channel, net, (rect[0] + rect[2]) / 2, y_pin, True))
+            for rect, net, up in ((d, nodes[0], flip), (s, nodes[2], flip != (name in SPLIT))):
+                y_pin = rect[3] - 0.16 if up else rect[1] + 0.16
+                stubs.append((index + up, net, (rect[0] + rect[2]) / 2, y_pin, True))
 
             # Unstrapped guard ring: down beside the source, which is on the ring's net
             if not strapped:
