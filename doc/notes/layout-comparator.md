@@ -22,7 +22,7 @@ The pair, the cascodes and both load strings each have their centroid on the axi
 
 ### 1.2 Latch
 
-The latch is 42.8 x 63.2 um. Table 2 gives its rows in the same form.
+The latch is 42.8 x 61.6 um. Table 2 gives its rows in the same form.
 
 | Row | Units | Left half |
 |---|---|---|
@@ -32,7 +32,7 @@ The latch is 42.8 x 63.2 um. Table 2 gives its rows in the same form.
 | NOR, NMOS | xa3n, xa4n, tied-off copies of xo3n and xo2n | dummy xo3n, dummy xo2n, xa4n, xa3n |
 | NOR, PMOS | xa1p, xa2p, a tied-off copy of xo1p | dummy xo1p, xa2p, xa1p |
 
-The input pair and both cross pairs run A B B A B A A B, so each pair's centroid lies on the axis. The output stage has no partner, so tied-off copies of xo1p, xo2n and xo3n stand opposite it. Every pin of a latch row leaves on the side away from the gates, and a gate reaches that side through a metal2 jog into the gap beside its unit, because on a 0.15 um unit the gate pad lies between the drain and source strips. Both cross pairs face the channel between them on one pitch of 2.55 um, so on and op have one track each, and a stub from either row meets a stub from the other in its column only on a track of one net. The guard rings of the PMOS cross-pair row are joined to vdda beside each source rather than by a strap, which lets the short units line up at their pins.
+The input pair and both cross pairs run A B B A B A A B, so each pair's centroid lies on the axis. The output stage has no partner, so tied-off copies of xo1p, xo2n and xo3n stand opposite it. Every pin of a latch row leaves on the side away from the gates, and a gate reaches that side through a metal2 jog into the gap beside its unit, because on a 0.15 um unit the gate pad lies between the drain and source strips. The NMOS cross pair's sources are the exception. They go down past the gates to the pair's drains, so xp and xn have one track each. Both cross pairs face the channel between them on one pitch of 2.55 um, so on and op have one track each, and a stub from either row meets a stub from the other in its column only on a track of one net. The guard rings of the PMOS cross-pair row are joined to vdda beside each source rather than by a strap, which lets the short units line up at their pins.
 
 ## 2 Results
 
@@ -43,7 +43,7 @@ The input pair and both cross pairs run A B B A B A A B, so each pair's centroid
 | Cell | Size | Area | Extracted wiring |
 |---|---|---|---|
 | preamp | 41.8 x 90.2 um | 3769.9 um^2 | 204.7 fF |
-| latch | 42.8 x 63.2 um | 2705.8 um^2 | 283.4 fF |
+| latch | 42.8 x 61.6 um | 2637.3 um^2 | 268.5 fF |
 
 ### 2.2 Extracted capacitance
 
@@ -59,12 +59,12 @@ Table 5 gives the latch's nets. The former latch schematic carried wire estimate
 
 | Nets | Extracted |
 |---|---|
-| inp, inn | 13.00, 13.01 fF |
-| xp, xn | 29.71, 29.74 fF |
-| on, op | 32.17, 32.19 fF |
-| onb, opb | 13.48, 17.99 fF |
+| inp, inn | 13.01, 13.01 fF |
+| xp, xn | 22.04, 22.06 fF |
+| on, op | 28.77, 28.80 fF |
+| onb, opb | 12.59, 17.09 fF |
 | x, y | 19.53, 15.41 fF |
-| clk, tail, q | 15.50, 20.76, 9.67 fF |
+| clk, tail, q | 15.08, 20.75, 9.67 fF |
 
 onb, opb, x and y differ because opb also drives xo3n and the NOR gates cross over. The preamp's outputs now carry 4.5 fF each for the wire to the latch, in cells/comparator.spice.
 
@@ -74,9 +74,9 @@ The row decision_1mv takes the latch alone, 1 mV on its inputs through one pream
 
 | Corner | Drawn latch | Former schematic |
 |---|---|---|
-| tt | 576.8 ps (falling q), 494.8 ps rising | 272.7 ps |
-| ss_cold | 1312.8 ps (falling q), 871.0 ps rising | 422.3 ps |
-| ff_hot | 372.6 ps (falling q), 358.8 ps rising | 257.6 ps |
+| tt | 552.0 ps (falling q), 477.5 ps rising | 272.7 ps |
+| ss_cold | 1156.8 ps (falling q), 814.0 ps rising | 422.3 ps |
+| ff_hot | 360.4 ps (falling q), 347.4 ps rising | 257.6 ps |
 
 The row misses at every corner and is listed in signoff/pending.
 
@@ -90,22 +90,24 @@ Table 7 compares the comparator testbenches before and after. The earlier figure
 | offset_50_mv, tt, no mismatch | | 0.00 | -0.124 |
 | hysteresis_200_mv, tt | | 0.247 | 0.000 |
 | preamp_gain_200 / preamp_gain_50, tt | 7.12 / 8.94 | 6.781 / 8.441 | 6.781 / 8.441 |
-| kickback_mv, tt | 3.79 | 3.56 | 2.68 |
-| decision_ps, tt | 264.4 | 204.2 | 411.6 |
-| decision_ps, ss_cold | 325.4 | 282.8 | 603.2 |
-| decision_ps, ff_hot | no decision at 1 mV | | 295.9 |
-| decision_ps, ss_hot | 327.3 | | 587.9 |
-| retrack_margin_ps, tt / ss_cold | 122.5 / 155.8 | 182.7 / 198.4 | -57.0 / -164.1 |
-| retrack_margin_ps, ff_hot / ss_hot | | | 5.0 / -142.4 |
-| strobe_edge_ps, tt / ss_cold | | 154.7 / 187.2 | 238.4 / 294.2 |
-| latch_ua, tt | | 36.4 | 68.7 |
-| clock_driver_ua, tt | | 961 | 1080 |
+| kickback_mv, tt | 3.79 | 3.56 | 2.80 |
+| decision_ps, tt | 264.4 | 204.2 | 395.3 |
+| decision_ps, ss_cold | 325.4 | 282.8 | 575.7 |
+| decision_ps, ff_hot | no decision at 1 mV | | 284.0 |
+| decision_ps, ss_hot | 327.3 | | 564.7 |
+| retrack_margin_ps, tt / ss_cold | 122.5 / 155.8 | 182.7 / 198.4 | -39.7 / -135.4 |
+| retrack_margin_ps, ff_hot / ss_hot | | | 17.6 / -118.1 |
+| strobe_edge_ps, tt / ss_cold | | 154.7 / 187.2 | 235.5 / 290.5 |
+| latch_ua, tt | | 36.4 | 64.9 |
+| clock_driver_ua, tt | | 961 | 1076 |
 
-The offset's step is 0.247 mV, so both offsets of the drawn cells lie within one step of zero. The comparator_offset runs of the column "Preamp drawn" came before the preamp outputs gained their 4.5 fF wire estimates. The symmetric preamp alone brought the decision at ss_cold within 300 ps, and at ff_hot the drawn cells now decide at 1 mV, in 295.9 ps. The drawn latch doubles the decision time at tt and ss_cold. Its extracted wiring puts about 11 times the estimated capacitance on on and op, and its 19 copies on clk_latch slow the strobe edge from 155 to 238 ps at tt. At tt, ss_cold and ss_hot q now settles after the track_hold retracks, and at ss_cold and ss_hot the 1 mV strobe that follows the -200 mV one gives no decision.
+The offset's step is 0.247 mV, so both offsets of the drawn cells lie within one step of zero. The comparator_offset runs of the column "Preamp drawn" came before the preamp outputs gained their 4.5 fF wire estimates. The symmetric preamp alone brought the decision at ss_cold within 300 ps, and at ff_hot the drawn cells now decide at 1 mV, in 284.0 ps. The drawn latch doubles the decision time at tt and ss_cold. Its extracted wiring puts about 10 times the estimated capacitance on on and op, and its 19 copies on clk_latch slow the strobe edge from 155 to 236 ps at tt. At tt, ss_cold and ss_hot q now settles after the track_hold retracks, and at ss_cold and ss_hot the 1 mV strobe that follows the -200 mV one gives no decision.
+
+The converter still converts a coarse ramp with both cells drawn. `signoff sim signoff/tahfoldadc.toml short_200 --corner tt,ss_cold -j 2`, read by `python3 -m tahfold.ramp RUN/ramp.txt --period 5e-9 --cycles 10`, gave a largest code error of 1 LSB and no code reversal over its 10 samples of 6 LSB steps at both corners, and 15.18 mW at tt and 13.54 mW at ss_cold. No ramp of 256 samples and no sine was run with the drawn latch.
 
 ## 3 Attempts on the latch
 
-Each attempt in Table 8 kept the cell's symmetry, DRC and LVS, and gave the figures shown with `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt`, and `--corner tt,ss_cold` for the first and the last two.
+Each attempt in Table 8 kept the cell's symmetry, DRC and LVS, and gave the figures shown with `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt`, and `--corner tt,ss_cold` for the first and the last three.
 
 | Drawing | on, op | decision_ps |
 |---|---|---|
@@ -114,9 +116,10 @@ Each attempt in Table 8 kept the cell's symmetry, DRC and LVS, and gave the figu
 | PMOS cross-pair row lined up at its pins, tail cut in four, narrower margins | 40.7 fF | 468.9 |
 | Resets and buffers moved to the axis | 36.0 fF | 442.4 |
 | on and op shielded from onb and opb | 41.05 fF | 436.8 at tt, 658.4 at ss_cold |
-| Both cross pairs facing one channel on one pitch (kept) | 32.17 fF | 411.6 at tt, 603.2 at ss_cold |
+| Both cross pairs facing one channel on one pitch | 32.17 fF | 411.6 at tt, 603.2 at ss_cold |
+| NMOS cross pair's sources down to the pair's drains (kept) | 28.77 fF | 395.3 at tt, 575.7 at ss_cold |
 
-The fourth drawing gave a comparator offset of -0.124 mV (comparator_offset at tt), but the latch alone did not decide at 1 mV at tt and took 566.3 ps at 2 mV, because on and op coupled unequally to onb and opb (1.12 and 0.34 fF against 0.43 and 1.21 fF), whose loads differ. The shields of the fifth drawing made those couplings equal and let the latch decide at 1 mV (599.3 ps at tt, and no decision at ss_cold), at the cost of 5 fF on on and op. The kept drawing joins both cross pairs in one channel, which takes one track and one spine off each of on and op. A drawing with the input pair and both cross pairs uncut, which gives up their common centroid and was not kept, put 23.4 fF on on and op, and the latch alone took 461.9 ps at 1 mV at tt. The schematic with every matched device cut as drawn and the former wire estimates gave 291.0 ps at tt and 475.5 ps at ss_cold on the same bench. Cutting the devices therefore costs 7 to 13%, and the rest comes from the metal that every unit's own guard ring and the channel wiring add. No latch drawn from these units has been shown to meet 300 ps, and the decision time stays open (signoff/pending). A faster comparator now needs a change of the latch's sizes for its real wiring, or of the retrack timing, which this work did not make.
+The fourth drawing gave a comparator offset of -0.124 mV (comparator_offset at tt), but the latch alone did not decide at 1 mV at tt and took 566.3 ps at 2 mV, because on and op coupled unequally to onb and opb (1.12 and 0.34 fF against 0.43 and 1.21 fF), whose loads differ. The shields of the fifth drawing made those couplings equal and let the latch decide at 1 mV (599.3 ps at tt, and no decision at ss_cold), at the cost of 5 fF on on and op. The sixth drawing joins both cross pairs in one channel, which takes one track and one spine off each of on and op (576.8 ps at tt and 1312.8 ps at ss_cold on the latch alone). The kept drawing also takes the second track off xp and xn, which leaves 22.04 fF on them. A drawing with the input pair and both cross pairs uncut, which gives up their common centroid and was not kept, put 23.4 fF on on and op, and the latch alone took 461.9 ps at 1 mV at tt. The schematic with every matched device cut as drawn and the former wire estimates gave 291.0 ps at tt and 475.5 ps at ss_cold on the same bench. Cutting the devices therefore costs 7 to 13%, and the rest comes from the metal that every unit's own guard ring and the channel wiring add. No latch drawn from these units has been shown to meet 300 ps, and the decision time stays open (signoff/pending). A faster comparator now needs a change of the latch's sizes for its real wiring, or of the retrack timing, which this work did not make.
 
 ## 4 Failures on the way
 
@@ -152,10 +155,10 @@ The first gate jogs ended at the centre of the stub in the gap and left a metal2
 
 Section 3 describes the offset of the fourth drawing and its fix.
 
-### 4.9 Unequal xp and xn in the kept drawing
+### 4.9 Unequal xp and xn in the sixth drawing
 
-The first cut of the kept drawing gave xp 28.66 fF and xn 28.48 fF. xp and xn lay between two levels of onb and opb, the lower one from xb1n and the upper one from xb1p, and the two onb tracks ended at different units. The latch alone then decided at 1 mV in 547.5 ps rising and 512.6 ps falling at tt. Equal lengths for the two tracks of one net gave 28.72 and 28.75 fF. The onb and opb tracks now lie below the xp and xn tracks, away from every StrongARM track.
+The first cut of the sixth drawing gave xp 28.66 fF and xn 28.48 fF. xp and xn lay between two levels of onb and opb, the lower one from xb1n and the upper one from xb1p, and the two onb tracks ended at different units. The latch alone then decided at 1 mV in 547.5 ps rising and 512.6 ps falling at tt. Equal lengths for the two tracks of one net gave 28.72 and 28.75 fF. The onb and opb tracks now lie below the xp and xn tracks, away from every StrongARM track.
 
 ### 4.10 Rising and falling decisions of the latch alone
 
-On the latch alone at 1 mV the falling q comes 82 ps later than the rising q at tt and 442 ps later at ss_cold, although every coupling of on, op, xp and xn to another net is equal on both sides within 0.03 fF. opb also drives xo3n, so it carries 18.0 fF against 13.5 fF on onb, and the two buffer outputs feed back into on and op at different times through their equal couplings (0.75 fF each). The former schematic shows 5.6 ps between its two edges on the same bench. Not mended. It comes to about 0.1 mV at the comparator input, through the preamp's gain of 6.8.
+On the latch alone at 1 mV the falling q comes 74 ps later than the rising q at tt and 343 ps later at ss_cold, although every coupling of on, op, xp and xn to another net is equal on both sides within 0.03 fF. opb also drives xo3n, so it carries 17.1 fF against 12.6 fF on onb, and the two buffer outputs feed back into on and op at different times through their equal couplings (0.77 fF each). The former schematic shows 5.6 ps between its two edges on the same bench. Not mended. It comes to about 0.1 mV at the comparator input, through the preamp's gain of 6.8.

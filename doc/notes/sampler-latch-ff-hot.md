@@ -10,4 +10,4 @@ The failure is not in this block's changes. A copy of the ff_hot run folder with
 
 ## 3 Status
 
-The preamp is now drawn mirror-symmetric, with 18.00 fF on outp and 18.01 fF on outn, and the latch is drawn mirror-symmetric too. With both cells extracted, `signoff sim signoff/tahfoldadc.toml latch_decision --corner ff_hot` decides at 1 mV in both directions (295.9 ps falling, 293.0 ps rising, retrack margin 5.0 ps), so the failure of this note is mended. At tt, ss_cold and ss_hot the drawn latch misses 300 ps, which the row latch_decision of signoff/pending holds (design note "Comparator layout: preamp and latch").
+The preamp is now drawn mirror-symmetric, with 18.00 fF on outp and 18.01 fF on outn, and the latch is drawn mirror-symmetric too. With both cells extracted, `signoff sim signoff/tahfoldadc.toml latch_decision --corner ff_hot` decides at 1 mV in both directions (284.0 ps falling, 282.8 ps rising, retrack margin 17.6 ps), so the failure of this note is mended. At tt, ss_cold and ss_hot the drawn latch misses 300 ps, which the row latch_decision of signoff/pending holds (design note "Comparator layout: preamp and latch").
