@@ -3,7 +3,7 @@
 # ============================================================================
 CONFIG  := signoff/tahfoldadc.toml
 CORE    := signoff/folding_core.toml
-BLOCKS  := $(CORE) signoff/track_hold.toml signoff/clock_driver.toml
+BLOCKS  := $(CORE) signoff/track_hold.toml signoff/clock_driver.toml signoff/latch.toml
 EXTRA   := config/ss_hot.toml
 CROSSED := config/crossed.toml
 JOBS    ?= 2
@@ -80,6 +80,7 @@ layout:
 	$(PYTHON) layout/preamp.py
 	$(PYTHON) layout/track_hold.py
 	$(PYTHON) layout/clock_driver.py
+	$(PYTHON) layout/latch.py
 
 pex: layout
 	$(SIGNOFF) sim $(CORE) crossings --corner tt --samples 20 -j 2 --out build/pex
