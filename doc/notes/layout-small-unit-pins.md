@@ -14,4 +14,4 @@ The drawing scripts find the pins of a MOS unit from its metal1 shapes. A shape 
 
 ## 3 Fix
 
-layout/drawing.py now takes a shape that is taller than wide as a strip and any other as the gate pad. The bias block then drew and matched its schematic. build/gds/folding_core.gds drawn with the new test has the same polygons and labels as before.
+The unit reader (then layout/drawing.py, now layout/units.py) takes a shape that is taller than wide as a strip and any other as the gate pad. The bias block then drew and matched its schematic. build/gds/folding_core.gds drawn with the new test has the same polygons and labels as before.
