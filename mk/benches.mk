@@ -4,7 +4,7 @@
 BENCH_CONFIG ?= $(CONFIG)
 SIGNOFF_RUN  ?= build/signoff/tahfoldadc/spec
 
-.PHONY: noise speed record datasheet
+.PHONY: noise speed blocks record datasheet
 
 # ----------------------------------------------------------------------------
 # Block benches
@@ -14,6 +14,17 @@ noise: all
 
 speed: all
 	$(SIGNOFF) sim $(BENCH_CONFIG) speed_change --corner ss_cold -j 1 --out build/speed
+
+# Each drawn block's main figure at tt, from its extraction and its schematic
+blocks: all
+	status=0; for netlist in extracted schematic; do \
+	  flag=$$([ $$netlist = schematic ] && echo --schematic); \
+	  $(SIGNOFF) sim signoff/track_hold.toml track_hold_block --corner tt $$flag --out build/blocks/track_hold_$$netlist || status=1; \
+	  $(SIGNOFF) sim signoff/clock_driver.toml clock_driver_block --corner tt $$flag --out build/blocks/clock_driver_$$netlist || status=1; \
+	  $(SIGNOFF) sim signoff/latch.toml latch_alone --corner tt $$flag --out build/blocks/latch_$$netlist || status=1; \
+	  $(SIGNOFF) sim $(CORE) crossings --corner tt --samples 0 $$flag --out build/blocks/core_$$netlist || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 0 $$flag --out build/blocks/preamp_$$netlist || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Record and datasheet
