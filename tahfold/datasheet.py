@@ -533,7 +533,7 @@ def source_of(row, netlist):
         return "RTL"
     if bench == "encoder_flow":
         return "routed netlist"
-    if netlist == "configured":
+    if netlist in ("configured", "layout"):
         return "extracted"
     if netlist == "schematic":
         return "transistors"
@@ -583,15 +583,16 @@ def results_section(data, pending, tables):
             unmet.append((row["name"], status))
 
     cells = data["cells"].get("schematic_cells", "").split()
-    described = " and ".join([", ".join(cells[:-1]), cells[-1]] if len(cells) > 1 else cells) or "no block"
+    described = " and ".join([", ".join(cells[:-1]), cells[-1]] if len(cells) > 1 else cells)
+    drawn = (f"with the drawn blocks simulated from their extracted layouts and {described} from their "
+             "schematics" if cells else "with every block simulated from its extracted layout")
     text = [
         "## 3 Results",
         "",
         "Every figure below comes from one sign-off run, R1 in section 8, at the corners of the sign-off "
         "configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, "
         "85 C, passives low). A range is given where fixed-seed mismatch samples give several values. "
-        "The source is \"transistors\" for the whole converter, with the folding core, ladder, bias and "
-        f"preamp simulated from their extracted layouts and {described} from their schematics. "
+        f"The source is \"transistors\" for the whole converter, {drawn}. "
         "\"Extracted\" means that every block of the testbench ran from its extracted layout.",
         "",
         f"Table {tables.next()} gives each row of the specification.",
