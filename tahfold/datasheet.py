@@ -33,6 +33,8 @@ PENDING     = Path("signoff/pending")
 RUN         = Path("build/signoff/tahfoldadc/spec")
 NOISE_RUNS  = [Path("build/noise/spec/noise")]
 SPEED_RUNS  = [Path("build/speed/spec/speed_change/ss_cold")]
+BLOCK_RUNS  = [Path("build/blocks")]
+SIGNOFF     = Path("build/signoff")
 RECORD      = Path("doc/record")
 DOC         = Path("doc")
 LAYOUT_PLOT = "folding_core_layout.png"
@@ -46,6 +48,20 @@ SPEED_NAMES = ["recovery_to_50_cycles", "recovery_to_200_cycles", "invalid_befor
                "gate_settling_ns", "amplitude_settling_ns"]
 SPEED_CLOCK = {"recovery_to_50_cycles": 20e-9, "recovery_to_200_cycles": 5e-9}
 BOTH_MODES  = ("crossings", "supply_ripple")
+
+# Drawn blocks: sign-off configuration, cells, and the main figure of make blocks
+DRAWN       = {"folding_core": ["folding_core", "ladder", "bias", "preamp"], "track_hold": ["track_hold"],
+               "clock_driver": ["clock_driver"], "latch": ["latch"]}
+COPIES      = {"folding_core": 1, "ladder": 1, "bias": 1, "track_hold": 1, "clock_driver": 1, "preamp": 19,
+               "latch": 19}
+BLOCK_FIGURES = [
+    ("core", "crossings", "zc_sigma_lsb", "Folding core, ladder and bias: sigma of the fine crossings, no mismatch (LSB)"),
+    ("preamp", "comparator_offset", "preamp_gain_200", "Preamp: gain at 200 MS/s"),
+    ("latch", "latch_alone", "decision_ps", "Latch: decision with 1 mV (ps)"),
+    ("track_hold", "track_hold_block", "settle_err_200_lsb", "Track_hold: settling error at 200 MS/s (LSB)"),
+    ("track_hold", "track_hold_block", "feedthrough_pct", "Track_hold: input feedthrough in the hold (%)"),
+    ("clock_driver", "clock_driver_block", "retrack_delay_ps", "Clock_driver: strobe to retrack (ps)"),
+]
 
 PLOT_SIZE   = (8, 5)
 PLOT_DPI    = 100
@@ -258,6 +274,50 @@ def record_speed(folders, record):
     return None
 
 
+def record_areas(root, record):
+    """Area and wiring of every drawn cell from the sign-off reports of its configuration."""
+    reports = {name: root / name / "report.json" for name in DRAWN}
+    present = [name for name, path in reports.items() if path.is_file()]
+    if not present:
+        return None
+    if len(present) < len(reports):
+        raise DatasheetError(f"no sign-off report for {', '.join(sorted(set(reports) - set(present)))} "
+                             "beside the others, so the areas would mix runs")
+    rows = []
+    for name, cells in DRAWN.items():
+        figures = json.loads(reports[name].read_text()).get("figures", {})
+        for cell in cells:
+            if f"{cell}.area_um2" not in figures or f"{cell}.wiring_fF" not in figures:
+                raise DatasheetError(f"{reports[name]}: no area or wiring of {cell}")
+            rows.append({"cell": cell, "area_um2": f"{figures[f'{cell}.area_um2']:.1f}",
+                         "wiring_ff": f"{figures[f'{cell}.wiring_fF']:.1f}"})
+    run = "sign-off reports " + ", ".join(str(path) for path in reports.values())
+    write_record_file(record / "areas.csv", run, csv_text(["cell", "area_um2", "wiring_ff"], rows))
+    return run
+
+
+def record_blocks(folders, record):
+    """Main figure of each drawn block at tt, extracted and from its schematic (make blocks)."""
+    for folder in folders:
+        if not folder.is_dir():
+            continue
+        rows, logs = [], []
+        for block, bench, name, _ in BLOCK_FIGURES:
+            row = {"block": block, "figure": name}
+            for netlist in ("extracted", "schematic"):
+                run = folder / f"{block}_{netlist}" / "spec" / bench / "tt"
+                found = [run / log for log in ("run.log", "post.log") if (run / log).is_file()]
+                if not found:
+                    raise DatasheetError(f"{run}: no run log of make blocks")
+                row[netlist] = f"{printed_figures(found, [name])[name]:g}"
+                logs += found
+            rows.append(row)
+        run = describe_sim(folder, logs)
+        write_record_file(record / "blocks.csv", run, csv_text(["block", "figure", "extracted", "schematic"], rows))
+        return run
+    return None
+
+
 # ============================================================================
 # Reading the record
 # ============================================================================
@@ -319,7 +379,7 @@ def load_record(record):
     for path in sorted(record.glob("spectrum_*_*.csv")):
         corner, mode = path.stem[len("spectrum_"):].rsplit("_", 1)
         data["spectra"][(corner, mode)] = csv_rows(read_record_file(path)[1])
-    for part in ("noise", "speed"):
+    for part in ("noise", "speed", "areas", "blocks"):
         path = record / f"{part}.csv"
         data[part] = None
         if path.is_file():
@@ -743,10 +803,48 @@ def open_section(pending, unmet, tables):
     ]
 
 
+def layout_section(data, tables):
+    text = [
+        "## 6 Layout",
+        "",
+        "Every analog block is drawn by its own gdstk script from the kit's unit devices, with the matching that "
+        "it needs, and passes DRC, LVS and extraction in a sign-off configuration of its own (the folding core's "
+        "also holds the ladder, the bias block and the preamp). Every converter testbench above simulates the "
+        "extracted blocks. The top level is not drawn, so the nets between blocks carry estimated wire loads.",
+    ]
+    areas = data["areas"]
+    if areas is None:
+        text += ["", "The drawn blocks' sign-off has not been recorded yet, so no area is given."]
+    else:
+        rows, total = [], 0.0
+        for row in areas["rows"]:
+            copies = COPIES[row["cell"]]
+            total += copies * float(row["area_um2"])
+            rows.append([row["cell"], str(copies), f"{float(row['area_um2']):.0f}", f"{float(row['wiring_ff']):.0f}"])
+        rows.append(["converter, estimate", "", f"{total:.0f}", ""])
+        text += ["", f"Table {tables.next()} gives each drawn block's area and extracted wiring from run R4. The "
+                 "converter's area is an estimate, the sum of its blocks with 19 comparators, because the top level "
+                 "with its wiring is not drawn.", "", table(["Block", "Copies", "Area (um^2)", "Wiring (fF)"], rows)]
+    blocks = data["blocks"]
+    if blocks is None:
+        text += ["", "The block testbenches of make blocks have not been recorded yet."]
+    else:
+        labels = {(block, name): label for block, _, name, label in BLOCK_FIGURES}
+        rows = [[labels[(row["block"], row["figure"])], row["schematic"], row["extracted"]] for row in blocks["rows"]]
+        text += ["", f"Table {tables.next()} gives each block's main figure at tt on its schematic and extracted, "
+                 "from run R5 (`make blocks`). The schematic column has every block of its testbench on its "
+                 "schematic with junction areas and wire estimates.", "",
+                 table(["Figure at tt", "Schematic", "Extracted"], rows)]
+    text += ["", f"![Layout of the folding core]({LAYOUT_PLOT})"]
+    return text
+
+
 def runs_section(data, tables):
     rows = [["R1", data["run"]]]
     rows.append(["R2", data["noise"]["run"] if data["noise"] else "not run"])
     rows.append(["R3", data["speed"]["run"] if data["speed"] else "not run"])
+    rows.append(["R4", data["areas"]["run"] if data["areas"] else "not run"])
+    rows.append(["R5", data["blocks"]["run"] if data["blocks"] else "not run"])
     return [
         "## 8 Runs",
         "",
@@ -825,13 +923,7 @@ def write_datasheet(data, doc):
         "",
         *speed_section(data, tables),
         "",
-        "## 6 Layout",
-        "",
-        "The folding core is drawn with gdstk from the kit's unit devices, with common-centroid input pairs and "
-        "mirrored interpolator strings. It passes DRC and LVS in its own sign-off configuration, and every "
-        "converter testbench above simulates its extraction.",
-        "",
-        f"![Layout of the folding core]({LAYOUT_PLOT})",
+        *layout_section(data, tables),
         "",
         *open_section(pending, unmet, tables),
         "",
@@ -854,9 +946,12 @@ def refresh_record(options):
         raise DatasheetError(f"no sign-off run at {run}, so the record can't be refreshed")
     else:
         print(f"datasheet: no sign-off run at {run}, the record under {record} stands")
-    for name, refresh, folders in (("noise", record_noise, options.noise), ("speed", record_speed, options.speed)):
+    for name, refresh, folders in (("noise", record_noise, options.noise), ("speed", record_speed, options.speed),
+                                   ("blocks", record_blocks, options.blocks)):
         made = refresh([Path(folder) for folder in folders], record)
         print(f"datasheet: {name} from {made}" if made else f"datasheet: no {name} run, the record stands")
+    made = record_areas(Path(options.signoff), record)
+    print(f"datasheet: areas from {made}" if made else "datasheet: no drawn blocks' sign-off, the record stands")
 
 
 def main(argv=None):
@@ -865,11 +960,14 @@ def main(argv=None):
     parser.add_argument("--run", default=str(RUN), help="spec folder of a sign-off run")
     parser.add_argument("--noise", action="append", default=None, help="folder of the noise runs by corner")
     parser.add_argument("--speed", action="append", default=None, help="run folder of the speed-change bench")
+    parser.add_argument("--blocks", action="append", default=None, help="output folder of make blocks")
+    parser.add_argument("--signoff", default=str(SIGNOFF), help="folder of the sign-off reports")
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--doc", default=str(DOC))
     options = parser.parse_args(argv)
     options.noise = options.noise or [str(path) for path in NOISE_RUNS]
     options.speed = options.speed or [str(path) for path in SPEED_RUNS]
+    options.blocks = options.blocks or [str(path) for path in BLOCK_RUNS]
 
     try:
         refresh_record(options)

@@ -123,7 +123,8 @@ def test_every_pending_item_is_listed(tmp_path):
 def test_missing_record_fails(tmp_path, capsys):
     status = datasheet.main(["build", "--run", str(tmp_path / "none"), "--record", str(tmp_path / "record"),
                              "--doc", str(tmp_path), "--noise", str(tmp_path / "none"),
-                             "--speed", str(tmp_path / "none")])
+                             "--speed", str(tmp_path / "none"), "--blocks", str(tmp_path / "none"),
+                             "--signoff", str(tmp_path / "none")])
     assert status == 1
     assert "no record" in capsys.readouterr().err
 
@@ -210,3 +211,53 @@ def test_negative_inl_reads_its_magnitude(tmp_path):
     write_record(tmp_path / "record", rows=rows)
     datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
     assert "| Largest INL, 200 MS/s | 0.50 LSB |" in (tmp_path / "datasheet.md").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Layout record
+# ----------------------------------------------------------------------------
+def write_reports(root, skip=None):
+    area = {"folding_core": 1000.0, "ladder": 200.0, "bias": 300.0, "preamp": 10.0, "track_hold": 40.0,
+            "clock_driver": 30.0, "latch": 5.0}
+    for name, cells in datasheet.DRAWN.items():
+        if name == skip:
+            continue
+        figures = {f"{cell}.area_um2": area[cell] for cell in cells}
+        figures.update({f"{cell}.wiring_fF": 1.0 for cell in cells})
+        (root / name).mkdir(parents=True)
+        (root / name / "report.json").write_text(datasheet.json.dumps({"figures": figures}))
+
+
+def write_blocks(root):
+    for block, bench, name, _ in datasheet.BLOCK_FIGURES:
+        for netlist, value in (("extracted", 2.0), ("schematic", 1.0)):
+            run = root / f"{block}_{netlist}" / "spec" / bench / "tt"
+            run.mkdir(parents=True, exist_ok=True)
+            with open(run / "run.log", "a") as log:
+                log.write(f"{name} = {value}\n")
+
+
+def test_layout_section_sums_the_blocks(tmp_path):
+    write_record(tmp_path / "record")
+    write_reports(tmp_path / "signoff")
+    write_blocks(tmp_path / "blocks")
+    datasheet.record_areas(tmp_path / "signoff", tmp_path / "record")
+    datasheet.record_blocks([tmp_path / "blocks"], tmp_path / "record")
+    datasheet.write_datasheet(datasheet.load_record(tmp_path / "record"), tmp_path)
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| converter, estimate |  | 1855 |  |" in text
+    assert "| Latch: decision with 1 mV (ps) | 1 | 2 |" in text
+
+
+def test_areas_of_part_of_the_blocks_fail(tmp_path):
+    write_reports(tmp_path / "signoff", skip="latch")
+    with pytest.raises(datasheet.DatasheetError, match="latch"):
+        datasheet.record_areas(tmp_path / "signoff", tmp_path / "record")
+
+
+def test_block_run_without_a_log_fails(tmp_path):
+    write_blocks(tmp_path / "blocks")
+    for log in (tmp_path / "blocks" / "latch_schematic").rglob("run.log"):
+        log.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="latch_schematic"):
+        datasheet.record_blocks([tmp_path / "blocks"], tmp_path / "record")
