@@ -103,7 +103,7 @@ Table 7 compares the comparator testbenches before and after. The earlier figure
 
 The offset's step is 0.247 mV, so both offsets of the drawn cells lie within one step of zero. The comparator_offset runs of the column "Preamp drawn" came before the preamp outputs gained their 4.5 fF wire estimates. The symmetric preamp alone brought the decision at ss_cold within 300 ps, and at ff_hot the drawn cells now decide at 1 mV, in 284.0 ps. The drawn latch doubles the decision time at tt and ss_cold. Its extracted wiring puts about 10 times the estimated capacitance on on and op, and its 19 copies on clk_latch slow the strobe edge from 155 to 236 ps at tt. At tt, ss_cold and ss_hot q now settles after the track_hold retracks, and at ss_cold and ss_hot the 1 mV strobe that follows the -200 mV one gives no decision.
 
-The converter still converts a coarse ramp with both cells drawn. `signoff sim signoff/tahfoldadc.toml short_200 --corner tt,ss_cold -j 2`, read by `python3 -m tahfold.ramp RUN/ramp.txt --period 5e-9 --cycles 10`, gave a largest code error of 1 LSB and no code reversal over its 10 samples of 6 LSB steps at both corners, and 15.18 mW at tt and 13.54 mW at ss_cold. No ramp of 256 samples and no sine was run with the drawn latch.
+The converter still converts a coarse ramp with both cells drawn. `signoff sim signoff/tahfoldadc.toml short_200 --corner tt,ss_cold -j 2`, read by `python3 -m tahfold.ramp RUN/ramp.txt --period 5e-9 --cycles 10`, gave a largest code error of 1 LSB and no code reversal over its 10 samples of 6 LSB steps at both corners, and 15.18 mW at tt and 13.54 mW at ss_cold. The 256-sample ramp, `signoff sim signoff/tahfoldadc.toml ramp_200 --corner tt,ss_cold -j 2`, gave no missing code, no reversal, a largest DNL of 0.25 LSB and a largest code error of 1 LSB at both corners, and 14.56 mW at tt and 12.98 mW at ss_cold, against 13.73 and 12.34 mW in the README's results. The sines, the 50 MS/s ramp and the other corners were not run with the drawn latch.
 
 ## 3 Attempts on the latch
 
