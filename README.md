@@ -135,15 +135,17 @@ The residue was set by the ladder. A step of vin pulls the taps through the gate
 
 ### 2.3 Noise, speed change, overdrive and headroom
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`). The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. Table 8 gives the estimates, referred to vin in uV rms, from `make noise` on the cells of commit 7ba39eb.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures below are estimates from .noise at one operating point (`make noise`), on the extracted track_hold, clock_driver, folding core, ladder, bias and preamps. The track_hold figure is the noise of the hold node with the switch on, which the falling clk edge samples, and the folder figure is the output noise of folder 1 at its crossing on tap 36 divided by its gain from vin. The testbench also gives the hold node's capacitance in track mode, from its admittance at 10 MHz, and kT/C of that capacitance, which the track_hold figure must match (design note "Track_hold noise below kT/C of the hold capacitor"). Table 8 gives the estimates, referred to vin in uV rms.
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track_hold, sampled | 32.7 | 29.0 | 37.1 |
-| One folder, 200 MS/s | 279.7 | 205.4 | 425.9 |
-| One folder, 50 MS/s | 239.2 | 175.7 | 363.1 |
+| Track_hold, sampled | 30.5 | 27.1 | 34.6 |
+| kT/C of the hold node | 31.1 | 27.8 | 34.8 |
+| Hold node in track mode (pF) | 4.29 | 4.52 | 4.08 |
+| One folder, 200 MS/s | 289.6 | 211.9 | 442.4 |
+| One folder, 50 MS/s | 249.6 | 182.8 | 380.2 |
 
-The largest, 0.043 LSB at ff_hot, is small against the 0.29 LSB rms of quantisation. The model draws both as seeded noise.
+The hold node carries more than twice the 1.6 pF MIM capacitor, because the switch channel, both dummy switches, their junctions and their extracted wiring add to it. The largest estimate, 0.044 LSB at ff_hot, is small against the 0.29 LSB rms of quantisation. The model draws both as seeded noise.
 
 The speed-change testbench (`make speed`, section 5) gave 0 cycles to the first code within one code of the ideal code in both directions at ss_cold. After the change to 200 MS/s the tail gate line nb_fold_x came within 1% of its value before the change in 324 ns and the phase amplitude in 434 ns, against the budget of 1 us, and at 1 us they were 0.07% and 0.55% off.
 
