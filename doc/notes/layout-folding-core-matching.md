@@ -2,7 +2,7 @@
 
 ## 1 Placement
 
-The folding core is drawn by layout/folding_core.py on the shared units module, with no router and no placement from the netlist. One folder is drawn as a cell of its own and placed four times side by side, in the order folder 0, 1, 3, 2 from left to right. The interpolator ring lies above the folders, with its end taps (ph0, ph8) over the outer folders and its middle taps (ph4, ph12) over the inner two. The core measures 314.4 x 339.3 um, against 253.5 x 516.7 um for the channel-routed drawing that it replaces.
+The folding core is drawn on the shared units module, with no router and no placement from the netlist. One folder is drawn as a cell of its own by layout/folder.py, and layout/folding_core.py places it four times side by side, in the order folder 0, 1, 3, 2 from left to right. The interpolator ring lies above the folders, with its end taps (ph0, ph8) over the outer folders and its middle taps (ph4, ph12) over the inner two. The core measures 314.4 x 339.3 um, against 253.5 x 516.7 um for the channel-routed drawing that it replaces.
 
 The rows of one folder are listed below from the bottom up. D is a dummy, and p and n are the outp and outn sides of a load.
 
