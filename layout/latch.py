@@ -15,58 +15,58 @@ PICTURE = units.ROOT / "doc" / "latch_layout.png"
 TRACK, LEVEL, MARGIN = 0.40, 0.80, 0.50
 SPINE, STUB          = 0.50, 0.20
 GAP                  = {"nfet": 0.50, "pfet": 0.30}
-VSSA_X, VDDA_X       = 20.0, 21.0
-PITCH                = {"ncross": 2.55, "pcross": 2.55}
+VSSA_X, VDDA_X       = 16.0, 17.0
+PITCH                = {"pair": 2.55, "ncross": 2.55, "pcross": 2.55}
 
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
 # ----------------------------------------------------------------------------
-# Left halves from the outside in. Each right half is the mirror image with
-# every device swapped for its partner, so the on side and the op side see
-# the same metal. Input pair and both cross pairs are cut in four and run
-# A B B A | B A A B, which puts each pair on one centroid. The output stage
-# has no partner, so tied-off copies of its devices stand opposite it.
-# Every pin of a row leaves on the side away from the gates, but the NMOS
-# cross pair's sources, which go down to the pair's drains. Both cross pairs
-# face one channel, so on and op have one track each.
-# name, flip, strapped guard rings, left half
+# Input pair and both cross pairs are cut in two and run D A B B A D, each
+# on its own centroid, so on and op each span only the four middle columns.
+# The core rows stand on one pitch, and each column holds the same nets in
+# every row, so that stubs from facing rows meet only on tracks of one net.
+# Buffers and resets stand beside the cross pairs, xb1n under xb1p.
+PAIRS = [("xr1", "xr2"), ("xr3", "xr4"), ("xb1n", "xb2n"), ("xb1p", "xb2p")]
+SWAP  = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+
+
+def mirrored(left):
+    return left + [SWAP.get(entry, entry) for entry in reversed(left)]
+
+
+# name, flip, strapped guard rings, units from the left
 ROWS = [
-    ("pair",   True,  True,  ["dummy:xm1", "xm1", "xm2", "xm2", "xm1", "xm0", "xm0"]),
-    ("ncross", True,  True,  ["dummy:xm3", "xm3", "xm4", "xm4", "xm3", "dummy:xm3", "xb1n",
-                              "dummy:xb1n"]),
-    ("pcross", False, False, ["dummy:xm5", "xm5", "xm6", "xm6", "xm5", "xr1", "xr3", "xb1p"]),
-    ("nor_n",  True,  True,  ["dummy:xo3n", "dummy:xo2n", "xa4n", "xa3n"]),
-    ("nor_p",  False, True,  ["dummy:xo1p", "xa2p", "xa1p"]),
+    ("pair",   True,  True,  mirrored(["xm0", "dummy:xm1", "xm1", "xm2"])),
+    ("ncross", True,  True,  mirrored(["xb1n", "dummy:xm3", "xm3", "xm4"])),
+    ("pcross", False, False, mirrored(["xr3", "xr1", "xb1p", "dummy:xm5", "xm5", "xm6"])),
+    ("nor_n",  True,  True,  ["xa4n", "xa3n", "xc3n", "xc4n", "xo2n", "xo3n", "xo3n"]),
+    ("nor_p",  False, True,  ["xa1p", "xa2p", "xc2p", "xc1p", "xo1p", "xo1p"]),
 ]
 # Rows whose sources leave past the gates, which move their via toward the
 # drain to clear the source stub
-SPLIT = {"ncross"}
+SPLIT = {"ncross", "pcross"}
 
-PARTS = {"xm0": 4, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4}
-PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3", "xr4"),
-         ("xb1n", "xb2n"), ("xb1p", "xb2p"), ("xa1p", "xc1p"), ("xa2p", "xc2p"),
-         ("xa3n", "xc3n"), ("xa4n", "xc4n"), ("dummy:xo1p", "xo1p"), ("dummy:xo2n", "xo2n"),
-         ("dummy:xo3n", "xo3n")]
+PARTS = {"xm0": 2, "xm1": 2, "xm2": 2, "xm3": 2, "xm4": 2, "xm5": 2, "xm6": 2, "xo1p": 2, "xo3n": 2}
 
 # Tracks of each channel, bottom to top. a/b puts two nets on one level, one
-# on each side of the axis. Channel k lies below row k. Both cross pairs
-# share one pitch, so that their stubs meet only on tracks of one net.
+# on each side of the axis. Channel k lies below row k.
 CHANNELS = [
     [],
-    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa"],
-    ["onb/opb", "xp/xn", "vdda", "on", "vdda", "op", "vdda", "clk"],
-    [],
+    ["clk", "tail", "vssa", "xp", "xn", "vssa", "inp", "inn"],
+    ["on", "onb/opb", "op", "xp/xn"],
+    ["vdda", "clk"],
     ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
     [],
 ]
 
-# Stubs of both nets of a group reach across both tracks, and their tracks
-# and spines have one length.
+# Stubs of both nets of a group reach across both tracks. The tracks of an
+# equal group also share one length, where their extents differ.
 GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
+EQUAL  = {"inp", "inn", "xp", "xn"}
 
 # Spines on metal4, x of each
-SPINES = {"clk": [0.0], "onb": [-1.25], "opb": [1.25], "xp": [-2.5], "xn": [2.5], "inp": [-5.0],
-          "inn": [5.0], "x": [-6.25], "y": [6.25], "q": [7.5]}
+SPINES = {"clk": [0.0], "xp": [-3.75], "xn": [3.75], "inp": [-5.0], "inn": [5.0],
+          "x": [-6.25], "y": [6.25], "onb": [-7.5], "opb": [7.5], "q": [8.75]}
 
 
 # ============================================================================
@@ -95,17 +95,25 @@ def tie(top, pin, flip):
         units.rect(top, units.MET1, x0, d[3] - 0.3, x1, b[3])
 
 
+def side(index, net, above):
+    """Channel of a pin of row `index`: the one on its own side if that holds
+    the net, else the one across the row."""
+    for channel in (index + above, index + 1 - above):
+        if any(net in names.split("/") for names in CHANNELS[channel]):
+            return channel
+    raise SystemExit(f"layout: no track of {net} beside row {index}")
+
+
 def build():
     ports, devices = units.subcircuit(TOP)
     by_name = {d["name"]: d for d in devices}
-    swap = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
     def device_of(entry):
         return by_name[entry.split(":")[-1]]
 
     keys = {}
-    for *_, left in ROWS:
-        for entry in left + [swap.get(e, e) for e in left]:
+    for *_, order in ROWS:
+        for entry in order:
             name = entry.split(":")[-1]
             keys[entry] = units.unit_of(device_of(entry), PARTS.get(name))[0]
     library, drawn = units.generate(sorted(set(keys.values())), TOP)
@@ -114,11 +122,10 @@ def build():
 
     # Rows and channels stacked from the bottom
     stubs, straps, channel_y, y = [], [], [], 0.0
-    for index, (name, flip, strapped, left) in enumerate(ROWS):
+    for index, (name, flip, strapped, order) in enumerate(ROWS):
         channel_y.append(y + MARGIN)
         y += 2 * MARGIN + LEVEL * len(CHANNELS[index])
-        order = left + [swap.get(e, e) for e in reversed(left)]
-        kind = "pfet" if "pfet" in device_of(left[-1])["model"] else "nfet"
+        kind = "pfet" if "pfet" in device_of(order[0])["model"] else "nfet"
         width = max(drawn[keys[e]].width for e in order)
         height = max(drawn[keys[e]].height for e in order)
         pitch = max(width + GAP[kind], PITCH.get(name, 0.0))
@@ -140,12 +147,11 @@ def build():
             if strapped:
                 straps.append((index, kind, b))
             elif entry.startswith("dummy"):
-                stubs.append((index + flip, ring, x_ring, y_ring, True))
+                stubs.append((side(index, ring, flip), ring, x_ring, y_ring, True))
             if entry.startswith("dummy"):
                 tie(top, pin, flip)
                 continue
             # Gate: a metal2 jog into the gap on the drain side, then along it
-            channel = index + flip
             d, g, s = (pin(t) for t in "dgs")
             nodes = device_of(entry)["nodes"]
             x_gate, y_gate = units.snap((g[0] + g[2]) / 2), units.snap((g[1] + g[3]) / 2)
@@ -156,19 +162,16 @@ def build():
             via1(top, x_gate, y_gate, wide=True)
             reach = STUB / 2 if x_gap > x_gate else -STUB / 2
             units.rect(top, units.MET2, x_gate, y_gate - STUB / 2, x_gap + reach, y_gate + STUB / 2)
-            stubs.append((channel, nodes[1], x_gap, y_gate, False))
-            for rect, net, up in ((d, nodes[0], flip), (s, nodes[2], flip != (name in SPLIT))):
-                y_pin = rect[3] - 0.16 if up else rect[1] + 0.16
-                stubs.append((index + up, net, (rect[0] + rect[2]) / 2, y_pin, True))
+            stubs.append((side(index, nodes[1], flip), nodes[1], x_gap, y_gate, False))
+            for rect, net, away in ((d, nodes[0], flip), (s, nodes[2], flip != (name in SPLIT))):
+                channel = side(index, net, away)
+                y_pin = rect[3] - 0.16 if channel > index else rect[1] + 0.16
+                stubs.append((channel, net, (rect[0] + rect[2]) / 2, y_pin, True))
 
-            # Unstrapped guard ring: down beside the source, which is on the ring's net
+            # Unstrapped guard ring: a via where the source stub crosses it
             if not strapped:
-                assert nodes[2] == ring, entry
-                x_source, y_source = units.snap((s[0] + s[2]) / 2), units.snap(s[1] + 0.16)
-                via1(top, x_ring, y_ring)
-                units.rect(top, units.MET2, x_ring - STUB / 2, y_source - STUB / 2, x_ring + STUB / 2,
-                           y_ring)
-                units.rect(top, units.MET2, x_source, y_source - STUB / 2, x_ring, y_source + STUB / 2)
+                assert nodes[2] == ring and name in SPLIT, entry
+                via1(top, (s[0] + s[2]) / 2, y_ring, wide=True)
         y += height
     channel_y.append(y + MARGIN)
     height = y + 2 * MARGIN + LEVEL * len(CHANNELS[-1])
@@ -212,7 +215,7 @@ def build():
         xs = list(extent[(net, y_track)])
         for (n, y), c in tracks.items():
             if n in group_of.get(net, (net,)) and c == channel and y != y_track and \
-                    (n == net or not {(net, y_track), (n, y)} & shared):
+                    (n == net or net in EQUAL and not {(net, y_track), (n, y)} & shared):
                 xs += extent[(n, y)]
         units.rect(top, units.MET3, min(xs) - 0.4, y_track - TRACK / 2, max(xs) + 0.4,
                    y_track + TRACK / 2)
@@ -220,7 +223,7 @@ def build():
     labels = {}
     for net, xs in list(SPINES.items()) + [(n, [-x, x]) for n, x in edges.items()]:
         ys = [y for (n, y) in tracks if n in group_of.get(net, (net,))]
-        y0, y1 = min(ys) - 1.0, max(ys) + 1.0
+        y0, y1 = min(ys) - 0.4, max(ys) + 0.4
         if net in edges:
             y0, y1 = 0.0, height
         for x in xs:
