@@ -15,18 +15,20 @@ PICTURE = units.ROOT / "doc" / "latch_layout.png"
 TRACK, LEVEL, MARGIN = 0.40, 0.80, 0.50
 SPINE, STUB          = 0.50, 0.20
 GAP                  = {"nfet": 0.50, "pfet": 0.30}
-VSSA_X, VDDA_X       = 16.0, 17.0
+VSSA_X, VDDA_X       = 21.0, 22.0
 PITCH                = {"pair": 2.55, "ncross": 2.55, "pcross": 2.55}
 
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
 # ----------------------------------------------------------------------------
-# Input pair and both cross pairs are cut in two and run D A B B A D, each
-# on its own centroid, so on and op each span only the four middle columns.
-# The core rows stand on one pitch, and each column holds the same nets in
-# every row, so that stubs from facing rows meet only on tracks of one net.
-# Buffers and resets stand beside the cross pairs, xb1n under xb1p.
-PAIRS = [("xr1", "xr2"), ("xr3", "xr4"), ("xb1n", "xb2n"), ("xb1p", "xb2p")]
+# Input pair and both cross pairs are cut in four and run A B B A | B A A B,
+# so each pair has its centroid on the axis and the on half is the mirror
+# image of the op half. The core rows stand on one pitch, and each column
+# holds the same nets in every row, so that stubs from facing rows meet only
+# on tracks of one net. Buffers and resets stand beside the cross pairs,
+# xb1n under xb1p.
+PAIRS = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xr1", "xr2"), ("xr3", "xr4"),
+         ("xb1n", "xb2n"), ("xb1p", "xb2p")]
 SWAP  = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
 
@@ -36,9 +38,10 @@ def mirrored(left):
 
 # name, flip, strapped guard rings, units from the left
 ROWS = [
-    ("pair",   True,  True,  mirrored(["xm0", "dummy:xm1", "xm1", "xm2"])),
-    ("ncross", True,  True,  mirrored(["xb1n", "dummy:xm3", "xm3", "xm4"])),
-    ("pcross", False, False, mirrored(["xr3", "xr1", "xb1p", "dummy:xm5", "xm5", "xm6"])),
+    ("pair",   True,  True,  mirrored(["xm0", "dummy:xm1", "xm1", "xm2", "xm2", "xm1"])),
+    ("ncross", True,  True,  mirrored(["xb1n", "dummy:xm3", "xm3", "xm4", "xm4", "xm3"])),
+    ("pcross", False, False, mirrored(["xr3", "xr1", "xb1p", "dummy:xm5", "xm5", "xm6", "xm6",
+                                       "xm5"])),
     ("nor_n",  True,  True,  ["xa4n", "xa3n", "xc3n", "xc4n", "xo2n", "xo3n", "xo3n"]),
     ("nor_p",  False, True,  ["xa1p", "xa2p", "xc2p", "xc1p", "xo1p", "xo1p"]),
 ]
@@ -46,26 +49,25 @@ ROWS = [
 # drain to clear the source stub
 SPLIT = {"ncross", "pcross"}
 
-PARTS = {"xm0": 2, "xm1": 2, "xm2": 2, "xm3": 2, "xm4": 2, "xm5": 2, "xm6": 2, "xo1p": 2, "xo3n": 2}
+PARTS = {"xm0": 2, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4, "xo1p": 2, "xo3n": 2}
 
 # Tracks of each channel, bottom to top. a/b puts two nets on one level, one
 # on each side of the axis. Channel k lies below row k.
 CHANNELS = [
     [],
-    ["clk", "tail", "vssa", "xp", "xn", "vssa", "inp", "inn"],
-    ["on", "onb/opb", "op", "xp/xn"],
+    ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa"],
+    ["onb/opb", "vdda", "on", "vdda", "op", "vdda", "xp/xn"],
     ["vdda", "clk"],
     ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
     [],
 ]
 
-# Stubs of both nets of a group reach across both tracks. The tracks of an
-# equal group also share one length, where their extents differ.
+# Stubs of both nets of a group reach across both tracks, and each track
+# of a group also covers the mirror image of its partner's extent.
 GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
-EQUAL  = {"inp", "inn", "xp", "xn"}
 
 # Spines on metal4, x of each
-SPINES = {"clk": [0.0], "xp": [-3.75], "xn": [3.75], "inp": [-5.0], "inn": [5.0],
+SPINES = {"clk": [0.0], "xp": [-19.35], "xn": [19.35], "inp": [-5.0], "inn": [5.0],
           "x": [-6.25], "y": [6.25], "onb": [-7.5], "opb": [7.5], "q": [8.75]}
 
 
@@ -215,8 +217,8 @@ def build():
         xs = list(extent[(net, y_track)])
         for (n, y), c in tracks.items():
             if n in group_of.get(net, (net,)) and c == channel and y != y_track and \
-                    (n == net or net in EQUAL and not {(net, y_track), (n, y)} & shared):
-                xs += extent[(n, y)]
+                    (n == net or not {(net, y_track), (n, y)} & shared):
+                xs += extent[(n, y)] if n == net else [-x for x in extent[(n, y)]]
         units.rect(top, units.MET3, min(xs) - 0.4, y_track - TRACK / 2, max(xs) + 0.4,
                    y_track + TRACK / 2)
 
