@@ -15,7 +15,7 @@ PICTURE = units.ROOT / "doc" / "latch_layout.png"
 TRACK, LEVEL, MARGIN = 0.40, 0.80, 0.50
 SPINE, STUB          = 0.50, 0.20
 GAP                  = {"nfet": 0.50, "pfet": 0.30}
-VSSA_X, VDDA_X       = 21.0, 22.0
+VSSA_X, VDDA_X       = 21.5, 22.5
 PITCH                = {"pair": 2.55, "ncross": 2.55, "pcross": 2.55}
 
 # ----------------------------------------------------------------------------
@@ -51,12 +51,13 @@ SPLIT = {"ncross", "pcross"}
 
 PARTS = {"xm0": 2, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4, "xo1p": 2, "xo3n": 2}
 
-# Tracks of each channel, bottom to top. a/b puts two nets on one level, one
-# on each side of the axis. Channel k lies below row k.
+# Tracks of each channel, bottom to top. a/b puts a on the left of the axis
+# and b on the right, a/b/c/d likewise. on and op swap levels at the axis, so
+# that each sees both levels over one half.
 CHANNELS = [
     [],
     ["clk", "tail", "vssa", "inp", "inn", "vssa", "xp", "xn", "vssa"],
-    ["onb/opb", "vdda", "on", "vdda", "op", "vdda", "xp/xn"],
+    ["on/op", "onb/opb/xp/xn", "op/on"],
     ["vdda", "clk"],
     ["vssa", "onb/opb", "x", "y", "q", "x", "y", "q", "sa/sc", "onb/opb", "vdda"],
     [],
@@ -67,8 +68,12 @@ CHANNELS = [
 GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
 
 # Spines on metal4, x of each
-SPINES = {"clk": [0.0], "xp": [-19.35], "xn": [19.35], "inp": [-5.0], "inn": [5.0],
+SPINES = {"clk": [-20.5, 20.5], "xp": [-19.35], "xn": [19.35], "inp": [-5.0], "inn": [5.0],
           "x": [-6.25], "y": [6.25], "onb": [-7.5], "opb": [7.5], "q": [8.75]}
+
+# Crossover: on changes level on metal2 at ON_JUMP, and op passes over it on
+# metal4 from its upper track at OP_JUMP[0] to its lower one at OP_JUMP[1].
+ON_JUMP, OP_JUMP = -0.6, (-1.7, 0.5)
 
 
 # ============================================================================
@@ -179,25 +184,27 @@ def build():
     height = y + 2 * MARGIN + LEVEL * len(CHANNELS[-1])
 
     # Tracks as (net, y): channel
-    tracks, shared = {}, set()
+    tracks, shared = {}, {}
     for channel, levels in enumerate(CHANNELS):
         for level, names in enumerate(levels):
-            for net in names.split("/"):
+            for index, net in enumerate(names.split("/")):
                 tracks[(net, channel_y[channel] + LEVEL * (level + 0.5))] = channel
                 if "/" in names:
-                    shared.add((net, channel_y[channel] + LEVEL * (level + 0.5)))
+                    shared[(net, channel_y[channel] + LEVEL * (level + 0.5))] = index % 2 * 2 - 1
     group_of = {net: group for group in GROUPS for net in group}
 
-    def nearest(net, channel, y_pin):
-        return min((y for (n, y), c in tracks.items() if n == net and c == channel),
-                   key=lambda y: abs(y - y_pin))
+    def nearest(net, channel, y_pin, x):
+        ys = [y for (n, y), c in tracks.items() if n == net and c == channel]
+        if len({shared.get((net, y)) for y in ys}) > 1:
+            ys = [y for y in ys if shared[(net, y)] * x > 0]
+        return min(ys, key=lambda y: abs(y - y_pin))
 
     # Stubs to their tracks, reaching across the group's tracks
     extent = {key: [] for key in tracks}
     for channel, net, x, y_pin, strip in stubs:
         x, y_pin = units.snap(x), units.snap(y_pin)
-        y_track = nearest(net, channel, y_pin)
-        ends = [nearest(n, channel, y_pin) for n in group_of.get(net, (net,))]
+        y_track = nearest(net, channel, y_pin, x)
+        ends = [nearest(n, channel, y_pin, x) for n in group_of.get(net, (net,))]
         far = max(ends) if y_pin < y_track else min(ends)
         y_end = far + (0.185 if far > y_pin else -0.185)
         if strip:
@@ -209,6 +216,21 @@ def build():
         units.centred(top, units.VIA2, x, y_track, 0.20, 0.20)
         extent[(net, y_track)].append(x)
 
+    # Crossover of on and op
+    low, high = sorted(y for (n, y) in shared if n == "on")
+    extent[("on", low)].append(ON_JUMP)
+    extent[("on", high)].append(ON_JUMP)
+    extent[("op", high)].append(OP_JUMP[0])
+    extent[("op", low)].append(OP_JUMP[1])
+    units.rect(top, units.MET2, ON_JUMP - STUB / 2, low, ON_JUMP + STUB / 2, high)
+    for y_track in (low, high):
+        units.centred(top, units.MET2, ON_JUMP, y_track, 0.28, 0.37)
+        units.centred(top, units.VIA2, ON_JUMP, y_track, 0.20, 0.20)
+    units.via(top, OP_JUMP[0], high, 3, 4)
+    units.via(top, OP_JUMP[1], low, 3, 4)
+    units.rect(top, units.MET4, OP_JUMP[0] - 0.25, high - 0.25, OP_JUMP[1] + 0.25, high + 0.25)
+    units.rect(top, units.MET4, OP_JUMP[1] - 0.25, low - 0.25, OP_JUMP[1] + 0.25, high + 0.25)
+
     # Tracks reach their spines, and the tracks of a group have one length
     edges = {"vssa": VSSA_X, "vdda": VDDA_X}
     for (net, y_track), xs in extent.items():
@@ -217,7 +239,7 @@ def build():
         xs = list(extent[(net, y_track)])
         for (n, y), c in tracks.items():
             if n in group_of.get(net, (net,)) and c == channel and y != y_track and \
-                    (n == net or not {(net, y_track), (n, y)} & shared):
+                    not {(net, y_track), (n, y)} & shared.keys():
                 xs += extent[(n, y)] if n == net else [-x for x in extent[(n, y)]]
         units.rect(top, units.MET3, min(xs) - 0.4, y_track - TRACK / 2, max(xs) + 0.4,
                    y_track + TRACK / 2)
