@@ -17,8 +17,12 @@ xm2     xn    inn   tail  vssa  sky130_fd_pr__nfet_01v8  w=10   l=0.2   ad=2.9  
 
 xm3     on    op    xp    vssa  sky130_fd_pr__nfet_01v8  w=6    l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
 xm4     op    on    xn    vssa  sky130_fd_pr__nfet_01v8  w=6    l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-xm5     on    op    vdda  vdda  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm6     op    on    vdda  vdda  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* The PMOS pair was 2 um. With the drawn wiring on and op settled near 0.78 V
+* during regeneration at ss_cold, where the NMOS pair has little overdrive,
+* and 6 um raises that trip point (decision at 1 mV 948 to 809 ps there).
+xm5     on    op    vdda  vdda  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xm6     op    on    vdda  vdda  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * ----------------------------------------------------------------------------
 * Reset switches
