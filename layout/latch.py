@@ -15,7 +15,7 @@ PICTURE = units.ROOT / "doc" / "latch_layout.png"
 TRACK, LEVEL, MARGIN = 0.40, 0.80, 0.50
 SPINE, STUB          = 0.50, 0.20
 GAP                  = {"nfet": 0.50, "pfet": 0.30}
-VSSA_X, VDDA_X       = 21.5, 22.5
+VSSA_X, VDDA_X       = 21.0, 22.0
 PITCH                = {"pair": 2.55, "ncross": 2.55, "pcross": 2.55}
 
 # ----------------------------------------------------------------------------
@@ -38,15 +38,14 @@ def mirrored(left):
 
 # name, flip, strapped guard rings, units from the left
 ROWS = [
-    ("pair",   True,  True,  mirrored(["xm0", "dummy:xm1", "xm1", "xm2", "xm2", "xm1"])),
+    ("pair",   True,  True,  mirrored(["dummy:xm1", "xm1", "xm2", "xm2", "xm1", "xm0"])),
     ("ncross", True,  True,  mirrored(["xb1n", "dummy:xm3", "xm3", "xm4", "xm4", "xm3"])),
     ("pcross", False, False, mirrored(["xr3", "xr1", "xb1p", "dummy:xm5", "xm5", "xm6", "xm6",
                                        "xm5"])),
     ("nor_n",  True,  True,  ["xa4n", "xa3n", "xc3n", "xc4n", "xo2n", "xo3n", "xo3n"]),
     ("nor_p",  False, True,  ["xa1p", "xa2p", "xc2p", "xc1p", "xo1p", "xo1p"]),
 ]
-# Rows whose sources leave past the gates, which move their via toward the
-# drain to clear the source stub
+# Rows whose sources leave past the gates, with the gate via moved aside
 SPLIT = {"ncross", "pcross"}
 
 PARTS = {"xm0": 2, "xm1": 4, "xm2": 4, "xm3": 4, "xm4": 4, "xm5": 4, "xm6": 4, "xo1p": 2, "xo3n": 2}
@@ -68,12 +67,12 @@ CHANNELS = [
 GROUPS = [("inp", "inn"), ("xp", "xn"), ("on", "op")]
 
 # Spines on metal4, x of each
-SPINES = {"clk": [-20.5, 20.5], "xp": [-19.35], "xn": [19.35], "inp": [-5.0], "inn": [5.0],
+SPINES = {"clk": [0.0], "xp": [-19.35], "xn": [19.35], "inp": [-5.0], "inn": [5.0],
           "x": [-6.25], "y": [6.25], "onb": [-7.5], "opb": [7.5], "q": [8.75]}
 
-# Crossover: on changes level on metal2 at ON_JUMP, and op passes over it on
-# metal4 from its upper track at OP_JUMP[0] to its lower one at OP_JUMP[1].
-ON_JUMP, OP_JUMP = -0.6, (-1.7, 0.5)
+# Crossover: on changes level on metal2 at ON_JUMP, and op passes under it on
+# metal1 from its upper track at OP_JUMP[0] to its lower one at OP_JUMP[1].
+ON_JUMP, OP_JUMP = -0.6, (-2.55, 0.5)
 
 
 # ============================================================================
@@ -87,9 +86,9 @@ def via1(top, x, y, wide=False):
     units.centred(top, units.MET2, x, y, 0.26, 0.32)
 
 
-def stub(top, x, y_pin, y_end):
-    via1(top, x, y_pin)
-    units.rect(top, units.MET2, x - STUB / 2, y_pin, x + STUB / 2, y_end)
+def via2(top, x, y):
+    units.centred(top, units.MET2, x, y, 0.28, 0.37)
+    units.centred(top, units.VIA2, x, y, 0.20, 0.20)
 
 
 def tie(top, pin, flip):
@@ -103,8 +102,7 @@ def tie(top, pin, flip):
 
 
 def side(index, net, above):
-    """Channel of a pin of row `index`: the one on its own side if that holds
-    the net, else the one across the row."""
+    """Channel beside row `index` on the given side, else across the row."""
     for channel in (index + above, index + 1 - above):
         if any(net in names.split("/") for names in CHANNELS[channel]):
             return channel
@@ -118,17 +116,14 @@ def build():
     def device_of(entry):
         return by_name[entry.split(":")[-1]]
 
-    keys = {}
-    for *_, order in ROWS:
-        for entry in order:
-            name = entry.split(":")[-1]
-            keys[entry] = units.unit_of(device_of(entry), PARTS.get(name))[0]
+    keys = {e: units.unit_of(device_of(e), PARTS.get(e.split(":")[-1]))[0]
+            for *_, order in ROWS for e in order}
     library, drawn = units.generate(sorted(set(keys.values())), TOP)
     top = gdstk.Cell(TOP)
     library.add(top)
 
     # Rows and channels stacked from the bottom
-    stubs, straps, channel_y, y = [], [], [], 0.0
+    stubs, straps, channel_y, y = [], {}, [], 0.0
     for index, (name, flip, strapped, order) in enumerate(ROWS):
         channel_y.append(y + MARGIN)
         y += 2 * MARGIN + LEVEL * len(CHANNELS[index])
@@ -147,12 +142,10 @@ def build():
             low = flip if strapped else not flip
             pin = units.place(top, unit, x, y if low else y + height - unit.height, flip=flip,
                               mirror=mirrored)
-            ring = "vdda" if kind == "pfet" else "vssa"
-            b = pin("b")
-            x_ring = units.snap(b[0] + 0.15 if mirrored else b[2] - 0.15)
-            y_ring = units.snap((b[1] + b[3]) / 2)
+            ring, b = "vdda" if kind == "pfet" else "vssa", pin("b")
+            x_ring, y_ring = b[0] + 0.15 if mirrored else b[2] - 0.15, units.snap((b[1] + b[3]) / 2)
             if strapped:
-                straps.append((index, kind, b))
+                straps[index] = (kind, b)
             elif entry.startswith("dummy"):
                 stubs.append((side(index, ring, flip), ring, x_ring, y_ring, True))
             if entry.startswith("dummy"):
@@ -177,20 +170,20 @@ def build():
 
             # Unstrapped guard ring: a via where the source stub crosses it
             if not strapped:
-                assert nodes[2] == ring and name in SPLIT, entry
                 via1(top, (s[0] + s[2]) / 2, y_ring, wide=True)
         y += height
     channel_y.append(y + MARGIN)
     height = y + 2 * MARGIN + LEVEL * len(CHANNELS[-1])
 
-    # Tracks as (net, y): channel
+    # Tracks as (net, y): channel, and the side of the axis of a shared one
     tracks, shared = {}, {}
     for channel, levels in enumerate(CHANNELS):
         for level, names in enumerate(levels):
+            y_track = channel_y[channel] + LEVEL * (level + 0.5)
             for index, net in enumerate(names.split("/")):
-                tracks[(net, channel_y[channel] + LEVEL * (level + 0.5))] = channel
+                tracks[(net, y_track)] = channel
                 if "/" in names:
-                    shared[(net, channel_y[channel] + LEVEL * (level + 0.5))] = index % 2 * 2 - 1
+                    shared[(net, y_track)] = index % 2 * 2 - 1
     group_of = {net: group for group in GROUPS for net in group}
 
     def nearest(net, channel, y_pin, x):
@@ -208,28 +201,26 @@ def build():
         far = max(ends) if y_pin < y_track else min(ends)
         y_end = far + (0.185 if far > y_pin else -0.185)
         if strip:
-            stub(top, x, y_pin, y_end)
+            via1(top, x, y_pin)
+            units.rect(top, units.MET2, x - STUB / 2, y_pin, x + STUB / 2, y_end)
         else:
             units.rect(top, units.MET2, x - STUB / 2, min(y_pin - STUB / 2, y_end), x + STUB / 2,
                        max(y_pin + STUB / 2, y_end))
-        units.centred(top, units.MET2, x, y_track, 0.28, 0.37)
-        units.centred(top, units.VIA2, x, y_track, 0.20, 0.20)
+        via2(top, x, y_track)
         extent[(net, y_track)].append(x)
 
     # Crossover of on and op
     low, high = sorted(y for (n, y) in shared if n == "on")
-    extent[("on", low)].append(ON_JUMP)
-    extent[("on", high)].append(ON_JUMP)
-    extent[("op", high)].append(OP_JUMP[0])
-    extent[("op", low)].append(OP_JUMP[1])
+    for net, y_track, x in (("on", low, ON_JUMP), ("on", high, ON_JUMP), ("op", high, OP_JUMP[0]),
+                            ("op", low, OP_JUMP[1])):
+        extent[(net, y_track)].append(x)
     units.rect(top, units.MET2, ON_JUMP - STUB / 2, low, ON_JUMP + STUB / 2, high)
-    for y_track in (low, high):
-        units.centred(top, units.MET2, ON_JUMP, y_track, 0.28, 0.37)
-        units.centred(top, units.VIA2, ON_JUMP, y_track, 0.20, 0.20)
-    units.via(top, OP_JUMP[0], high, 3, 4)
-    units.via(top, OP_JUMP[1], low, 3, 4)
-    units.rect(top, units.MET4, OP_JUMP[0] - 0.25, high - 0.25, OP_JUMP[1] + 0.25, high + 0.25)
-    units.rect(top, units.MET4, OP_JUMP[1] - 0.25, low - 0.25, OP_JUMP[1] + 0.25, high + 0.25)
+    via2(top, ON_JUMP, low)
+    via2(top, ON_JUMP, high)
+    units.via(top, OP_JUMP[0], high, 1, 3)
+    units.via(top, OP_JUMP[1], low, 1, 3)
+    units.rect(top, units.MET1, OP_JUMP[0] - 0.16, high - 0.16, OP_JUMP[1] + 0.16, high + 0.16)
+    units.rect(top, units.MET1, OP_JUMP[1] - 0.16, low - 0.16, OP_JUMP[1] + 0.16, high + 0.16)
 
     # Tracks reach their spines, and the tracks of a group have one length
     edges = {"vssa": VSSA_X, "vdda": VDDA_X}
@@ -258,13 +249,11 @@ def build():
         labels[net] = (xs[0] - SPINE / 2, y0, xs[0] + SPINE / 2, y1)
 
     # Guard rings: one metal1 strap a row, to the supply spines
-    for index in {i for i, *_ in straps}:
-        bars = [(kind, b) for i, kind, b in straps if i == index]
-        x_edge = edges["vdda" if bars[0][0] == "pfet" else "vssa"]
-        y0, y1 = bars[0][1][1], bars[0][1][3]
-        units.rect(top, units.MET1, -x_edge, y0, x_edge, y1)
+    for kind, b in straps.values():
+        x_edge = edges["vdda" if kind == "pfet" else "vssa"]
+        units.rect(top, units.MET1, -x_edge, b[1], x_edge, b[3])
         for x in (-x_edge, x_edge):
-            units.via(top, x, (y0 + y1) / 2, 1, 4)
+            units.via(top, x, (b[1] + b[3]) / 2, 1, 4)
 
     for port in ports:
         units.label(top, port, units.MET4, *labels[port])

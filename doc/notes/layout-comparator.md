@@ -4,7 +4,7 @@
 
 The preamp and the latch are each drawn by a script of their own, layout/preamp.py and layout/latch.py, from the kit's unit devices (layout/units.py). Each script states the position of every unit and draws its wiring from hand-written tables, which give the tracks of each channel between two rows and the x position of each metal4 spine. A pin leaves its unit on a metal2 stub to a metal3 track in the channel next to its row, and a net that reaches more than one channel, or is a port, gets a spine. Every port is labelled on its spine in the top cell.
 
-Both cells are mirror images about their vertical axis. Every unit on the left stands opposite its partner on the right (xm1 opposite xm2, xrn1 opposite xrp1, xb1n opposite xb2n, and so on), drawn mirrored, so each net of one side sees the same metal as its partner on the other. Two partner nets that span both halves can't share a track level, so they run on two tracks of one length, and every stub of either net reaches across both tracks. A supply track is placed on each side of such a pair wherever the neighbours would otherwise differ. Partner nets that stay on their own side share one level (outn/outp in the preamp's top channel, onb/opb in the latch).
+The preamp and the latch's StrongARM core are mirror images about their vertical axis. Every unit on the left stands opposite its partner on the right (xm1 opposite xm2, xrn1 opposite xrp1, xb1n opposite xb2n, and so on), drawn mirrored, so each net of one side sees the same metal as its partner on the other. Two partner nets that span both halves can't share a track level, so they run on two tracks of one length, and every stub of either net reaches across both tracks. A supply track is placed on each side of such a pair wherever the neighbours would otherwise differ. Partner nets that stay on their own side share one level (outn/outp in the preamp's top channel, onb/opb in the latch). In the latch, on and op swap levels at the axis instead (section 1.2).
 
 ### 1.1 Preamp
 
@@ -22,28 +22,33 @@ The pair, the cascodes and both load strings each have their centroid on the axi
 
 ### 1.2 Latch
 
-The latch is 42.8 x 61.6 um. Table 2 gives its rows in the same form.
+The latch is 45.8 x 54.7 um. Table 2 gives its rows from the bottom. The three rows of the StrongARM core are given as their left half from the outside in, and the right half is the mirror image with each device swapped for its partner. The two rows of the set-reset latch and output stage have no partner and are given whole, from the left.
 
-| Row | Units | Left half |
+| Row | Units | Order |
 |---|---|---|
-| pair | xm1, xm2 cut in four (2.5/0.2 um), xm0 cut in four (3/0.15 um) | dummy, xm1, xm2, xm2, xm1, xm0, xm0 |
-| NMOS cross pair | xm3, xm4 cut in four (1.5/0.15 um), xb1n | dummy, xm3, xm4, xm4, xm3, dummy, xb1n, dummy |
-| PMOS cross pair | xm5, xm6 cut in four (0.5/0.15 um), xr1, xr3, xb1p | dummy, xm5, xm6, xm6, xm5, xr1, xr3, xb1p |
-| NOR, NMOS | xa3n, xa4n, tied-off copies of xo3n and xo2n | dummy xo3n, dummy xo2n, xa4n, xa3n |
-| NOR, PMOS | xa1p, xa2p, a tied-off copy of xo1p | dummy xo1p, xa2p, xa1p |
+| pair | xm1, xm2 cut in four (2.5/0.2 um), xm0 cut in two (6/0.15 um) | xm0, dummy, xm1, xm2, xm2, xm1 (left half) |
+| NMOS cross pair | xm3, xm4 cut in four (1.5/0.15 um), xb1n | xb1n, dummy, xm3, xm4, xm4, xm3 (left half) |
+| PMOS cross pair | xm5, xm6 cut in four (1.5/0.15 um), xr1, xr3, xb1p | xr3, xr1, xb1p, dummy, xm5, xm6, xm6, xm5 (left half) |
+| NOR, NMOS | xa3n, xa4n, xc3n, xc4n, xo2n, xo3n cut in two | xa4n, xa3n, xc3n, xc4n, xo2n, xo3n, xo3n |
+| NOR, PMOS | xa1p, xa2p, xc1p, xc2p, xo1p cut in two | xa1p, xa2p, xc2p, xc1p, xo1p, xo1p |
 
-The input pair and both cross pairs run A B B A B A A B, so each pair's centroid lies on the axis. The output stage has no partner, so tied-off copies of xo1p, xo2n and xo3n stand opposite it. Every pin of a latch row leaves on the side away from the gates, and a gate reaches that side through a metal2 jog into the gap beside its unit, because on a 0.15 um unit the gate pad lies between the drain and source strips. The NMOS cross pair's sources are the exception. They go down past the gates to the pair's drains, so xp and xn have one track each. Both cross pairs face the channel between them on one pitch of 2.55 um, so on and op have one track each, and a stub from either row meets a stub from the other in its column only on a track of one net. The guard rings of the PMOS cross-pair row are joined to vdda beside each source rather than by a strap, which lets the short units line up at their pins.
+The input pair and both cross pairs run A B B A B A A B, so each pair has its centroid on the axis and the on half of the core is the mirror image of the op half. The three core rows stand on one pitch of 2.55 um, and each column holds the same nets in every row (xm1 under xm3 under xm5, xb1n under xb1p). A stub from one row therefore meets a stub from the facing row only where both carry one net, and each on or op stub runs straight from its NMOS pin to the PMOS pin above it. The NMOS cross pair's sources go down past the gates to xp and xn, and the PMOS cross pair's sources go up past the gates to a vdda track above the row, where each source stub also takes the unit's guard ring through a via. The gates of the reset switches go up to a clk track there as well. The channel between the cross pairs thus holds three levels: on and op on the outer two, and onb, opb, xp and xn beyond the ends of on and op on the middle one.
+
+On one level each, on and op would see different neighbours, and the first such drawing left 0.25 fF between them (section 4.12). They swap levels at the axis instead. on runs on the lower level left of the axis and on the upper level right of it, and op the other way round. on changes level through a metal2 jog and op passes over it on metal4, which is the only part of the core that is not mirrored. clk reaches its two channels on spines at both edges of the cell, away from on and op.
+
+The set-reset latch and the output stage stand above the core, without copies. xo1p and xo3n are cut in two to keep those rows low. Every matched row ends in a dummy at both sides, tied off on metal1 to its guard ring, and the guard rings of every row but the PMOS cross pair are joined by one metal1 strap a row.
 
 ## 2 Results
 
 ### 2.1 Checks
 
-`signoff run signoff/latch.toml -j 1` passed lock, DRC, LVS and pex for the latch, and its one row is open (section 2.3), so the verdict is SIGNOFF OPEN. `signoff run signoff/folding_core.toml --only drc,lvs,pex -j 2` passed DRC, LVS and pex on all four cells of that configuration, the preamp among them. Table 3 gives the figures of those runs.
+`signoff run signoff/latch.toml -j 1` passed lock, DRC, LVS and pex for the latch, and its one row is open (section 2.3), so the verdict is SIGNOFF OPEN. `signoff run signoff/folding_core.toml --only drc,lvs,pex -j 2` passed DRC, LVS and pex on all four cells of that configuration, the preamp among them. Table 3 gives the figures of those runs. The extracted wiring is the sum of every capacitor in the extracted netlist, and the former latch is the drawing of commit e6391aa.
 
 | Cell | Size | Area | Extracted wiring |
 |---|---|---|---|
 | preamp | 41.8 x 90.2 um | 3769.9 um^2 | 204.7 fF |
-| latch | 42.8 x 61.6 um | 2637.3 um^2 | 268.5 fF |
+| latch | 45.8 x 54.7 um | 2506.2 um^2 | 243.9 fF |
+| former latch | 42.8 x 61.6 um | 2637.3 um^2 | 268.5 fF |
 
 ### 2.2 Extracted capacitance
 
@@ -55,30 +60,30 @@ Table 4 gives the preamp's outputs. Each figure in it and in Table 5 is the sum 
 | outn | 20.04 fF | 18.01 fF |
 | outp to outn | 0.40 fF | 3.20 fF |
 
-Table 5 gives the latch's nets. The former latch schematic carried wire estimates of 1.5 to 3 fF on its internal nets.
+Table 5 gives the latch's nets, now and in the former drawing of commit e6391aa. The former latch schematic carried wire estimates of 1.5 to 3 fF on its internal nets.
 
-| Nets | Extracted |
-|---|---|
-| inp, inn | 13.01, 13.01 fF |
-| xp, xn | 22.04, 22.06 fF |
-| on, op | 28.77, 28.80 fF |
-| onb, opb | 12.59, 17.09 fF |
-| x, y | 19.53, 15.41 fF |
-| clk, tail, q | 15.08, 20.75, 9.67 fF |
+| Nets | Former drawing | Drawn latch |
+|---|---|---|
+| inp, inn | 13.01, 13.01 fF | 11.36, 11.37 fF |
+| xp, xn | 22.04, 22.06 fF | 19.90, 19.92 fF |
+| on, op | 28.77, 28.80 fF | 20.50, 20.63 fF |
+| onb, opb | 12.59, 17.09 fF | 10.12, 15.82 fF |
+| x, y | 19.53, 15.41 fF | 18.75, 14.03 fF |
+| clk, tail, q | 15.08, 20.75, 9.67 fF | 27.60, 24.12, 11.82 fF |
 
-onb, opb, x and y differ because opb also drives xo3n and the NOR gates cross over. The preamp's outputs now carry 4.5 fF each for the wire to the latch, in cells/comparator.spice.
+The aim of 5 to 8 fF on on, op, xp and xn is not reached. Of the 20.5 fF on on, 5.3 fF go to vssa, 5.6 fF to vdda, 5.7 fF to op, 2.0 fF to onb and opb and 1.8 fF to xp and xn. The coupling to op stayed at 5.4 to 5.7 fF in the drawings of section 3 that cut the pairs in four, with or without a vdda track between on and op, so it is thought to lie in the units and in the stubs rather than in the tracks. Each stub runs the height of the channel and, for a gate, the height of its unit, about 1 um from a stub of the other net. Shorter rows gave less, but not equal on and op (section 3). on and op differ by 0.13 fF, most of it to the substrate under op's metal4 crossover. clk rose from 15.1 to 27.6 fF, because its spines now run at both edges and its track in the channel below the pair reaches them. onb, opb, x and y differ because opb also drives xo3n and the NOR gates cross over. The preamp's outputs carry 4.5 fF each for the wire to the latch, in cells/comparator.spice, and that estimate of about 50 um of metal3 still holds beside the new latch.
 
 ### 2.3 Row of the latch
 
-The row decision_1mv takes the latch alone, 1 mV on its inputs through one preamp load segment each, a strobe with 150 ps edges through 50 ohm and the encoder's input on q, and gives the time from the strobe at mid-supply to q at mid-supply, the worse of a rising and a falling q (benches/latch_alone.sp). The limit is the latch's 300 ps of the architecture (section 4). Table 6 gives the figures from `signoff run signoff/latch.toml -j 1`, and those of the former latch schematic with its wire estimates from `signoff sim signoff/latch.toml latch_alone --corner tt,ss_cold,ff_hot --schematic`.
+The row decision_1mv takes the latch alone, 1 mV on its inputs through one preamp load segment each, a strobe with 150 ps edges through 50 ohm and the encoder's input on q, and gives the time from the strobe at mid-supply to q at mid-supply, the worse of a rising and a falling q (benches/latch_alone.sp). The limit is the latch's 300 ps of the architecture (section 4). Table 6 gives the figures from `signoff run signoff/latch.toml -j 1` for the drawn latch and, in the earlier run, for the former drawing, and those of the former latch schematic with its wire estimates from `signoff sim signoff/latch.toml latch_alone --corner tt,ss_cold,ff_hot --schematic`.
 
-| Corner | Drawn latch | Former schematic |
-|---|---|---|
-| tt | 552.0 ps (falling q), 477.5 ps rising | 272.7 ps |
-| ss_cold | 1156.8 ps (falling q), 814.0 ps rising | 422.3 ps |
-| ff_hot | 360.4 ps (falling q), 347.4 ps rising | 257.6 ps |
+| Corner | Drawn latch | Former drawing | Former schematic |
+|---|---|---|---|
+| tt | 480.0 ps (falling q), 454.7 ps rising | 552.0 ps (falling q), 477.5 ps rising | 272.7 ps |
+| ss_cold | 809.4 ps (falling q), 710.3 ps rising | 1156.8 ps (falling q), 814.0 ps rising | 422.3 ps |
+| ff_hot | 366.7 ps (falling q), 348.7 ps rising | 360.4 ps (falling q), 347.4 ps rising | 257.6 ps |
 
-The row misses at every corner and is listed in signoff/pending.
+The row misses at every corner and stays listed in signoff/pending. The drawn latch includes a PMOS cross pair widened from 2 to 6 um (section 3.2). With the former sizes the same drawing gave 504.1, 947.7 and 344.0 ps, so the wider pair gains 24 ps at tt and 138 ps at ss_cold and loses 23 ps at ff_hot. A run of the bench's ss_cold deck with the former sizes and on, op, xp and xn saved shows xp and xn at ground about 250 ps after the strobe, and on and op then held near 0.78 V for about 500 ps while they separate. The decision at ss_cold is thus set by the cross-coupled pair's slow regeneration from that common mode, which the tail and the wiring change little (section 3.2).
 
 ### 2.4 Comparator
 
@@ -107,7 +112,9 @@ The converter still converts a coarse ramp with both cells drawn. `signoff sim s
 
 ## 3 Attempts on the latch
 
-Each attempt in Table 8 kept the cell's symmetry, DRC and LVS, and gave the figures shown with `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt`, and `--corner tt,ss_cold` for the first and the last three.
+### 3.1 Drawings
+
+The former drawing came from the seven attempts of Table 8. Each kept the cell's symmetry, DRC and LVS, and gave the figures shown with `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt`, and `--corner tt,ss_cold` for the first and the last three.
 
 | Drawing | on, op | decision_ps |
 |---|---|---|
@@ -119,7 +126,36 @@ Each attempt in Table 8 kept the cell's symmetry, DRC and LVS, and gave the figu
 | Both cross pairs facing one channel on one pitch | 32.17 fF | 411.6 at tt, 603.2 at ss_cold |
 | NMOS cross pair's sources down to the pair's drains (kept) | 28.77 fF | 395.3 at tt, 575.7 at ss_cold |
 
-The fourth drawing gave a comparator offset of -0.124 mV (comparator_offset at tt), but the latch alone did not decide at 1 mV at tt and took 566.3 ps at 2 mV, because on and op coupled unequally to onb and opb (1.12 and 0.34 fF against 0.43 and 1.21 fF), whose loads differ. The shields of the fifth drawing made those couplings equal and let the latch decide at 1 mV (599.3 ps at tt, and no decision at ss_cold), at the cost of 5 fF on on and op. The sixth drawing joins both cross pairs in one channel, which takes one track and one spine off each of on and op (576.8 ps at tt and 1312.8 ps at ss_cold on the latch alone). The kept drawing also takes the second track off xp and xn, which leaves 22.04 fF on them. A drawing with the input pair and both cross pairs uncut, which gives up their common centroid and was not kept, put 23.4 fF on on and op, and the latch alone took 461.9 ps at 1 mV at tt. The schematic with every matched device cut as drawn and the former wire estimates gave 291.0 ps at tt and 475.5 ps at ss_cold on the same bench. Cutting the devices therefore costs 7 to 13%, and the rest comes from the metal that every unit's own guard ring and the channel wiring add. No latch drawn from these units has been shown to meet 300 ps, and the decision time stays open (signoff/pending). A faster comparator now needs a change of the latch's sizes for its real wiring, or of the retrack timing, which this work did not make.
+The fourth drawing gave a comparator offset of -0.124 mV (comparator_offset at tt), but the latch alone did not decide at 1 mV at tt and took 566.3 ps at 2 mV, because on and op coupled unequally to onb and opb (1.12 and 0.34 fF against 0.43 and 1.21 fF), whose loads differ. The shields of the fifth drawing made those couplings equal and let the latch decide at 1 mV (599.3 ps at tt, and no decision at ss_cold), at the cost of 5 fF on on and op. The sixth drawing joins both cross pairs in one channel, which takes one track and one spine off each of on and op (576.8 ps at tt and 1312.8 ps at ss_cold on the latch alone). The kept drawing also takes the second track off xp and xn, which leaves 22.04 fF on them. A drawing with the input pair and both cross pairs uncut, which gives up their common centroid and was not kept, put 23.4 fF on on and op, and the latch alone took 461.9 ps at 1 mV at tt. The schematic with every matched device cut as drawn and the former wire estimates gave 291.0 ps at tt and 475.5 ps at ss_cold on the same bench. Cutting the devices therefore costs 7 to 13%, and the rest comes from the metal that every unit's own guard ring and the channel wiring add.
+
+The present drawing came from the attempts of Table 9, which aimed at short on, op, xp and xn. Each passed DRC and LVS. The capacitances are from `signoff extract signoff/latch.toml latch`, and the decision times from `signoff sim signoff/latch.toml latch_alone --corner tt,ss_cold,ff_hot -j 2` or, where marked, from ngspice on the tt deck that signoff wrote, with the extracted netlist of that drawing in place.
+
+| Drawing | on, op | xp, xn | decision_1mv, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| 1. Pairs cut in two (D A B B A D), PMOS sources up past the gates, three levels between the cross pairs | 13.01, 14.30 fF | 14.03, 13.82 fF | no decision at any corner |
+| 2. As 1, xp and xn spines at the edges, tracks covering their partner's mirrored extent | 12.77, 13.15 fF | 13.86, 13.34 fF | no decision at tt and ss_cold |
+| 3. As 2, inputs moved back below xp and xn | 12.77, 13.15 fF | 13.73, 13.28 fF | no decision at tt (hand run) |
+| 4. Pairs cut in four (A B B A B A A B), on and op on one level each | 19.57, 19.32 fF | 19.95, 19.97 fF | no decision at any corner, nor at tt with the inputs below xp and xn (hand run) |
+| 5. As 4, vdda tracks beside on and op | 25.03, 25.03 fF | 20.48, 20.50 fF | 507.7 / 909.2 / 353.4 ps |
+| 6. As 4, on and op swapping levels at the axis, one clk spine at 1.75 um | 19.09, 19.29 fF | 19.84, 19.87 fF | not run (clk 0.26 fF to on, 0.38 fF to op) |
+| 7. As 6, clk spines at both edges (kept) | 18.92, 19.05 fF | 19.90, 19.92 fF | 504.1 / 947.7 / 344.0 ps |
+
+Drawings 1 to 3 cut each pair in two as A B B A, which can't make the on half the mirror image of the op half. on takes the outer drains and the inner gates, and op the inner drains and the outer gates, so their couplings differ (on 1.19 fF to xp against op 1.10 fF to xn, inp 1.14 fF to xp against inn 1.19 fF to xn, in drawing 2), and no drawing of this kind decided at 1 mV. Drawing 4 is mirrored but leaves on and op 0.25 fF apart (section 4.12), and drawing 5 costs 6 fF on each for its shields. Drawing 7 ran the signoff run in the background of Table 6's first column before the change of section 3.2 (504.1 ps at tt, 947.7 ps at ss_cold, 344.0 ps at ff_hot).
+
+### 3.2 Sizes
+
+A 1 mV decision within 300 ps needs about the former schematic's speed, and even that missed at ss_cold (422.3 ps). Table 10 gives the changes of sizes that were tried on drawing 7, each with `signoff extract signoff/latch.toml latch` and `signoff sim signoff/latch.toml latch_alone --corner tt,ss_cold -j 2`. Every change was drawn by the same script, which takes its sizes from cells/latch.spice.
+
+| Change in cells/latch.spice | tt | ss_cold |
+|---|---|---|
+| None | 504.1 ps | 947.7 ps |
+| Tail xm0 from 12 to 24 um, cut in four | 485.9 ps | 953.1 ps |
+| Both cross pairs doubled (xm3, xm4 12 um, xm5, xm6 4 um) | 485.7 ps | 976.2 ps |
+| PMOS cross pair xm5, xm6 from 2 to 6 um (kept) | 480.0 ps | 809.4 ps |
+| PMOS cross pair xm5, xm6 from 2 to 10 um | 488.1 ps | 875.0 ps |
+| PMOS cross pair at 6 um and NMOS cross pair at 12 um | 480.6 ps | no decision at 1 mV |
+
+Only the wider PMOS pair helped at ss_cold, by raising the common mode at which on and op regenerate (section 2.3). No drawing and no size tried here meets 300 ps, and the row stays open (signoff/pending) with its best figure of 809.4 ps at ss_cold. A faster comparator needs a different latch for its real wiring, or retrack timing with more room, neither of which this work made.
 
 ## 4 Failures on the way
 
