@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# latch.py: StrongARM latch with set-reset hold, drawn mirror-symmetric
+# latch.py: StrongARM latch with set-reset hold, mirrored core
 # ============================================================================
 import gdstk
 
@@ -95,10 +95,8 @@ def tie(top, pin, flip):
     """Dummy MOS: drain, gate and source joined to the guard ring on metal1."""
     d, s, b = pin("d"), pin("s"), pin("b")
     x0, x1 = min(d[0], s[0]), max(d[2], s[2])
-    if flip:
-        units.rect(top, units.MET1, x0, b[1], x1, d[1] + 0.3)
-    else:
-        units.rect(top, units.MET1, x0, d[3] - 0.3, x1, b[3])
+    y0, y1 = (b[1], d[1] + 0.3) if flip else (d[3] - 0.3, b[3])
+    units.rect(top, units.MET1, x0, y0, x1, y1)
 
 
 def side(index, net, above):
@@ -222,7 +220,7 @@ def build():
     units.rect(top, units.MET1, OP_JUMP[0] - 0.16, high - 0.16, OP_JUMP[1] + 0.16, high + 0.16)
     units.rect(top, units.MET1, OP_JUMP[1] - 0.16, low - 0.16, OP_JUMP[1] + 0.16, high + 0.16)
 
-    # Tracks reach their spines, and the tracks of a group have one length
+    # Tracks reach their spines and the mirror of their partner's extent
     edges = {"vssa": VSSA_X, "vdda": VDDA_X}
     for (net, y_track), xs in extent.items():
         xs += SPINES.get(net, []) + ([-edges[net], edges[net]] if net in edges else [])
@@ -238,9 +236,7 @@ def build():
     labels = {}
     for net, xs in list(SPINES.items()) + [(n, [-x, x]) for n, x in edges.items()]:
         ys = [y for (n, y) in tracks if n in group_of.get(net, (net,))]
-        y0, y1 = min(ys) - 0.4, max(ys) + 0.4
-        if net in edges:
-            y0, y1 = 0.0, height
+        y0, y1 = (0.0, height) if net in edges else (min(ys) - 0.4, max(ys) + 0.4)
         for x in xs:
             units.rect(top, units.MET4, x - SPINE / 2, y0, x + SPINE / 2, y1)
             for (n, y_track) in tracks:

@@ -128,7 +128,7 @@ The former drawing came from the seven attempts of Table 8. Each kept the cell's
 
 The fourth drawing gave a comparator offset of -0.124 mV (comparator_offset at tt), but the latch alone did not decide at 1 mV at tt and took 566.3 ps at 2 mV, because on and op coupled unequally to onb and opb (1.12 and 0.34 fF against 0.43 and 1.21 fF), whose loads differ. The shields of the fifth drawing made those couplings equal and let the latch decide at 1 mV (599.3 ps at tt, and no decision at ss_cold), at the cost of 5 fF on on and op. The sixth drawing joins both cross pairs in one channel, which takes one track and one spine off each of on and op (576.8 ps at tt and 1312.8 ps at ss_cold on the latch alone). The kept drawing also takes the second track off xp and xn, which leaves 22.04 fF on them. A drawing with the input pair and both cross pairs uncut, which gives up their common centroid and was not kept, put 23.4 fF on on and op, and the latch alone took 461.9 ps at 1 mV at tt. The schematic with every matched device cut as drawn and the former wire estimates gave 291.0 ps at tt and 475.5 ps at ss_cold on the same bench. Cutting the devices therefore costs 7 to 13%, and the rest comes from the metal that every unit's own guard ring and the channel wiring add.
 
-The present drawing came from the attempts of Table 9, which aimed at short on, op, xp and xn. Each passed DRC and LVS. The capacitances are from `signoff extract signoff/latch.toml latch`, and the decision times from `signoff sim signoff/latch.toml latch_alone --corner tt,ss_cold,ff_hot -j 2` or, where marked, from ngspice on the tt deck that signoff wrote, with the extracted netlist of that drawing in place.
+The present drawing came from the attempts of Table 9, which aimed at short on, op, xp and xn. Each passed DRC and LVS. The capacitances are from `signoff extract signoff/latch.toml latch`, and the decision times from `signoff run signoff/latch.toml -j 1` or `signoff sim signoff/latch.toml latch_alone` at the corners shown, or, where marked, from ngspice on the tt deck that signoff wrote, with the extracted netlist of that drawing in place.
 
 | Drawing | on, op | xp, xn | decision_1mv, tt / ss_cold / ff_hot |
 |---|---|---|---|
