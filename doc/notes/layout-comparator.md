@@ -32,7 +32,7 @@ The latch is 44.8 x 54.7 um. Table 2 gives its rows from the bottom. The three r
 | NOR, NMOS | xa3n, xa4n, xc3n, xc4n, xo2n, xo3n cut in two | xa4n, xa3n, xc3n, xc4n, xo2n, xo3n, xo3n |
 | NOR, PMOS | xa1p, xa2p, xc1p, xc2p, xo1p cut in two | xa1p, xa2p, xc2p, xc1p, xo1p, xo1p |
 
-The input pair and both cross pairs run A B B A B A A B, so each pair has its centroid on the axis and the on half of the core is the mirror image of the op half. The three core rows stand on one pitch of 2.55 um, and each column holds the same nets in every row (xm1 under xm3 under xm5, xb1n under xb1p). A stub from one row therefore meets a stub from the facing row only where both carry one net, and each on or op stub runs straight from its NMOS pin to the PMOS pin above it. The NMOS cross pair's sources go down past the gates to xp and xn, and the PMOS cross pair's sources go up past the gates to a vdda track above the row, where each source stub also takes the unit's guard ring through a via. The gates of the reset switches go up to a clk track there as well. The channel between the cross pairs thus holds three levels: on and op on the outer two, and onb, opb, xp and xn beyond the ends of on and op on the middle one.
+The input pair and both cross pairs run A B B A B A A B, so each pair has its centroid on the axis and the on half of the core is the mirror image of the op half. The three core rows stand on one pitch of 2.55 um. Each column of the two cross-pair rows holds the same nets (xm3 under xm5, xm4 under xm6, xb1n under xb1p), so a stub from one of them meets a stub from the other only where both carry one net, and each on or op stub runs straight from its NMOS pin to the PMOS pin above it. Below the NMOS cross pair, a pair-row stub shares its column only with a source stub, and the tail and vssa tracks lie below the xp and xn tracks that those source stubs reach. The NMOS cross pair's sources go down past the gates to xp and xn, and the PMOS cross pair's sources go up past the gates to a vdda track above the row, where each source stub also takes the unit's guard ring through a via. The gates of the reset switches go up to a clk track there as well. The channel between the cross pairs thus holds three levels: on and op on the outer two, and onb, opb, xp and xn on the middle one, where xp and xn lie beyond the ends of on and op.
 
 On one level each, on and op would see different neighbours, and the first such drawing left 0.25 fF between them (section 4.12). They swap levels at the axis instead. on runs on the lower level left of the axis and on the upper level right of it, and op the other way round. on changes level through a metal2 jog 0.6 um left of the axis, and op passes under it on metal1, from its gate stub 2.55 um left of the axis to a point 0.5 um right of it. This crossover is the only part of the core that is not mirrored. The tail device xm0 stands in the middle of the pair row, so clk needs only a short track below the pair, and one clk spine on the axis joins it to the reset gates' track above the PMOS row.
 
@@ -71,7 +71,7 @@ Table 5 gives the latch's nets, now and in the former drawing of commit e6391aa.
 | x, y | 19.53, 15.41 fF | 18.76, 14.03 fF |
 | clk, tail, q | 15.08, 20.75, 9.67 fF | 17.44, 21.90, 11.82 fF |
 
-The aim of 5 to 8 fF on on, op, xp and xn is not reached. Of the 20.6 fF on on, 5.3 fF go to vssa, 5.7 fF to vdda, 5.6 fF to op, 2.0 fF to onb and opb and 1.8 fF to xp and xn. The coupling to op stayed at 5.4 to 5.7 fF in the drawings of section 3 that cut the pairs in four, with or without a vdda track between on and op, so it is thought to lie in the units and in the stubs rather than in the tracks. Each stub runs the height of the channel and, for a gate, the height of its unit, about 1 um from a stub of the other net. Shorter rows gave less, but not equal on and op (section 3). op carries 0.20 fF more than on. It has 0.27 fF more to vssa, from its metal1 crossover, and 0.07 fF less to clk, whose spine lies nearer on's part of the crossover. clk rose from 15.1 to 17.4 fF. xp and xn lost only 1.1 fF, because their tracks below the NMOS cross pair run out to spines at the edges, where the resets xr3 and xr4 stand. onb, opb, x and y differ because opb also drives xo3n and the NOR gates cross over. The preamp's outputs carry 4.5 fF each for the wire to the latch, in cells/comparator.spice, and that estimate of about 50 um of metal3 still holds beside the new latch.
+The aim of 5 to 8 fF on on, op, xp and xn is not reached. Of the 20.6 fF on on, 5.3 fF go to vssa, 5.7 fF to vdda, 5.6 fF to op, 2.0 fF to onb and opb and 1.8 fF to xp and xn. The coupling to op stayed at 5.4 to 5.7 fF in the drawings of section 3 that cut the pairs in four, with or without a vdda track between on and op, so it is thought to lie in the units and in the stubs rather than in the tracks. Each stub runs the height of the channel and, for a gate, the height of its unit, about 1 um from a stub of the other net. Shorter rows gave less, but not equal on and op (section 3). op carries 0.20 fF more than on. It has 0.27 fF more to vssa, most likely from its metal1 crossover, and 0.07 fF less to clk, whose spine on the axis crosses on's upper track but only the end of op's lower one. clk rose from 15.1 to 17.4 fF. xp and xn lost only 1.1 fF, because their tracks below the NMOS cross pair run out to spines at the edges, where the resets xr3 and xr4 stand. onb, opb, x and y differ because opb also drives xo3n and the NOR gates cross over. The preamp's outputs carry 4.5 fF each for the wire to the latch, in cells/comparator.spice, and that estimate of about 50 um of metal3 was kept, since the new latch is of about the former size and has its input spines at the same place.
 
 ### 2.3 Row of the latch
 
@@ -106,7 +106,7 @@ Table 7 compares the comparator testbenches before and after. The earlier figure
 | latch_ua, tt | | 36.4 | 64.9 | 61.6 |
 | clock_driver_ua, tt | | 961 | 1076 | 1282 |
 
-The offset's step is 0.247 mV, so both offsets of the drawn cells lie within one step of zero. The comparator_offset runs of the column "Preamp drawn" came before the preamp outputs gained their 4.5 fF wire estimates. The symmetric preamp alone brought the decision at ss_cold within 300 ps, and at ff_hot the drawn cells now decide at 1 mV, in 284.0 ps. The drawn latch doubles the decision time at tt and ss_cold. Its extracted wiring puts about 10 times the estimated capacitance on on and op, and its 19 copies on clk_latch slow the strobe edge from 155 to 236 ps at tt. At tt, ss_cold and ss_hot q now settles after the track_hold retracks, and at ss_cold and ss_hot the 1 mV strobe that follows the -200 mV one gives no decision. The redrawn latch takes 23 ps off the decision at tt and 27 ps at ss_cold, and q still settles after the retrack, by 22 ps at tt and 124 ps at ss_cold. Its clk carries 17.4 fF against 15.1 fF, and the strobe edge is 12 ps slower at tt and 16 ps at ss_cold. The clock driver draws 1282 uA at tt against 1076 uA, which was not looked into. The hysteresis of 0.247 mV is one step of the offset search, as with the preamp drawn alone.
+The offset's step is 0.247 mV, so both offsets of the drawn cells lie within one step of zero. The comparator_offset runs of the column "Preamp drawn" came before the preamp outputs gained their 4.5 fF wire estimates. The symmetric preamp alone brought the decision at ss_cold within 300 ps, and at ff_hot the drawn cells now decide at 1 mV, in 284.0 ps. The drawn latch doubles the decision time at tt and ss_cold. Its extracted wiring puts about 10 times the estimated capacitance on on and op, and its 19 copies on clk_latch slow the strobe edge from 155 to 236 ps at tt. At tt, ss_cold and ss_hot q now settles after the track_hold retracks, and at ss_cold and ss_hot the 1 mV strobe that follows the -200 mV one gives no decision. The redrawn latch takes 23 ps off the decision at tt and 27 ps at ss_cold, and q still settles after the retrack, by 22 ps at tt and 124 ps at ss_cold. Its clk carries 17.4 fF against 15.1 fF, and the strobe edge is 12 ps slower at tt and 16 ps at ss_cold. The clock driver draws 1282 uA at tt against 1076 uA, which was not looked into. The hysteresis of 0.247 mV is one step of the offset search, as with the preamp drawn alone. With mismatch, `signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 5 -j 2` gave an offset sigma of 1.79 mV at 200 MS/s and 1.47 mV at 50 MS/s (samples from -2.35 to 2.10 mV and from -2.10 to 1.61 mV), against 1.27 and 1.50 mV in the design note "Folding core: phase residue at the strobe near Nyquist". The extracted latch lists its devices in another order, so the two runs draw different silicon, and five samples can't tell the two sigmas apart. A run of more samples was not made.
 
 The converter still converts a coarse ramp with both cells drawn. `signoff sim signoff/tahfoldadc.toml short_200 --corner tt,ss_cold -j 2`, read by `python3 -m tahfold.ramp RUN/ramp.txt --period 5e-9 --cycles 10`, gave a largest code error of 1 LSB and no code reversal over its 10 samples of 6 LSB steps at both corners, and 15.18 mW at tt and 13.54 mW at ss_cold. No ramp of 256 samples and no sine was run with the drawn latch, and short_200 was not rerun with the redrawn one.
 
