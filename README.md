@@ -228,7 +228,7 @@ The targets are listed in the following table.
 | datasheet | builds doc/datasheet.md and its plots from a sign-off run, or from doc/record/ when there is none |
 | test | encoder and model build, layout, pytest, `signoff run` on every configuration under signoff/ |
 
-The make variable JOBS (default 2) sets the cores of crossed, offset, nyquist, overdrive and noise, and of the first part of corners and probe.
+The make variable JOBS (default 2) sets the cores of crossed, offset, nyquist, overdrive and noise, and of the first part of corners and probe. Every simulation target first runs `make all`, which rewrites the layouts, so run one target at a time in a clone, or build once and start the others with `make -o all TARGET` (design note "Make targets started together").
 
 ## 5 Ports
 
