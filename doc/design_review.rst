@@ -25,12 +25,12 @@ The table below holds every finding of both reviews and of the first converter r
      - high
      - End-fold error. The first and last crossing of each folder lack one neighbour pair, so T1 to T12 move up and T52 to T63 down, by more as the pair inversion coefficient and the temperature rise.
      - Pairs sized from gm/ID tables swept at the folder's source-body voltages and at -20, 27 and 85 C. The first core ran its pairs near IC 0.23. The settling fix of R10 raised the pairs to IC about 0.9, and the end taps of the ladder (4, 8, 12 and 52, 56, 60) are now pre-distorted by 0.2 to 0.6 LSB, the plan's first lever.
-     - crossings with no mismatch, both modes (`signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0`, run build/v2/xnom0). Largest end-fold error 0.35 / 0.42 LSB at tt, 0.26 / 0.51 LSB at ss_cold and 0.97 / 0.47 LSB at ff_hot (200 / 50 MS/s). ff_hot at 200 MS/s is above the 0.45 LSB budget. The ramps at ff_hot are in the results table of the README.
+     - crossings with no mismatch, both modes, on the drawn and extracted core (`signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0`). Largest end-fold error 0.26 / 0.45 LSB at tt, 0.26 / 0.54 LSB at ss_cold and 0.82 / 0.51 LSB at ff_hot (200 / 50 MS/s). ss_cold at 50 MS/s and ff_hot in both modes are above the 0.45 LSB budget (R13). The ramps at every corner are in README Table 1.
    * - R2
      - high
      - 50 MS/s mode. The unswitched interpolator loads the folders, so the phase slope and the preamp gain fall at 50 MS/s and the comparator offset referred to vin grows.
-     - Preamp loads switched by 4 with their tails, so the preamp gain holds. The interpolator segments are 6.3 R_L, below the 16 R_L of the plan, because the preamp input load made the 16 R_L ring too slow (R10). The phase slope still changes by only 7 to 10% between modes.
-     - Smallest phase slope (V/V) 1.27 / 1.18 at tt, 1.68 / 1.51 at ss_cold, 0.86 / 0.81 at ff_hot (200 / 50 MS/s, run build/v2/xnom0). Comparator offset at tt with the final preamp, 20 samples (`signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 20`, run build/v3/off): 2.66 mV / 2.18 mV sigma, 0.21 / 0.18 LSB referred to vin through the smallest phase slope, above the 0.15 LSB budget. Preamp gain 4.7 to 5.0 / 5.9 to 6.3. The 50 MS/s model spectrum is not built yet.
+     - Preamp loads switched by 4 with their tails, so the preamp gain holds. The interpolator segments are 6.3 R_L, below the 16 R_L of the plan, because the preamp input load made the 16 R_L ring too slow (R10). The phase slope still changes by 11 to 13% between modes.
+     - Smallest phase slope (V/V) 1.40 / 1.24 at tt, 1.84 / 1.60 at ss_cold, 0.94 / 0.84 at ff_hot (200 / 50 MS/s), from the crossings command of R1. Comparator offset at tt with the final preamp, 20 samples (`signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 20`, run build/v3/off): 2.66 mV / 2.18 mV sigma, 0.21 / 0.18 LSB referred to vin through the smallest phase slope, above the 0.15 LSB budget. Preamp gain 4.7 to 5.0 / 5.9 to 6.3. The 50 MS/s model spectrum is not built yet.
    * - R3
      - high
      - Reference drop. Ladder current through the 10 ohm reference sources moves both ends, which a fixed line would count as crossing error.
@@ -89,8 +89,8 @@ The table below holds every finding of both reviews and of the first converter r
    * - R13
      - high
      - End folds at the corners. The end-fold error was 0.97 LSB at ff_hot and 200 MS/s against 0.45 LSB, and the tt pre-distortion overshot at ss_cold (0.51 LSB at 50 MS/s).
-     - Ladder refitted by least squares at tt. Lower pair IC (66/0.15 um pairs) and a steered centring pair in folder 1 were tried and dropped (same design note, section 3). A fixed ladder can't cover the 1.1 LSB spread between ss_cold and ff_hot, and a fit over every corner leaves about 0.62 LSB at the worst one. The goal of 0.45 LSB is not met at three corners. Its cost on the ramps is in the README results table, and its cost on the model spectrum can be shown only once the model is built.
-     - crossings with no mismatch (`signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0`, and config/ss_hot.toml at ss_hot): end-fold error 0.22 / 0.44 LSB at tt, 0.28 / 0.52 LSB at ss_cold, 0.75 / 0.44 LSB at ff_hot and 0.79 / 0.46 LSB at ss_hot (200 / 50 MS/s), on the schematic.
+     - Ladder refitted by least squares at tt. Lower pair IC (66/0.15 um pairs) and a steered centring pair in folder 1 were tried and dropped (same design note, section 3). A fixed ladder can't cover the 1.1 LSB spread between ss_cold and ff_hot, and a fit over every corner leaves about 0.62 LSB at the worst one. The goal of 0.45 LSB is not met at three corners. Its cost on the ramps and on the model spectrum is in README Table 1.
+     - crossings with no mismatch on the drawn core, the command of R1: end-fold error 0.26 / 0.45 LSB at tt, 0.26 / 0.54 LSB at ss_cold and 0.82 / 0.51 LSB at ff_hot (200 / 50 MS/s). The model's SNDR rows, which take the measured crossings of each corner, hold at ff_hot in the CI run (README Table 1).
    * - R14
      - medium
      - Tail headroom at tap 0, ss_cold. The estimate gave 0.12 V on the tail of folder 0's first pair with vin 5 LSB below VREFL, against a Vdsat of about 0.16 V.

@@ -19,7 +19,7 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 ## 2 Results
 
-The figures below come from the fresh-clone CI run of commit 7ba39eb (`.ci/run` with an empty HOME, whose `make test` ends with `signoff run` on both configurations), one thread a run, unless a row names another command. The source of each figure is given as in the specification. "Transistors" means the whole converter in ngspice, with the drawn folding core, ladder, bias and preamp simulated from their Magic extractions and the track_hold, latch and clock_driver from their schematics with junction areas and estimated wire loads. "Extracted" means that every block of the testbench ran from its extraction. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample.
+The figures below come from the fresh-clone CI run named in section 7 (`.ci/run` with an empty HOME, whose `make test` ends with `signoff run` on every configuration), one thread a run, unless a row names another command. The source of each figure is given as in the specification. Every analog block is drawn (section 2.5), and every converter testbench simulates all of them from their Magic extractions, so "extracted" is the source of every transistor figure of the converter. "Schematic" means the hand-written subcircuits with junction areas and estimated wire loads, run with `--schematic`. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample. The nets between blocks carry estimated wire loads, because the top level is not drawn.
 
 The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner, and below them the project's own rows. A range covers the fixed-seed mismatch samples of a row. The ss_hot column comes from runs outside sign-off, printed for information, on the cells of that time.
 
