@@ -52,14 +52,20 @@ The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same fig
 
 Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column of the ramps comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on the cells before the ladder was cut to a quarter of its resistance and the sampling switch was doubled, and not run again since. The near-Nyquist figures at ss_cold, ff_hot and ss_hot come from make nyquist (section 2.2), outside sign-off. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
 
-Table 2 compares the core's figures on the schematic and extracted. The schematic figures come from runs made before the core was drawn, with its wire estimates, or with `--schematic`, as the command says.
+Table 2 gives each drawn block's main figure at tt on its schematic and extracted, from `make blocks` (each block's own testbench of its configuration, and crossings and comparator_offset of the converter's, with and without `--schematic`). A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the schematic column shows what the drawing adds.
 
-| Figure at tt | Schematic | Extracted | Commands |
+| Figure at tt | Schematic | Extracted | Testbench |
 |---|---|---|---|
-| zc_sigma_lsb, worst of 20 samples | 0.268 (200 MS/s), 0.221 (50 MS/s) | 0.311 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20` before the core was drawn, `signoff run signoff/folding_core.toml` after |
-| zc_sigma_lsb, no mismatch | 0.104 | 0.106 | `signoff sim signoff/folding_core.toml crossings --corner tt --samples 0`, with and without `--schematic` |
-| sinad_db of sine_200 | 36.82 | 37.17 | `signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, before and after the core was drawn |
-| Wiring capacitance of folding_core | 40 fF a folder output and 15 fF a phase, estimated | 4.30 pF in all, 161 to 191 fF a folder output | `signoff run signoff/folding_core.toml` (pex) |
+| Folding core, ladder and bias: sigma of the fine crossings, no mismatch | 0.1075 LSB | 0.1074 LSB | crossings of signoff/folding_core.toml |
+| Preamp gain, 200 / 50 MS/s | 7.12 / 8.94 | 6.78 / 8.44 | comparator_offset |
+| Comparator offset, no mismatch, 200 / 50 MS/s | 0.00 / 0.00 mV | 0.00 / 0.00 mV | comparator_offset (steps of 0.247 mV) |
+| Latch decision with 1 mV on its inputs | 259.6 ps | 464.1 ps | latch_alone of signoff/latch.toml |
+| Track_hold settling error at 200 MS/s | 0.005 LSB | 0.015 LSB | track_hold_block of signoff/track_hold.toml |
+| Track_hold feedthrough of an input change in the hold | 0.00% | 1.88% | same |
+| Track_hold time constant | 257.5 ps | 290.8 ps | same |
+| Clock_driver, strobe to retrack | 302.8 ps | 393.7 ps | clock_driver_block of signoff/clock_driver.toml |
+
+The latch's extracted wiring puts about 21 fF on each regenerating node, where the former schematic estimated 1.5 to 3 fF, and its decision at 1 mV misses the 300 ps of the plan (R45 of the design review). The track_hold's drawn switch couples 1.9% of an input change during the hold into the held value (R43), which a coherent sine sees as a change of gain and phase. The clock_driver's delay line was widened against its extracted load (R44).
 
 Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The end-fold errors, slopes and comparator offsets at ss_cold, ff_hot and ss_hot come from the cells before the ladder was cut to a quarter of its resistance and the sampling switch was doubled, and were not run again. The crossings testbench then also ramped at half its present rate, which moved zc_sigma_lsb by under 0.001 LSB (design note "CI time with the model and its agreement ramp").
 
