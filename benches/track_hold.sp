@@ -37,7 +37,7 @@ vvin    vinsrc  0  pwl(0 0.90
 + 78n 1.45    78.05n 1.60
 + 93n 1.60    93.05n 1.64
 + 110.5n 1.64 110.55n 1.00
-+ 115.5n 1.00 115.55n 1.60)
++ 117.35n 1.00 117.4n 1.60)
 rvin    vinsrc  vin  50
 itest   held    0  0
 
@@ -106,11 +106,14 @@ set settle_200 = "$&err200"
 set tau_ps = "$&tau"
 
 * 50 MS/s: both steps with the longer track phase, then three holds of
-* 9 ns against a far input. Droop is the held value less the held value of
-* the same static level.
+* 9 ns against a far input. Each step of the input comes in the hold before
+* the sample that it tests, after the sample before it is read. Droop is the
+* move of the held value from 0.2 ns after the far input arrives to the end
+* of the hold. Feedthrough is the held value then less that of the same
+* static level, in percent of the input's step.
 alterparam period = 20n
 reset
-alter @vvin[pwl] = [ 0 1.64 20.5n 1.64 20.55n 1.00 40.5n 1.00 40.55n 1.60 80.5n 1.60 80.55n 1.00 90.5n 1.00 90.55n 1.64 100.5n 1.64 100.55n 0.90 110.5n 0.90 120.5n 0.90 120.55n 1.64 ]
+alter @vvin[pwl] = [ 0 1.64 20.5n 1.64 20.55n 1.00 49.35n 1.00 49.4n 1.60 80.5n 1.60 80.55n 1.00 90.5n 1.00 90.55n 1.64 100.5n 1.64 100.55n 0.90 110.5n 0.90 120.5n 0.90 120.55n 1.64 ]
 tran 20p 130n
 meas tran sdown find v(held) at=49n
 meas tran sup find v(held) at=69n
@@ -119,12 +122,17 @@ let err[0] = 100*abs(sdown - $held_low)
 let err[1] = 100*abs(sup - $held_high)
 let err50 = vecmax(err)
 set settle_50 = "$&err50"
+meas tran hrev1 find v(held) at=80.75n
 meas tran hrev find v(held) at=89n
+meas tran hover1 find v(held) at=100.75n
 meas tran hover find v(held) at=109n
+meas tran hunder1 find v(held) at=120.75n
 meas tran hunder find v(held) at=129n
-let droop_rev = 100*(hrev - $held_high)
-let droop_over = 100*(hover - $held_over)
-let droop_under = 100*(hunder - $held_under)
+let droop_rev = 100*(hrev - hrev1)
+let droop_over = 100*(hover - hover1)
+let droop_under = 100*(hunder - hunder1)
+let through = 100*(hrev1 - $held_high)/(1.00 - 1.60)
+set feedthrough = "$&through"
 set droop_rev_50 = "$&droop_rev"
 set droop_over_50 = "$&droop_over"
 set droop_under_50 = "$&droop_under"
@@ -135,6 +143,7 @@ echo "settle_err_50_lsb = $settle_50"
 echo "droop_high_in_low_50_lsb = $droop_rev_50"
 echo "droop_over_range_50_lsb = $droop_over_50"
 echo "droop_under_range_50_lsb = $droop_under_50"
+echo "feedthrough_pct = $feedthrough"
 echo "track_tau_ps = $tau_ps"
 echo "pedestal_max_lsb = $pedestal_max"
 echo "pedestal_spread_lsb = $pedestal_spread"

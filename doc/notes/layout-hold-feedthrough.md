@@ -30,3 +30,5 @@ The last drawing is kept. The strips carry the switch current along their own me
 The block testbench first placed its 0.6 V rise in the hold of the sample that it read as settled, so its settling row counted the feedthrough as well. The rise now comes 0.1 ns before the strobe, after that sample is read, and the feedthrough is printed on its own (feedthrough_pct). `signoff sim signoff/track_hold.toml track_hold_block --corner tt,ss_cold,ff_hot` on the drawn block then gave a settling error of 0.015 / 0.101 / 0.005 LSB, within the row's 0.3 LSB, and a feedthrough of 1.88 / 1.76 / 2.03% at tt / ss_cold / ff_hot.
 
 About 57 fF of the remaining 69 fF lie in the kit units, so the layout cannot bring the feedthrough under about 1.5%. A change of the input during the hold moves the held value by that fraction, a linear memory of the input that a coherent sine sees as a small change of gain and phase, while a step that arrives in the hold shows up to about 1.2 LSB in the sample before it. The same coupling moves the hold droop of the converter's track_hold testbench at 50 MS/s from under 0.1 LSB to 1.1 to 1.45 LSB at tt (section 6 of design note "Track-and-hold and clock driver layout"). Lower figures need units with less metal1 over the strips (shorter fingers, so that li can carry the current) or a larger hold capacitor.
+
+The converter's track_hold testbench (benches/track_hold.sp) had the same two faults: its rising steps came in the hold of the samples that it read as settled, and its droop was the held value against a far input less the held value of the same static level, which counted the feedthrough as droop. Its steps now come after the settled sample is read, its droop is the move of the held value from 0.2 ns after the far input arrives to the end of the 9 ns hold, and it prints the feedthrough on its own. `signoff sim signoff/tahfoldadc.toml track_hold --corner tt --samples 0` then read a settling error of 0.019 / 0.016 LSB (200 / 50 MS/s) and a droop of 0 to 0.0001 LSB at tt. At the crossed corner ff, 85 C, 1.71 V (`signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`) the droop of the drawn track_hold is -0.26, -0.77 and 1.34 LSB in the three cases, the leakage of the off low-Vt PMOS, against 0.468, 1.374 and 1.543 LSB for the former schematic by the former definition.
