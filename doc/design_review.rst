@@ -5,7 +5,7 @@ tahfoldadc design review
 1 Scope
 =======
 
-The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, the model and the encoder flow added R21 to R23, and a review of the converter near Nyquist added R24 to R34. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
+The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, the model and the encoder flow added R21 to R23, a review of the converter near Nyquist added R24 to R34, and a reading of that release and the drawing of every block added R35 to R46. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
 
 2 Findings
 ==========
@@ -45,7 +45,7 @@ The table below holds every finding of both reviews and of the first converter r
      - medium
      - Retrack before decision. A retrack 0.1 to 0.2 ns after the strobe disturbs a 1 mV decision, which takes about 0.3 ns at ss_cold.
      - clk_th rises about 0.4 ns after clk_latch at tt (two long-channel inverters in the clock driver).
-     - latch_decision at ss_cold, 1 mV behind the preamp, real clk_th edge (`signoff sim signoff/tahfoldadc.toml latch_decision --corner ss_cold`, run build/v2/latch): decision 305 ps, retrack 499 ps after the strobe, margin 194 ps. The decision is 5 ps over its 0.3 ns budget. ramp_200 at ss_cold is in the README.
+     - latch_decision at tt and ss_cold, 1 mV through the preamp's 3 kOhm source, real clk_th edge, drawn and extracted cells (`signoff sim signoff/tahfoldadc.toml latch_decision --corner tt,ss_cold`): decision 372.2 / 548.7 ps, and q settles 22.0 / 123.6 ps after the retrack. The drawn latch broke this fix (R45), and the item stands in signoff/pending. The ramps at ss_cold in README Table 1 keep every code within one code of the ideal code.
    * - R6
      - high
      - CI time. The plan's per-run times implied about 268 core-minutes.
@@ -196,11 +196,71 @@ The table below holds every finding of both reviews and of the first converter r
      - CI time. The converter testbenches ran with ngspice's two OpenMP threads: a 16-cycle run took 100 s of CPU for 67 s of wall time, against 71 s for 73 s on one thread. The planted faults reran 15 model runs and 20 crossings runs.
      - `set num_threads=1` in every converter testbench. The interpolator fault aims at crossing_sigma_nominal and the folder fault at sndr_200_typical, each one run at tt with no mismatch. The transistor sine near Nyquist runs once, inside model_nyquist.
      - Fresh-clone CI time in the README.
+   * - R35
+     - high
+     - layout/drawing.py had grown into a SPICE parser and flattener, a placer driven by the netlist and a channel router that assigned tracks and searched for room for its metal4 spines. A layout drawn by a general router can't show that a block has the matching it needs.
+     - The router is gone. Every analog block is drawn by one gdstk script of its own under layout/ (folder, folding_core, ladder, bias, preamp, latch, track_hold, clock_driver), which states where each unit and each wire goes from hand-written row and track tables. layout/units.py keeps only what every script repeats: the schematic reader that gives unit sizes and counts, Magic's unit generators, a placement helper, via stacks, port labels and the picture.
+     - `make layout`, then `signoff run` on signoff/folding_core.toml, signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml: DRC, LVS and pex pass on every cell (README section 2.5).
+   * - R36
+     - high
+     - The folder tails were interleaved across the four folders in two rows of 40 with no end dummies. Folder 0's five tails lay over about 150 um in two rows 65 um apart, and at 50 MS/s each tail is one sub-unit, one of which (xf0.xts0a) was the undummied end of a row. A gradient or an edge error there is invisible to a capacitance-only extraction and to the random mismatch run.
+     - One folder is drawn once (layout/folder.py) and placed four times. Each folder's tail sub-units sit in two rows under its own pairs, a pair's four sub-units in two columns mirrored about the folder's centre, with dummies at both ends of every tail, pair, load and switch row. The folder-output wiring fell from 161 to 191 fF to 114 to 129 fF.
+     - `signoff sim signoff/tahfoldadc.toml folder_wiring --corner tt`: wire_max_ff 129.3 fF against the 192 fF that the dynamics were tuned with, so core_settle was not rerun. crossing_sigma with 20 samples at tt in the CI run (README Table 1).
+   * - R37
+     - medium
+     - The 3 R_L load row of each folder stood a third of a unit off its common centroid, and the comment on the interpolator strings named the wrong mirror axis.
+     - The 3 R_L row is D p1 n1 n2 D p2 p3 n3 D, which puts both strings on one centroid with a dummy between them. Each interpolator N row is the mirror image of its P row about the horizontal line between them, so rn_i lies under rp_i, and the comment says so.
+     - LVS of folding_core in signoff/folding_core.toml; the placement is in design note "Folding core layout and its matching".
+   * - R38
+     - medium
+     - The comparator's preamp-to-latch nets and the vrefh and vrefl nets had no wire estimate, while the top level's other nets did.
+     - 4.5 fF on each preamp output in cells/comparator.spice, for the wire between the two drawn cells, and 40 fF on vrefh and vrefl in cells/tahfoldadc.spice, for about 400 um from the pins to both ladder ends and the folder 0 gates. The drawn blocks lost their own estimates, which their extractions replace.
+     - Every converter testbench of the CI run simulates them.
+   * - R39
+     - medium
+     - Slips in the measurement and datasheet code that passed every test: the histogram without its minimum length, missing codes counted on the inner bins only, a status such as "not met" printed as met, a range taken from the first and last sample, an INL without its absolute value, a speed-change limit of two codes, a failing row dropped from the open items, LEVEL_MARGIN at 0.49, a narrower end-fold window and a dropped "timestep too small" pattern.
+     - Tests that fail on each: ramps that never reach code 0 or code 63 (missing_codes 1, 64 histogram rows), a third of the swing on a data bit, a two-code error after a speed change, errors on transitions 1, 12, 52 and 63 for the end-fold window, a timestep failure line, and a synthetic record with a failing row, three samples out of order, an extracted netlist and a negative INL.
+     - pytest. Each slip, applied to a copy of the code, makes at least one of these tests fail.
+   * - R40
+     - medium
+     - The encoder testbench accepted one code of error for every bubble, though a bubble far from the transition must give the exact code. The flow timed ss, 100 C, 1.60 V and ff, -40 C, 1.95 V only, so the cold slow end of the range was never timed, and the encoder note still described the count of ones.
+     - A bubble with two unchanged phases on each side must give the exact code. The vote now runs ahead of the input register, and the flow repairs and times ss, -40 C, 1.76 V, the kit's nearest Liberty to -20 C and 1.71 V, beside the hot slow and the fast corner (design note "Encoder flow at the cold slow corner"). The encoder note describes the binary search.
+     - encoder_bench (bubble group exact away from the transition, 0 failures) and encoder_flow in the CI run; at ss, -40 C, 1.60 V the encoder still misses, listed in signoff/pending as encoder_cold_1v60.
+   * - R41
+     - medium
+     - The README said both that the verdict is SIGNOFF OPEN while items stand in signoff/pending and that both configurations end SIGNOFF PASS with items pending. Rows R2, R3, R8 and R13 were stale, R1, R2, R3, R5 and R10 cited run folders that are not kept, the noise, speed and flow figures did not say whether they came from the schematic, the extraction or the model, and the flow's register count and area came from a run that does not print them.
+     - The README says which pending items change the verdict and that no release is cut while any stands. Every row below names a command or test that can be run again. Each figure names its source, and the flow's summary prints the cell report and the design area.
+     - This table and README sections 2 and 3.
+   * - R42
+     - medium
+     - The track_hold noise estimate (34.8 uV at tt) lay below kT/C of a 2 pF hold node (about 45 uV).
+     - The hold node carries 3.8 pF in track mode, not 2 pF: the switch channel, both dummies and their junctions add to the MIM capacitor and the gates. The noise testbench prints that capacitance, from the node's admittance at 10 MHz, and kT/C of it (design note "Track_hold noise below kT/C of the hold capacitor").
+     - `make noise`: th_noise_uv and th_ktc_uv agree within 2% at every corner (README Table 8).
+   * - R43
+     - medium
+     - Found by drawing the track_hold. The extracted switch couples vin to the hold node with 69 fF, about 57 fF of it between the drain and source strips of the kit's units, so 1.8 to 2.0% of any change of the input during the hold reaches the held value. The block testbench's settling row first counted this as settling error (1.14 to 1.22 LSB).
+     - Every other main unit is mirrored so that neighbours face vin to vin and vout to vout, which cut the coupling from 149 to 69 fF. The rest lies in the units. The block testbench now reads the settled sample before its rising step and prints the feedthrough on its own. A coherent sine sees the feedthrough as a small change of gain and phase, and a step that arrives in the hold moves the sample before it by up to about 1.2 LSB (design note "Track-and-hold layout: input feedthrough in the hold").
+     - `signoff run signoff/track_hold.toml`: settling_200 within 0.3 LSB at every corner, feedthrough_pct printed (README Table 2); make nyquist on the drawn converter (README Table 5).
+   * - R44
+     - medium
+     - Found by drawing the clock_driver. Its extracted wiring loads the small nets of the retrack delay line, and the retrack came 540 / 669 / 464 ps after the strobe at tt / ss_cold / ff_hot against the 0.4 ns of the plan.
+     - The delay line's inverters are 2.2 / 4.4 um wide, up from 1 / 2 um (design note "Clock driver layout: retrack delay after extraction").
+     - `signoff run signoff/clock_driver.toml`: retrack_delay at tt and ff_hot within 400 ps; ss_cold is listed in signoff/pending as clock_driver:spec:retrack_delay, as the former schematic also missed there.
+   * - R45
+     - high
+     - Found by drawing the latch. The wire estimates of 1.5 to 3 fF inside the latch were far too small: the first drawing put 29 fF on on and op and 22 fF on xp and xn, which doubled the decision time at 1 mV, left q settling after the retrack at tt, ss_cold and ss_hot, and slowed the strobe edge of the 19 latches.
+     - The latch was redrawn with its cross pairs facing one channel and the PMOS cross pair widened from 2 to 6 um, which brought on and op to 20.6 fF. Each unit carries its own guard ring, which sets a floor on the wiring (design note "Comparator layout: preamp and latch", which records every drawing and sizing tried).
+     - `signoff run signoff/latch.toml` and latch_decision in the converter: listed in signoff/pending (latch:spec:decision_1mv and latch_decision) with their figures. The ramps and sines of the CI run and make nyquist run with this latch.
+   * - R46
+     - medium
+     - crossing_sigma is held at tt, where the mismatch samples run. With 20 samples at ff_hot the drawn core reads 0.385 to 0.574 LSB, and 0.441 LSB with no mismatch, from the end folds at ff_hot (R13). The former drawing reads the same (0.395 to 0.609 LSB), so the layout does not cause it.
+     - No change. The end-fold error at ff_hot needs a circuit change of the folders or the ladder (R13). The model takes the measured crossings of each corner, and its SNDR rows hold at ff_hot.
+     - `signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20`, and crossings at every corner with no mismatch (README Table 3).
 
 3 Runs behind the table
 =======================
 
-Each run above was made with `signoff sim`, one thread a run, and is named by its command. The build/ folders that R1 to R10 name held the runs of the first converter and are not kept. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow. R24 to R34 are the findings of a review that ran the converter near Nyquist, and R23 was corrected by it.
+Each run above was made with `signoff sim`, one thread a run, and is named by its command, which can be run again on the present cells. Figures of the first converter that no longer describe the design were replaced by those of the drawn converter, and no row names a build/ folder. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow. R24 to R34 are the findings of a review that ran the converter near Nyquist, and R23 was corrected by it. R35 to R42 come from a reading of that release, and R43 to R46 were found by drawing the last blocks.
 
 4 Crossed corners
 =================
