@@ -5,7 +5,7 @@
 import gdstk
 
 import units
-from units import MET1, MET2, MET3, MET4, NWELL, VIA1, rect
+from units import MET1, MET2, MET3, MET4, NWELL, rect
 
 TOP     = "clock_driver"
 PICTURE = units.ROOT / "doc" / "clock_driver_layout.png"
@@ -47,17 +47,6 @@ OUTPUTS = {"clk_latch": 4, "clk_th": 17, "clk_thb": 26}
 # ============================================================================
 # Wiring helpers
 # ============================================================================
-def tap(top, pin, toward):
-    """Via1 at the end of a drain or source strip that faces `toward`."""
-    x0, y0, x1, y1 = pin
-    x = (x0 + x1) / 2
-    y = y1 - 0.16 if toward > y1 else y0 + 0.16
-    rect(top, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect(top, MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    units.centred(top, VIA1, x, y, 0.15, 0.15)
-    return x, y
-
-
 def side(top, pin, x):
     """Metal1 from a gate pad or ring bar out to x in the gap, and a via1."""
     y = (pin[1] + pin[3]) / 2
@@ -114,7 +103,7 @@ def main():
     for ring, *rows in columns:
         for device, pin, gate_at, ring_at in rows:
             drain, gate, source, body = device["nodes"]
-            for net, x, y in ((drain, *tap(top, pin("d"), 0.0)), (source, *tap(top, pin("s"), 0.0)),
+            for net, x, y in ((drain, *units.strip_via(top, pin("d"), 0.0)), (source, *units.strip_via(top, pin("s"), 0.0)),
                               (gate, *side(top, pin("g"), ring + gate_at)),
                               (body, *side(top, pin("b"), ring + ring_at))):
                 land(top, x, y, level[net][0], 0.2 if net == gate else 0.16)

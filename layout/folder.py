@@ -3,7 +3,7 @@
 # folder.py: one folder of the core, drawn once and placed four times
 # ============================================================================
 import units
-from units import MET1, MET2, MET3, MET4, VIA1, centred, rect, snap, via
+from units import MET1, MET2, MET3, VIA1, centred, rect, snap, via
 
 FILES = [units.CELLS / f"{name}.spice" for name in ("folder", "interpolator", "folding_core")]
 
@@ -59,10 +59,7 @@ def stub(cell, x, y0, y1, ends=(1, 3)):
 
 
 def spine(cell, x, y0, y1, stops):
-    x = snap(x)
-    rect(cell, MET4, x - SPINE / 2, y0, x + SPINE / 2, y1)
-    for y in stops:
-        via(cell, x, snap(y), 3, 4)
+    units.spine(cell, snap(x), y0, y1, [snap(y) for y in stops], SPINE)
 
 
 def channel(name, y, ys):

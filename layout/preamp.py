@@ -187,10 +187,7 @@ def build():
         if net in edges:
             y0, y1 = 0.0, height
         for x in xs:
-            units.rect(top, units.MET4, x - SPINE / 2, y0, x + SPINE / 2, y1)
-            for (n, y_track) in tracks:
-                if n == net:
-                    units.via(top, x, y_track, 3, 4)
+            units.spine(top, x, y0, y1, [y_track for (n, y_track) in tracks if n == net], SPINE)
         labels[net] = (xs[0] - SPINE / 2, y0, xs[0] + SPINE / 2, y1)
 
     # Guard rings: one metal1 strap a row, to the supply spines

@@ -5,7 +5,7 @@
 import gdstk
 
 import units
-from units import MET1, MET2, MET3, MET4, NWELL, VIA1, rect
+from units import MET1, MET2, MET3, MET4, NWELL, rect
 
 TOP     = "track_hold"
 PICTURE = units.ROOT / "doc" / "track_hold_layout.png"
@@ -46,22 +46,6 @@ UPPER   = [("clk_th", TRACK), ("clk_thb", TRACK), ("vdda", RAIL)]
 # ============================================================================
 # Wiring helpers
 # ============================================================================
-def tap(top, pin, toward):
-    """Via1 at the end of a drain or source strip that faces `toward`.
-
-    A metal2 strap along the strip would add about 0.1 fF/um between vin
-    and vout, which feeds the input through to the held value. The strips
-    are short enough that their metal1 adds under 1 ohm to the switch.
-    """
-    x0, y0, x1, y1 = pin
-    x = (x0 + x1) / 2
-    y = y1 - 0.16 if toward > y1 else y0 + 0.16
-    rect(top, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect(top, MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    units.centred(top, VIA1, x, y, 0.15, 0.15)
-    return x, y
-
-
 def gate_via(top, pin, ring):
     """Via1 on a gate pad, pushed 40 nm toward the ring to clear the strips."""
     x = (pin[0] + pin[2]) / 2
@@ -159,8 +143,12 @@ def main():
     for pins, hold, gates in ((n_pins, vout_tracks[0], ("clk_th", "clk_thb")),
                               (p_pins, vout_tracks[1], ("clk_thb", "clk_th"))):
         for kind, pin in pins:
-            xd, yd = tap(top, pin("d"), vin_y)
-            xs, ys = tap(top, pin("s"), vin_y)
+            # One via1 at the strip end: a metal2 strap along the strip would
+            # add about 0.1 fF/um between vin and vout, which feeds the input
+            # through to the held value, and the strips' metal1 adds under
+            # 1 ohm to the switch.
+            xd, yd = units.strip_via(top, pin("d"), vin_y)
+            xs, ys = units.strip_via(top, pin("s"), vin_y)
             if kind == "m":
                 land(top, xd, yd, vin_y + (0.35 if hold > vin_y else -0.35))
                 land(top, xs, ys, hold)

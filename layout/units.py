@@ -235,6 +235,24 @@ def via(cell, x, y, low, high, columns=1, rows=1):
             centred(cell, metal, x, y, w + (columns - 1) * pitch, h + (rows - 1) * pitch)
 
 
+def strip_via(cell, pin, toward):
+    """Via1 at the end of a drain or source strip that faces y = toward."""
+    x0, y0, x1, y1 = pin
+    x = (x0 + x1) / 2
+    y = y1 - 0.16 if toward > y1 else y0 + 0.16
+    rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    centred(cell, VIA1, x, y, 0.15, 0.15)
+    return x, y
+
+
+def spine(cell, x, y0, y1, stops, width):
+    """Metal4 from y0 to y1 with a via3 stack onto each metal3 track in stops."""
+    rect(cell, MET4, x - width / 2, y0, x + width / 2, y1)
+    for y in stops:
+        via(cell, x, y, 3, 4)
+
+
 def label(cell, name, layer, x0, y0, x1, y1):
     """A port: pin shape and text on one metal, in the top cell."""
     rect(cell, layer, x0, y0, x1, y1)
