@@ -103,8 +103,11 @@ pytest:
 # The converter gets two jobs a core. Sign-off starts runs in the order of
 # the specification's rows and gives each planted fault a third of the jobs,
 # so with one job a core the agreement ramp waited behind the short runs and
-# the model fault reran two at a time.
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# the model fault reran two at a time. A converter testbench with every block
+# extracted holds about 1.6 GB, and 16 of them ran a machine of 8 cores and
+# 23 GB out of memory, so the jobs also stop at one for each 2 GB available.
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int($$2 / 2000000); \
+                  if (jobs > 2 * cores) jobs = 2 * cores; print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
 
 signoff: all
 	status=0; \

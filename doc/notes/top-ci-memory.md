@@ -1,0 +1,9 @@
+# CI out of memory with every block extracted
+
+## Failure
+
+The first fresh-clone `.ci/run` with every block extracted ran the converter's sign-off with 16 jobs on a machine of 8 cores and 23 GB. A converter testbench with the drawn latch, track_hold and clock_driver holds about 1.6 GB, and the model bench's offset testbench about 1.4 GB, so five ramps and eight offset testbenches at once, with simulations started beside the CI, left about 1 GB free. The kernel's out-of-memory killer stopped the ngspice runs of ramp_200 at ss_cold and sine_200 at tt, which sign-off would have reported as crashed runs. That CI run was stopped.
+
+## Fix
+
+make signoff still gives the converter two jobs a core, but no more than one for each 2 GB of memory available when it starts (MemAvailable in /proc/meminfo), so the same machine runs 11 jobs. Core-minutes do not change with the job count, and wall time grows where memory and not cores sets the count. No simulation is started beside a CI run.
