@@ -179,7 +179,33 @@ The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_en
 
 ### 2.5 Layout
 
-`make layout` draws the folding core, and for the core's own sign-off also the ladder, the bias block and the preamp, with gdstk from the kit's unit devices. `signoff run signoff/folding_core.toml` finds zero DRC errors and an LVS match on all four cells. The folding core measures 253.5 x 516.7 um.
+`make layout` draws every analog block with gdstk from the kit's unit devices, each by a script of its own under layout/ that places every unit and draws every wire from hand-written rows and track tables (layout/units.py holds only the schematic reader, Magic's unit generators, via stacks, port labels and the picture). Each script reads its unit sizes and counts from the block's SPICE file. The matching that each block needs is drawn as follows.
+
+| Block | Matching drawn |
+|---|---|
+| folder (placed four times in folding_core) | input pairs common-centroid; each pair's four tail sub-units in two columns under its own pairs, mirrored about the folder's centre; loads and switches in mirrored rows; the 3 R_L strings on one centroid; dummies at both ends of every row |
+| folding_core | interpolator N rows mirrored under their P rows, so that each rn_i lies under rp_i, with end dummies |
+| ladder | one straight string of equal units with a dummy at each end |
+| bias | the input diode in the middle of its ten copies; PMOS mirror groups spread about the row's centre; end dummies |
+| preamp | input pair and cascodes A B B A B A A B; load strings interleaved and mirrored; the fixed tail sub-unit in the middle; mirror image about the vertical axis |
+| latch | input pair and both cross pairs A B B A B A A B with end dummies; mirror image about the vertical axis |
+| track_hold | main switches and their dummies side by side, every other main unit mirrored so that vin faces vin; the MIM hold capacitor beside them |
+| clock_driver | two rows of inverters facing one channel |
+
+Every block passes DRC (KLayout deck and Magic's full rules), LVS and extraction in a sign-off configuration of its own: signoff/folding_core.toml (folding_core, ladder, bias and preamp, with the locked crossing row), signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml, each with one row on its block at tt, ss_cold and ff_hot. Table 11 gives the areas from those runs of the CI run. The converter's area is an estimate, the sum of its blocks with 19 comparators, because the top level and its wiring are not drawn.
+
+| Block | Size (um) | Area (um^2) | Extracted wiring (fF) | Copies |
+|---|---|---|---|---|
+| folding_core | 314.4 x 339.3 | 106682 | 3563 | 1 |
+| ladder | 2260.7 x 14.6 | 33051 | 1274 | 1 |
+| bias | 149.1 x 169.3 | 25250 | 715 | 1 |
+| preamp | 41.8 x 90.2 | 3770 | 205 | 19 |
+| latch | 44.8 x 54.7 | 2452 | 237 | 19 |
+| track_hold | 85.0 x 55.5 | 4716 | 514 | 1 |
+| clock_driver | 83.4 x 36.7 | 3064 | 494 | 1 |
+| converter, estimate | | 290970 | | |
+
+The block rows of the CI run are settling_200 of the track_hold (0.015 / 0.101 / 0.005 LSB at tt / ss_cold / ff_hot, at most 0.3 LSB, met), retrack_delay of the clock_driver (393.7 / 471.4 / 349.1 ps, at most 400 ps, missed at ss_cold) and decision_1mv of the latch (464.1 / 744.6 / 353.0 ps, at most 300 ps, missed at every corner). The two missed rows stand in signoff/pending, so those two configurations end SIGNOFF OPEN.
 
 ![Layout of the folding core](doc/folding_core_layout.png)
 
