@@ -35,12 +35,12 @@ The table below holds every finding of both reviews and of the first converter r
      - high
      - Reference drop. Ladder current through the 10 ohm reference sources moves both ends, which a fixed line would count as crossing error.
      - Every linearity figure is taken against the line through the measured vrefl and vrefh pin voltages. Ladder of about 6.5 kOhm.
-     - crossings at tt with 20 samples (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`, run build/v2/xs20): zc_sigma_lsb 0.178 to 0.528, 8 of 20 samples above 0.35. The row is open (see R4).
+     - crossing_sigma with 20 samples at tt on the drawn and extracted core, in signoff/folding_core.toml of the CI run (README section 7): zc_sigma_lsb 0.141 to 0.248 LSB against 0.35, met. The first converter read 0.178 to 0.528 LSB here before R4 and R11.
    * - R4
      - medium
      - Load mismatch of 2.85 um wide loads adds about 0.15 LSB at each crossing.
      - Loads res_high_po_5p73, 127 um^2 a resistor.
-     - Same run as R3. The loads are no longer the main term. The 10 um^2 pairs of the settling fix dominate, and crossing_sigma is missed. The attempts are recorded in the design note "Folding core: settling against crossing accuracy".
+     - Same run as R3. The loads are no longer the main term. On the first converter the 10 um^2 pairs of the settling fix dominated and crossing_sigma was missed, until the pairs, tails and first load unit of R11 brought it within its limit (design notes "Folding core: settling against crossing accuracy" and "Folding core: crossing accuracy of the second core").
    * - R5
      - medium
      - Retrack before decision. A retrack 0.1 to 0.2 ns after the strobe disturbs a 1 mV decision, which takes about 0.3 ns at ss_cold.
