@@ -21,36 +21,37 @@ Each comparator is a resistive-load preamplifier followed by a StrongARM latch a
 
 The figures below come from the fresh-clone CI run named in section 7 (`.ci/run` with an empty HOME, whose `make test` ends with `signoff run` on every configuration), one thread a run, unless a row names another command. The source of each figure is given as in the specification. Every analog block is drawn (section 2.5), and every converter testbench simulates all of them from their Magic extractions, so "extracted" is the source of every transistor figure of the converter. "Schematic" means the hand-written subcircuits with junction areas and estimated wire loads, run with `--schematic`. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample. The nets between blocks carry estimated wire loads, because the top level is not drawn.
 
-The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner, and below them the project's own rows. A range covers the fixed-seed mismatch samples of a row. The ss_hot column comes from runs outside sign-off, printed for information, on the cells of that time.
+The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner, and below them the project's own rows. A range covers the fixed-seed mismatch samples of a row. The CI run of commit fc0f218 ended SIGNOFF FAIL on the converter, on the two rows marked missed below, which now stand in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
-| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
-| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | 1 | transistors | met |
-| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | 0.5 | transistors | met |
-| Analog supply power, 200 MS/s | 18 mW at tt | 13.73 | 12.34 | 15.30 | 12.16 | transistors | met |
-| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
-| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | transistors | met |
-| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.25 | 0.5 | transistors | |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.64 | 3.30 | 4.06 | 3.25 | transistors | met |
-| SINAD, 128-sample sine at 5/128 fs, 200 MS/s | 32 dB at tt | 36.59 | | | | transistors | met |
-| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.142 to 0.259 | | | | extracted | met |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.012 to 0.013 | 0.012 to 0.013 | 0.013 to 0.014 | | extracted | met |
-| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 35.55 to 36.20 | 35.32 to 36.19 | 34.10 to 34.44 | | model | met |
-| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 34.33 to 35.34 | 35.33 to 36.28 | 33.50 to 33.98 | | model | met |
-| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 31.04 to 32.15 | 29.05 to 29.72 | 32.11 to 33.21 | | model | missed at ss_cold (stretch) |
-| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.186 (ideal quantiser 0.251) | | | | model and transistors | met |
-| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | | RTL | met |
-| Worst setup or hold slack, slow and fast corners, 5% derate | 0 ns | 0.087 | | | | routed encoder | met |
-| Routing violations after the stock flow | 0 | 0 | | | | routed encoder | met |
-| Single fine bubbles that move the code by more than one (project) | 0 | 0 | | | | RTL | met |
-| Sigma of fine crossings, no mismatch (project) | 0.35 LSB | 0.107 | | | | extracted | met |
-| SNDR at 127/4096 fs, 200 MS/s, no mismatch (project) | 32 dB | 36.96 | | | | model | met |
-| SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 31.34 | 29.00 | 32.34 | 27.57 | transistors | met at tt |
-| SINAD of model less that of transistors, same sine (project) | 1.5 dB | 0.58 | | | | model and transistors | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
+| Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
+| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 2 | extracted | missed at ff_hot |
+| Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | extracted | met |
+| Analog supply power, 200 MS/s | 18 mW at tt | 14.86 | 13.24 | 16.72 | extracted | met |
+| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
+| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
+| Largest code error, 50 MS/s ramp | 1 LSB | 1 | 1 | 1 | extracted | met |
+| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.25 | extracted | |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.93 | 3.52 | 4.42 | extracted | met |
+| SINAD, 128-sample sine at 5/128 fs, 200 MS/s | 32 dB at tt | 36.67 | | | extracted | met |
+| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.141 to 0.248 | | | extracted | met |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.011 to 0.012 | 0.011 to 0.012 | 0.011 to 0.013 | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.51 to 35.42 | 34.79 to 35.37 | 32.01 to 34.41 | model | met |
+| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 34.27 to 35.10 | 35.22 to 35.94 | 32.48 to 34.25 | model | met |
+| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 30.58 to 31.80 | 27.94 to 29.05 | 30.95 to 32.97 | model | missed at ss_cold (stretch) |
+| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.163 (ideal quantiser 0.267) | | | model and extracted | met |
+| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
+| Worst setup or hold slack, slow and fast corners, 5% derate | 0 ns | 0.065 | | | routed encoder | met |
+| Routing violations after the stock flow | 0 | 0 | | | routed encoder | met |
+| Single bubbles off by more than the vote allows (project) | 0 | 0 | | | RTL | met |
+| Sigma of fine crossings, no mismatch (project) | 0.35 LSB | 0.107 | | | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, no mismatch (project) | 32 dB | 36.90 | | | model | met |
+| SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 31.40 | 29.11 | 32.39 | extracted | met at tt |
+| SINAD of model less that of transistors, same sine (project) | 1.5 dB | 1.83 | | | model and extracted | missed |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The ss_hot column of the ramps comes from `signoff sim config/ss_hot.toml ramp_200 ramp_50 --corner ss_hot`, the second half of make corners, run on the cells before the ladder was cut to a quarter of its resistance and the sampling switch was doubled, and not run again since. The near-Nyquist figures at ss_cold, ff_hot and ss_hot come from make nyquist (section 2.2), outside sign-off. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, which bound the supply and temperature range because the kit has no Liberty at 1.71 V.
+Power and DNL are binding at tt only, and the other corners are printed for information. The largest code error at ff_hot comes from the end folds: codes 8 to 13 of the 200 MS/s ramp read 2 below the ideal code, where transitions T1 to T12 lie up to 1.23 LSB off the pin line (design review R47). The model reads 33.23 dB against 31.40 dB on transistors near Nyquist, because it holds neither the drawn switch's feedthrough nor the drawn latch's late decisions (R48). The near-Nyquist figures at ss_cold and ff_hot come from make nyquist (section 2.2), outside sign-off. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
 
 Table 2 gives each drawn block's main figure at tt on its schematic and extracted, from `make blocks` (each block's own testbench of its configuration, and crossings and comparator_offset of the converter's, with and without `--schematic`). A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the schematic column shows what the drawing adds.
 
@@ -168,14 +169,16 @@ The headroom testbench (`signoff sim signoff/tahfoldadc.toml headroom --corner s
 
 ### 2.4 Encoder
 
-The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_encoder.sh) for sky130_fd_sc_hd at 200 MHz, and is then timed with the routed parasitics at the slow and fast corners, one corner a session, with a 5% derate. The count of ones in the fine code was first a 16-input adder, which missed setup by 1.74 ns at the slow corner, and is now a binary search over the voted ring (design review R21). Table 10 gives the flow's figures from the CI run. The worst path is the reset, from rst_n to d[0] at the slow corner, and the worst hold slack is 0.253 ns at the fast corner.
+The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_encoder.sh) for sky130_fd_sc_hd at 200 MHz, which repairs and times it with the routed parasitics at three corners, one corner a session, with a 5% derate: ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest Liberty to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The count of ones in the fine code was first a 16-input adder, which missed setup by 1.74 ns at the slow corner, and is now a binary search over the voted ring (design review R21). The vote now runs ahead of the input register, which the cold corner needed (design note "Encoder flow at the cold slow corner"). Table 10 gives the flow's figures from the CI run, as its summary.txt prints them. The worst path is the reset, from rst_n to d[0] at the hot slow corner. At ss, -40 C, 1.60 V, the nearest cold Liberty below 1.71 V, the routed encoder misses setup by 0.177 ns, which stands in signoff/pending.
 
 | Figure | Value |
 |---|---|
-| Worst setup or hold slack | 0.087 ns |
+| Worst setup or hold slack, three corners | 0.065 ns |
+| Setup slack at the cold slow corner | 0.242 ns |
+| Hold slack at the fast corner | 0.315 ns |
 | Routing violations | 0 |
-| Registers | 25 |
-| Cell area | 1819 um^2 at 64% utilisation |
+| Registers (sequential cells) | 25 |
+| Design area | 1698 um^2 at 61% utilisation |
 
 ### 2.5 Layout
 
