@@ -5,7 +5,7 @@ tahfoldadc design review
 1 Scope
 =======
 
-The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, the model and the encoder flow added R21 to R23, a review of the converter near Nyquist added R24 to R34, and a reading of that release and the drawing of every block added R35 to R46. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
+The converter plan was reviewed before any circuit was designed, by reading the plan and the requirements and recomputing the budgets. A second review of the plan later added the case S1, the first converter run added R10, a review of the first converter added R11 to R20, the model and the encoder flow added R21 to R23, a review of the converter near Nyquist added R24 to R34, and a reading of that release and the drawing of every block added R35 to R46, and the first CI run of the drawn converter added R47 to R49. Every finding below names its failing case, the fix now in the design, and the run that shows the fix. Each run is named by the command that made it. Figures come from schematics with junction areas unless a row says otherwise. Rows R1 to R10 keep the figures of the first converter, with estimated wire loads on the core, and rows R11 to R20 give those of the second core, which is drawn and, where a row says so, extracted.
 
 2 Findings
 ==========
@@ -256,11 +256,26 @@ The table below holds every finding of both reviews and of the first converter r
      - crossing_sigma is held at tt, where the mismatch samples run. With 20 samples at ff_hot the drawn core reads 0.385 to 0.574 LSB, and 0.441 LSB with no mismatch, from the end folds at ff_hot (R13). The former drawing reads the same (0.395 to 0.609 LSB), so the layout does not cause it.
      - No change. The end-fold error at ff_hot needs a circuit change of the folders or the ladder (R13). The model takes the measured crossings of each corner, and its SNDR rows hold at ff_hot.
      - `signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20`, and crossings at every corner with no mismatch (README Table 3).
+   * - R47
+     - high
+     - Found by the first CI run with every block extracted (commit fc0f218). The 200 MS/s ramp at ff_hot reads a largest code error of 2 LSB against 1 LSB: codes 8 to 13 read 2 below the ideal code, where transitions T1 to T12 lie up to 1.23 LSB off the pin line. The end folds at ff_hot (0.82 LSB with no mismatch, R13 and R46) and a mean offset of -0.32 LSB add up there, and with the former blocks the same row read 1 LSB.
+     - None yet. The lever is the end folds at ff_hot (R13), or a smaller offset of the drawn sampler at ff_hot, whose pedestal reads 1.42 LSB on the track_hold testbench.
+     - ramp_200 at ff_hot in the CI run; listed in signoff/pending as tahfoldadc:spec:conversion_corners.
+   * - R48
+     - medium
+     - Found by the same CI run. Near Nyquist the model reads 33.23 dB and the transistors 31.40 dB at tt, 1.83 dB apart against 1.5 dB (0.58 dB before the track_hold, clock_driver and latch were drawn).
+     - None yet. The model holds neither the feedthrough of the drawn switch (R43) nor the late decisions of the drawn latch (R45).
+     - model_nyquist at tt in the CI run; listed in signoff/pending as tahfoldadc:spec:model_nyquist.
+   * - R49
+     - high
+     - CI time and memory with every block extracted. A converter testbench holds about 1.6 GB, 16 jobs ran a machine of 8 cores and 23 GB out of memory, and with 11 jobs the CI run took 54.5 min of wall time and 291 core-minutes, against 45 min and 170 core-minutes. Every converter ramp took 27 to 33 min, against 20 to 25 min with three blocks on their schematics.
+     - make signoff caps the converter's jobs at one for each 2 GB of available memory (design note "CI out of memory with every block extracted"). The simulation time itself is not reduced yet.
+     - The CI run of commit fc0f218, README section 7; listed in signoff/pending as ci_time.
 
 3 Runs behind the table
 =======================
 
-Each run above was made with `signoff sim`, one thread a run, and is named by its command, which can be run again on the present cells. Figures of the first converter that no longer describe the design were replaced by those of the drawn converter, and no row names a build/ folder. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow. R24 to R34 are the findings of a review that ran the converter near Nyquist, and R23 was corrected by it. R35 to R42 come from a reading of that release, and R43 to R46 were found by drawing the last blocks.
+Each run above was made with `signoff sim`, one thread a run, and is named by its command, which can be run again on the present cells. Figures of the first converter that no longer describe the design were replaced by those of the drawn converter, and no row names a build/ folder. R10 was not a finding of the plan reviews. It was found by the first whole-converter run and is kept here because it changed the core. R11 to R20 are the findings of a review of the first converter, which read the design and measured it. R21 to R23 were met while building the model, its testbenches and the encoder flow. R24 to R34 are the findings of a review that ran the converter near Nyquist, and R23 was corrected by it. R35 to R42 come from a reading of that release, R43 to R46 were found by drawing the last blocks, and R47 to R49 by the first CI run with every block extracted.
 
 4 Crossed corners
 =================
