@@ -107,23 +107,23 @@ The agreement bench runs the typical 200 MS/s ramp on transistors and the model 
 
 ### 2.2 Near Nyquist
 
-Near Nyquist consecutive samples step by up to 62 LSB, so the sampler and the phases must settle a near full-scale step in every clock, which the ramps and the low-frequency sine never ask for. `make nyquist` runs the whole converter on a 31 LSB, 128-sample sine at 63/128 fs in both modes at every corner and at ss_hot. Table 5 gives its SINAD and the power of the same runs, from the commands of make nyquist (`signoff sim signoff/tahfoldadc.toml sine_nyquist sine_nyquist_50 --corner tt,ss_cold,ff_hot`, and the same two benches with config/ss_hot.toml at ss_hot), run on cells and testbenches equal to those of commit 7ba39eb. The figure at tt and 200 MS/s is also the row sine_nyquist of Table 1, which CI reads from the model_nyquist bench.
+Near Nyquist consecutive samples step by up to 62 LSB, so the sampler and the phases must settle a near full-scale step in every clock, which the ramps and the low-frequency sine never ask for. `make nyquist` runs the whole converter on a 31 LSB, 128-sample sine at 63/128 fs in both modes at every corner and at ss_hot. Table 5 gives its SINAD and the power of the same runs, from the commands of make nyquist (`signoff sim signoff/tahfoldadc.toml sine_nyquist sine_nyquist_50 --corner tt,ss_cold,ff_hot`, and the same two benches with config/ss_hot.toml at ss_hot), run on cells and testbenches equal to those of commit fc0f218, with every block drawn and extracted. The figure at tt and 200 MS/s is also the row sine_nyquist of Table 1, which CI reads from the model_nyquist bench.
 
 | Corner | SINAD, 200 MS/s | SINAD, 50 MS/s | Power, 200 / 50 MS/s |
 |---|---|---|---|
-| tt | 31.34 dB | 34.41 dB | 14.10 / 3.74 mW |
-| ss_cold | 29.00 dB | 33.19 dB | 12.66 / 3.38 mW |
-| ff_hot | 32.34 dB | 33.46 dB | 15.73 / 4.17 mW |
-| ss_hot | 27.57 dB | 32.35 dB | 13.17 / 3.51 mW |
+| tt | 31.40 dB | 33.73 dB | 15.67 / 4.14 mW |
+| ss_cold | 29.11 dB | 32.80 dB | 13.95 / 3.71 mW |
+| ff_hot | 32.39 dB | 34.36 dB | 17.63 / 4.65 mW |
+| ss_hot | 26.85 dB | 31.24 dB | 14.55 / 3.86 mW |
 
-Before this design the same 200 MS/s tone read 24.72 dB at tt (`signoff sim signoff/tahfoldadc.toml sine_nyquist --corner tt` on commit 8883d76). At ss_cold and ss_hot the 200 MS/s mode stays below the aim of 30 dB after three recorded attempts, and both corners are listed in signoff/pending (design review R24 to R26).
+Before the dynamics work the same 200 MS/s tone read 24.72 dB at tt (`signoff sim signoff/tahfoldadc.toml sine_nyquist --corner tt` on commit 8883d76), and with the track_hold, clock_driver and latch on their schematics it read 31.34 / 29.00 / 32.34 / 27.57 dB at tt, ss_cold, ff_hot and ss_hot. Drawing them moved the 200 MS/s figures by +0.06, +0.11, +0.05 and -0.72 dB, and the 50 MS/s figures by -0.68, -0.39, +0.90 and -1.11 dB, and raised the power by about 1.6 mW at 200 MS/s, mostly in the latches and the clock driver. The feedthrough of the drawn switch (design review R43) acts on a coherent sine as a change of gain and phase, which SINAD does not count. At ss_cold and ss_hot the 200 MS/s mode stays below the aim of 30 dB after three recorded attempts, and both corners are listed in signoff/pending (design review R24 to R26).
 
 The Walden figure of merit P / (2^ENOB fs), with ENOB = (SINAD - 1.76 dB) / 6.02 dB, gives the values of Table 6 at tt. The low-frequency figure uses sine_200 of the CI run, and the near-Nyquist figures use the runs of Table 5. No low-frequency sine runs at 50 MS/s on transistors.
 
 | Input | 200 MS/s | 50 MS/s |
 |---|---|---|
-| 5/128 fs | 1.27 pJ a conversion step | not run |
-| 63/128 fs | 2.34 pJ a conversion step | 1.74 pJ a conversion step |
+| 5/128 fs | 1.38 pJ a conversion step | not run |
+| 63/128 fs | 2.58 pJ a conversion step | 2.08 pJ a conversion step |
 
 `make probe` runs the same tone with the encoder left out, and splits the error into its causes (tahfold/probe.py). The sampler figures compare the held node at the strobe with the input pin at the sampling instant, after one fitted delay and with the mean removed (the pedestal), and again with a delay linear in the level. The residue is the part of the step that the phases and the fine preamp outputs still lack at the strobe, by interpolation position. Table 7 gives the probe at 200 MS/s on the same cells (`signoff sim signoff/tahfoldadc.toml probe_200 --corner CORNER` and config/ss_hot.toml at ss_hot). The plan budgets the sampler at 0.3 / 0.4 LSB rms (tt / ss_cold) and the residue at 0.10 of a step. Both budgets stay missed and are listed in signoff/pending.
 
