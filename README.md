@@ -304,7 +304,9 @@ The repository is organised as follows.
 
 ## 7 Sign-off
 
-`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. In the fresh-clone CI run of commit 7ba39eb (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone) both configurations ended SIGNOFF PASS, pytest passed 198 tests, and the whole run took 25.0 min of wall time on 8 cores and 156.5 core-minutes of user and system time (9201.5 s and 186.6 s). The spec check of the converter took 22.0 min and its three faults 2.4 min. The converter's sign-off runs two jobs a core (design note "CI time with the model and its agreement ramp"), every converter testbench runs on one thread (design note "Converter testbenches on one thread"), and each fault reruns one row of one run. `signoff run signoff/folding_core.toml` checks DRC and LVS of the drawn cells and holds the crossing row on their extracted netlists. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every row not met yet with its figure, and every part of the specification not built yet. The converter benches run the drawn folding core, ladder, bias and preamp from their extractions and the other blocks from schematics with junction areas and estimated wire loads.
+`signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. Every converter testbench simulates every block from its Magic extraction. Each drawn block's configuration (signoff/folding_core.toml, signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml) checks DRC, LVS and extraction and holds its own row. Only a last line of SIGNOFF PASS is signed off.
+
+The fresh-clone CI run of commit fc0f218 (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone, on a machine of 8 cores and 23 GB) exited 2. The converter ended SIGNOFF FAIL on two rows, conversion_corners (2 LSB at ff_hot) and model_nyquist (1.83 dB), which are now listed in signoff/pending (design review R47 and R48); its three faults were caught. folding_core and track_hold ended SIGNOFF PASS, and clock_driver and latch SIGNOFF OPEN on their listed rows. pytest passed 223 tests. The run took 54.5 min of wall time and 291 core-minutes of user and system time (17214 s and 267 s), against the aims of 45 min and 170 core-minutes, and is listed in signoff/pending as ci_time: each converter ramp took 27 to 33 min with every block extracted, and a converter testbench holds about 1.6 GB, so make signoff now caps the converter's jobs at one for each 2 GB of available memory (11 here) after 16 jobs ran the machine out of memory (design note "CI out of memory with every block extracted"). The spec check of the converter took 48.8 min and its faults 4.9 min. The CI was not run again after the items were listed, so no run has yet shown the verdicts that the listed items give.
 
 The planted faults are listed in the following table. Each is a patch under tests/faults/ that sign-off applies to a copy of the project, and each must make its row fail.
 
