@@ -75,7 +75,7 @@ The table below holds every finding of both reviews and of the first converter r
      - high
      - Found in the first converter run. The phases settle with a time constant of about 3.6 ns once the 16 preamp inputs load the interpolator, so the output follows the input slope and the 128-sample sine reads 29.4 dB at tt.
      - Pairs 40/0.25 um, interpolator 2.1 kOhm a resistor, preamp pair 20/0.5 um (design notes "Folding core too slow with its comparator load" and "Folding core: settling against crossing accuracy").
-     - sine_200 at tt (`signoff sim signoff/tahfoldadc.toml sine_200 --corner tt`, run build/v2/sine): 36.3 dB. The cost is the crossing_sigma miss of R3 and R4.
+     - sine_200 at tt in the CI run of commit fc0f218, every block extracted: 36.67 dB against 32 dB (36.3 dB on the first converter after this fix, whose cost was then the crossing_sigma miss of R3 and R4).
    * - R11
      - high
      - Tail mismatch and tail output conductance. The folder tail sub-units were 10/1 um, and at 50 MS/s a tail is one sub-unit. crossing_sigma read 0.528 LSB in the worst of 20 samples, 8 samples above 0.35. At 200 MS/s the rest was pair Vth (about 0.15 LSB), load mismatch (about 0.11 LSB, because only one of the four series load resistors acts at 200 MS/s) and the wave of R12.
