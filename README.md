@@ -68,24 +68,24 @@ Table 2 gives each drawn block's main figure at tt on its schematic and extracte
 
 The latch's extracted wiring puts about 21 fF on each regenerating node, where the former schematic estimated 1.5 to 3 fF, and its decision at 1 mV misses the 300 ps of the plan (R45 of the design review). The track_hold's drawn switch couples 1.9% of an input change during the hold into the held value (R43), which a coherent sine sees as a change of gain and phase. The clock_driver's delay line was widened against its extracted load (R44).
 
-Table 3 gives the block figures that no row holds, with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The end-fold errors, slopes and comparator offsets at ss_cold, ff_hot and ss_hot come from the cells before the ladder was cut to a quarter of its resistance and the sampling switch was doubled, and were not run again. The crossings testbench then also ramped at half its present rate, which moved zc_sigma_lsb by under 0.001 LSB (design note "CI time with the model and its agreement ramp").
+Table 3 gives the block figures that no row holds, on the drawn and extracted blocks with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The comparator offsets with mismatch come from the cells before the track_hold, clock_driver and latch were drawn, and were not run again on them.
 
-| Figure | tt | ss_cold | ff_hot | ss_hot | Command |
-|---|---|---|---|---|---|
-| End-fold error, 200 / 50 MS/s (LSB, budget 0.45), former cells | 0.22 / 0.44 | 0.28 / 0.52 | 0.75 / 0.44 | 0.79 / 0.46 | `signoff sim signoff/tahfoldadc.toml crossings --samples 0 --schematic` at each corner |
-| Smallest phase slope, 200 / 50 MS/s, former cells | 1.41 / 1.25 | 1.85 / 1.60 | 0.96 / 0.85 | 1.20 / 1.09 | same |
-| Comparator offset sigma, 200 / 50 MS/s (mV) | 1.27 / 1.50, 5 samples | 1.64 / 1.56, 20 samples, former cells | 1.97 / 1.94, same | 1.71 / 1.67, same | `signoff sim signoff/tahfoldadc.toml comparator_offset --samples N` at each corner |
-| Same, referred to vin (LSB, budget 0.15) | 0.091 / 0.120 | 0.089 / 0.098 | 0.205 / 0.228 | 0.143 / 0.153 | same, through the slopes above |
-| Latch decision with 1 mV through 3 kOhm (ps, budget 300) | 264.4 | 325.4 | no decision | 327.3 | `signoff sim signoff/tahfoldadc.toml latch_decision` at each corner |
-| Margin of the retrack after the decision (ps) | 122.5 | 155.8 | | 155.6 | same |
-| Sampler error after one fixed delay, sampler testbench (LSB rms, budget 0.3 at tt, 0.4 at ss_cold) | 0.445 | 0.623 | 0.414 | 0.533 | `signoff sim signoff/tahfoldadc.toml sampler` at each corner |
-| Track-and-hold settling error, 200 MS/s (LSB) | 0.007 | 0.064 | 0.002 | 0.050 | `signoff sim signoff/tahfoldadc.toml track_hold` at each corner |
-| Track-and-hold pedestal, largest (LSB) | 0.75 | 0.39 | 1.41 | 0.87 | same |
-| Hold droop at 50 MS/s, largest of four cases (LSB) | 0.093 | 0.032 | 0.053 | 0.031 | same |
+| Figure | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| End-fold error, 200 / 50 MS/s (LSB, budget 0.45) | 0.26 / 0.45 | 0.26 / 0.54 | 0.82 / 0.51 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0` |
+| Smallest phase slope, 200 / 50 MS/s | 1.40 / 1.24 | 1.84 / 1.60 | 0.94 / 0.84 | same |
+| Comparator offset sigma, 200 / 50 MS/s (mV), former latch and track_hold | 1.27 / 1.50, 5 samples | 1.64 / 1.56, 20 samples, older cells | 1.97 / 1.94, same | `signoff sim signoff/tahfoldadc.toml comparator_offset --samples N` at each corner |
+| Latch decision with 1 mV through 3 kOhm (ps, budget 300) | 372.2 | no decision after a -200 mV strobe (548.7 in the note's run) | 278.7 | `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt,ss_cold,ff_hot --samples 0` |
+| Margin of the retrack after the decision (ps) | -22.0 | -123.6 in the note's run | 25.9 | same |
+| Sampler error after one fixed delay, sampler testbench (LSB rms, budget 0.3 at tt, 0.4 at ss_cold) | 0.488 | 0.694 | 0.535 | `signoff sim signoff/tahfoldadc.toml sampler --corner tt,ss_cold,ff_hot --samples 0` |
+| Track-and-hold settling error, 200 / 50 MS/s (LSB) | 0.019 / 0.016 | 0.124 / 0.024 | 0.006 / 0.005 | `signoff sim signoff/tahfoldadc.toml track_hold --corner tt,ss_cold,ff_hot --samples 0` |
+| Track-and-hold pedestal, largest (LSB) | 0.82 | 0.55 | 1.42 | same |
+| Hold droop over 9 ns at 50 MS/s, largest of three cases (LSB) | 0.0001 | 0.0013 | 0.011 | same |
+| Feedthrough of an input step in the hold (%) | 1.88 | 1.76 | 2.03 | `signoff sim signoff/track_hold.toml track_hold_block --corner tt,ss_cold,ff_hot` |
 
-The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s), ff_hot and ss_hot (200 MS/s), and the comparator offset above its 0.15 LSB budget at ff_hot and at ss_hot (50 MS/s). Neither is a row of the specification. Both enter the model through the measured crossings and thresholds, and its SNDR in Table 1 holds its rows at every corner with them. At ff_hot a 1 mV input does not flip the comparator, which carries more than 1 mV of systematic offset there with the former cells too (a 3 mV input decides in 134 ps), and the decision at ss_cold and ss_hot misses its budget once the testbench has its source, strobe wire and internal wiring. Both are listed in signoff/pending (design notes "Latch decision with its source, strobe wire and internal wiring" and "Latch decision at 1 mV fails at ff_hot").
+The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s) and ff_hot, and at ff_hot it sets the largest code error of the 200 MS/s ramp (design review R47). It is no row of the specification by itself, and it enters the model through the measured crossings. The drawn latch decides a 1 mV input later than its budget and after the retrack at tt and ss_cold (design review R45), and at ss_cold a 1 mV strobe that follows a -200 mV one gives no decision, so that run of the testbench is void; its ss_cold figures are those of the design note "Comparator layout: preamp and latch". The latch items stand in signoff/pending. The converter's ramps still keep every code within one code of the ideal code at tt and ss_cold. The track_hold's 50 MS/s figures of its testbench at ss_cold include the switch still closing when the far input arrives, 0.55 ns after the edge, so its feedthrough there is given from the block testbench.
 
-At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run of the former cells kept every code within one code of the ideal code. The track_hold's hold droop at ff, 85 C and 1.71 V reads 0.468 LSB, and 1.374 and 1.543 LSB with the hold 5 LSB over and under the range (`signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`). It is open and listed in signoff/pending.
+At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run of the former cells kept every code within one code of the ideal code. The drawn track_hold's hold droop at ff, 85 C and 1.71 V reads -0.26, -0.77 and 1.34 LSB over a 9 ns hold with the input far from the held value (`signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`), the leakage of the off low-Vt PMOS. It is open and listed in signoff/pending. The other crossed-corner runs were not repeated on the drawn blocks.
 
 ### 2.1 Real-number model
 
