@@ -138,7 +138,7 @@ The Walden figure of merit P / (2^ENOB fs), with ENOB = (SINAD - 1.76 dB) / 6.02
 | Preamp output residue, positions 0 / 1 / 2 / 3 | 0.16 / 0.21 / 0.23 / 0.21 | 0.17 / 0.25 / 0.27 / 0.24 | 0.15 / 0.19 / 0.20 / 0.19 |
 | Preamp output residue near the crossings, rms | 0.83 LSB | 0.92 LSB | 0.74 LSB |
 
-The residue was set by the ladder. A step of vin pulls the taps through the gate capacitance of the tap-side pair devices, and at 6.5 kOhm end to end the taps recovered with a time constant of about 1.3 ns, so the probe of the former design left 0.20 to 0.27 of a step at the phases. Each ladder segment is now four units in parallel, about 1.6 kOhm end to end, which draws 0.4 mA from the reference pins (design note "Folding core: phase residue at the strobe near Nyquist"). Most of the sampler error comes from the folders' gate load on the hold node, which changes with the level and with the direction of the input. The sampling switch and the clock chain that drives it are twice their former width, which cut the error of the sampler testbench from 0.565 to 0.445 LSB at tt and from 0.921 to 0.623 LSB at ss_cold and raised the pedestal at ff_hot from 0.58 to 1.41 LSB (design note "Sampler error near Nyquist"). The folder-output wiring of the drawn core is 161.4 to 191.5 fF (`signoff sim signoff/tahfoldadc.toml folder_wiring`, wire_max_ff), and the residue figures above hold for it, so a redraw must keep wire_max_ff at or below 192 fF.
+The residue was set by the ladder. A step of vin pulls the taps through the gate capacitance of the tap-side pair devices, and at 6.5 kOhm end to end the taps recovered with a time constant of about 1.3 ns, so the probe of the former design left 0.20 to 0.27 of a step at the phases. Each ladder segment is now four units in parallel, about 1.6 kOhm end to end, which draws 0.4 mA from the reference pins (design note "Folding core: phase residue at the strobe near Nyquist"). Most of the sampler error comes from the folders' gate load on the hold node, which changes with the level and with the direction of the input. The sampling switch and the clock chain that drives it are twice their former width, which cut the error of the sampler testbench from 0.565 to 0.445 LSB at tt and from 0.921 to 0.623 LSB at ss_cold and raised the pedestal at ff_hot from 0.58 to 1.41 LSB (design note "Sampler error near Nyquist"). The residue was tuned with 161.4 to 191.5 fF of folder-output wiring. The redrawn core, whose tails sit under their own pairs, has 113.7 to 129.3 fF (`signoff sim signoff/tahfoldadc.toml folder_wiring --corner tt`, wire_max_ff 129.3), within the 192 fF that the tuning allows, so core_settle was not run again.
 
 ### 2.3 Noise, speed change, overdrive and headroom
 
