@@ -60,7 +60,7 @@ The table below holds every finding of both reviews and of the first converter r
      - low
      - Speed change. One gate line for all 156 tail sub-units recovers slowly after a change of the speed pin.
      - A x10 reference leg and separate decoupled gate lines for folder and preamp tails in the bias block.
-     - The 40/4 um tails of R11 put about 53 pF on the switched folder gate line, and a change from 50 to 200 MS/s took 1.16 us until the phases settled (hand transient at tt, design note "Folding core: speed change slowed by the long tails"). The line now has three diodes and three times the feed, which gives 0.40 us. The speed testbench (ramp with the speed pin toggled at ss_cold) is not built yet and is listed in signoff/pending (speed_bench).
+     - The 40/4 um tails of R11 put about 53 pF on the switched folder gate line, and a change from 50 to 200 MS/s took 1.16 us until the phases settled (hand transient at tt, design note "Folding core: speed change slowed by the long tails"). The line now has three diodes and three times the feed, which gives 0.40 us. `make speed` at ss_cold on the drawn converter: 0 cycles of code error after each change, nb_fold_x within 1% in 324 ns and the phase amplitude in 434 ns, against 1 us (README section 2.3).
    * - R9
      - low
      - Encoder text. Above range the position is 0 to 2, not 1 to 2.

@@ -154,9 +154,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The hold node carries more than twice the 1.6 pF MIM capacitor, because the switch channel, both dummy switches, their junctions and their extracted wiring add to it. The largest estimate, 0.044 LSB at ff_hot, is small against the 0.29 LSB rms of quantisation. The model draws both as seeded noise.
 
-The speed-change testbench (`make speed`, section 5) gave 0 cycles to the first code within one code of the ideal code in both directions at ss_cold. After the change to 200 MS/s the tail gate line nb_fold_x came within 1% of its value before the change in 324 ns and the phase amplitude in 434 ns, against the budget of 1 us, and at 1 us they were 0.07% and 0.55% off.
+The speed-change testbench (`make speed`, section 5) on the drawn and extracted converter gave 0 cycles to the first code within one code of the ideal code in both directions at ss_cold. After the change to 200 MS/s the tail gate line nb_fold_x came within 1% of its value before the change in 324 ns and the phase amplitude in 434 ns, against the budget of 1 us, and at 1 us they were 0.07% and 0.58% off.
 
-The overdrive testbenches (`make overdrive`) run one period of a sine in 128 samples from 0.77 to 1.77 V, 18 LSB past each end of the range. Table 9 gives the largest code error against the ideal code, over the four samples after each return into the range and over the rest.
+The overdrive testbenches (`make overdrive`) run one period of a sine in 128 samples from 0.77 to 1.77 V, 18 LSB past each end of the range. Table 9 gives the largest code error against the ideal code, over the four samples after each return into the range and over the rest, on the drawn and extracted converter.
 
 | Run | After a return | Inside the range | Outside the range | Errors above 1 |
 |---|---|---|---|---|
