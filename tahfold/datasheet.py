@@ -309,7 +309,7 @@ def record_blocks(folders, record):
                 found = [run / log for log in ("run.log", "post.log") if (run / log).is_file()]
                 if not found:
                     raise DatasheetError(f"{run}: no run log of make blocks")
-                row[netlist] = f"{printed_figures(found, [name])[name]:g}"
+                row[netlist] = f"{printed_figures(found, [name])[name]:.4g}"
                 logs += found
             rows.append(row)
         run = describe_sim(folder, logs)
@@ -833,7 +833,8 @@ def layout_section(data, tables):
         rows = [[labels[(row["block"], row["figure"])], row["schematic"], row["extracted"]] for row in blocks["rows"]]
         text += ["", f"Table {tables.next()} gives each block's main figure at tt on its schematic and extracted, "
                  "from run R5 (`make blocks`). The schematic column has every block of its testbench on its "
-                 "schematic with junction areas and wire estimates.", "",
+                 "schematic with junction areas. A drawn block's schematic carries no wire estimates of its own, "
+                 "because its extraction replaces them, so the two columns show what the drawing adds.", "",
                  table(["Figure at tt", "Schematic", "Extracted"], rows)]
     text += ["", f"![Layout of the folding core]({LAYOUT_PLOT})"]
     return text

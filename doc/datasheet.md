@@ -53,36 +53,36 @@ Table 2 gives the clock timing in each mode.
 
 ## 3 Results
 
-Every figure below comes from one sign-off run, R1 in section 8, at the corners of the sign-off configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). A range is given where fixed-seed mismatch samples give several values. The source is "transistors" for the whole converter, with the folding core, ladder, bias and preamp simulated from their extracted layouts and clock_driver, track_hold and latch from their schematics. "Extracted" means that every block of the testbench ran from its extracted layout.
+Every figure below comes from one sign-off run, R1 in section 8, at the corners of the sign-off configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). A range is given where fixed-seed mismatch samples give several values. The source is "transistors" for the whole converter, with every block simulated from its extracted layout. "Extracted" means that every block of the testbench ran from its extracted layout.
 
 Table 3 gives each row of the specification.
 
 | Figure | Mode | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Missing codes, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
-| Missing codes, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
-| Code reversals, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
-| Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | transistors | met |
-| Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | transistors | met |
-| Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 13.73 |  |  | transistors | met |
-| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.644 |  |  | transistors | met |
-| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.59 |  |  | transistors | met |
-| Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 1 | transistors | met |
-| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1418 to 0.2588 |  |  | extracted | met |
-| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0119 to 0.0129 | 0.0116 to 0.0125 | 0.0131 to 0.0144 | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 35.55 to 36.2 | 35.32 to 36.19 | 34.1 to 34.44 | model | met |
-| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 34.33 to 35.34 | 35.33 to 36.28 | 33.5 to 33.98 | model | met |
-| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 31.04 to 32.15 | 29.05 to 29.72 | 32.11 to 33.21 | model | stretch, missed on the schematic (stretch) |
-| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.186 |  |  | model | met |
+| Missing codes, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
+| Missing codes, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
+| Code reversals, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
+| Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
+| Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | extracted | met |
+| Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 14.86 |  |  | extracted | met |
+| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.927 |  |  | extracted | met |
+| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.67 |  |  | extracted | met |
+| Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 2 | extracted | pending, largest code error of the 200 MS/s ramp at ff_hot reads 2 LSB against 1 LSB in the fresh-clone CI run of commit fc0f218, the first with every block drawn and extracted (tt 1, ss_cold 1, ramp_50 at ff_hot 1); codes 8 to 13 read 2 below the ideal code, where the transitions T1 to T12 lie up to 1.23 LSB off the pin line at ff_hot (the end-fold error, 0.82 LSB on the extracted core with no mismatch, plus a mean offset of -0.32 LSB); found in that run, no attempt made yet |
+| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1411 to 0.2475 |  |  | extracted | met |
+| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0109 to 0.0117 | 0.0107 to 0.0115 | 0.0114 to 0.0126 | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.51 to 35.42 | 34.79 to 35.37 | 32.01 to 34.41 | model | met |
+| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 34.27 to 35.1 | 35.22 to 35.94 | 32.48 to 34.25 | model | met |
+| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 30.58 to 31.8 | 27.94 to 29.05 | 30.95 to 32.97 | model | stretch, missed (stretch) |
+| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.163 |  |  | model | met |
 | Encoder bench mismatches against the reference |  | at most 0 | 0 |  |  | RTL | met |
 | Unknown encoder outputs after reset |  | at most 0 | 0 |  |  | RTL | met |
-| Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns | 0.0873 |  |  | routed netlist | met |
+| Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns | 0.0647 |  |  | routed netlist | met |
 | Routing violations after the stock flow |  | at most 0 | 0 |  |  | routed netlist | met |
-| Single fine bubbles that move the code by more than one |  | at most 0 | 0 |  |  | RTL | met |
+| Single fine bubbles off the exact code away from the transition, or by more than one next to it |  | at most 0 | 0 |  |  | RTL | no figure |
 | Sigma of the fine zero-crossing positions, no mismatch, extracted core | worst of both | at most 0.35 LSB | 0.1074 |  |  | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s, no mismatch (model) | 200 MS/s | at least 32 dB | 36.96 |  |  | model | met |
-| SINAD difference of model and transistors, 63/128 fs sine at 200 MS/s | 200 MS/s | at most 1.5 dB | 0.58 |  |  | model and transistors | met |
-| SINAD of a 128-sample sine at 63/128 fs, 200 MS/s (transistors) | 200 MS/s | at least 30 dB | 31.34 |  |  | transistors | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s, no mismatch (model) | 200 MS/s | at least 32 dB | 36.9 |  |  | model | met |
+| SINAD difference of model and transistors, 63/128 fs sine at 200 MS/s | 200 MS/s | at most 1.5 dB | 1.83 |  |  | model and transistors | pending, the model reads 33.23 dB against 31.40 dB on transistors for the same sine near Nyquist at tt, 1.83 dB against 1.5 dB, in the fresh-clone CI run of commit fc0f218 (0.58 dB before the track_hold, clock_driver and latch were drawn); the model holds no feedthrough of the drawn switch and no late decision of the drawn latch, and its track table comes from the drawn track_hold; found in that run, no attempt made yet |
+| SINAD of a 128-sample sine at 63/128 fs, 200 MS/s (transistors) | 200 MS/s | at least 30 dB | 31.4 |  |  | transistors | met |
 
 DNL and power are binding at tt only. SNDR is taken from the real-number model, which reads its parameters from block simulations at the same corner.
 
@@ -124,13 +124,14 @@ The spectra below come from the real-number model at fin = 127/4096 fs over 4096
 
 ## 4 Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are estimates from a small-signal .noise analysis at one operating point. The track_hold figure is the noise on the hold node with the switch on and the input pin driven from a zero-impedance source, integrated from 10 kHz to 100 GHz, which the falling clk edge samples. The folder figure is the output noise of folder 1 (phase 4) at its crossing on tap 36, integrated over the same band and divided by its low-frequency gain from vin. Table 5 gives the estimates of run R2 in uV rms referred to vin, with LSB in parentheses.
+ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are estimates from a small-signal .noise analysis at one operating point. The track_hold figure is the noise on the hold node with the switch on and the input pin driven from a zero-impedance source, integrated from 10 kHz to 100 GHz, which the falling clk edge samples. It is kT/C of the whole hold node, whose capacitance in track mode is 4.29 pF at tt, 4.52 pF at ss_cold, 4.08 pF at ff_hot, taken from the node's admittance at 10 MHz. That is more than twice the 1.6 pF MIM capacitor, because the switch channel, the dummies, their junctions and the folder and coarse preamp gates add to it. The folder figure is the output noise of folder 1 (phase 4) at its crossing on tap 36, integrated over the same band and divided by its low-frequency gain from vin. Table 5 gives the estimates of run R2 in uV rms referred to vin, with LSB in parentheses.
 
 | Estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track_hold, sampled noise | 32.7 (0.0033) | 29.0 (0.0029) | 37.1 (0.0037) |
-| One folder, 200 MS/s | 279.7 (0.0280) | 205.3 (0.0205) | 425.9 (0.0426) |
-| One folder, 50 MS/s | 239.2 (0.0239) | 175.7 (0.0176) | 363.1 (0.0363) |
+| Track_hold, sampled noise | 30.5 (0.0031) | 27.1 (0.0027) | 34.5 (0.0035) |
+| kT/C of the hold node | 31.1 (0.0031) | 27.8 (0.0028) | 34.8 (0.0035) |
+| One folder, 200 MS/s | 289.6 (0.0290) | 211.9 (0.0212) | 442.4 (0.0442) |
+| One folder, 50 MS/s | 249.6 (0.0250) | 182.8 (0.0183) | 380.2 (0.0380) |
 
 ## 5 Speed change
 
@@ -145,30 +146,63 @@ A slow tail only scales the phases, so the codes alone can hide it. After the ch
 
 ## 6 Layout
 
-The folding core is drawn with gdstk from the kit's unit devices, with common-centroid input pairs and mirrored interpolator strings. It passes DRC and LVS in its own sign-off configuration, and every converter testbench above simulates its extraction.
+Every analog block is drawn by its own gdstk script from the kit's unit devices, with the matching that it needs, and passes DRC, LVS and extraction in a sign-off configuration of its own (the folding core's also holds the ladder, the bias block and the preamp). Every converter testbench above simulates the extracted blocks. The top level is not drawn, so the nets between blocks carry estimated wire loads.
+
+Table 7 gives each drawn block's area and extracted wiring from run R4. The converter's area is an estimate, the sum of its blocks with 19 comparators, because the top level with its wiring is not drawn.
+
+| Block | Copies | Area (um^2) | Wiring (fF) |
+|---|---|---|---|
+| folding_core | 1 | 106682 | 3563 |
+| ladder | 1 | 33051 | 1274 |
+| bias | 1 | 25250 | 715 |
+| preamp | 19 | 3770 | 205 |
+| track_hold | 1 | 4716 | 514 |
+| clock_driver | 1 | 3064 | 494 |
+| latch | 19 | 2452 | 237 |
+| converter, estimate |  | 290970 |  |
+
+Table 8 gives each block's main figure at tt on its schematic and extracted, from run R5 (`make blocks`). The schematic column has every block of its testbench on its schematic with junction areas. A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the two columns show what the drawing adds.
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| Folding core, ladder and bias: sigma of the fine crossings, no mismatch (LSB) | 0.1075 | 0.1074 |
+| Preamp: gain at 200 MS/s | 7.122 | 6.781 |
+| Latch: decision with 1 mV (ps) | 259.6 | 464.1 |
+| Track_hold: settling error at 200 MS/s (LSB) | 0.00483 | 0.01493 |
+| Track_hold: input feedthrough in the hold (%) | -0.0001333 | 1.879 |
+| Clock_driver: strobe to retrack (ps) | 302.8 | 393.7 |
 
 ![Layout of the folding core](folding_core_layout.png)
 
 ## 7 Open items
 
-tahfoldadc is not released while any item below stands. Table 7 lists every row that is not met and every part that is not built yet.
+tahfoldadc is not released while any item below stands. Table 9 lists every row that is not met and every part that is not built yet.
 
 | Item | Reason |
 |---|---|
-| nyquist_ss_cold | sine_nyquist at ss_cold reads 29.00 dB against the aim of 30 dB (tt 31.34, ff_hot 32.34 dB); three recorded attempts: the ladder at a quarter of its resistance, the sampling switch and its clock chain doubled, and six tail sub-units a folder, which lowered the SINAD at tt to 29.67 dB and raised power to 16.03 mW (design notes "Folding core: phase residue at the strobe near Nyquist" and "Sampler error near Nyquist"); the trade that holds it is the folders' level-dependent gate load behind the switch and the phase residue, where a wider switch or a larger hold capacitor raises the pedestal and the droop, and more folder current raises power and the crossing spread |
-| nyquist_ss_hot | sine_nyquist at ss_hot (config/ss_hot.toml) reads 27.57 dB against the aim of 30 dB, after the same three attempts and with the same trade as nyquist_ss_cold |
-| sampler_budget | sampler error after one fixed delay 0.445 LSB rms at tt and 0.623 at ss_cold on the sampler testbench, and 0.527 and 0.686 in the whole converter (probe_200), against 0.3 and 0.4; six attempts on switch, clock chain, hold capacitor and PMOS length in design note "Sampler error near Nyquist"; most of it is the folders' dynamic gate load on the hold node |
-| phase_residue_budget | phase residue at the strobe at the fine preamp outputs, probe_200 at tt: 0.159, 0.212, 0.230 and 0.211 of a step at interpolation positions 0 to 3 (0.126 to 0.183 at the phases), against 0.10; attempts in design note "Folding core: phase residue at the strobe near Nyquist" |
-| latch_decision | with the 3 kOhm source, the strobe wire and the latch's wire estimates the decision at 1 mV takes 325.4 ps at ss_cold and 327.3 ps at ss_hot against 300 ps, and at ff_hot a 1 mV input gives no decision (3 mV decides in 134 ps), the former cells and testbench included; the kick of the latch on the preamp outputs is not common mode and the extracted preamp's outputs are not symmetric (design notes "Latch decision with its source, strobe wire and internal wiring" and "Latch decision at 1 mV fails at ff_hot") |
-| crossed_hold_droop | track_hold hold droop at ff, 85 C, 1.71 V with the doubled switch: settle_err_50_lsb 0.468, hold high with input low -0.448, hold 5 LSB over the range -1.374 and 5 LSB under 1.543 LSB, against under 0.1 LSB at the locked corners; the off low-Vt PMOS leaks with 0.07 to 0.12 V of reverse gate drive; a 0.5 um PMOS cut it to 0.019 LSB but raised the pedestal to 3.47 LSB and the sampler error at ss_cold to 1.22 LSB, and regular-Vt or high-Vt devices do not conduct near 1.0 V at ss_cold (design note "Hold droop of the track_hold at ff, 85 C, 1.71 V") |
+| tahfoldadc:spec:conversion_corners | largest code error of the 200 MS/s ramp at ff_hot reads 2 LSB against 1 LSB in the fresh-clone CI run of commit fc0f218, the first with every block drawn and extracted (tt 1, ss_cold 1, ramp_50 at ff_hot 1); codes 8 to 13 read 2 below the ideal code, where the transitions T1 to T12 lie up to 1.23 LSB off the pin line at ff_hot (the end-fold error, 0.82 LSB on the extracted core with no mismatch, plus a mean offset of -0.32 LSB); found in that run, no attempt made yet |
+| tahfoldadc:spec:model_nyquist | the model reads 33.23 dB against 31.40 dB on transistors for the same sine near Nyquist at tt, 1.83 dB against 1.5 dB, in the fresh-clone CI run of commit fc0f218 (0.58 dB before the track_hold, clock_driver and latch were drawn); the model holds no feedthrough of the drawn switch and no late decision of the drawn latch, and its track table comes from the drawn track_hold; found in that run, no attempt made yet |
+| clock_driver:spec:retrack_delay | drawn clock_driver reads 393.7 / 471.4 / 349.1 ps from strobe to retrack at tt / ss_cold / ff_hot against the 400 ps ceiling, after its delay line was widened to 2.2 and 4.4 um to take the extracted load (540.0 / 669.4 / 463.5 ps drawn at 1 and 2 um); ss_cold missed on the schematic of the former sizes too (484.2 ps), and latch_decision keeps a retrack margin of 125.2 / 147.8 ps at tt / ss_cold and 154.6 ps at ss_hot; four attempts in design note "Clock driver layout: retrack delay after extraction" |
+| latch:spec:decision_1mv | the latch alone with 1 mV on its inputs decides in 464.1 ps at tt, 744.6 ps at ss_cold and 353.0 ps at ff_hot against 300 ps (552.0, 1156.8 and 360.4 ps in the former drawing); the former latch schematic with its wire estimates gives 272.7, 422.3 and 257.6 ps on the same bench and also misses at ss_cold; the redrawn latch carries 20.6 fF on on and op and 21 fF on xp and xn (29 and 22 fF before), and its PMOS cross pair was widened from 2 to 6 um; eight recorded drawings and five recorded size changes (tail 24 um, both cross pairs doubled, PMOS pair 6 and 10 um, PMOS 6 um with NMOS 12 um) in design note "Comparator layout: preamp and latch" |
+| nyquist_ss_cold | sine_nyquist at ss_cold reads 29.11 dB on the drawn and extracted converter against the aim of 30 dB (tt 31.40, ff_hot 32.39 dB; make nyquist); three recorded attempts: the ladder at a quarter of its resistance, the sampling switch and its clock chain doubled, and six tail sub-units a folder, which lowered the SINAD at tt to 29.67 dB and raised power to 16.03 mW (design notes "Folding core: phase residue at the strobe near Nyquist" and "Sampler error near Nyquist"); the trade that holds it is the folders' level-dependent gate load behind the switch and the phase residue, where a wider switch or a larger hold capacitor raises the pedestal and the droop, and more folder current raises power and the crossing spread |
+| nyquist_ss_hot | sine_nyquist at ss_hot (config/ss_hot.toml) reads 26.85 dB at 200 MS/s and 31.24 dB at 50 MS/s on the drawn and extracted converter against the aim of 30 dB (27.57 dB at 200 MS/s before the last blocks were drawn), after the same three attempts and with the same trade as nyquist_ss_cold |
+| sampler_budget | sampler error after one fixed delay on the drawn converter: 0.488 LSB rms at tt and 0.694 at ss_cold on the sampler testbench, and 0.526 and 0.737 in the whole converter (probe_200), against 0.3 and 0.4 (0.445 and 0.623 on the testbench before the track_hold and clock_driver were drawn); six attempts on switch, clock chain, hold capacitor and PMOS length in design note "Sampler error near Nyquist"; most of it is the folders' dynamic gate load on the hold node, and the drawn switch adds a feedthrough of 1.8 to 2.0% in the hold (design note "Track-and-hold layout: input feedthrough in the hold") |
+| phase_residue_budget | phase residue at the strobe at the fine preamp outputs, probe_200 at tt on the drawn converter: 0.156, 0.214, 0.233 and 0.212 of a step at interpolation positions 0 to 3 (0.113 to 0.171 at the phases), against 0.10; attempts in design note "Folding core: phase residue at the strobe near Nyquist" |
+| latch_decision | with the drawn preamp and the redrawn latch the decision at 1 mV takes 372.2 ps at tt and 548.7 ps at ss_cold against 300 ps (395.3 and 575.7 ps with the former drawing, which also gave 564.7 ps at ss_hot; ss_hot was not rerun), 278.7 ps at ff_hot with a retrack margin of 25.9 ps, and q settles 22 and 124 ps after the track_hold retracks at tt and ss_cold (40 and 135 ps before); with the drawn preamp and the former latch schematic it took 204.2 ps at tt and 282.8 ps at ss_cold; the redrawn latch carries 20.6 fF of extracted wiring on on and op against 3 fF estimated, and its 19 copies give a strobe edge of 247 ps at tt against 155 ps with the schematic; at ss_cold the 1 mV strobe that follows the -200 mV one gives no decision (design notes "Comparator layout: preamp and latch" and "Latch decision at 1 mV fails at ff_hot") |
+| ci_time | the fresh-clone CI run of commit fc0f218 took 54.5 min of wall time on 8 cores and 291 core-minutes (17214 s user and 267 s system), against 45 min and 170 core-minutes, so it would not land within 120 min on 2 cores; every converter ramp took 27 to 33 min with every block extracted (20 to 25 min before), a converter testbench holds about 1.6 GB, and the memory cap of make signoff gave the converter 11 jobs; design note "CI out of memory with every block extracted"; no attempt on the simulation time made yet |
+| encoder_cold_1v60 | the routed encoder meets setup at ss, -40 C, 1.76 V (0.242 ns), the kit's nearest Liberty to -20 C and 1.71 V, but misses by 0.177 ns on the input path at ss, -40 C, 1.60 V, the nearest below 1.71 V (0.126 ns on the reset path when the flow repairs at 1.60 V); three recorded attempts in design note "Encoder flow at the cold slow corner" |
+| crossed_hold_droop | hold droop of the drawn track_hold at ff, 85 C, 1.71 V over a 9 ns hold at 50 MS/s (signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0): -0.256 LSB holding high with the input low, -0.770 LSB holding 5 LSB over the range and 1.342 LSB holding 5 LSB under it, against under 0.02 LSB at the locked corners; the off low-Vt PMOS leaks with 0.07 to 0.12 V of reverse gate drive; a 0.5 um PMOS cut the droop of the former schematic to 0.019 LSB but raised the pedestal to 3.47 LSB and the sampler error at ss_cold to 1.22 LSB, and regular-Vt or high-Vt devices do not conduct near 1.0 V at ss_cold (design note "Hold droop of the track_hold at ff, 85 C, 1.71 V"); the testbench now reads the droop from 0.2 ns after the far input arrives, apart from the switch's feedthrough (design note "Track-and-hold layout: input feedthrough in the hold") |
 | sndr_200_nyquist_stretch | the model's SNDR at 1999/4096 fs reads 29.05 to 29.72 dB at ss_cold against the stretch limit of 30 dB (31.04 to 32.15 at tt, 32.11 to 33.21 at ff_hot) in the fresh-clone CI run of commit 7ba39eb, now that the model sees the sampler and the phase residue; it follows the transistors' 29.00 dB near Nyquist at ss_cold (nyquist_ss_cold) |
+| tahfoldadc:spec:encoder_bubbles | no figure |
 
 ## 8 Runs
 
-Table 8 names the runs behind the figures. The datasheet is written by `make datasheet` from the record under doc/record, which `make record` refreshes from a complete sign-off run.
+Table 10 names the runs behind the figures. The datasheet is written by `make datasheet` from the record under doc/record, which `make record` refreshes from a complete sign-off run.
 
 | Run | Source |
 |---|---|
-| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-21 23:06 UTC, inputs 2acd335453eb) |
-| R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-21 22:21 UTC) |
-| R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-21 22:30 UTC) |
+| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict FAIL, logs of 2026-12-22 02:39 UTC, inputs 166124541ef8) |
+| R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-22 00:59 UTC) |
+| R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-22 03:07 UTC) |
+| R4 | sign-off reports build/signoff/folding_core/report.json, build/signoff/track_hold/report.json, build/signoff/clock_driver/report.json, build/signoff/latch/report.json |
+| R5 | signoff sim run build/blocks (logs of 2026-12-22 01:29 UTC) |
