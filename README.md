@@ -93,17 +93,17 @@ The model (model/tahfold_model.sv, run in Verilator) holds the track-and-hold wi
 
 Sample N of the model bench runs each of its four block testbenches with mismatch seed N. ngspice draws each device's mismatch in the order in which the netlist lists the devices, and each testbench lists its own devices in its own order. The phases, thresholds, track-and-hold and noise of sample N are therefore each a valid draw of the process's mismatch, but not one set of devices, so sample N of the model is a converter assembled from four independent draws and not the die that a whole-converter run with seed N simulates. It gives the spread of the model's figures over dies, and a comparison sample by sample with the transistors holds only at sample 0, with no mismatch.
 
-Table 4 gives the model's parameters and figures at tt with no mismatch, from the model run of the row sndr_200_typical in the CI run of commit 7ba39eb.
+Table 4 gives the model's parameters and figures at tt with no mismatch, from the model run at tt (the run of the row sndr_200_typical) in the CI run of commit fc0f218, with every block extracted. The residue row was read from the CI run of commit 7ba39eb and not read again.
 
 | Parameter | 200 MS/s | 50 MS/s |
 |---|---|---|
-| Track time constant over the range | 287 to 347 ps | same |
-| Largest pedestal | 0.354 LSB | same |
-| Residue of the fitted step response half a period after a step, positions 0 to 3 | 0.198, 0.276, 0.308, 0.269 | 0.112, 0.121, 0.125, 0.115 |
-| SNDR at 127/4096 fs | 36.96 dB | 35.41 dB |
-| SNDR at 1999/4096 fs | 32.27 dB | |
+| Track time constant over the range | 318 to 383 ps | same |
+| Largest pedestal | 0.40 LSB | same |
+| Residue of the fitted step response half a period after a step, positions 0 to 3 (commit 7ba39eb) | 0.198, 0.276, 0.308, 0.269 | 0.112, 0.121, 0.125, 0.115 |
+| SNDR at 127/4096 fs | 36.90 dB | 35.69 dB |
+| SNDR at 1999/4096 fs | 32.14 dB | |
 
-The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. An ideal quantiser read 0.251 LSB on the same ramp in the CI run, against 0.186 LSB for the model, and the bench prints it beside the model's figure, because that row can hardly tell a model from an ideal converter. The model_nyquist bench therefore runs the transistor sine at 63/128 fs beside the model at the same tone and prints both SINADs. Kickback between comparators is not modelled, and the latch enters only through its threshold.
+The agreement bench runs the typical 200 MS/s ramp on transistors and the model on the parameters of its own block testbenches. An ideal quantiser read 0.267 LSB on the same ramp in the CI run, against 0.163 LSB for the model, and the bench prints it beside the model's figure, because that row can hardly tell a model from an ideal converter. The model_nyquist bench therefore runs the transistor sine at 63/128 fs beside the model at the same tone and prints both SINADs. Kickback between comparators is not modelled, and the latch enters only through its threshold.
 
 ### 2.2 Near Nyquist
 
@@ -182,7 +182,7 @@ The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_en
 
 ### 2.5 Layout
 
-`make layout` draws every analog block with gdstk from the kit's unit devices, each by a script of its own under layout/ that places every unit and draws every wire from hand-written rows and track tables (layout/units.py holds only the schematic reader, Magic's unit generators, via stacks, port labels and the picture). Each script reads its unit sizes and counts from the block's SPICE file. The matching that each block needs is drawn as follows.
+`make layout` draws every analog block with gdstk from the kit's unit devices, each by a script of its own under layout/ that places every unit and draws every wire from hand-written rows and track tables (layout/units.py holds only the schematic reader, Magic's unit generators, via stacks, port labels and the picture). Each script reads its unit sizes and counts from the block's SPICE file. Table 11 gives the matching that each block needs, as drawn.
 
 | Block | Matching drawn |
 |---|---|
@@ -195,7 +195,7 @@ The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_en
 | track_hold | main switches and their dummies side by side, every other main unit mirrored so that vin faces vin; the MIM hold capacitor beside them |
 | clock_driver | two rows of inverters facing one channel |
 
-Every block passes DRC (KLayout deck and Magic's full rules), LVS and extraction in a sign-off configuration of its own: signoff/folding_core.toml (folding_core, ladder, bias and preamp, with the locked crossing row), signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml, each with one row on its block at tt, ss_cold and ff_hot. Table 11 gives the areas from those runs of the CI run. The converter's area is an estimate, the sum of its blocks with 19 comparators, because the top level and its wiring are not drawn.
+Every block passes DRC (KLayout deck and Magic's full rules), LVS and extraction in a sign-off configuration of its own: signoff/folding_core.toml (folding_core, ladder, bias and preamp, with the locked crossing row), signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml, each with one row on its block at tt, ss_cold and ff_hot. Table 12 gives the areas from those runs of the CI run. The converter's area is an estimate, the sum of its blocks with 19 comparators, because the top level and its wiring are not drawn.
 
 | Block | Size (um) | Area (um^2) | Extracted wiring (fF) | Copies |
 |---|---|---|---|---|
