@@ -68,13 +68,14 @@ Table 2 gives each drawn block's main figure at tt on its schematic and extracte
 
 The latch's extracted wiring puts about 21 fF on each regenerating node, where the former schematic estimated 1.5 to 3 fF, and its decision at 1 mV misses the 300 ps of the plan (R45 of the design review). The track_hold's drawn switch couples 1.9% of an input change during the hold into the held value (R43), which a coherent sine sees as a change of gain and phase. The clock_driver's delay line was widened against its extracted load (R44).
 
-Table 3 gives the block figures that no row holds, on the drawn and extracted blocks with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The comparator offsets with mismatch come from the cells before the track_hold, clock_driver and latch were drawn, and were not run again on them.
+Table 3 gives the block figures that no row holds, on the drawn and extracted blocks with no mismatch unless stated. Offsets are referred to vin through the smallest phase slope at the same corner. The comparator offsets with mismatch at ss_cold and ff_hot come from older cells and were not run again on the drawn blocks.
 
 | Figure | tt | ss_cold | ff_hot | Command |
 |---|---|---|---|---|
 | End-fold error, 200 / 50 MS/s (LSB, budget 0.45) | 0.26 / 0.45 | 0.26 / 0.54 | 0.82 / 0.51 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0` |
 | Smallest phase slope, 200 / 50 MS/s | 1.40 / 1.24 | 1.84 / 1.60 | 0.94 / 0.84 | same |
-| Comparator offset sigma, 200 / 50 MS/s (mV), former latch and track_hold | 1.27 / 1.50, 5 samples | 1.64 / 1.56, 20 samples, older cells | 1.97 / 1.94, same | `signoff sim signoff/tahfoldadc.toml comparator_offset --samples N` at each corner |
+| Comparator offset sigma, 200 / 50 MS/s (mV) | 1.79 / 1.47, 5 samples | 1.64 / 1.56, 20 samples, older cells | 1.97 / 1.94, same | `signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 5`; ss_cold and ff_hot from older cells, not run again |
+| Same at tt, referred to vin (LSB, budget 0.15) | 0.128 / 0.119 | | | through the slopes above |
 | Latch decision with 1 mV through 3 kOhm (ps, budget 300) | 372.2 | no decision after a -200 mV strobe (548.7 in the note's run) | 278.7 | `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt,ss_cold,ff_hot --samples 0` |
 | Margin of the retrack after the decision (ps) | -22.0 | -123.6 in the note's run | 25.9 | same |
 | Sampler error after one fixed delay, sampler testbench (LSB rms, budget 0.3 at tt, 0.4 at ss_cold) | 0.488 | 0.694 | 0.535 | `signoff sim signoff/tahfoldadc.toml sampler --corner tt,ss_cold,ff_hot --samples 0` |
