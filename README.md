@@ -126,18 +126,18 @@ The Walden figure of merit P / (2^ENOB fs), with ENOB = (SINAD - 1.76 dB) / 6.02
 | 5/128 fs | 1.38 pJ a conversion step | not run |
 | 63/128 fs | 2.58 pJ a conversion step | 2.08 pJ a conversion step |
 
-`make probe` runs the same tone with the encoder left out, and splits the error into its causes (tahfold/probe.py). The sampler figures compare the held node at the strobe with the input pin at the sampling instant, after one fitted delay and with the mean removed (the pedestal), and again with a delay linear in the level. The residue is the part of the step that the phases and the fine preamp outputs still lack at the strobe, by interpolation position. Table 7 gives the probe at 200 MS/s on the drawn converter of Table 5 (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt,ss_cold,ff_hot`). With the drawn clock_driver the sampling instant comes about 90 ps later, and the drawn switch's feedthrough enters the sampler figures, which fit one delay and no gain, so the mean pedestal and the error left by a level-dependent delay grew. The plan budgets the sampler at 0.3 / 0.4 LSB rms (tt / ss_cold) and the residue at 0.10 of a step. Both budgets stay missed and are listed in signoff/pending.
+`make probe` runs the same tone with the encoder left out, and splits the error into its causes (tahfold/probe.py). The sampler figures compare the held node at the strobe with the input pin at the sampling instant, after one fitted delay and with the mean removed (the pedestal), and again with a delay linear in the level. The residue is the part of the step that the phases and the fine preamp outputs still lack at the strobe, by interpolation position. Table 7 gives the probe at 200 MS/s on the drawn converter of Table 5 (`signoff sim signoff/tahfoldadc.toml probe_200 --corner tt,ss_cold,ff_hot`, and config/ss_hot.toml at ss_hot). With the drawn clock_driver the sampling instant comes about 90 ps later, and the drawn switch's feedthrough enters the sampler figures, which fit one delay and no gain, so the mean pedestal and the error left by a level-dependent delay grew. The plan budgets the sampler at 0.3 / 0.4 LSB rms (tt / ss_cold) and the residue at 0.10 of a step. Both budgets stay missed and are listed in signoff/pending.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Sampling delay from the falling clk edge | 329 ps | 398 ps | 287 ps |
-| Pedestal, mean | -1.60 LSB | -0.37 LSB | -3.91 LSB |
-| Sampler error after one fixed delay | 0.526 LSB | 0.737 LSB | 0.584 LSB |
-| Change of the delay over the range | -6 ps | 76 ps | -6 ps |
-| Sampler error left by a level-dependent delay | 0.485 LSB | 0.675 LSB | 0.477 LSB |
-| Phase residue, positions 0 / 1 / 2 / 3 | 0.11 / 0.16 / 0.17 / 0.16 | 0.14 / 0.20 / 0.22 / 0.20 | 0.08 / 0.11 / 0.12 / 0.11 |
-| Preamp output residue, positions 0 / 1 / 2 / 3 | 0.16 / 0.21 / 0.23 / 0.21 | 0.17 / 0.25 / 0.27 / 0.24 | 0.15 / 0.19 / 0.20 / 0.19 |
-| Preamp output residue near the crossings, rms | 0.83 LSB | 0.92 LSB | 0.74 LSB |
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| Sampling delay from the falling clk edge | 329 ps | 398 ps | 287 ps | 399 ps |
+| Pedestal, mean | -1.60 LSB | -0.37 LSB | -3.91 LSB | -1.03 LSB |
+| Sampler error after one fixed delay | 0.526 LSB | 0.737 LSB | 0.584 LSB | 0.657 LSB |
+| Change of the delay over the range | -6 ps | 76 ps | -6 ps | -6 ps |
+| Sampler error left by a level-dependent delay | 0.485 LSB | 0.675 LSB | 0.477 LSB | 0.648 LSB |
+| Phase residue, positions 0 / 1 / 2 / 3 | 0.11 / 0.16 / 0.17 / 0.16 | 0.14 / 0.20 / 0.22 / 0.20 | 0.08 / 0.11 / 0.12 / 0.11 | 0.15 / 0.21 / 0.23 / 0.21 |
+| Preamp output residue, positions 0 / 1 / 2 / 3 | 0.16 / 0.21 / 0.23 / 0.21 | 0.17 / 0.25 / 0.27 / 0.24 | 0.15 / 0.19 / 0.20 / 0.19 | 0.22 / 0.30 / 0.33 / 0.30 |
+| Preamp output residue near the crossings, rms | 0.83 LSB | 0.92 LSB | 0.74 LSB | 1.08 LSB |
 
 The residue was set by the ladder. A step of vin pulls the taps through the gate capacitance of the tap-side pair devices, and at 6.5 kOhm end to end the taps recovered with a time constant of about 1.3 ns, so the probe of the former design left 0.20 to 0.27 of a step at the phases. Each ladder segment is now four units in parallel, about 1.6 kOhm end to end, which draws 0.4 mA from the reference pins (design note "Folding core: phase residue at the strobe near Nyquist"). Most of the sampler error comes from the folders' gate load on the hold node, which changes with the level and with the direction of the input. The sampling switch and the clock chain that drives it are twice their former width, which cut the error of the sampler testbench from 0.565 to 0.445 LSB at tt and from 0.921 to 0.623 LSB at ss_cold and raised the pedestal at ff_hot from 0.58 to 1.41 LSB (design note "Sampler error near Nyquist"). The residue was tuned with 161.4 to 191.5 fF of folder-output wiring. The redrawn core, whose tails sit under their own pairs, has 113.7 to 129.3 fF (`signoff sim signoff/tahfoldadc.toml folder_wiring --corner tt`, wire_max_ff 129.3), within the 192 fF that the tuning allows, so core_settle was not run again.
 
