@@ -5,6 +5,7 @@ tahfoldadc crossings: slow vin ramp through the folding core, both speed modes
 * Hand runs only: sign-off drops these includes and supplies its own.
 .include ../cells/ladder.spice
 .include ../cells/bias.spice
+.include ../cells/folder0.spice
 .include ../cells/folder.spice
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice

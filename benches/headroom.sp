@@ -35,8 +35,15 @@ alter vclk dc = $&vdd
 alter vin dc = $&above
 op
 let pair_margin = 10
+* Folder 0 with its full-scale pair; folders 1 to 3 with the devices of
+* the upper-end replica and the lower half's vin side, which conduct here
 foreach folder 0 1 2 3
-  foreach device xm0r xm0v xm1r xm1v xm2r xm2v xm3r xm3v xmcr xmcv
+  if $folder = 0
+    set devices = ( xm0r xm0v xm1r xm1v xm2r xm2v xm3r xm3v xmcr xmcv )
+  else
+    set devices = ( xm0r xm0v xm1r xm1v xm2r xm2v xm3r xm3v xalv xbhm xbhn xahv xahr )
+  end
+  foreach device $devices
     let margin = @m.xadc.xcore.xf{$folder}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xadc.xcore.xf{$folder}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
     if margin < pair_margin
       let pair_margin = margin
@@ -79,8 +86,14 @@ set pair_margin = "$&pair_margin"
 alter vin dc = $&below
 op
 let tail_margin = 10
+* Tails, and in folders 1 to 3 the lower-end replica, which conducts here
 foreach folder 0 1 2 3
-  foreach device xts0a xts0b xts0c xts0d xts1a xts1b xts1c xts1d xts2a xts2b xts2c xts2d xts3a xts3b xts3c xts3d xtsca xtscb xtscc xtscd
+  if $folder = 0
+    set devices = ( xts0a xts0b xts0c xts0d xts1a xts1b xts1c xts1d xts2a xts2b xts2c xts2d xts3a xts3b xts3c xts3d xtsca xtscb xtscc xtscd )
+  else
+    set devices = ( xts0a xts0b xts0c xts0d xts1a xts1b xts1c xts1d xts2a xts2b xts2c xts2d xts3a xts3b xts3c xts3d xtla xtlb xtlc xtld xtha xthb xthc xthd xalr xblm xbln xblc )
+  end
+  foreach device $devices
     let margin = @m.xadc.xcore.xf{$folder}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xadc.xcore.xf{$folder}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
     if margin < tail_margin
       let tail_margin = margin

@@ -6,6 +6,7 @@ model_phases: phase transfer and step response of the loaded folding core, both 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ladder.spice
 .include ../cells/bias.spice
+.include ../cells/folder0.spice
 .include ../cells/folder.spice
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice

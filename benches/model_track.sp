@@ -8,6 +8,7 @@ model_track: track time constant against level, pedestal and retrack delay of th
 .include ../cells/track_hold.spice
 .include ../cells/ladder.spice
 .include ../cells/bias.spice
+.include ../cells/folder0.spice
 .include ../cells/folder.spice
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice

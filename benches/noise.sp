@@ -17,6 +17,7 @@ tahfoldadc noise estimate: .noise of the track_hold in track mode and of one fol
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ladder.spice
 .include ../cells/bias.spice
+.include ../cells/folder0.spice
 .include ../cells/folder.spice
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice

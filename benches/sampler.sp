@@ -7,6 +7,7 @@ sampler: held value at the strobe against the input near Nyquist
 .include ../cells/bias.spice
 .include ../cells/track_hold.spice
 .include ../cells/clock_driver.spice
+.include ../cells/folder0.spice
 .include ../cells/folder.spice
 .include ../cells/interpolator.spice
 .include ../cells/folding_core.spice

@@ -8,15 +8,13 @@
 * Folders
 * ----------------------------------------------------------------------------
 * Folder k has its pairs on taps 4k + 16j and drives phase 4k.
-* Folder 0 steers its centring current on vin against vrefh, so F0 also
-* crosses at full scale. Folders 1 to 3 keep it on the outp side.
-* Their centring gate sits on tap 4k + 40 because each tail current follows
-* its source voltage. With the centring tail between the saturated pairs,
-* the tail currents on outp and outn balance at every interior crossing.
-xf0 vdda vssa vin vrefl t16   t32   t48   vrefh vin  nb_fold nb_fold_x speed_b ph0p ph0n folder
-xf1 vdda vssa vin t4    t20   t36   t52   t44   vssa nb_fold nb_fold_x speed_b ph4p ph4n folder
-xf2 vdda vssa vin t8    t24   t40   t56   t48   vssa nb_fold nb_fold_x speed_b ph8p ph8n folder
-xf3 vdda vssa vin t12   t28   t44   t60   t52   vssa nb_fold nb_fold_x speed_b ph12p ph12n folder
+* Folder 0 steers its extra current on vin against vrefh, so F0 also
+* crosses at full scale. Folders 1 to 3 centre with theirs and make the
+* missing end neighbours' residuals from it (folder.spice).
+xf0 vdda vssa vin vrefl t16   t32   t48   vrefh nb_fold nb_fold_x speed_b ph0p ph0n folder0
+xf1 vdda vssa vin t4    t20   t36   t52   nb_fold nb_fold_x speed_b ph4p ph4n folder
+xf2 vdda vssa vin t8    t24   t40   t56   nb_fold nb_fold_x speed_b ph8p ph8n folder
+xf3 vdda vssa vin t12   t28   t44   t60   nb_fold nb_fold_x speed_b ph12p ph12n folder
 
 * ----------------------------------------------------------------------------
 * Interpolator

@@ -7,96 +7,113 @@
 * from the references. The folder pairs kick the taps through their gates
 * whenever vin steps, and at 6.5 kOhm the taps were still a few mV off at
 * the next strobe. The parallel units keep the tap ratios, so the
-* pre-distortion below holds.
-* Taps 4, 8, 12 sit low by 0.71, 0.62, 0.27 LSB and taps 52, 56, 60 high
-* by 0.28, 0.46, 0.46 LSB. This pre-distortion cancels most of the end-fold
-* residual of the folder pairs, whose neighbour 16 LSB away is missing on
-* one side. It is a least-squares fit at tt over both modes, because the
-* residual differs between the modes and one ladder serves both.
+* fitted taps below hold.
+* Folders 1 to 3 make their end-fold residuals themselves (folder.spice),
+* so the taps are near uniform. What their replicas leave, and the end
+* folds of folder 0, are centred by a least-squares fit over tt, ss_cold
+* and ff_hot in both modes, ff_hot at 200 MS/s weighted twice: tap 4 sits
+* 0.25 LSB low, tap 12 0.18 LSB high, tap 52 0.10 LSB low and tap 60 0.10
+* LSB high.
 * The kit's generator draws this resistor DRC-clean from 0.51 um and
 * rounds lengths to 0.01 um, so the uniform segments are 0.52 um and every
-* length sits on that grid. The two end groups need less than one unit,
-* so each of their segments is eight longer units in parallel.
-xr0a  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0b  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0c  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0d  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0e  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0f  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0g  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr0h  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1a  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1b  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1c  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1d  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1e  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1f  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1g  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr1h  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2a  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2b  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2c  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2d  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2e  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2f  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2g  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr2h  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3a  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3b  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3c  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3d  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3e  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3f  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3g  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr3h  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=1.69
-xr4a  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr4b  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr4c  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr4d  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr5a  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr5b  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr5c  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr5d  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr6a  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr6b  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr6c  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr6d  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr7a  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr7b  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr7c  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr7d  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.56
-xr8a  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr8b  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr8c  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr8d  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr9a  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr9b  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr9c  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr9d  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr10a t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr10b t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr10c t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr10d t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr11a t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr11b t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr11c t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr11d t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.68
-xr12a t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr12b t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr12c t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr12d t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr13a t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr13b t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr13c t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr13d t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr14a t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr14b t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr14c t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr14d t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr15a t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr15b t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr15c t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
-xr15d t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=0.64
+* length sits on that grid. A group shorter than four LSB needs less than
+* one unit, so each of its segments is eight longer units in parallel.
+xr0a  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0b  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0c  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0d  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0e  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0f  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0g  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr0h  vrefl  t1     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1a  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1b  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1c  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1d  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1e  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1f  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1g  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr1h  t1     t2     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2a  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2b  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2c  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2d  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2e  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2f  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2g  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr2h  t2     t3     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3a  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3b  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3c  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3d  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3e  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3f  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3g  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr3h  t3     t4     vssa sky130_fd_pr__res_high_po_5p73 l=2.10
+xr4a  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr4b  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr4c  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr4d  t4     t5     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr5a  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr5b  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr5c  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr5d  t5     t6     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr6a  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr6b  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr6c  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr6d  t6     t7     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr7a  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr7b  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr7c  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr7d  t7     t8     vssa sky130_fd_pr__res_high_po_5p73 l=0.63
+xr8a  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr8b  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr8c  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr8d  t8     t9     vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr9a  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr9b  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr9c  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr9d  t9     t10    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr10a t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr10b t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr10c t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr10d t10    t11    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr11a t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr11b t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr11c t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr11d t11    t12    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
+xr12a t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12b t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12c t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12d t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12e t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12f t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12g t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr12h t12    t13    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13a t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13b t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13c t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13d t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13e t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13f t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13g t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr13h t13    t14    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14a t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14b t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14c t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14d t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14e t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14f t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14g t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr14h t14    t15    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15a t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15b t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15c t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15d t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15e t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15f t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15g t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
+xr15h t15    t16    vssa sky130_fd_pr__res_high_po_5p73 l=2.16
 xr16a t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
 xr16b t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
 xr16c t16    t17    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
@@ -225,84 +242,100 @@ xr47a t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
 xr47b t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
 xr47c t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
 xr47d t47    t48    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr48a t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr48b t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr48c t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr48d t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr49a t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr49b t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr49c t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr49d t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr50a t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr50b t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr50c t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr50d t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr51a t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr51b t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr51c t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr51d t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=0.65
-xr52a t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr52b t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr52c t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr52d t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr53a t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr53b t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr53c t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr53d t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr54a t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr54b t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr54c t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr54d t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr55a t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr55b t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr55c t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr55d t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.60
-xr56a t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr56b t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr56c t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr56d t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr57a t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr57b t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr57c t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr57d t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr58a t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr58b t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr58c t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr58d t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr59a t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr59b t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr59c t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr59d t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.52
-xr60a t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60b t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60c t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60d t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60e t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60f t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60g t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr60h t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61a t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61b t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61c t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61d t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61e t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61f t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61g t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr61h t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62a t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62b t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62c t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62d t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62e t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62f t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62g t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr62h t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63a t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63b t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63c t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63d t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63e t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63f t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63g t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
-xr63h t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=1.91
+xr48a t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48b t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48c t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48d t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48e t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48f t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48g t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr48h t48    t49    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49a t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49b t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49c t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49d t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49e t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49f t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49g t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr49h t49    t50    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50a t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50b t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50c t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50d t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50e t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50f t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50g t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr50h t50    t51    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51a t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51b t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51c t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51d t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51e t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51f t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51g t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr51h t51    t52    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr52a t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr52b t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr52c t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr52d t52    t53    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr53a t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr53b t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr53c t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr53d t53    t54    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr54a t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr54b t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr54c t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr54d t54    t55    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr55a t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr55b t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr55c t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr55d t55    t56    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr56a t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr56b t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr56c t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr56d t56    t57    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr57a t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr57b t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr57c t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr57d t57    t58    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr58a t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr58b t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr58c t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr58d t58    t59    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr59a t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr59b t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr59c t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr59d t59    t60    vssa sky130_fd_pr__res_high_po_5p73 l=0.56
+xr60a t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60b t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60c t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60d t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60e t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60f t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60g t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr60h t60    t61    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61a t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61b t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61c t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61d t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61e t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61f t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61g t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr61h t61    t62    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62a t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62b t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62c t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62d t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62e t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62f t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62g t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr62h t62    t63    vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63a t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63b t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63c t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63d t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63e t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63f t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63g t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
+xr63h t63    vrefh  vssa sky130_fd_pr__res_high_po_5p73 l=2.23
 .ends ladder
