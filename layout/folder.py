@@ -1,42 +1,57 @@
 #!/usr/bin/env python3
 # ============================================================================
-# folder.py: one folder of the core, drawn once and placed four times
+# folder.py: the two folder cells of the core on one frame
 # ============================================================================
 import units
 from units import MET1, MET2, MET3, VIA1, centred, rect, snap, via
 
-FILES = [units.CELLS / f"{name}.spice" for name in ("folder", "interpolator", "folding_core")]
+FILES = [units.CELLS / f"{name}.spice" for name in ("folder0", "folder", "interpolator", "folding_core")]
 
 # ----------------------------------------------------------------------------
 # Pitches and wires, um
 # ----------------------------------------------------------------------------
-TAIL_PITCH   = 6.35
-PAIR_PITCH   = TAIL_PITCH / 2
-LOAD_PITCH   = 7.78
-SWITCH_PITCH = 3.61
-STUB         = 0.20
-TRACK        = 0.50
-PITCH        = 1.20
-CLEAR        = 1.00
-SPINE        = 0.60
-WIDTH        = 12 * TAIL_PITCH + 2.4
-EDGE         = 0.80
-STEER        = 3.00
-JOIN_AT      = 2.11
+TAIL_PITCH    = 6.35
+PAIR_PITCH    = TAIL_PITCH / 2
+REPLICA_PITCH = 3.10
+LOAD_PITCH    = 7.78
+SWITCH_PITCH  = 3.61
+STACK_GAP     = 0.50
+STUB          = 0.20
+TRACK         = 0.50
+PITCH         = 1.20
+CLEAR         = 1.00
+SPINE         = 0.60
+WIDTH         = 12 * TAIL_PITCH + 2.4
+EDGE          = 0.80
+JOIN_AT       = 2.11
 
 # Tracks of each channel between the folder's rows, bottom up
 CHANNELS = {
-    "tails":   ["nb_x", "nb", "s0", "s1", "s2", "s3", "sc"],
-    "sources": ["s0", "s1", "s2", "s3", "sc", "outp", "outn"],
-    "gates":   ["vin", "ref0", "ref1", "ref2", "ref3", "refc", "steer", "outp", "outn"],
+    "tails":   ["nb_x", "nb", "s0", "s1", "s2", "s3", "slo", "shi"],
+    "sources": ["s0", "s1", "s2", "s3", "outp", "outn"],
+    "gates":   ["vin", "ref0", "ref1", "ref2", "ref3", "vdda"],
+    "replica": ["slo", "shi", "xlo", "xlc", "yhi", "outp", "outn"],
     "middle":  ["midp", "midn", "upp2", "upn2"],
     "upper":   ["upp1", "upn1", "vdda", "midp", "midn"],
     "top":     ["speed_b"],
 }
-GLOBAL = {"vin", "nb", "nb_x", "vdda", "speed_b"}
+
+# Folder 0 has no replica row. Its loads still meet the outputs at the
+# regular folder's replica tracks, so both folders load them alike.
+FOLDER0 = dict(CHANNELS,
+               tails=["nb_x", "nb", "s0", "s1", "s2", "s3", "sc"],
+               sources=["s0", "s1", "s2", "s3", "sc", "outp", "outn"],
+               gates=["vin", "ref0", "ref1", "ref2", "ref3", "ref4"],
+               replica=["", "", "", "", "", "outp", "outn"])
+
+# Tracks that run the folder's width and meet the next folder's
+GLOBAL = {("gates", "vin"), ("tails", "nb"), ("tails", "nb_x"), ("upper", "vdda"), ("top", "speed_b")}
 
 # Metal4 drops, from the folder's centre
-SLOTS = {"ref0": -7.0, "ref1": -5.0, "ref2": -3.0, "ref3": -1.0, "refc": 1.0, "outp": 3.0, "outn": 5.0}
+SLOTS = {"ref0": -7.0, "ref1": -5.0, "ref2": -3.0, "ref3": -1.0, "ref4": 1.0, "outp": 3.0, "outn": 5.0}
+
+# Metal4 risers inside a folder: net, x from the centre, lower and upper channel
+RISERS = [("slo", -9.0, "tails", "replica"), ("shi", 7.0, "tails", "replica"), ("vdda", -3.0, "gates", "upper")]
 
 
 # ============================================================================
@@ -62,16 +77,18 @@ def spine(cell, x, y0, y1, stops):
     units.spine(cell, snap(x), y0, y1, [snap(y) for y in stops], SPINE)
 
 
-def channel(name, y, ys):
-    for index, net in enumerate(CHANNELS[name]):
-        ys[(name, net)] = snap(y + CLEAR + TRACK / 2 + index * PITCH)
-    return y + 2 * CLEAR + (len(CHANNELS[name]) - 1) * PITCH + TRACK
+def channel(name, y, ys, tracks=None, size=None):
+    tracks = CHANNELS[name] if tracks is None else tracks
+    for index, net in enumerate(tracks):
+        if net:
+            ys[(name, net)] = snap(y + CLEAR + TRACK / 2 + index * PITCH)
+    return y + 2 * CLEAR + ((size or len(tracks)) - 1) * PITCH + TRACK
 
 
 def lay_tracks(cell, tracks, ys):
     for key, xs in tracks.items():
         if key in ys:
-            x0, x1 = (0, WIDTH) if key[1] in GLOBAL else (min(xs) - 0.5, max(xs) + 0.5)
+            x0, x1 = (0, WIDTH) if key in GLOBAL else (min(xs) - 0.5, max(xs) + 0.5)
             rect(cell, MET3, x0, ys[key] - TRACK / 2, x1, ys[key] + TRACK / 2)
 
 
@@ -87,77 +104,164 @@ def tie(cell, pin, key):
         rect(cell, MET1, shapes[0][0], min(s[1] for s in shapes), shapes[0][2], max(s[3] for s in shapes))
 
 
+def middle(box):
+    return (box[0] + box[2]) / 2
+
+
+def level(box):
+    return (box[1] + box[3]) / 2
+
+
+# ============================================================================
+# Rows
+# ============================================================================
+def rows(devices, channels):
+    """Rows and channels of one folder, bottom up."""
+    by_name = {d["name"]: d for d in devices}
+
+    def row(names, flip=False, below=None, mirrored=()):
+        """Units with a dummy at each end; a load faces its first node to
+        `below`. A tuple of names is one column, from the row's gate side out."""
+        entries = []
+        for index, item in enumerate([names[0], *names, names[0]]):
+            real = index not in (0, len(names) + 1)
+            column = []
+            for name in item if isinstance(item, tuple) else (item,):
+                device = by_name[name or names[0]]
+                key = units.unit_of(device)[0]
+                nets = dict(zip("dgsb" if "fet" in key[0] else "12b", device["nodes"])) if name and real else None
+                turned = flip or bool(nets and below and nets["1"] in channels[below])
+                column.append((key, nets, turned, name in mirrored))
+            entries.append(column)
+        return entries
+
+    # A pair's four tails fill two columns mirrored about the centre, one
+    # sub-unit in each row, and its fingers mirror about the same centre.
+    # Folder 0's full-scale pair is the fifth. In the regular folder the two
+    # centring halves take its columns, two 20/4 um units to a column, the
+    # lower half drawn as the mirror image of the upper. The mirror also
+    # keeps apart the drain stubs of the two rows of a column, which reach
+    # different tracks.
+    full_scale = "xmcr" in by_name
+    pairs = ["0", "1", "2", "3"] + (["c"] if full_scale else [])
+    fingers = [f"xm{p}{side}" for p in pairs for side in "rv"]
+    tails_b = [f"xts{p}d" for p in pairs] + [f"xts{p}c" for p in pairs[::-1]]
+    tails_a = [f"xts{p}a" for p in pairs] + [f"xts{p}b" for p in pairs[::-1]]
+    centre, replica = [], []
+    if not full_scale:
+        tails_b[4:4] = [("xtld", "xtlc"), ("xthd", "xthc")]
+        tails_a[4:4] = [("xtha", "xthb"), ("xtla", "xtlb")]
+        centre = [None] * 4
+
+        # B pairs in common centroid, A pairs and the cascode between them
+        replica = (["xbln"] * 4 + ["xblm"] + ["xbln"] * 4 + ["xalv", "xalr", "xblc", "xahv", "xahr"]
+                   + ["xbhn"] * 4 + ["xbhm"] + ["xbhn"] * 4)
+    halves = ("xtla", "xtlb", "xtlc", "xtld")
+
+    # The 3 R_L strings share their centroid with p at 1, 5, 6 and n at 2,
+    # 3, 7, which takes the dummy between them.
+    return [("tail_b", row(tails_b, mirrored=halves), TAIL_PITCH, False), "tails",
+            ("tail_a", row(tails_a, True, mirrored=halves), TAIL_PITCH, True), "sources",
+            ("pairs", row(fingers + centre + fingers[::-1]), PAIR_PITCH, False), "gates",
+            ("replicas", row(replica, True) if replica else [], REPLICA_PITCH, True), "replica",
+            ("loads", row(["xrlp0", "xrln0", "xrln4", "xrlp4"], below="replica"), LOAD_PITCH, False), "middle",
+            ("upper_loads", row(["xrlp1", "xrln1", "xrln2", None, "xrlp2", "xrlp3", "xrln3"], below="middle"),
+             LOAD_PITCH, False), "upper",
+            ("switches", row(["xsp", "xsn"]), SWITCH_PITCH, False), "top"]
+
+
+def frame(drawn, schematics):
+    """Height of each row and track count of each channel, the larger of the
+    folders', so that rails and bias tracks meet from folder to folder."""
+    sizes = {}
+    for name, devices in schematics.items():
+        channels = FOLDER0 if name == "folder0" else CHANNELS
+        for item in rows(devices, channels):
+            if isinstance(item, str):
+                size = len(channels[item])
+            else:
+                size = max((sum(drawn[unit[0]].height for unit in column) + STACK_GAP * (len(column) - 1)
+                            for column in item[1]), default=0)
+            key = item if isinstance(item, str) else item[0]
+            sizes[key] = max(sizes.get(key, 0), size)
+    return sizes
+
+
 # ============================================================================
 # Folder
 # ============================================================================
-def folder(library, drawn, devices):
-    cell = library.new_cell("folding_core_folder")
-    by_name = {d["name"]: d for d in devices}
-    pairs = ["0", "1", "2", "3", "c"]
+def folder(library, drawn, name, devices, sizes):
+    cell = library.new_cell(f"folding_core_{name}")
+    channels = FOLDER0 if name == "folder0" else CHANNELS
+    stack = rows(devices, channels)
 
-    def row(names, flip=False, below=None):
-        """Units with a dummy at each end; a load faces its first node to `below`."""
-        out = []
-        for name in [names[0], *names, names[0]]:
-            device = by_name[name or names[0]]
-            key = units.unit_of(device)[0]
-            nets = dict(zip("dgsb" if "fet" in key[0] else "12b", device["nodes"]))
-            real = name and len(out) not in (0, len(names) + 1)
-            out.append((key, nets if real else None, flip or bool(real and below and nets["1"] in CHANNELS[below])))
-        return out
-
-    # Rows bottom up. A pair's four tails fill two columns mirrored about the
-    # centre, one sub-unit in each row, and its fingers mirror about the same
-    # centre. The 3 R_L strings share their centroid with p at 1, 5, 6 and n
-    # at 2, 3, 7, which takes the dummy between them.
-    fingers = [f"xm{p}{side}" for p in pairs for side in "rv"]
-    stack = [("tail_b", row([f"xts{p}d" for p in pairs] + [f"xts{p}c" for p in pairs[::-1]]), TAIL_PITCH),
-             "tails",
-             ("tail_a", row([f"xts{p}a" for p in pairs] + [f"xts{p}b" for p in pairs[::-1]], True), TAIL_PITCH),
-             "sources", ("pairs", row(fingers + fingers[::-1]), PAIR_PITCH), "gates",
-             ("loads", row(["xrlp0", "xrln0", "xrln4", "xrlp4"], below="gates"), LOAD_PITCH), "middle",
-             ("upper_loads", row(["xrlp1", "xrln1", "xrln2", None, "xrlp2", "xrlp3", "xrln3"], below="middle"),
-              LOAD_PITCH), "upper", ("switches", row(["xsp", "xsn"]), SWITCH_PITCH), "top"]
-    y, rows, ys, starts, tracks, bars = 0.0, {}, {}, {}, {}, {}
+    # Rows bottom up, each column on the row's gate side
+    y, placed, ys, starts, tracks, bars = 0.0, {}, {}, {}, {}, {}
     for item in stack:
         if isinstance(item, str):
-            y = channel(item, y, ys)
+            y = channel(item, y, ys, channels[item], sizes[item])
             continue
-        name, entries, pitch = item
-        x = starts["tail_b"] + PAIR_PITCH if name == "pairs" else \
-            (WIDTH - (len(entries) - 1) * pitch - drawn[entries[0][0]].width) / 2
-        starts[name], rows[name] = x, []
-        for index, (key, nets, flip) in enumerate(entries):
-            pin = units.place(cell, drawn[key], x + index * pitch, y, flip=flip)
-            tie(cell, pin, key) if nets is None else rows[name].append((pin, nets, key))
-            bars.setdefault(round(pin("b")[1], 3), (pin("b"), "vdda" if "pfet" in key[0] else "vssa"))
-        y += max(drawn[e[0]].height for e in entries)
+        row, entries, pitch, flip = item
+        if entries:
+            x = starts["tail_b"] + PAIR_PITCH if row == "pairs" else \
+                (WIDTH - (len(entries) - 1) * pitch - drawn[entries[0][0][0]].width) / 2
+            starts[row], placed[row] = x, []
+        for index, column in enumerate(entries):
+            edge, found = y if flip else y + sizes[row], []
+            for depth, (key, nets, turned, mirror) in enumerate(column):
+                unit = drawn[key]
+                at = edge if flip else edge - unit.height
+                edge = at + unit.height + STACK_GAP if flip else at - STACK_GAP
+                pin = units.place(cell, unit, x + index * pitch, at, flip=turned, mirror=mirror)
+                tie(cell, pin, key) if nets is None else found.append((pin, nets, key))
+                if depth == 0:
+                    bars.setdefault(round(pin("b")[1], 3), (pin("b"), "vdda" if "pfet" in key[0] else "vssa"))
+            if found:
+                placed[row].append(found)
+        y += sizes[row]
     names = [item if isinstance(item, str) else item[0] for item in stack]
 
     def to_track(chan, net, x, pin_y):
         stub(cell, x, pin_y, ys[(chan, net)])
         tracks.setdefault((chan, net), []).append(snap(x))
 
-    # Terminals to their channels
-    for name, placed in rows.items():
-        below, above = names[max(names.index(name) - 1, 0)], names[names.index(name) + 1]
-        for pin, nets, key in placed:
-            if "fet" not in key[0]:
-                low, high = sorted("12", key=lambda t: pin(t)[1])
-                for terminal, side in ((low, below), (high, above)):
-                    to_track(side, nets[terminal], pin(terminal)[0] + 1.2, (pin(terminal)[1] + pin(terminal)[3]) / 2)
-                continue
-            gate, bar = pin("g"), pin("b")
-            up = gate[1] > pin("d")[1]
-            to_track(above if up else below, nets["g"], (gate[0] + gate[2]) / 2, gate[1] + 0.16 if up else gate[3] - 0.16)
-            for terminal in "ds":
-                strip = pin(terminal)
-                x, end_y = (strip[0] + strip[2]) / 2, strip[3] - 0.16 if up else strip[1] + 0.16
-                if name.startswith("tail") and terminal == "s":
-                    stub(cell, x, end_y, (bar[1] + bar[3]) / 2, (1, 1))
-                else:
-                    to_track(above if name == "tail_b" else below, nets[terminal], x,
-                             end_y if name == "tail_b" else strip[1] + 0.16)
+    # Terminals to their channels. Tails take drain and gate to the channel
+    # on their gate side and sources to their bars, and other rows take
+    # drain and source to the opposite channel. The outer unit of a column
+    # joins its drain to the inner one's, runs its gate stub past it and
+    # links its bar to the row's bar.
+    for row, columns in placed.items():
+        below, above = names[names.index(row) - 1] if row != "tail_b" else None, names[names.index(row) + 1]
+        tail = row.startswith("tail")
+        for column in columns:
+            for depth, (pin, nets, key) in enumerate(column):
+                if "fet" not in key[0]:
+                    low, high = sorted("12", key=lambda t: pin(t)[1])
+                    for terminal, side in ((low, below), (high, above)):
+                        to_track(side, nets[terminal], pin(terminal)[0] + 1.2,
+                                 (pin(terminal)[1] + pin(terminal)[3]) / 2)
+                    continue
+                gate, bar, drain, source = pin("g"), pin("b"), pin("d"), pin("s")
+                up = gate[1] > drain[1]
+                gate_y = gate[1] + 0.16 if up else gate[3] - 0.16
+                near_end = (lambda strip: strip[3] - 0.16) if up else (lambda strip: strip[1] + 0.16)
+                if tail:
+                    stub(cell, middle(source), near_end(source), level(bar), (1, 1))
+                if depth:
+                    inner = column[0][0]
+                    if nets["d"] != column[0][1]["d"]:
+                        raise SystemExit(f"layout: {row} stacks units of two drains")
+                    to_track(above if up else below, nets["g"], (middle(gate) + middle(drain)) / 2, gate_y)
+                    far_end = (lambda strip: strip[1] + 0.16) if up else (lambda strip: strip[3] - 0.16)
+                    stub(cell, middle(drain), near_end(drain), far_end(inner("d")), (1, 1))
+                    stub(cell, (middle(gate) + middle(source)) / 2, level(bar), level(inner("b")), (1, 1))
+                    continue
+                to_track(above if up else below, nets["g"], middle(gate), gate_y)
+                toward = up if tail else not up
+                for terminal in "d" if tail else "ds":
+                    strip = pin(terminal)
+                    to_track(above if toward else below, nets[terminal], middle(strip),
+                             strip[3] - 0.16 if toward else strip[1] + 0.16)
 
     # Guard bars and rail links
     for bar, net in bars.values():
@@ -169,6 +273,7 @@ def folder(library, drawn, devices):
     to_track("upper", "vdda", WIDTH - EDGE, (switch_bar[1] + switch_bar[3]) / 2)
 
     # Tail drains to pair sources, 3 R_L taps up
+    pairs = [p for p in "0123c" if ("sources", f"s{p}") in ys]
     joins = [(starts["tail_b"] + (i + 1) * TAIL_PITCH + JOIN_AT, f"s{p}", "tails", "sources") for i, p in enumerate(pairs)]
     joins += [(starts["upper_loads"] + offset, net, "middle", "upper") for offset, net in ((1.6, "midp"), (4.1, "midn"))]
     for x, net, low, high in joins:
@@ -176,10 +281,16 @@ def folder(library, drawn, devices):
         tracks[(low, net)].append(snap(x))
         tracks[(high, net)].append(snap(x))
 
+    # Centring halves up to the replicas, cascode gate up to vdda
+    for net, offset, low, high in RISERS:
+        if (low, net) in ys and (high, net) in ys:
+            spine(cell, WIDTH / 2 + offset, ys[(low, net)], ys[(high, net)], [ys[(low, net)], ys[(high, net)]])
+            tracks[(low, net)].append(snap(WIDTH / 2 + offset))
+            tracks[(high, net)].append(snap(WIDTH / 2 + offset))
+
     # Tracks
     for net, offset in SLOTS.items():
-        for chan in ("sources", "gates"):
+        for chan in channels:
             tracks.get((chan, net), []).append(WIDTH / 2 + offset)
-    tracks[("gates", "steer")].append(STEER)
     lay_tracks(cell, tracks, ys)
-    return cell, ys, y, switch_bar, rows["pairs"][0][0]("b"), vssa[-1]
+    return cell, ys, y, switch_bar, placed["pairs"][0][0][0]("b"), vssa[-1]

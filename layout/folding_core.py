@@ -5,8 +5,8 @@
 import gdstk
 
 import units
-from folder import (CHANNELS, CLEAR, EDGE, FILES, PITCH, SLOTS, SPINE, STEER, TRACK, WIDTH, channel, folder,
-                    lay_tracks, spine, stub, tie)
+from folder import (CHANNELS, EDGE, FILES, SLOTS, SPINE, TRACK, WIDTH, channel, folder, frame, lay_tracks, spine,
+                    stub, tie)
 from units import MET1, MET3, MET4, label, rect, snap
 
 PICTURE  = units.ROOT / "doc" / "folding_core_layout.png"
@@ -19,8 +19,8 @@ CHANNELS.update({
     "ring2":   ["ph0n", "ph12p", "ph8p"],
 })
 
-# Taps shared by two folders
-JOINED = ["t44", "t48", "t52"]
+# Ladder taps take their ports this far below the folders, um
+TAP_DROP = 2.00
 
 # Folders 0 and 2 drive the ends of the ring rows and folders 1 and 3 their
 # middles, hence this order from left to right.
@@ -82,12 +82,17 @@ def ring(top, drawn, devices, y, ys, labels):
 # ============================================================================
 def main():
     ports, core = units.subcircuit("folding_core", FILES)
-    folder_ports, folder_devices = units.subcircuit("folder", FILES)
+    schematics = {name: units.subcircuit(name, FILES) for name in ("folder0", "folder")}
     _, string = units.subcircuit("interpolator", FILES)
-    library, drawn = units.generate([units.unit_of(d)[0] for d in folder_devices + string], "folding_core")
-    cell, ys, height, switch_bar, pair_bar, top_bar = folder(library, drawn, folder_devices)
+    devices = {name: parts for name, (_, parts) in schematics.items()}
+    library, drawn = units.generate([units.unit_of(d)[0] for parts in devices.values() for d in parts + string],
+                                    "folding_core")
+    sizes = frame(drawn, devices)
+    cells = {name: folder(library, drawn, name, parts, sizes) for name, parts in devices.items()}
     top = library.new_cell("folding_core")
-    nets = {d["name"]: dict(zip(folder_ports, d["nodes"])) for d in core if d["model"] == "folder"}
+    placed = {d["name"]: d for d in core if d["model"] in schematics}
+    nets = {name: dict(zip(schematics[d["model"]][0], d["nodes"])) for name, d in placed.items()}
+    _, ys, height, switch_bar, pair_bar, top_bar = cells[placed[ORDER[0]]["model"]]
     labels, ring_ys = {}, {}
 
     # Ring and its guard bars
@@ -97,28 +102,20 @@ def main():
         stub(top, EDGE, top_bar, (y0 + y1) / 2, (1, 1))
 
     # Folders, outputs and taps
-    ring_ys.update({("join", net): -CLEAR - TRACK / 2 - index * PITCH for index, net in enumerate(JOINED)})
-    bottom = -2 * CLEAR - len(JOINED) * PITCH
     for index, name in enumerate(ORDER):
+        cell, inside = cells[placed[name]["model"]][:2]
         top.add(gdstk.Reference(cell, (index * WIDTH, 0)))
         centre = index * WIDTH + WIDTH / 2
         for port in ("outp", "outn"):
             x, found = centre + SLOTS[port], [k for k in ring_ys if k[1] == nets[name][port]]
-            stops = [ys[("sources", port)], ys[("gates", port)]] + [ring_ys[k] for k in found]
+            stops = [inside[("sources", port)], inside[("replica", port)]] + [ring_ys[k] for k in found]
             spine(top, x, stops[0], max(stops), stops)
             for k in found:
                 tracks.setdefault(k, []).append(snap(x))
-        for port in ("ref0", "ref1", "ref2", "ref3", "refc"):
+        for port in (p for p in nets[name] if p.startswith("ref")):
             net, x = nets[name][port], centre + SLOTS[port]
-            stops = [ys[("gates", port)]] + ([ring_ys[("join", net)]] if net in JOINED else [])
-            spine(top, x, bottom, stops[0], stops)
-            tracks.setdefault(("join", net), []).append(snap(x))
-            labels.setdefault(net, (MET4, (x - SPINE / 2, bottom, x + SPINE / 2, bottom + 1)))
-        x, vin, steer = index * WIDTH + STEER, ys[("gates", "vin")], ys[("gates", "steer")]
-        if nets[name]["steer"] == "vin":
-            spine(top, x, vin, steer, [vin, steer])
-        else:
-            stub(top, x, (pair_bar[1] + pair_bar[3]) / 2, steer)
+            spine(top, x, -TAP_DROP, inside[("gates", port)], [inside[("gates", port)]])
+            labels.setdefault(net, (MET4, (x - SPINE / 2, -TAP_DROP, x + SPINE / 2, 1 - TAP_DROP)))
     lay_tracks(top, tracks, ring_ys)
 
     # Ports at the left edge
