@@ -86,12 +86,12 @@ set pair_margin = "$&pair_margin"
 alter vin dc = $&below
 op
 let tail_margin = 10
-* Tails, and in folders 1 to 3 the lower-end replica, which conducts here
+* Tails, and in folders 1 to 3 the over-range half pair, which conducts here
 foreach folder 0 1 2 3
   if $folder = 0
     set devices = ( xts0a xts0b xts0c xts0d xts1a xts1b xts1c xts1d xts2a xts2b xts2c xts2d xts3a xts3b xts3c xts3d xtsca xtscb xtscc xtscd )
   else
-    set devices = ( xts0a xts0b xts0c xts0d xts1a xts1b xts1c xts1d xts2a xts2b xts2c xts2d xts3a xts3b xts3c xts3d xtla xtlb xtlc xtld xtha xthb xthc xthd xalr xblm xbln xblc )
+    set devices = ( xts0a xts0b xts0c xts0d xts1a xts1b xts1c xts1d xts2a xts2b xts2c xts2d xts3a xts3b xts3c xts3d xtla xtlb xtlc xtld xtha xthb xthc xthd xalr )
   end
   foreach device $devices
     let margin = @m.xadc.xcore.xf{$folder}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xadc.xcore.xf{$folder}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]

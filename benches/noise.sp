@@ -71,9 +71,9 @@ ihold   0        hold     dc 0 ac 1
 rrefhth vrefh_s  refh_th  10
 rreflth vrefl_s  refl_th  10
 ibiasth 0        ibias_th 10u
-xladth  refl_th t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 refh_th vssa ladder
+xladth  refl_th t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 refh_th vssa tm4 tm8 tm12 ladder
 xbiasth vdda vssa ibias_th speed nbf_th nbfx_th nbp_th nbpx_th speedb_th bias
-xcoreth vdda vssa hold refl_th t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 refh_th nbf_th nbfx_th speedb_th
+xcoreth vdda vssa hold refl_th t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 refh_th tm4 tm8 tm12 nbf_th nbfx_th speedb_th
 + p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n
 + p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n folding_core
 xcth0   vdda vssa hold t16 nbp_th nbpx_th speedb_th cth0p cth0n preamp
@@ -91,9 +91,9 @@ vinf    vin_f    0        dc {vin_level} ac 1
 rrefhf  vrefh_s  refh_f   10
 rreflf  vrefl_s  refl_f   10
 ibiasf  0        ibias_f  10u
-xladf   refl_f u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60 refh_f vssa ladder
+xladf   refl_f u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60 refh_f vssa um4 um8 um12 ladder
 xbiasf  vdda vssa ibias_f speed nbf_f nbfx_f nbp_f nbpx_f speedb_f bias
-xcoref  vdda vssa vin_f refl_f u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60 refh_f nbf_f nbfx_f speedb_f
+xcoref  vdda vssa vin_f refl_f u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60 refh_f um4 um8 um12 nbf_f nbfx_f speedb_f
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
 + ph8p ph8n ph9p ph9n ph10p ph10n ph11p ph11n ph12p ph12n ph13p ph13n ph14p ph14n ph15p ph15n folding_core
 xpre0   vdda vssa ph0p  ph0n  nbp_f nbpx_f speedb_f pre0p  pre0n  preamp

@@ -1,7 +1,7 @@
 * ============================================================================
-* folder.spice: folding-by-4 stage of folders 1 to 3, with end-fold replicas
+* folder.spice: folding-by-4 stage of folders 1 to 3
 * ============================================================================
-.subckt folder vdda vssa vin ref0 ref1 ref2 ref3 nb nb_x speed_b outp outn
+.subckt folder vdda vssa vin ref0 ref1 ref2 ref3 refo nb nb_x speed_b outp outn
 
 * ----------------------------------------------------------------------------
 * Input pairs
@@ -21,19 +21,13 @@ xm3r outn  ref3  s3  vssa sky130_fd_pr__nfet_01v8 w=56.0 l=0.25 nf=2 ad=8.120 as
 xm3v outp  vin   s3  vssa sky130_fd_pr__nfet_01v8 w=56.0 l=0.25 nf=2 ad=8.120 as=16.240 pd=56.58 ps=113.16
 
 * ----------------------------------------------------------------------------
-* Centring current with end-fold replicas
+* Centring current and end neighbours
 * ----------------------------------------------------------------------------
 * The extra tail-sized current flows in two halves, both on outp in range,
-* which centres the output. The end crossings at ref0 and ref3 lack the
-* neighbour pair 16 LSB out, whose residual current would cancel that of
-* the neighbour 16 LSB in. Each half makes that residual near its end: a
-* replica pair B on two taps 16 LSB apart at the pairs' current density
-* gives the residual fraction, and a pair A on vin and the end tap switches
-* it from outp to outn as vin passes the end. Both come from the same
-* devices and bias as the pairs, so the correction follows process,
-* supply and temperature as the residual does.
-* Half tails: 20/4 um, half a tail sub-unit, 18.75 uA each; lower half on
-* slo, upper half on shi.
+* which centres the output. Each half also stands in for the neighbour
+* pair that the end crossing at ref0 or ref3 lacks 16 LSB out, whose
+* residual would cancel that of the neighbour 16 LSB in.
+* Half tails: 20/4 um, half a tail sub-unit, 18.75 uA each.
 xtla slo  nb   vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtlb slo  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtlc slo  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -43,22 +37,20 @@ xthb shi  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xthc shi  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xthd shi  nb_x vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Lower end. A_lo carries the half, so it is one pair finger (28 um) and
-* has the pairs' transfer; below ref0 it hands the half to B_lo. B_lo sits
-* on A_lo, because its taps lie above the lower end and leave A_lo 0.3 V.
+* Lower end: over-range pair on refo, 16 LSB below ref0 on the ladder's
+* extension. It runs on half the current, so its vin side is one pair
+* finger, at the pairs' density, and its tap side two fingers, which
+* doubles the residual share back to that of a whole pair.
 xalv  outp  vin   slo  vssa sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.120 as=8.120 pd=56.58 ps=56.58
-xalr  xlo   ref0  slo  vssa sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.120 as=8.120 pd=56.58 ps=56.58
-* B_lo: majority one finger on ref2, minority eight fingers on ref1, 16 LSB
-* lower; 8 times the residual of one finger at 16 LSB, set by the crossings
-* testbench at tt, ss_cold and ff_hot.
-xblm  outp  ref2  xlo  vssa sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.120 as=8.120 pd=56.58 ps=56.58
-xbln  xlc   ref1  xlo  vssa sky130_fd_pr__nfet_01v8 w=224 l=0.25 nf=8 ad=32.480 as=40.600 pd=226.32 ps=282.90
-* Cascode: keeps the 224 um drain of B_lo off outn; 18 uA at most.
-xblc  outn  vdda  xlc  vssa sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xalr  outn  refo  slo  vssa sky130_fd_pr__nfet_01v8 w=56.0 l=0.25 nf=2 ad=8.120 as=16.240 pd=56.58 ps=113.16
 
-* Upper end. B_hi sits at the bottom, on ref3 and ref2, and A_hi on its
-* minority side switches that residual to outn above ref3; its taps lie
-* below the upper end, so A_hi keeps 0.2 V at ss_cold.
+* Upper end: residual replica. No tap lies 16 LSB above ref3, so B_hi makes
+* the residual on taps ref3 and ref2 at the pairs' current density, one
+* majority finger against eight minority fingers, and A_hi on its minority
+* side switches that share to outn as vin passes ref3. Both follow process,
+* supply and temperature as the missing pair's residual does. B_hi sits at
+* the bottom because its taps lie below the upper end, which leaves A_hi
+* 0.2 V at ss_cold.
 xbhm  outp  ref3  shi  vssa sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.120 as=8.120 pd=56.58 ps=56.58
 xbhn  yhi   ref2  shi  vssa sky130_fd_pr__nfet_01v8 w=224 l=0.25 nf=8 ad=32.480 as=40.600 pd=226.32 ps=282.90
 * A_hi carries the residual alone, at most 18 uA: 7 um.

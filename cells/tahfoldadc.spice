@@ -14,8 +14,8 @@ xsample  vdda vssa vin clk_th clk_thb vhold track_hold
 * ----------------------------------------------------------------------------
 * Reference ladder and folding core
 * ----------------------------------------------------------------------------
-xladder  vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh vssa ladder
-xcore    vdda vssa vhold vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh nb_fold nb_fold_x speed_b
+xladder  vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh vssa tm4 tm8 tm12 ladder
+xcore    vdda vssa vhold vrefl t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 vrefh tm4 tm8 tm12 nb_fold nb_fold_x speed_b
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n ph9p ph9n ph10p ph10n ph11p ph11n ph12p ph12n ph13p ph13n ph14p ph14n ph15p ph15n folding_core
 
 * ----------------------------------------------------------------------------
