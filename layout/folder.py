@@ -25,12 +25,18 @@ WIDTH         = 12 * TAIL_PITCH + 2.4
 EDGE          = 0.80
 JOIN_AT       = 2.11
 
+# Rows off the folder's centre, um. The replica row sits left of centre so
+# that its gate stubs miss those of the pairs, which share the gates channel
+# on a slightly different pitch. Centred, two of them met and shorted ref2
+# to ref3.
+SHIFTS = {"replicas": -1.45}
+
 # Tracks of each channel between the folder's rows, bottom up
 CHANNELS = {
     "tails":   ["nb_x", "nb", "s0", "s1", "s2", "s3", "slo", "shi"],
     "sources": ["s0", "s1", "s2", "s3", "outp", "outn"],
-    "gates":   ["vin", "ref0", "ref1", "ref2", "ref3", "vdda"],
-    "replica": ["slo", "shi", "xlo", "xlc", "yhi", "outp", "outn"],
+    "gates":   ["vin", "ref0", "ref1", "ref2", "ref3", "refo"],
+    "replica": ["slo", "shi", "yhi", "outp", "outn"],
     "middle":  ["midp", "midn", "upp2", "upn2"],
     "upper":   ["upp1", "upn1", "vdda", "midp", "midn"],
     "top":     ["speed_b"],
@@ -42,16 +48,17 @@ FOLDER0 = dict(CHANNELS,
                tails=["nb_x", "nb", "s0", "s1", "s2", "s3", "sc"],
                sources=["s0", "s1", "s2", "s3", "sc", "outp", "outn"],
                gates=["vin", "ref0", "ref1", "ref2", "ref3", "ref4"],
-               replica=["", "", "", "", "", "outp", "outn"])
+               replica=["", "", "", "outp", "outn"])
 
 # Tracks that run the folder's width and meet the next folder's
 GLOBAL = {("gates", "vin"), ("tails", "nb"), ("tails", "nb_x"), ("upper", "vdda"), ("top", "speed_b")}
 
-# Metal4 drops, from the folder's centre
-SLOTS = {"ref0": -7.0, "ref1": -5.0, "ref2": -3.0, "ref3": -1.0, "ref4": 1.0, "outp": 3.0, "outn": 5.0}
+# Metal4 drops, from the folder's centre. refo takes the slot of folder
+# 0's ref4, which the regular folder leaves free.
+SLOTS = {"ref0": -7.0, "ref1": -5.0, "ref2": -3.0, "ref3": -1.0, "ref4": 1.0, "refo": 1.0, "outp": 3.0, "outn": 5.0}
 
 # Metal4 risers inside a folder: net, x from the centre, lower and upper channel
-RISERS = [("slo", -9.0, "tails", "replica"), ("shi", 7.0, "tails", "replica"), ("vdda", -3.0, "gates", "upper")]
+RISERS = [("slo", -9.0, "tails", "replica"), ("shi", 7.0, "tails", "replica")]
 
 
 # ============================================================================
@@ -153,9 +160,8 @@ def rows(devices, channels):
         tails_a[4:4] = [("xtha", "xthb"), ("xtla", "xtlb")]
         centre = [None] * 4
 
-        # B pairs in common centroid, A pairs and the cascode between them
-        replica = (["xbln"] * 4 + ["xblm"] + ["xbln"] * 4 + ["xalv", "xalr", "xblc", "xahv", "xahr"]
-                   + ["xbhn"] * 4 + ["xbhm"] + ["xbhn"] * 4)
+        # Over-range pair on the slo side, B_hi in common centroid on the shi side
+        replica = ["xalr", "xalv", "xalr", "xahv", "xahr"] + ["xbhn"] * 4 + ["xbhm"] + ["xbhn"] * 4
     halves = ("xtla", "xtlb", "xtlc", "xtld")
 
     # The 3 R_L strings share their centroid with p at 1, 5, 6 and n at 2,
@@ -204,7 +210,7 @@ def folder(library, drawn, name, devices, sizes):
         row, entries, pitch, flip = item
         if entries:
             x = starts["tail_b"] + PAIR_PITCH if row == "pairs" else \
-                (WIDTH - (len(entries) - 1) * pitch - drawn[entries[0][0][0]].width) / 2
+                (WIDTH - (len(entries) - 1) * pitch - drawn[entries[0][0][0]].width) / 2 + SHIFTS.get(row, 0)
             starts[row], placed[row] = x, []
         for index, column in enumerate(entries):
             edge, found = y if flip else y + sizes[row], []
@@ -281,7 +287,7 @@ def folder(library, drawn, name, devices, sizes):
         tracks[(low, net)].append(snap(x))
         tracks[(high, net)].append(snap(x))
 
-    # Centring halves up to the replicas, cascode gate up to vdda
+    # Centring halves up to the replicas
     for net, offset, low, high in RISERS:
         if (low, net) in ys and (high, net) in ys:
             spine(cell, WIDTH / 2 + offset, ys[(low, net)], ys[(high, net)], [ys[(low, net)], ys[(high, net)]])

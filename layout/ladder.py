@@ -113,7 +113,7 @@ def draw(ports, row, library, units):
         else:
             rect(top, MET1, x0, bottom_rail[1], x1, y1)
 
-    # Dummy contacts straight to the rails
+    # Ground contacts straight to the rails
     for x0, y0, x1, y1 in pads.pop(GROUND, []):
         if y0 + y1 > 0:
             rect(top, MET1, x0, y0, x1, top_rail[0])
