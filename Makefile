@@ -100,14 +100,13 @@ pytest:
 # Every configuration runs whole, and any verdict can fail the target. The
 # drawn blocks' runs go one after another on one job, beside the converter's
 # long ramps, and their reports are printed after the converter's.
-# The converter gets two jobs a core. Sign-off starts runs in the order of
-# the specification's rows and gives each planted fault a third of the jobs,
-# so with one job a core the agreement ramp waited behind the short runs and
-# the model fault reran two at a time. A converter testbench with every block
-# extracted holds about 1.6 GB, and 16 of them ran a machine of 8 cores and
-# 23 GB out of memory, so the jobs also stop at one for each 2 GB available.
+# The converter gets one job a core. With two a core every ramp shared its
+# core, and the 50 MS/s ramp at ss_cold passed its 60 minute time-out. A
+# converter testbench with every block extracted holds about 1.6 GB, and 16
+# of them ran a machine of 8 cores and 23 GB out of memory, so the jobs also
+# stop at one for each 2 GB available.
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int($$2 / 2000000); \
-                  if (jobs > 2 * cores) jobs = 2 * cores; print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
+                  if (jobs > cores) jobs = cores; print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
 
 signoff: all
 	status=0; \

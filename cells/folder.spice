@@ -53,7 +53,7 @@ xalr  outn  refo  slo  vssa sky130_fd_pr__nfet_01v8 w=56.0 l=0.25 nf=2 ad=8.120 
 * 0.2 V at ss_cold.
 xbhm  outp  ref3  shi  vssa sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.120 as=8.120 pd=56.58 ps=56.58
 xbhn  yhi   ref2  shi  vssa sky130_fd_pr__nfet_01v8 w=224 l=0.25 nf=8 ad=32.480 as=40.600 pd=226.32 ps=282.90
-* A_hi carries the residual alone, at most 18 uA: 7 um.
+* A_hi carries the residual alone, at most 18 uA, so 7 um will do.
 xahv  outn  vin   yhi  vssa sky130_fd_pr__nfet_01v8 w=7 l=0.25 ad=2.030 as=2.030 pd=14.58 ps=14.58
 xahr  outp  ref3  yhi  vssa sky130_fd_pr__nfet_01v8 w=7 l=0.25 ad=2.030 as=2.030 pd=14.58 ps=14.58
 

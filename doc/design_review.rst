@@ -24,8 +24,8 @@ The table below holds every finding of both reviews and of the first converter r
    * - R1
      - high
      - End-fold error. The first and last crossing of each folder lack one neighbour pair, so T1 to T12 move up and T52 to T63 down, by more as the pair inversion coefficient and the temperature rise.
-     - Pairs sized from gm/ID tables swept at the folder's source-body voltages and at -20, 27 and 85 C. The first core ran its pairs near IC 0.23. The settling fix of R10 raised the pairs to IC about 0.9, and the end taps of the ladder (4, 8, 12 and 52, 56, 60) are now pre-distorted by 0.2 to 0.6 LSB, the plan's first lever.
-     - crossings with no mismatch, both modes, on the drawn and extracted core (`signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0`). Largest end-fold error 0.26 / 0.45 LSB at tt, 0.26 / 0.54 LSB at ss_cold and 0.82 / 0.51 LSB at ff_hot (200 / 50 MS/s). ss_cold at 50 MS/s and ff_hot in both modes are above the 0.45 LSB budget (R13). The ramps at every corner are in README Table 1.
+     - Pairs sized from gm/ID tables swept at the folder's source-body voltages and at -20, 27 and 85 C. The settling fix of R10 raised the pairs to IC about 0.65. Folders 1 to 3 stand in for their missing end neighbours with their centring current: an over-range pair on a ladder extension below VREFL at the lower end, and a residual replica at the upper end, where no tap lies above VREFH (design note "Folding core: end folds over process and temperature"). Folder 0 keeps the residual at taps 0 and 64, and taps 4, 8, 12, 52 and 60 carry a small fit over the three corners.
+     - crossings with no mismatch, both modes, on the drawn and extracted core (`signoff sim signoff/folding_core.toml crossings --corner tt,ss_cold,ff_hot --samples 0`): zc_sigma 0.084 / 0.079 LSB at tt, 0.097 / 0.095 LSB at ss_cold and 0.140 / 0.073 LSB at ff_hot (200 / 50 MS/s). The largest end-fold error, 0.26 / 0.42, 0.30 / 0.47 and 0.67 / 0.28 LSB, is at T1 or T63, the ends of folder 0.
    * - R2
      - high
      - 50 MS/s mode. The unswitched interpolator loads the folders, so the phase slope and the preamp gain fall at 50 MS/s and the comparator offset referred to vin grows.
@@ -80,17 +80,17 @@ The table below holds every finding of both reviews and of the first converter r
      - high
      - Tail mismatch and tail output conductance. The folder tail sub-units were 10/1 um, and at 50 MS/s a tail is one sub-unit. crossing_sigma read 0.528 LSB in the worst of 20 samples, 8 samples above 0.35. At 200 MS/s the rest was pair Vth (about 0.15 LSB), load mismatch (about 0.11 LSB, because only one of the four series load resistors acts at 200 MS/s) and the wave of R12.
      - Tail sub-units and folder line diodes 40/4 um. The first load unit, the whole load at 200 MS/s, is two 5.73/45.68 um units in parallel (523 um^2). Pairs 56/0.25 um at IC about 0.65. Eight attempts are recorded in the design note "Folding core: crossing accuracy of the second core".
-     - crossings at tt, 20 samples (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`): 0.106 to 0.268 / 0.133 to 0.221 LSB (200 / 50 MS/s) on the schematic, 0.137 to 0.263 LSB with the extracted core and the other blocks on their schematics (`signoff sim signoff/tahfoldadc.toml crossings --corner tt --samples 20`), and 0.127 to 0.311 LSB with the ladder, bias and preamp extracted too (`signoff run signoff/folding_core.toml` in the fresh-clone CI run). Limit 0.35 LSB, met. The 0.30 LSB goal is missed by sample 3 of the last run.
+     - crossings, 20 samples, on the drawn and extracted core with R1's end neighbours (`signoff sim signoff/folding_core.toml crossings --corner tt,ss_cold,ff_hot --samples 20`): 0.109 to 0.253 LSB at tt, 0.096 to 0.242 LSB at ss_cold and 0.183 to 0.337 LSB at ff_hot. Limit 0.35 LSB, met, with 0.013 LSB to spare at ff_hot.
    * - R12
      - high
      - A systematic wave by pair index. With no mismatch at tt and 200 MS/s, T17 to T31 read +0.12 to +0.25 LSB and T35 to T46 -0.20 to -0.29 LSB in all four folders.
-     - Two causes, found from operating points at crossings of pair 1 (T20) and pair 2 (T36). Each tail current follows its source voltage, and with the centring gate on tap 4k + 16 the centring tail sat lowest of all, so the tails on outp and outn did not balance. The pre-distorted end taps also change the neighbour residual 16 LSB away. The centring gate of folders 1 to 3 moved to tap 4k + 40, which balances the tail currents at every interior crossing. The residual part (about 0.7 uA) stays, as the price of the end-tap pre-distortion.
+     - Two causes, found from operating points at crossings of pair 1 (T20) and pair 2 (T36). Each tail current follows its source voltage, and with the centring gate on tap 4k + 16 the centring tail sat lowest of all, so the tails on outp and outn did not balance. The pre-distorted end taps of that core also changed the neighbour residual 16 LSB away. The centring gate of folders 1 to 3 moved to tap 4k + 40, which balanced the tail currents at every interior crossing. Since R1's end neighbours, the centring current of folders 1 to 3 runs in two halves, one with its source at vin less a Vgs and one at tap 4k + 48 less a Vgs, and the ladder is near uniform. With no mismatch at tt the interior crossings T14 to T50 stay within 0.15 LSB (the run of R1).
      - Operating points of the design note "Folding core: crossing accuracy of the second core", section 2: the unbalance at T20 went from +2.47 to +0.17 uA and at T36 from -4.76 to -1.34 uA. crossings with no mismatch at tt: zc_sigma_lsb 0.094 / 0.104 LSB, against 0.220 / 0.172 LSB for the first core.
    * - R13
      - high
      - End folds at the corners. The end-fold error was 0.97 LSB at ff_hot and 200 MS/s against 0.45 LSB, and the tt pre-distortion overshot at ss_cold (0.51 LSB at 50 MS/s).
-     - Ladder refitted by least squares at tt. Lower pair IC (66/0.15 um pairs) and a steered centring pair in folder 1 were tried and dropped (same design note, section 3). A fixed ladder can't cover the 1.1 LSB spread between ss_cold and ff_hot, and a fit over every corner leaves about 0.62 LSB at the worst one. The goal of 0.45 LSB is not met at three corners. Its cost on the ramps and on the model spectrum is in README Table 1.
-     - crossings with no mismatch on the drawn core, the command of R1: end-fold error 0.26 / 0.45 LSB at tt, 0.26 / 0.54 LSB at ss_cold and 0.82 / 0.51 LSB at ff_hot (200 / 50 MS/s). The model's SNDR rows, which take the measured crossings of each corner, hold at ff_hot in the CI run (README Table 1).
+     - The end neighbours of R1 follow the corner as the residual does, so the ladder no longer carries the end-fold correction. A fit at tt alone could not cover the 1.1 LSB spread between ss_cold and ff_hot. The ends of folder 0 still move with the corner.
+     - The run of R1. The 0.45 LSB goal is met by every end of folders 1 to 3 and missed at the ends of folder 0, T1 at ff_hot and 200 MS/s (0.67 LSB) and T63 at 50 MS/s (0.42 LSB at tt, 0.47 LSB at ss_cold).
    * - R14
      - medium
      - Tail headroom at tap 0, ss_cold. The estimate gave 0.12 V on the tail of folder 0's first pair with vin 5 LSB below VREFL, against a Vdsat of about 0.16 V.
@@ -252,10 +252,10 @@ The table below holds every finding of both reviews and of the first converter r
      - The latch was redrawn with its cross pairs facing one channel and the PMOS cross pair widened from 2 to 6 um, which brought on and op to 20.6 fF. Each unit carries its own guard ring, which sets a floor on the wiring (design note "Comparator layout: preamp and latch", which records every drawing and sizing tried).
      - `signoff run signoff/latch.toml` and latch_decision in the converter: listed in signoff/pending (latch:spec:decision_1mv and latch_decision) with their figures. The ramps and sines of the CI run and make nyquist run with this latch.
    * - R46
-     - medium
-     - crossing_sigma is held at tt, where the mismatch samples run. With 20 samples at ff_hot the drawn core reads 0.385 to 0.574 LSB, and 0.441 LSB with no mismatch, from the end folds at ff_hot (R13). The former drawing reads the same (0.395 to 0.609 LSB), so the layout does not cause it.
-     - No change. The end-fold error at ff_hot needs a circuit change of the folders or the ladder (R13). The model takes the measured crossings of each corner, and its SNDR rows hold at ff_hot.
-     - `signoff sim signoff/folding_core.toml crossings --corner ff_hot --samples 20`, and crossings at every corner with no mismatch (README Table 3).
+     - high
+     - crossing_sigma holds at every corner, and with end taps fitted at tt the core read 0.385 to 0.574 LSB at ff_hot.
+     - End neighbours of folders 1 to 3 (R1).
+     - crossings, 20 samples, three corners (README Table 1).
    * - R47
      - high
      - Found by the first CI run with every block extracted (commit fc0f218). The 200 MS/s ramp at ff_hot reads a largest code error of 2 LSB against 1 LSB: codes 8 to 13 read 2 below the ideal code, where transitions T1 to T12 lie up to 1.23 LSB off the pin line. The end folds at ff_hot (0.82 LSB with no mismatch, R13 and R46) and a mean offset of -0.32 LSB add up there, and with the former blocks the same row read 1 LSB.
@@ -280,5 +280,5 @@ Each run above was made with `signoff sim`, one thread a run, and is named by it
 4 Crossed corners
 =================
 
-`make crossed` runs the shortest testbench of each block once, with no mismatch, at four corners that the supply and temperature ranges allow besides the locked ones: ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, ss with resistors and capacitors low, and ff with resistors and capacitors high (config/crossed.toml). The design note "Crossed corners" gives every figure. On the first converter the latch decision at ss with low passives (307.5 ps) and the preamp gain at ff and 1.71 V (3.94) missed their budgets, and both now meet them (270.2 ps, 5.70). The second core was run again at the crossed corners with `signoff sim config/crossed.toml crossings short_200 short_50 --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`. Every 16-cycle converter run kept every code within one code of the ideal code, which is what a sample placed on a transition allows. With no mismatch the core read zc_sigma_lsb 0.193, 0.397, 0.207 and 0.417 LSB at the four corners, and the end-fold error reached 0.73 and 0.77 LSB at the two ff corners, close to the 0.75 LSB of the locked ff_hot corner (R13). No row of the specification applies there, because crossing_sigma is held at tt. One block figure is still open: the track_hold's hold droop at ff, 85 C and 1.71 V (settle_err_50_lsb 0.290 LSB, against under 0.06 LSB at the locked corners), which is listed in signoff/pending.
+`make crossed` runs the shortest testbench of each block once, with no mismatch, at four corners that the supply and temperature ranges allow besides the locked ones: ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, ss with resistors and capacitors low, and ff with resistors and capacitors high (config/crossed.toml). The design note "Crossed corners" gives every figure. On the first converter the latch decision at ss with low passives (307.5 ps) and the preamp gain at ff and 1.71 V (3.94) missed their budgets, and both now meet them (270.2 ps, 5.70). The second core was run again at the crossed corners with `signoff sim config/crossed.toml crossings short_200 short_50 --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`. Every 16-cycle converter run kept every code within one code of the ideal code, which is what a sample placed on a transition allows. With no mismatch that core read zc_sigma_lsb 0.193, 0.397, 0.207 and 0.417 LSB at the four corners. The drawn core with the end neighbours of R1 reads 0.093, 0.133, 0.101 and 0.141 LSB (`signoff sim config/crossed.toml crossings --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`), and its largest end-fold error, 0.66 LSB at both ff corners, is at T1, an end of folder 0, as at the locked ff_hot corner (R13). The converter runs at these corners were not repeated with it. No row of the specification applies at the crossed corners, because the rows hold at the locked ones. One block figure is still open: the track_hold's hold droop at ff, 85 C and 1.71 V (settle_err_50_lsb 0.290 LSB, against under 0.06 LSB at the locked corners), which is listed in signoff/pending.
 

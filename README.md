@@ -15,49 +15,51 @@ Four folders of folding factor 4 and a resistive interpolator by 4 turn the held
     clk ── clock_driver ── clk_th, clk_thb, clk_latch                    encoder (rtl) ── d[5:0]
     ibias, speed ── bias ── tail gate lines, speed_b
 
+The end crossings of a folder lack the neighbour pair 16 LSB further out, whose residual current would cancel that of the neighbour inside. Folders 1 to 3 stand in for it with their centring current: at the lower end an over-range pair on the ladder's extension below VREFL (taps 4, 8 and 12 LSB under it), at the upper end, where no tap lies above VREFH, a replica of the residual. Folder 0 spends its extra current on the pair at VREFH that gives the crossing at full scale.
+
 Each comparator is a resistive-load preamplifier followed by a StrongARM latch and a set-reset latch. The track_hold samples on the falling clk edge, the comparators strobe on the rising edge, and the track_hold turns on again 0.4 ns after the strobe. The encoder registers the comparator outputs and its code on falling edges, so the latency is 2 clock cycles.
 
 ## 2 Results
 
 The figures below come from the fresh-clone CI run named in section 7 (`.ci/run` with an empty HOME, whose `make test` ends with `signoff run` on every configuration), one thread a run, unless a row names another command. The source of each figure is given as in the specification. Every analog block is drawn (section 2.5), and every converter testbench simulates all of them from their Magic extractions, so "extracted" is the source of every transistor figure of the converter. "Schematic" means the hand-written subcircuits with junction areas and estimated wire loads, run with `--schematic`. "Model" means the real-number model of section 2.1, whose parameters come from block testbenches of the same run, corner and mismatch sample. The nets between blocks carry estimated wire loads, because the top level is not drawn.
 
-The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner, and below them the project's own rows. A range covers the fixed-seed mismatch samples of a row. The CI run of commit fc0f218 ended SIGNOFF FAIL on the converter, on the two rows marked missed below, which now stand in signoff/pending.
+The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same figures with their plots. Table 1 gives the rows of the specification by corner, and below them the project's own rows. A range covers the fixed-seed mismatch samples of a row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Missing codes, 200 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
 | Code reversals, 200 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
-| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 2 | extracted | missed at ff_hot |
+| Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | extracted | met |
 | Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | extracted | met |
 | Analog supply power, 200 MS/s | 18 mW at tt | 14.86 | 13.24 | 16.72 | extracted | met |
-| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
-| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
-| Largest code error, 50 MS/s ramp | 1 LSB | 1 | 1 | 1 | extracted | met |
-| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.25 | extracted | |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.93 | 3.52 | 4.42 | extracted | met |
-| SINAD, 128-sample sine at 5/128 fs, 200 MS/s | 32 dB at tt | 36.67 | | | extracted | met |
-| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.141 to 0.248 | | | extracted | met |
-| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.011 to 0.012 | 0.011 to 0.012 | 0.011 to 0.013 | extracted | met |
-| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.51 to 35.42 | 34.79 to 35.37 | 32.01 to 34.41 | model | met |
-| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 34.27 to 35.10 | 35.22 to 35.94 | 32.48 to 34.25 | model | met |
-| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 30.58 to 31.80 | 27.94 to 29.05 | 30.95 to 32.97 | model | missed at ss_cold (stretch) |
-| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.163 (ideal quantiser 0.267) | | | model and extracted | met |
+| Missing codes, 50 MS/s ramp | 0 | 0 | timed out | 0 | extracted | not measured at ss_cold |
+| Code reversals, 50 MS/s ramp | 0 | 0 | timed out | 0 | extracted | not measured at ss_cold |
+| Largest code error, 50 MS/s ramp | 1 LSB | 1 | timed out | 1 | extracted | met at tt and ff_hot |
+| Largest DNL, 50 MS/s ramp (information) | | 0.25 | timed out | 0.25 | extracted | |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.93 | timed out | 4.42 | extracted | met |
+| SINAD, 128-sample sine at 5/128 fs, 200 MS/s | 32 dB at tt | 36.72 | | | extracted | met |
+| Sigma of fine crossings, 20 samples | 0.35 LSB | 0.109 to 0.253 | 0.096 to 0.242 | 0.183 to 0.337 | extracted | met |
+| Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.008 to 0.009 | 0.008 to 0.009 | 0.008 | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, 5 samples | 32 dB | 34.98 to 35.78 | 34.69 to 35.58 | 33.67 to 34.89 | model | met |
+| SNDR at 127/4096 fs, 50 MS/s, 5 samples | 32 dB | 34.73 to 36.49 | 35.24 to 36.95 | 34.07 to 35.30 | model | met |
+| SNDR at 1999/4096 fs, 200 MS/s, 5 samples (stretch) | 30 dB | 30.14 to 30.83 | 27.90 to 28.52 | 31.36 to 32.51 | model | missed at ss_cold (stretch) |
+| RMS difference of model and transistor transitions, typical ramp | 0.25 LSB | 0.167 | | | model and extracted | met |
 | Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
 | Worst setup or hold slack, slow and fast corners, 5% derate | 0 ns | 0.065 | | | routed encoder | met |
 | Routing violations after the stock flow | 0 | 0 | | | routed encoder | met |
 | Single bubbles off by more than the vote allows (project) | 0 | 0 | | | RTL | met |
-| Sigma of fine crossings, no mismatch (project) | 0.35 LSB | 0.107 | | | extracted | met |
-| SNDR at 127/4096 fs, 200 MS/s, no mismatch (project) | 32 dB | 36.90 | | | model | met |
-| SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 31.40 | 29.11 | 32.39 | extracted | met at tt |
-| SINAD of model less that of transistors, same sine (project) | 1.5 dB | 1.83 | | | model and extracted | missed |
+| Sigma of fine crossings, no mismatch (project) | 0.35 LSB | 0.084 | | | extracted | met |
+| SNDR at 127/4096 fs, 200 MS/s, no mismatch (project) | 32 dB | 36.45 | | | model | met |
+| SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 30.66 | | | extracted | met at tt |
+| SINAD of model less that of transistors, same sine (project) | 1.5 dB | 0.31 | | | model and extracted | met |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. The largest code error at ff_hot comes from the end folds: codes 8 to 13 of the 200 MS/s ramp read 2 below the ideal code, where transitions T1 to T12 lie up to 1.23 LSB off the pin line (design review R47). The model reads 33.23 dB against 31.40 dB on transistors near Nyquist, because it holds neither the drawn switch's feedthrough nor the drawn latch's late decisions (R48). The near-Nyquist figures at ss_cold and ff_hot come from make nyquist (section 2.2), outside sign-off. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
+Power and DNL are binding at tt only, and the other corners are printed for information. In that run the 50 MS/s ramp at ss_cold passed its 60 minute time-out, because with two jobs a core every converter ramp shared its core, so its rows were not measured there and the run ended SIGNOFF FAIL (section 7). The near-Nyquist sine at tt reads 30.66 dB on transistors and 30.97 dB in the model. The near-Nyquist figures at ss_cold and ff_hot of make nyquist (section 2.2) were not run again with the end neighbours of the folders. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
 
 Table 2 gives each drawn block's main figure at tt on its schematic and extracted, from `make blocks` (each block's own testbench of its configuration, and crossings and comparator_offset of the converter's, with and without `--schematic`). A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the schematic column shows what the drawing adds.
 
 | Figure at tt | Schematic | Extracted | Testbench |
 |---|---|---|---|
-| Folding core, ladder and bias: sigma of the fine crossings, no mismatch | 0.1075 LSB | 0.1074 LSB | crossings of signoff/folding_core.toml |
+| Folding core, ladder and bias: sigma of the fine crossings, no mismatch | 0.084 LSB | 0.084 LSB | crossings of signoff/folding_core.toml |
 | Preamp gain, 200 / 50 MS/s | 7.12 / 8.94 | 6.78 / 8.44 | comparator_offset |
 | Comparator offset, no mismatch, 200 / 50 MS/s | 0.00 / 0.00 mV | 0.00 / 0.00 mV | comparator_offset (steps of 0.247 mV) |
 | Latch decision with 1 mV on its inputs | 259.6 ps | 464.1 ps | latch_alone of signoff/latch.toml |
@@ -72,8 +74,8 @@ Table 3 gives the block figures that no row holds, on the drawn and extracted bl
 
 | Figure | tt | ss_cold | ff_hot | Command |
 |---|---|---|---|---|
-| End-fold error, 200 / 50 MS/s (LSB, budget 0.45) | 0.26 / 0.45 | 0.26 / 0.54 | 0.82 / 0.51 | `signoff sim signoff/tahfoldadc.toml crossings --corner tt,ss_cold,ff_hot --samples 0` |
-| Smallest phase slope, 200 / 50 MS/s | 1.40 / 1.24 | 1.84 / 1.60 | 0.94 / 0.84 | same |
+| End-fold error, 200 / 50 MS/s (LSB, budget 0.45) | 0.26 / 0.42 | 0.30 / 0.47 | 0.67 / 0.28 | `signoff sim signoff/folding_core.toml crossings --corner tt,ss_cold,ff_hot --samples 0` |
+| Smallest phase slope, 200 / 50 MS/s | 1.38 / 1.21 | 1.80 / 1.58 | 0.93 / 0.83 | same |
 | Comparator offset sigma, 200 / 50 MS/s (mV) | 1.79 / 1.47, 5 samples | 1.64 / 1.56, 20 samples, older cells | 1.97 / 1.94, same | `signoff sim signoff/tahfoldadc.toml comparator_offset --corner tt --samples 5`; ss_cold and ff_hot from older cells, not run again |
 | Same at tt, referred to vin (LSB, budget 0.15) | 0.128 / 0.119 | | | through the slopes above |
 | Latch decision with 1 mV through 3 kOhm (ps, budget 300) | 372.2 | no decision after a -200 mV strobe (548.7 in the note's run) | 278.7 | `signoff sim signoff/tahfoldadc.toml latch_decision --corner tt,ss_cold,ff_hot --samples 0` |
@@ -84,9 +86,9 @@ Table 3 gives the block figures that no row holds, on the drawn and extracted bl
 | Hold droop over 9 ns at 50 MS/s, largest of three cases (LSB) | 0.0001 | 0.0013 | 0.011 | same |
 | Feedthrough of an input step in the hold (%) | 1.88 | 1.76 | 2.03 | `signoff sim signoff/track_hold.toml track_hold_block --corner tt,ss_cold,ff_hot` |
 
-The end-fold error stays above its 0.45 LSB budget at ss_cold (50 MS/s) and ff_hot, and at ff_hot it sets the largest code error of the 200 MS/s ramp (design review R47). It is no row of the specification by itself, and it enters the model through the measured crossings. The drawn latch decides a 1 mV input later than its budget and after the retrack at tt and ss_cold (design review R45), and at ss_cold a 1 mV strobe that follows a -200 mV one gives no decision, so that run of the testbench is void; its ss_cold figures are those of the design note "Comparator layout: preamp and latch". The latch items stand in signoff/pending. The converter's ramps still keep every code within one code of the ideal code at tt and ss_cold. The track_hold's 50 MS/s figures of its testbench at ss_cold include the switch still closing when the far input arrives, 0.55 ns after the edge, so its feedthrough there is given from the block testbench.
+With no mismatch, T4 to T12 and T52 to T60 stay within 0.31 LSB of the pin line at every corner. The largest end-fold figure, 0.67 LSB at ff_hot and 200 MS/s and 0.47 LSB at ss_cold and 50 MS/s, lies at T1 and T63, the ends of folder 0, which spends its extra current on the full-scale pair (design review R13). It is no row of the specification by itself, and it enters the model through the measured crossings. The drawn latch decides a 1 mV input later than its budget and after the retrack at tt and ss_cold (design review R45), and at ss_cold a 1 mV strobe that follows a -200 mV one gives no decision, so that run of the testbench is void; its ss_cold figures are those of the design note "Comparator layout: preamp and latch". The latch items stand in signoff/pending. The converter's ramps still keep every code within one code of the ideal code at tt and ss_cold. The track_hold's 50 MS/s figures of its testbench at ss_cold include the switch still closing when the far input arrives, 0.55 ns after the edge, so its feedthrough there is given from the block testbench.
 
-At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run of the former cells kept every code within one code of the ideal code. The drawn track_hold's hold droop at ff, 85 C and 1.71 V reads -0.26, -0.77 and 1.34 LSB over a 9 ns hold with the input far from the held value (`signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`), the leakage of the off low-Vt PMOS. It is open and listed in signoff/pending. The other crossed-corner runs were not repeated on the drawn blocks.
+At the crossed corners of `make crossed` (ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, and each process with the passives at the opposite extreme) every 16-cycle converter run of the former cells kept every code within one code of the ideal code. The drawn core with its end neighbours reads zc_sigma_lsb 0.093, 0.133, 0.101 and 0.141 LSB there with no mismatch (`signoff sim config/crossed.toml crossings --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`). The drawn track_hold's hold droop at ff, 85 C and 1.71 V reads -0.26, -0.77 and 1.34 LSB over a 9 ns hold with the input far from the held value (`signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0`), the leakage of the off low-Vt PMOS. It is open and listed in signoff/pending. The other crossed-corner runs were not repeated on the drawn blocks.
 
 ### 2.1 Real-number model
 
@@ -187,9 +189,9 @@ The encoder goes through the kit's stock OpenROAD flow (`make flow`, flow/run_en
 
 | Block | Matching drawn |
 |---|---|
-| folder (placed four times in folding_core) | input pairs common-centroid; each pair's four tail sub-units in two columns under its own pairs, mirrored about the folder's centre; loads and switches in mirrored rows; the 3 R_L strings on one centroid; dummies at both ends of every row |
+| folder0 and folder (folder placed three times in folding_core) | input pairs common-centroid; each pair's four tail sub-units in two columns under its own pairs, mirrored about the folder's centre; the half tails of folders 1 to 3 mirrored about the same centre; the upper replica's majority finger in the middle of its eight minority fingers; loads and switches in mirrored rows; the 3 R_L strings on one centroid; dummies at both ends of every row |
 | folding_core | interpolator N rows mirrored under their P rows, so that each rn_i lies under rp_i, with end dummies |
-| ladder | one straight string of equal units with a dummy at each end |
+| ladder | one straight string, the extension below VREFL continuing it, with a dummy at each end |
 | bias | the input diode in the middle of its ten copies; PMOS mirror groups spread about the row's centre; end dummies |
 | preamp | input pair and cascodes A B B A B A A B; load strings interleaved and mirrored; the fixed tail sub-unit in the middle; mirror image about the vertical axis |
 | latch | input pair and both cross pairs A B B A B A A B with end dummies; mirror image about the vertical axis |
@@ -200,14 +202,14 @@ Every block passes DRC (KLayout deck and Magic's full rules), LVS and extraction
 
 | Block | Size (um) | Area (um^2) | Extracted wiring (fF) | Copies |
 |---|---|---|---|---|
-| folding_core | 314.4 x 339.3 | 106682 | 3563 | 1 |
-| ladder | 2260.7 x 14.6 | 33051 | 1274 | 1 |
+| folding_core | 314.4 x 374.7 | 117793 | 4012 | 1 |
+| ladder | 3248.8 x 14.9 | 48569 | 1830 | 1 |
 | bias | 149.1 x 169.3 | 25250 | 715 | 1 |
 | preamp | 41.8 x 90.2 | 3770 | 205 | 19 |
 | latch | 44.8 x 54.7 | 2452 | 237 | 19 |
 | track_hold | 85.0 x 55.5 | 4716 | 514 | 1 |
 | clock_driver | 83.4 x 36.7 | 3064 | 494 | 1 |
-| converter, estimate | | 290970 | | |
+| converter, estimate | | 317599 | | |
 
 The block rows of the CI run are settling_200 of the track_hold (0.015 / 0.101 / 0.005 LSB at tt / ss_cold / ff_hot, at most 0.3 LSB, met), retrack_delay of the clock_driver (393.7 / 471.4 / 349.1 ps, at most 400 ps, missed at ss_cold) and decision_1mv of the latch (464.1 / 744.6 / 353.0 ps, at most 300 ps, missed at every corner). The two missed rows stand in signoff/pending, so those two configurations end SIGNOFF OPEN.
 
@@ -274,7 +276,7 @@ The top-level subcircuit tahfoldadc (cells/tahfoldadc.spice) has the ports below
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.71 to 1.89 V |
 | vin | in | input, 0.95 to 1.59 V |
-| vrefh, vrefl | in | ladder ends, 1.59 V and 0.95 V, about 0.4 mA through 1.6 kOhm |
+| vrefh, vrefl | in | ladder ends, 1.59 V and 0.95 V, about 0.4 mA through 1.6 kOhm; vrefl also feeds 98 uA into the 9.7 kOhm extension below it |
 | ibias | in | bias current, 10 uA into the pin |
 | clk | in | sampling clock, 50% duty |
 | speed | in | 1 for 200 MS/s, 0 for 50 MS/s |
@@ -307,13 +309,13 @@ The repository is organised as follows.
 
 `signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. Every converter testbench simulates every block from its Magic extraction. Each drawn block's configuration (signoff/folding_core.toml, signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml) checks DRC, LVS and extraction and holds its own row. Only a last line of SIGNOFF PASS is signed off.
 
-The fresh-clone CI run of commit fc0f218 (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone, on a machine of 8 cores and 23 GB) exited 2. The converter ended SIGNOFF FAIL on two rows, conversion_corners (2 LSB at ff_hot) and model_nyquist (1.83 dB), which are now listed in signoff/pending (design review R47 and R48); its three faults were caught. folding_core and track_hold ended SIGNOFF PASS, and clock_driver and latch SIGNOFF OPEN on their listed rows. pytest passed 223 tests. The run took 54.5 min of wall time and 291 core-minutes of user and system time (17214 s and 267 s), against the aims of 45 min and 170 core-minutes, and is listed in signoff/pending as ci_time: each converter ramp took 27 to 33 min with every block extracted, and a converter testbench holds about 1.6 GB, so make signoff now caps the converter's jobs at one for each 2 GB of available memory (11 here) after 16 jobs ran the machine out of memory (design note "CI out of memory with every block extracted"). The spec check of the converter took 48.8 min and its faults 4.9 min. The CI was not run again after the items were listed, so no run has yet shown the verdicts that the listed items give.
+The fresh-clone CI run of commit 307294c (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone, on a machine of 8 cores and 23 GB) exited 2. folding_core and track_hold ended SIGNOFF PASS, and clock_driver and latch SIGNOFF OPEN on their listed rows. The converter ended SIGNOFF FAIL on two items that are not rows of the design. First, its 50 MS/s ramp at ss_cold passed the bench's 60 minute time-out, so missing_codes_50 and monotonic_50 have no figure at ss_cold. make signoff gave the converter two jobs a core, every ramp shared its core and took 52 to 60 min, and make signoff now gives it one job a core. Second, the planted fault folder_pair_wrong_tap no longer built, because its patched netlist left tap 36 unconnected and the layout script had no place for its pin. The fault now swaps the taps of two folders, so every tap stays connected, and run as sign-off runs a fault (a copy of the project, `make layout model`, then `signoff run signoff/tahfoldadc.toml --only =spec --items=sndr_200_typical`) it reads 28.47 dB against 32 dB. Every other row was met, including crossing_sigma at all three corners and conversion_corners, and the two other faults were caught. pytest passed 223 tests. The run took 81.8 min of wall time and 529 core-minutes (31288 s user and 450 s system), against the aims of 45 min and 170 core-minutes, and stands in signoff/pending as ci_time. The CI was not run again after these two changes, so no run has yet shown the converter's verdict with them.
 
 The planted faults are listed in the following table. Each is a patch under tests/faults/ that sign-off applies to a copy of the project, and each must make its row fail.
 
 | Fault | Slip | Row or check that must fail | Configuration |
 |---|---|---|---|
 | swapped_interpolator_taps | the taps of phases 5 and 6 swapped in both interpolator strings | crossing_sigma_nominal, one run at tt with no mismatch | tahfoldadc |
-| folder_pair_wrong_tap | the taps of folder 1's third input pair and its centring pair swapped (44 and 36) | sndr_200_typical, one model run at tt with no mismatch | tahfoldadc |
+| folder_pair_wrong_tap | the taps of the third input pairs of folders 1 and 2 swapped (36 and 40) | sndr_200_typical, one model run at tt with no mismatch | tahfoldadc |
 | encoder_seam_not_inverted | the bubble vote takes the neighbours across the fine[15]/fine[0] seam without inverting them | encoder_bubbles | tahfoldadc |
 | short_interpolator_string | the P string of the interpolator drawn one resistor short | LVS | folding_core |

@@ -60,29 +60,29 @@ Table 3 gives each row of the specification.
 | Figure | Mode | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Missing codes, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
-| Missing codes, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
+| Missing codes, 50 MS/s ramp | 50 MS/s | at most 0 |  |  |  |  | not measured |
 | Code reversals, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
-| Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
+| Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 |  |  |  |  | not measured |
 | Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | extracted | met |
 | Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 14.86 |  |  | extracted | met |
-| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.927 |  |  | extracted | met |
-| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.67 |  |  | extracted | met |
-| Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 2 | extracted | pending, largest code error of the 200 MS/s ramp at ff_hot reads 2 LSB against 1 LSB in the fresh-clone CI run of commit fc0f218, the first with every block drawn and extracted (tt 1, ss_cold 1, ramp_50 at ff_hot 1); codes 8 to 13 read 2 below the ideal code, where the transitions T1 to T12 lie up to 1.23 LSB off the pin line at ff_hot (the end-fold error, 0.82 LSB on the extracted core with no mismatch, plus a mean offset of -0.32 LSB); found in that run, no attempt made yet |
-| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1411 to 0.2475 |  |  | extracted | met |
-| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0109 to 0.0117 | 0.0107 to 0.0115 | 0.0114 to 0.0126 | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.51 to 35.42 | 34.79 to 35.37 | 32.01 to 34.41 | model | met |
-| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 34.27 to 35.1 | 35.22 to 35.94 | 32.48 to 34.25 | model | met |
-| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 30.58 to 31.8 | 27.94 to 29.05 | 30.95 to 32.97 | model | stretch, missed (stretch) |
-| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.163 |  |  | model | met |
+| Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.926 |  |  | extracted | met |
+| SINAD of a 128-sample sine at 200 MS/s, fin = 5/128 fs | 200 MS/s | at least 32 dB | 36.72 |  |  | extracted | met |
+| Largest code error against the ideal code, 200 MS/s ramp | 200 MS/s | at most 1 LSB | 1 | 1 | 1 | extracted | met |
+| Sigma of the fine zero-crossing positions, before trim | worst of both | at most 0.35 LSB | 0.1089 to 0.2531 | 0.0962 to 0.2423 | 0.1834 to 0.3367 | extracted | met |
+| Largest fine zero-crossing shift, 50 mVpp 10 MHz on the core supply | worst of both | at most 0.3 LSB | 0.0079 to 0.0085 | 0.0084 to 0.0089 | 0.0077 to 0.0084 | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s (model) | 200 MS/s | at least 32 dB | 34.98 to 35.78 | 34.69 to 35.58 | 33.67 to 34.89 | model | met |
+| SNDR at fin = 127/4096 fs, 50 MS/s (model) | 50 MS/s | at least 32 dB | 34.73 to 36.49 | 35.24 to 36.95 | 34.07 to 35.3 | model | met |
+| SNDR at fin = 1999/4096 fs, 200 MS/s (model) | 200 MS/s | at least 30 dB | 30.14 to 30.83 | 27.9 to 28.52 | 31.36 to 32.51 | model | stretch, missed (stretch) |
+| RMS difference of model and transistor transition positions, typical ramp | 200 MS/s | at most 0.25 LSB | 0.167 |  |  | model | met |
 | Encoder bench mismatches against the reference |  | at most 0 | 0 |  |  | RTL | met |
 | Unknown encoder outputs after reset |  | at most 0 | 0 |  |  | RTL | met |
 | Worst setup or hold slack, slow and fast corners, 5% derate |  | at least 0 ns | 0.0647 |  |  | routed netlist | met |
 | Routing violations after the stock flow |  | at most 0 | 0 |  |  | routed netlist | met |
-| Single fine bubbles off the exact code away from the transition, or by more than one next to it |  | at most 0 | 0 |  |  | RTL | no figure |
-| Sigma of the fine zero-crossing positions, no mismatch, extracted core | worst of both | at most 0.35 LSB | 0.1074 |  |  | extracted | met |
-| SNDR at fin = 127/4096 fs, 200 MS/s, no mismatch (model) | 200 MS/s | at least 32 dB | 36.9 |  |  | model | met |
-| SINAD difference of model and transistors, 63/128 fs sine at 200 MS/s | 200 MS/s | at most 1.5 dB | 1.83 |  |  | model and transistors | pending, the model reads 33.23 dB against 31.40 dB on transistors for the same sine near Nyquist at tt, 1.83 dB against 1.5 dB, in the fresh-clone CI run of commit fc0f218 (0.58 dB before the track_hold, clock_driver and latch were drawn); the model holds no feedthrough of the drawn switch and no late decision of the drawn latch, and its track table comes from the drawn track_hold; found in that run, no attempt made yet |
-| SINAD of a 128-sample sine at 63/128 fs, 200 MS/s (transistors) | 200 MS/s | at least 30 dB | 31.4 |  |  | transistors | met |
+| Single fine bubbles off the exact code away from the transition, or by more than one next to it |  | at most 0 | 0 |  |  | RTL | met |
+| Sigma of the fine zero-crossing positions, no mismatch, extracted core | worst of both | at most 0.35 LSB | 0.0838 |  |  | extracted | met |
+| SNDR at fin = 127/4096 fs, 200 MS/s, no mismatch (model) | 200 MS/s | at least 32 dB | 36.45 |  |  | model | met |
+| SINAD difference of model and transistors, 63/128 fs sine at 200 MS/s | 200 MS/s | at most 1.5 dB | 0.31 |  |  | model and transistors | met |
+| SINAD of a 128-sample sine at 63/128 fs, 200 MS/s (transistors) | 200 MS/s | at least 30 dB | 30.66 |  |  | transistors | met |
 
 DNL and power are binding at tt only. SNDR is taken from the real-number model, which reads its parameters from block simulations at the same corner.
 
@@ -93,7 +93,7 @@ The ramps apply 256 samples in steps of 0.25 LSB from 0.125 LSB above VREFL, so 
 | Figure at tt | Value |
 |---|---|
 | Largest DNL, 200 MS/s | 0.25 LSB |
-| Largest INL, 200 MS/s | 0.50 LSB |
+| Largest INL, 200 MS/s | 0.49 LSB |
 | Codes seen, 200 MS/s / 50 MS/s | 64 / 64 |
 
 ![DNL and INL of the 200 MS/s ramp at tt](datasheet_linearity.png)
@@ -152,14 +152,14 @@ Table 7 gives each drawn block's area and extracted wiring from run R4. The conv
 
 | Block | Copies | Area (um^2) | Wiring (fF) |
 |---|---|---|---|
-| folding_core | 1 | 106682 | 3563 |
-| ladder | 1 | 33051 | 1274 |
+| folding_core | 1 | 117793 | 4012 |
+| ladder | 1 | 48569 | 1830 |
 | bias | 1 | 25250 | 715 |
 | preamp | 19 | 3770 | 205 |
 | track_hold | 1 | 4716 | 514 |
 | clock_driver | 1 | 3064 | 494 |
 | latch | 19 | 2452 | 237 |
-| converter, estimate |  | 290970 |  |
+| converter, estimate |  | 317599 |  |
 
 Table 8 gives each block's main figure at tt on its schematic and extracted, from run R5 (`make blocks`). The schematic column has every block of its testbench on its schematic with junction areas. A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the two columns show what the drawing adds.
 
@@ -180,20 +180,19 @@ tahfoldadc is not released while any item below stands. Table 9 lists every row 
 
 | Item | Reason |
 |---|---|
-| tahfoldadc:spec:conversion_corners | largest code error of the 200 MS/s ramp at ff_hot reads 2 LSB against 1 LSB in the fresh-clone CI run of commit fc0f218, the first with every block drawn and extracted (tt 1, ss_cold 1, ramp_50 at ff_hot 1); codes 8 to 13 read 2 below the ideal code, where the transitions T1 to T12 lie up to 1.23 LSB off the pin line at ff_hot (the end-fold error, 0.82 LSB on the extracted core with no mismatch, plus a mean offset of -0.32 LSB); found in that run, no attempt made yet |
-| tahfoldadc:spec:model_nyquist | the model reads 33.23 dB against 31.40 dB on transistors for the same sine near Nyquist at tt, 1.83 dB against 1.5 dB, in the fresh-clone CI run of commit fc0f218 (0.58 dB before the track_hold, clock_driver and latch were drawn); the model holds no feedthrough of the drawn switch and no late decision of the drawn latch, and its track table comes from the drawn track_hold; found in that run, no attempt made yet |
 | clock_driver:spec:retrack_delay | drawn clock_driver reads 393.7 / 471.4 / 349.1 ps from strobe to retrack at tt / ss_cold / ff_hot against the 400 ps ceiling, after its delay line was widened to 2.2 and 4.4 um to take the extracted load (540.0 / 669.4 / 463.5 ps drawn at 1 and 2 um); ss_cold missed on the schematic of the former sizes too (484.2 ps), and latch_decision keeps a retrack margin of 125.2 / 147.8 ps at tt / ss_cold and 154.6 ps at ss_hot; four attempts in design note "Clock driver layout: retrack delay after extraction" |
 | latch:spec:decision_1mv | the latch alone with 1 mV on its inputs decides in 464.1 ps at tt, 744.6 ps at ss_cold and 353.0 ps at ff_hot against 300 ps (552.0, 1156.8 and 360.4 ps in the former drawing); the former latch schematic with its wire estimates gives 272.7, 422.3 and 257.6 ps on the same bench and also misses at ss_cold; the redrawn latch carries 20.6 fF on on and op and 21 fF on xp and xn (29 and 22 fF before), and its PMOS cross pair was widened from 2 to 6 um; eight recorded drawings and five recorded size changes (tail 24 um, both cross pairs doubled, PMOS pair 6 and 10 um, PMOS 6 um with NMOS 12 um) in design note "Comparator layout: preamp and latch" |
 | nyquist_ss_cold | sine_nyquist at ss_cold reads 29.11 dB on the drawn and extracted converter against the aim of 30 dB (tt 31.40, ff_hot 32.39 dB; make nyquist); three recorded attempts: the ladder at a quarter of its resistance, the sampling switch and its clock chain doubled, and six tail sub-units a folder, which lowered the SINAD at tt to 29.67 dB and raised power to 16.03 mW (design notes "Folding core: phase residue at the strobe near Nyquist" and "Sampler error near Nyquist"); the trade that holds it is the folders' level-dependent gate load behind the switch and the phase residue, where a wider switch or a larger hold capacitor raises the pedestal and the droop, and more folder current raises power and the crossing spread |
 | nyquist_ss_hot | sine_nyquist at ss_hot (config/ss_hot.toml) reads 26.85 dB at 200 MS/s and 31.24 dB at 50 MS/s on the drawn and extracted converter against the aim of 30 dB (27.57 dB at 200 MS/s before the last blocks were drawn), after the same three attempts and with the same trade as nyquist_ss_cold |
 | sampler_budget | sampler error after one fixed delay on the drawn converter: 0.488 LSB rms at tt and 0.694 at ss_cold on the sampler testbench, and 0.526 and 0.737 in the whole converter (probe_200), against 0.3 and 0.4 (0.445 and 0.623 on the testbench before the track_hold and clock_driver were drawn); six attempts on switch, clock chain, hold capacitor and PMOS length in design note "Sampler error near Nyquist"; most of it is the folders' dynamic gate load on the hold node, and the drawn switch adds a feedthrough of 1.8 to 2.0% in the hold (design note "Track-and-hold layout: input feedthrough in the hold") |
 | phase_residue_budget | phase residue at the strobe at the fine preamp outputs, probe_200 at tt on the drawn converter: 0.156, 0.214, 0.233 and 0.212 of a step at interpolation positions 0 to 3 (0.113 to 0.171 at the phases), against 0.10; attempts in design note "Folding core: phase residue at the strobe near Nyquist" |
-| latch_decision | with the drawn preamp and the redrawn latch the decision at 1 mV takes 372.2 ps at tt and 548.7 ps at ss_cold against 300 ps (395.3 and 575.7 ps with the former drawing, which also gave 564.7 ps at ss_hot; ss_hot was not rerun), 278.7 ps at ff_hot with a retrack margin of 25.9 ps, and q settles 22 and 124 ps after the track_hold retracks at tt and ss_cold (40 and 135 ps before); with the drawn preamp and the former latch schematic it took 204.2 ps at tt and 282.8 ps at ss_cold; the redrawn latch carries 20.6 fF of extracted wiring on on and op against 3 fF estimated, and its 19 copies give a strobe edge of 247 ps at tt against 155 ps with the schematic; at ss_cold the 1 mV strobe that follows the -200 mV one gives no decision (design notes "Comparator layout: preamp and latch" and "Latch decision at 1 mV fails at ff_hot") |
-| ci_time | the fresh-clone CI run of commit fc0f218 took 54.5 min of wall time on 8 cores and 291 core-minutes (17214 s user and 267 s system), against 45 min and 170 core-minutes, so it would not land within 120 min on 2 cores; every converter ramp took 27 to 33 min with every block extracted (20 to 25 min before), a converter testbench holds about 1.6 GB, and the memory cap of make signoff gave the converter 11 jobs; design note "CI out of memory with every block extracted"; no attempt on the simulation time made yet |
+| latch_decision | with the drawn preamp and the redrawn latch the decision at 1 mV takes 372.2 ps at tt and 548.7 ps at ss_cold against 300 ps (395.3 and 575.7 ps with the former drawing, which also gave 564.7 ps at ss_hot), 278.7 ps at ff_hot with a retrack margin of 25.9 ps; the runs at ss_cold and ss_hot on the redrawn latch are void, because the 1 mV strobe after the -200 mV one gives no decision, and q settles 22 and 124 ps after the track_hold retracks at tt and ss_cold (40 and 135 ps before); with the drawn preamp and the former latch schematic it took 204.2 ps at tt and 282.8 ps at ss_cold; the redrawn latch carries 20.6 fF of extracted wiring on on and op against 3 fF estimated, and its 19 copies give a strobe edge of 247 ps at tt against 155 ps with the schematic; at ss_cold the 1 mV strobe that follows the -200 mV one gives no decision (design notes "Comparator layout: preamp and latch" and "Latch decision at 1 mV fails at ff_hot") |
+| ci_time | the fresh-clone CI run of commit 307294c took 81.8 min of wall time on 8 cores and 529 core-minutes (31288 s user and 450 s system), against 45 min and 170 core-minutes, so it would not land within 120 min on 2 cores; crossing_sigma now runs 20 extracted samples at three corners in both configurations, and with two jobs a core every converter ramp shared its core and took 52 to 60 min, so the 50 MS/s ramp at ss_cold passed its 60 min time-out (make signoff now gives the converter one job a core); a converter testbench holds about 1.6 GB; design note "CI out of memory with every block extracted"; no attempt on the simulation time made yet |
 | encoder_cold_1v60 | the routed encoder meets setup at ss, -40 C, 1.76 V (0.242 ns), the kit's nearest Liberty to -20 C and 1.71 V, but misses by 0.177 ns on the input path at ss, -40 C, 1.60 V, the nearest below 1.71 V (0.126 ns on the reset path when the flow repairs at 1.60 V); three recorded attempts in design note "Encoder flow at the cold slow corner" |
 | crossed_hold_droop | hold droop of the drawn track_hold at ff, 85 C, 1.71 V over a 9 ns hold at 50 MS/s (signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0): -0.256 LSB holding high with the input low, -0.770 LSB holding 5 LSB over the range and 1.342 LSB holding 5 LSB under it, against under 0.02 LSB at the locked corners; the off low-Vt PMOS leaks with 0.07 to 0.12 V of reverse gate drive; a 0.5 um PMOS cut the droop of the former schematic to 0.019 LSB but raised the pedestal to 3.47 LSB and the sampler error at ss_cold to 1.22 LSB, and regular-Vt or high-Vt devices do not conduct near 1.0 V at ss_cold (design note "Hold droop of the track_hold at ff, 85 C, 1.71 V"); the testbench now reads the droop from 0.2 ns after the far input arrives, apart from the switch's feedthrough (design note "Track-and-hold layout: input feedthrough in the hold") |
 | sndr_200_nyquist_stretch | the model's SNDR at 1999/4096 fs reads 29.05 to 29.72 dB at ss_cold against the stretch limit of 30 dB (31.04 to 32.15 at tt, 32.11 to 33.21 at ff_hot) in the fresh-clone CI run of commit 7ba39eb, now that the model sees the sampler and the phase residue; it follows the transistors' 29.00 dB near Nyquist at ss_cold (nyquist_ss_cold) |
-| tahfoldadc:spec:encoder_bubbles | no figure |
+| tahfoldadc:spec:missing_codes_50 | not measured |
+| tahfoldadc:spec:monotonic_50 | not measured |
 
 ## 8 Runs
 
@@ -201,8 +200,8 @@ Table 10 names the runs behind the figures. The datasheet is written by `make da
 
 | Run | Source |
 |---|---|
-| R1 | sign-off run build/signoff/tahfoldadc/spec (signoff 1.6c, verdict FAIL, logs of 2026-12-22 02:39 UTC, inputs 166124541ef8) |
+| R1 | sign-off run /work/ci/main/build/signoff/tahfoldadc/spec (signoff 1.6c, verdict FAIL, logs of 2026-12-22 17:48 UTC, inputs 38107613f5bb) |
 | R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-22 00:59 UTC) |
 | R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-22 03:07 UTC) |
-| R4 | sign-off reports build/signoff/folding_core/report.json, build/signoff/track_hold/report.json, build/signoff/clock_driver/report.json, build/signoff/latch/report.json |
+| R4 | sign-off reports /work/ci/main/build/signoff/folding_core/report.json, /work/ci/main/build/signoff/track_hold/report.json, /work/ci/main/build/signoff/clock_driver/report.json, /work/ci/main/build/signoff/latch/report.json |
 | R5 | signoff sim run build/blocks (logs of 2026-12-22 01:29 UTC) |

@@ -7,3 +7,7 @@ The first fresh-clone `.ci/run` with every block extracted ran the converter's s
 ## Fix
 
 make signoff still gives the converter two jobs a core, but no more than one for each 2 GB of memory available when it starts (MemAvailable in /proc/meminfo), so the same machine runs 11 jobs. Core-minutes do not change with the job count, and wall time grows where memory and not cores sets the count. No simulation is started beside a CI run.
+
+## Time-out with two jobs a core
+
+The fresh-clone CI run of commit 307294c gave the converter 11 jobs on 8 cores, beside the drawn blocks' runs and pytest. Every converter ramp then ran at about 63% of a core and took 52 to 60 min, and the 50 MS/s ramp at ss_cold passed the bench's 60 minute time-out, so its rows had no figure at ss_cold. The crossing row now runs 20 extracted samples at three corners in both configurations, which added load beside the ramps. make signoff now caps the converter's jobs at one a core as well as at one for each 2 GB available.
