@@ -259,13 +259,13 @@ The table below holds every finding of both reviews and of the first converter r
    * - R47
      - high
      - Found by the first CI run with every block extracted (commit fc0f218). The 200 MS/s ramp at ff_hot reads a largest code error of 2 LSB against 1 LSB: codes 8 to 13 read 2 below the ideal code, where transitions T1 to T12 lie up to 1.23 LSB off the pin line. The end folds at ff_hot (0.82 LSB with no mismatch, R13 and R46) and a mean offset of -0.32 LSB add up there, and with the former blocks the same row read 1 LSB.
-     - None yet. The lever is the end folds at ff_hot (R13), or a smaller offset of the drawn sampler at ff_hot, whose pedestal reads 1.42 LSB on the track_hold testbench.
-     - ramp_200 at ff_hot in the CI run; listed in signoff/pending as tahfoldadc:spec:conversion_corners.
+     - The end neighbours of folders 1 to 3 (R1) bring T4 to T12 within 0.31 LSB of the pin line at ff_hot with no mismatch.
+     - ramp_200 at every corner in the fresh-clone CI run of commit 307294c: largest code error 1 LSB at tt, ss_cold and ff_hot, met.
    * - R48
      - medium
      - Found by the same CI run. Near Nyquist the model reads 33.23 dB and the transistors 31.40 dB at tt, 1.83 dB apart against 1.5 dB (0.58 dB before the track_hold, clock_driver and latch were drawn).
-     - None yet. The model holds neither the feedthrough of the drawn switch (R43) nor the late decisions of the drawn latch (R45).
-     - model_nyquist at tt in the CI run; listed in signoff/pending as tahfoldadc:spec:model_nyquist.
+     - No change of the model. The model holds neither the feedthrough of the drawn switch (R43) nor the late decisions of the drawn latch (R45), and with the end neighbours of R1 it agrees with the transistors again.
+     - model_nyquist at tt in the fresh-clone CI run of commit 307294c: 30.97 dB in the model against 30.66 dB on transistors, 0.31 dB, met.
    * - R49
      - high
      - CI time and memory with every block extracted. A converter testbench holds about 1.6 GB, 16 jobs ran a machine of 8 cores and 23 GB out of memory, and with 11 jobs the CI run took 54.5 min of wall time and 291 core-minutes, against 45 min and 170 core-minutes. Every converter ramp took 27 to 33 min, against 20 to 25 min with three blocks on their schematics.
