@@ -53,7 +53,7 @@ The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same fig
 | SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 30.66 | | | extracted | met at tt |
 | SINAD of model less that of transistors, same sine (project) | 1.5 dB | 0.31 | | | model and extracted | met |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. In that run the 50 MS/s ramp at ss_cold passed its 60 minute time-out, because with two jobs a core every converter ramp shared its core, so its rows were not measured there and the run ended SIGNOFF FAIL (section 7). The near-Nyquist sine at tt reads 30.66 dB on transistors and 30.97 dB in the model. The near-Nyquist figures at ss_cold and ff_hot of make nyquist (section 2.2) were not run again with the end neighbours of the folders. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
+Power and DNL are binding at tt only, and the other corners are printed for information. In that run the 50 MS/s ramp at ss_cold passed its 60 minute time-out, because with two jobs a core every converter ramp shared its core, so its rows were not measured there and the run ended SIGNOFF FAIL (section 7). Run alone on the same extracted blocks it took 27 min and gave no missing code, no reversal, a largest code error of 1, a largest DNL of 0.25 LSB and 3.52 mW (`signoff sim signoff/tahfoldadc.toml ramp_50 --corner ss_cold`). The near-Nyquist sine at tt reads 30.66 dB on transistors and 30.97 dB in the model. The near-Nyquist figures at ss_cold and ff_hot of make nyquist (section 2.2) were not run again with the end neighbours of the folders. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
 
 Table 2 gives each drawn block's main figure at tt on its schematic and extracted, from `make blocks` (each block's own testbench of its configuration, and crossings and comparator_offset of the converter's, with and without `--schematic`). A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the schematic column shows what the drawing adds.
 
