@@ -883,6 +883,9 @@ def write_datasheet(data, doc):
         f"Table {tables.next()} gives the clock timing in each mode.",
         "",
         table(["Event", "200 MS/s", "50 MS/s"], TIMING),
+        "",
+        "Codes are not valid at once after power-up, while the tail gate lines charge; allow 1 us after the "
+        "supply, ibias and the references are up, as after a change of the speed pin.",
     ]
     results, unmet = results_section(data, pending, tables)
     text = [

@@ -283,7 +283,7 @@ The top-level subcircuit tahfoldadc (cells/tahfoldadc.spice) has the ports below
 | fine0 to fine15 | out | fine comparator outputs, at vdda levels |
 | coarse0 to coarse2 | out | coarse comparator outputs, at vdda levels |
 
-A change of the speed pin switches the tails and the load resistors, and the tail gate lines then settle. Codes are valid 1 us after a change. The speed testbench (`make speed`) runs the whole converter with the encoder at ss_cold, with the input held at the centre of code 30, for 24 cycles at 200 MS/s with a 5 ns clock, 40 cycles at 50 MS/s with a 20 ns clock and 240 cycles back at 200 MS/s with a 5 ns clock. A slow tail only scales the phases, so besides the codes it holds nb_fold_x and the phase amplitude (the rms of the 16 phases at each strobe, times the square root of 2) to within 1% of their values before the first change, by 1 us after the change to 200 MS/s. Section 2.3 gives the figures.
+A change of the speed pin switches the tails and the load resistors, and the tail gate lines then settle. Codes are valid 1 us after a change. Codes are not valid at once after power-up either, while the tail gate lines charge; allow 1 us after the supply, ibias and the references are up, as after a change of the speed pin. The speed testbench (`make speed`) runs the whole converter with the encoder at ss_cold, with the input held at the centre of code 30, for 24 cycles at 200 MS/s with a 5 ns clock, 40 cycles at 50 MS/s with a 20 ns clock and 240 cycles back at 200 MS/s with a 5 ns clock. A slow tail only scales the phases, so besides the codes it holds nb_fold_x and the phase amplitude (the rms of the 16 phases at each strobe, times the square root of 2) to within 1% of their values before the first change, by 1 us after the change to 200 MS/s. Section 2.3 gives the figures.
 
 ## 6 Repository
 

@@ -51,6 +51,8 @@ Table 2 gives the clock timing in each mode.
 | Encoder registers | falling clk edges | falling clk edges |
 | Latency | 2 cycles | 2 cycles |
 
+Codes are not valid at once after power-up, while the tail gate lines charge; allow 1 us after the supply, ibias and the references are up, as after a change of the speed pin.
+
 ## 3 Results
 
 Every figure below comes from one sign-off run, R1 in section 8, at the corners of the sign-off configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). A range is given where fixed-seed mismatch samples give several values. The source is "transistors" for the whole converter, with every block simulated from its extracted layout. "Extracted" means that every block of the testbench ran from its extracted layout.
