@@ -32,11 +32,11 @@ The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same fig
 | Largest code error, 200 MS/s ramp | 1 LSB | 1 | 1 | 1 | extracted | met |
 | Largest DNL, 200 MS/s ramp | 0.5 LSB at tt | 0.25 | 0.25 | 0.5 | extracted | met |
 | Analog supply power, 200 MS/s | 18 mW at tt | 14.86 | 13.24 | 16.72 | extracted | met |
-| Missing codes, 50 MS/s ramp | 0 | 0 | timed out | 0 | extracted | not measured at ss_cold |
-| Code reversals, 50 MS/s ramp | 0 | 0 | timed out | 0 | extracted | not measured at ss_cold |
-| Largest code error, 50 MS/s ramp | 1 LSB | 1 | timed out | 1 | extracted | met at tt and ff_hot |
-| Largest DNL, 50 MS/s ramp (information) | | 0.25 | timed out | 0.25 | extracted | |
-| Analog supply power, 50 MS/s | 5 mW at tt | 3.93 | timed out | 4.42 | extracted | met |
+| Missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
+| Code reversals, 50 MS/s ramp | 0 | 0 | 0 | 0 | extracted | met |
+| Largest code error, 50 MS/s ramp | 1 LSB | 1 | 1 | 1 | extracted | met |
+| Largest DNL, 50 MS/s ramp (information) | | 0.25 | 0.25 | 0.25 | extracted | |
+| Analog supply power, 50 MS/s | 5 mW at tt | 3.93 | 3.52 | 4.42 | extracted | met |
 | SINAD, 128-sample sine at 5/128 fs, 200 MS/s | 32 dB at tt | 36.72 | | | extracted | met |
 | Sigma of fine crossings, 20 samples | 0.35 LSB | 0.109 to 0.253 | 0.096 to 0.242 | 0.183 to 0.337 | extracted | met |
 | Crossing shift, 50 mVpp 10 MHz on vdda, 20 samples | 0.3 LSB | 0.008 to 0.009 | 0.008 to 0.009 | 0.008 | extracted | met |
@@ -53,7 +53,7 @@ The datasheet (doc/datasheet.md, built by `make datasheet`) gathers the same fig
 | SINAD, 128-sample sine at 63/128 fs, 200 MS/s (project) | 30 dB at tt | 30.66 | | | extracted | met at tt |
 | SINAD of model less that of transistors, same sine (project) | 1.5 dB | 0.31 | | | model and extracted | met |
 
-Power and DNL are binding at tt only, and the other corners are printed for information. In that run the 50 MS/s ramp at ss_cold passed its 60 minute time-out, because with two jobs a core every converter ramp shared its core, so its rows were not measured there and the run ended SIGNOFF FAIL (section 7). Run alone on the same extracted blocks it took 27 min and gave no missing code, no reversal, a largest code error of 1, a largest DNL of 0.25 LSB and 3.52 mW (`signoff sim signoff/tahfoldadc.toml ramp_50 --corner ss_cold`). The near-Nyquist sine at tt reads 30.66 dB on transistors and 30.97 dB in the model. The near-Nyquist figures at ss_cold and ff_hot of make nyquist (section 2.2) were not run again with the end neighbours of the folders. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
+Power and DNL are binding at tt only, and the other corners are printed for information. The near-Nyquist sine at tt reads 30.66 dB on transistors and 30.97 dB in the model. The near-Nyquist figures at ss_cold and ff_hot of make nyquist (section 2.2) were not run again with the end neighbours of the folders. The encoder is timed at the sky130_fd_sc_hd corners ss, 100 C, 1.60 V, ss, -40 C, 1.76 V (the kit's nearest to -20 C and 1.71 V) and ff, -40 C, 1.95 V. The ramps of make corners at ss_hot were not run again on the drawn blocks.
 
 Table 2 gives each drawn block's main figure at tt on its schematic and extracted, from `make blocks` (each block's own testbench of its configuration, and crossings and comparator_offset of the converter's, with and without `--schematic`). A drawn block's schematic carries no wire estimates of its own, because its extraction replaces them, so the schematic column shows what the drawing adds.
 
@@ -309,7 +309,7 @@ The repository is organised as follows.
 
 `signoff run signoff/tahfoldadc.toml` runs every bench at its corners, holds each figure to the specification and plants the faults under tests/faults/. Every converter testbench simulates every block from its Magic extraction. Each drawn block's configuration (signoff/folding_core.toml, signoff/track_hold.toml, signoff/clock_driver.toml and signoff/latch.toml) checks DRC, LVS and extraction and holds its own row. Only a last line of SIGNOFF PASS is signed off.
 
-The fresh-clone CI run of commit 307294c (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone, on a machine of 8 cores and 23 GB) exited 2. folding_core and track_hold ended SIGNOFF PASS, and clock_driver and latch SIGNOFF OPEN on their listed rows. The converter ended SIGNOFF FAIL on two items that are not rows of the design. First, its 50 MS/s ramp at ss_cold passed the bench's 60 minute time-out, so missing_codes_50 and monotonic_50 have no figure at ss_cold. make signoff gave the converter two jobs a core, every ramp shared its core and took 52 to 60 min, and make signoff now gives it one job a core. Second, the planted fault folder_pair_wrong_tap no longer built, because its patched netlist left tap 36 unconnected and the layout script had no place for its pin. The fault now swaps the taps of two folders, so every tap stays connected, and run as sign-off runs a fault (a copy of the project, `make layout model`, then `signoff run signoff/tahfoldadc.toml --only =spec --items=sndr_200_typical`) it reads 28.47 dB against 32 dB. Every other row was met, including crossing_sigma at all three corners and conversion_corners, and the two other faults were caught. pytest passed 223 tests. The run took 81.8 min of wall time and 529 core-minutes (31288 s user and 450 s system), against the aims of 45 min and 170 core-minutes, and stands in signoff/pending as ci_time. The CI was not run again after these two changes, so no run has yet shown the converter's verdict with them.
+The fresh-clone CI run of commit a3c816c (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` with a read-only copy of the shared documents beside the clone, on a machine of 8 cores and 23 GB) exited 0. The converter and folding_core ended SIGNOFF PASS, track_hold SIGNOFF PASS, and clock_driver and latch SIGNOFF OPEN on their listed rows. Every row of the converter was met at every corner, and the three planted faults were caught: encoder_seam_not_inverted by encoder_bubbles (603 against 0), swapped_interpolator_taps by crossing_sigma_nominal (0.378 LSB against 0.35) and folder_pair_wrong_tap by sndr_200_typical (28.47 dB against 32 dB). pytest passed 223 tests. The run took 80.8 min of wall time and 486 core-minutes (28771 s user and 403 s system), against the aims of 45 min and 170 core-minutes, and stands in signoff/pending as ci_time.
 
 The planted faults are listed in the following table. Each is a patch under tests/faults/ that sign-off applies to a copy of the project, and each must make its row fail.
 

@@ -62,9 +62,9 @@ Table 3 gives each row of the specification.
 | Figure | Mode | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Missing codes, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
-| Missing codes, 50 MS/s ramp | 50 MS/s | at most 0 |  |  |  |  | not measured |
+| Missing codes, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
 | Code reversals, 200 MS/s ramp | 200 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
-| Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 |  |  |  |  | not measured |
+| Code reversals, 50 MS/s ramp | 50 MS/s | at most 0 | 0 | 0 | 0 | extracted | met |
 | Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | 200 MS/s | at most 0.5 LSB | 0.25 |  |  | extracted | met |
 | Analog supply power at 200 MS/s | 200 MS/s | at most 18 mW | 14.86 |  |  | extracted | met |
 | Analog supply power at 50 MS/s | 50 MS/s | at most 5 mW | 3.926 |  |  | extracted | met |
@@ -189,12 +189,10 @@ tahfoldadc is not released while any item below stands. Table 9 lists every row 
 | sampler_budget | sampler error after one fixed delay on the drawn converter: 0.488 LSB rms at tt and 0.694 at ss_cold on the sampler testbench, and 0.526 and 0.737 in the whole converter (probe_200), against 0.3 and 0.4 (0.445 and 0.623 on the testbench before the track_hold and clock_driver were drawn); six attempts on switch, clock chain, hold capacitor and PMOS length in design note "Sampler error near Nyquist"; most of it is the folders' dynamic gate load on the hold node, and the drawn switch adds a feedthrough of 1.8 to 2.0% in the hold (design note "Track-and-hold layout: input feedthrough in the hold") |
 | phase_residue_budget | phase residue at the strobe at the fine preamp outputs, probe_200 at tt on the drawn converter: 0.156, 0.214, 0.233 and 0.212 of a step at interpolation positions 0 to 3 (0.113 to 0.171 at the phases), against 0.10; attempts in design note "Folding core: phase residue at the strobe near Nyquist" |
 | latch_decision | with the drawn preamp and the redrawn latch the decision at 1 mV takes 372.2 ps at tt and 548.7 ps at ss_cold against 300 ps (395.3 and 575.7 ps with the former drawing, which also gave 564.7 ps at ss_hot), 278.7 ps at ff_hot with a retrack margin of 25.9 ps; the runs at ss_cold and ss_hot on the redrawn latch are void, because the 1 mV strobe after the -200 mV one gives no decision, and q settles 22 and 124 ps after the track_hold retracks at tt and ss_cold (40 and 135 ps before); with the drawn preamp and the former latch schematic it took 204.2 ps at tt and 282.8 ps at ss_cold; the redrawn latch carries 20.6 fF of extracted wiring on on and op against 3 fF estimated, and its 19 copies give a strobe edge of 247 ps at tt against 155 ps with the schematic; at ss_cold the 1 mV strobe that follows the -200 mV one gives no decision (design notes "Comparator layout: preamp and latch" and "Latch decision at 1 mV fails at ff_hot") |
-| ci_time | the fresh-clone CI run of commit 307294c took 81.8 min of wall time on 8 cores and 529 core-minutes (31288 s user and 450 s system), against 45 min and 170 core-minutes, so it would not land within 120 min on 2 cores; crossing_sigma now runs 20 extracted samples at three corners in both configurations, and with two jobs a core every converter ramp shared its core and took 52 to 60 min, so the 50 MS/s ramp at ss_cold passed its 60 min time-out (make signoff now gives the converter one job a core); a converter testbench holds about 1.6 GB; design note "CI out of memory with every block extracted"; no attempt on the simulation time made yet |
+| ci_time | the fresh-clone CI run of commit a3c816c took 80.8 min of wall time on 8 cores and 486 core-minutes (28771 s user and 403 s system), against 45 min and 170 core-minutes, so it would not land within 120 min on 2 cores; crossing_sigma runs 20 extracted samples at three corners in both configurations, and the six converter ramps on the extracted blocks ended 32 to 41 min after their testbenches were written, with 8 jobs on 8 cores; a converter testbench holds about 1.6 GB; design note "CI out of memory with every block extracted"; no attempt on the simulation time made yet |
 | encoder_cold_1v60 | the routed encoder meets setup at ss, -40 C, 1.76 V (0.242 ns), the kit's nearest Liberty to -20 C and 1.71 V, but misses by 0.177 ns on the input path at ss, -40 C, 1.60 V, the nearest below 1.71 V (0.126 ns on the reset path when the flow repairs at 1.60 V); three recorded attempts in design note "Encoder flow at the cold slow corner" |
 | crossed_hold_droop | hold droop of the drawn track_hold at ff, 85 C, 1.71 V over a 9 ns hold at 50 MS/s (signoff sim config/crossed.toml track_hold --corner ff_hot_lv --samples 0): -0.256 LSB holding high with the input low, -0.770 LSB holding 5 LSB over the range and 1.342 LSB holding 5 LSB under it, against under 0.02 LSB at the locked corners; the off low-Vt PMOS leaks with 0.07 to 0.12 V of reverse gate drive; a 0.5 um PMOS cut the droop of the former schematic to 0.019 LSB but raised the pedestal to 3.47 LSB and the sampler error at ss_cold to 1.22 LSB, and regular-Vt or high-Vt devices do not conduct near 1.0 V at ss_cold (design note "Hold droop of the track_hold at ff, 85 C, 1.71 V"); the testbench now reads the droop from 0.2 ns after the far input arrives, apart from the switch's feedthrough (design note "Track-and-hold layout: input feedthrough in the hold") |
 | sndr_200_nyquist_stretch | the model's SNDR at 1999/4096 fs reads 29.05 to 29.72 dB at ss_cold against the stretch limit of 30 dB (31.04 to 32.15 at tt, 32.11 to 33.21 at ff_hot) in the fresh-clone CI run of commit 7ba39eb, now that the model sees the sampler and the phase residue; it follows the transistors' 29.00 dB near Nyquist at ss_cold (nyquist_ss_cold) |
-| tahfoldadc:spec:missing_codes_50 | not measured |
-| tahfoldadc:spec:monotonic_50 | not measured |
 
 ## 8 Runs
 
@@ -202,8 +200,8 @@ Table 10 names the runs behind the figures. The datasheet is written by `make da
 
 | Run | Source |
 |---|---|
-| R1 | sign-off run /work/ci/main/build/signoff/tahfoldadc/spec (signoff 1.6c, verdict FAIL, logs of 2026-12-22 17:48 UTC, inputs 38107613f5bb) |
+| R1 | sign-off run /work/ci2/main/build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-22 21:46 UTC, inputs 420f901c5c7f) |
 | R2 | signoff sim run build/noise/spec/noise (logs of 2026-12-22 00:59 UTC) |
 | R3 | signoff sim run build/speed/spec/speed_change/ss_cold (logs of 2026-12-22 03:07 UTC) |
-| R4 | sign-off reports /work/ci/main/build/signoff/folding_core/report.json, /work/ci/main/build/signoff/track_hold/report.json, /work/ci/main/build/signoff/clock_driver/report.json, /work/ci/main/build/signoff/latch/report.json |
+| R4 | sign-off reports /work/ci2/main/build/signoff/folding_core/report.json, /work/ci2/main/build/signoff/track_hold/report.json, /work/ci2/main/build/signoff/clock_driver/report.json, /work/ci2/main/build/signoff/latch/report.json |
 | R5 | signoff sim run build/blocks (logs of 2026-12-22 01:29 UTC) |

@@ -1,10 +1,10 @@
-<!-- written by tahfold.datasheet from sign-off run /work/ci/main/build/signoff/tahfoldadc/spec (signoff 1.6c, verdict FAIL, logs of 2026-12-22 17:48 UTC, inputs 38107613f5bb) -->
+<!-- written by tahfold.datasheet from sign-off run /work/ci2/main/build/signoff/tahfoldadc/spec (signoff 1.6c, verdict PASS, logs of 2026-12-22 21:46 UTC, inputs 420f901c5c7f) -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Missing codes, 200 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Missing codes, 50 MS/s ramp | at most 0 |  |  |  |  |  | not measured |
+| Missing codes, 50 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Code reversals, 200 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Code reversals, 50 MS/s ramp | at most 0 |  |  |  |  |  | not measured |
+| Code reversals, 50 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Largest \|DNL\|, 200 MS/s ramp, 0.25 LSB resolution | at most 0.5 | 0.25 | LSB | tt | 0.25 | 0.25 | met |
 | Analog supply power at 200 MS/s | at most 18 | 14.859 | mW | tt | 14.859 | 14.859 | met |
 | Analog supply power at 50 MS/s | at most 5 | 3.9259 | mW | tt | 3.9259 | 3.9259 | met |
